@@ -1,0 +1,100 @@
+# ---------------------------------------------------------------------------
+# Makefile : build, test and sign off the juniper-tick library
+# ---------------------------------------------------------------------------
+SHELL        := /bin/bash
+.SHELLFLAGS  := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+PYTHON_EXE   ?= /opt/eda/bin/python3
+JOBS         ?= $(shell nproc)
+VENV         := .venv
+PY           := $(VENV)/bin/python
+Z3           := $(VENV)/bin/z3
+GEN          := build/gen/jutick-gen
+RULES        := rules/jutick.toml
+
+# ---- cells ------------------------------------------------------------------
+CORE_CELLS   := JU_INV_X1
+TAP_CELLS    := JU_TAP
+SPACER_CELLS := JU_FILL1
+CELLS        := $(CORE_CELLS) $(TAP_CELLS) $(SPACER_CELLS)
+
+class_of = $(if $(filter $1,$(TAP_CELLS)),welltap,$(if $(filter $1,$(SPACER_CELLS)),spacer,core))
+
+GDS          := $(CELLS:%=build/gds/%.gds)
+LEF          := $(CELLS:%=build/lef/%.lef) build/lef/jutick_site.lef
+READBACK     := $(CELLS:%=build/cells/%/readback.ok)
+
+.PHONY: all venv gen cells views unit pytest readback rebuild-check signoff check clean
+
+all: cells
+
+# ---- tools ------------------------------------------------------------------
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gen: $(GEN)
+
+$(GEN): CMakeLists.txt $(wildcard src/gen/*.cpp src/gen/*.h tests/unit/*.cpp)
+	if [ -f build/gen/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/gen/CMakeCache.txt; then rm -rf build/gen; fi
+	cmake -S . -B build/gen -DCMAKE_BUILD_TYPE=Release --log-level=WARNING
+	cmake --build build/gen -j $(JOBS)
+
+# ---- cells ------------------------------------------------------------------
+cells: $(GDS) $(LEF) $(READBACK)
+
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef build/cells/%/shapes.json: cells/$$*/$$*.sp $(RULES) $(GEN) $(VENV)/.done
+	$(GEN) cell --rules $(RULES) --z3 $(Z3) --netlist $< --cell $* --class $(call class_of,$*) --out build
+
+build/lef/jutick_site.lef: $(RULES) $(GEN)
+	$(GEN) site --rules $(RULES) --out $@
+
+build/cells/%/readback.ok: build/gds/%.gds build/cells/%/shapes.json build/lef/%.lef scripts/readback.py $(RULES)
+	$(PYTHON_EXE) scripts/readback.py --rules $(RULES) --gds build/gds/$*.gds \
+	    --listing build/cells/$*/shapes.json --lef build/lef/$*.lef
+	touch $@
+
+# committed abstracts, copied from a fresh build
+views: $(LEF)
+	cp $(LEF) lef/
+
+# ---- tests ------------------------------------------------------------------
+unit: $(GEN) $(VENV)/.done
+	cd build/gen && JUTICK_Z3=$(abspath $(Z3)) PYTHON_EXE=$(PYTHON_EXE) ctest --output-on-failure -j $(JOBS)
+
+pytest: $(VENV)/.done
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+readback: $(READBACK)
+
+# every cell again from its schematic, byte for byte
+define rebuild_one
+	$(GEN) cell --rules $(RULES) --z3 $(Z3) --netlist cells/$1/$1.sp --cell $1 --class $(call class_of,$1) --out build/rebuild > /dev/null
+	cmp build/gds/$1.gds build/rebuild/gds/$1.gds
+	cmp build/lef/$1.lef build/rebuild/lef/$1.lef
+
+endef
+
+rebuild-check: $(GDS) $(LEF)
+	rm -rf build/rebuild
+	$(foreach cell,$(CELLS),$(call rebuild_one,$(cell)))
+
+signoff: cells
+	signoff run signoff/jutick.toml
+
+check: all
+	@scripts/stage "unit tests" $(MAKE) --no-print-directory unit
+	@scripts/stage "python tests" $(MAKE) --no-print-directory pytest
+	@scripts/stage "rule file" $(PY) scripts/rulecheck.py $(RULES)
+	@scripts/stage "central cells" $(MAKE) --no-print-directory readback rebuild-check
+	@echo "---- signoff/pending ----"; grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
+	@scripts/stage "signoff run" $(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

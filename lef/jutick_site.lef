@@ -1,0 +1,11 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE jutick
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 2.94 ;
+END jutick
+
+END LIBRARY

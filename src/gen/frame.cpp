@@ -1,0 +1,182 @@
+// ---------------------------------------------------------------------------
+// frame.cpp : physical columns and diffusion of a placed cell
+// ---------------------------------------------------------------------------
+#include "frame.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <stdexcept>
+
+#include "rules.h"
+
+namespace jutick {
+
+Coord grid_nm(double um, const std::string& what) {
+    Coord nm = std::llround(um * 1000.0);
+    if (nm % 5 != 0 || std::fabs(um * 1000.0 - static_cast<double>(nm)) > 1e-6)
+        throw std::runtime_error(what + ": " + std::to_string(um) + " um is off the 5 nm grid");
+    return nm;
+}
+
+namespace {
+
+// contact stack centred in [low, high]
+std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space) {
+    Coord length = high - low;
+    int count = std::max<Coord>(1, (length + space) / (size + space));
+    Coord stack = count * size + (count - 1) * space;
+    Coord start = low + ((length - stack) / 2) / 5 * 5;
+    std::vector<Coord> result;
+    for (int i = 0; i < count; ++i)
+        result.push_back(start + i * (size + space));
+    return result;
+}
+
+}  // namespace
+
+Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& rules) {
+    Frame frame;
+    frame.gates = placement.columns;
+    frame.height = rules.nm("site.height");
+    const int gates = placement.columns;
+
+    const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
+    const Coord pmos_top = rules.nm("template.pmos_activ_top");
+    const Coord row_max[2] = {rules.nm("devices.nmos_max"), rules.nm("devices.pmos_max")};
+    const Coord narrow = rules.nm("pitch.narrow_width");
+    const Coord cont = rules.nm("Cnt.a");
+    const Coord cont_space = rules.nm("Cnt.b");
+    const Coord cont_enclosure = rules.nm("Cnt.c");
+    const Coord endcap = rules.nm("M1.c1");
+    const Coord half_line = rules.nm("M1.a") / 2;
+    const Coord metal_space = rules.nm("M1.b");
+    const Coord pitch = rules.nm("site.track_pitch");
+
+    for (int t = 0; t <= 7; ++t)
+        frame.track_y.push_back(t * pitch);
+    frame.lower_row = rules.nm("template.contact_row_lower");
+    frame.upper_row = rules.nm("template.contact_row_upper");
+
+    // devices in gate columns
+    for (int row : {Nmos, Pmos}) {
+        frame.device[row].assign(gates, -1);
+        frame.terminal[row].assign(gates + 1, Terminal{});
+    }
+    std::vector<Coord> device_width(cell.devices.size());
+    for (size_t i = 0; i < cell.devices.size(); ++i) {
+        const Device& device = cell.devices[i];
+        int row = device.pmos ? Pmos : Nmos;
+        device_width[i] = grid_nm(device.w_um, cell.name + ": width of " + device.name);
+        if (device_width[i] > row_max[row])
+            throw std::runtime_error(cell.name + ": " + device.name + " is wider than one finger allows");
+        int column = placement.column[i];
+        if (frame.device[row][column] != -1)
+            throw std::runtime_error(cell.name + ": two devices in one column of a row");
+        frame.device[row][column] = static_cast<int>(i);
+    }
+
+    // nets on the diffusion of each contact column
+    std::map<std::string, int> terminal_count;   // net and row -> touching contact columns
+    for (int row : {Nmos, Pmos}) {
+        for (int k = 0; k < gates; ++k) {
+            int index = frame.device[row][k];
+            if (index < 0)
+                continue;
+            const Device& device = cell.devices[index];
+            bool flip = placement.flip[index];
+            const std::string& left = flip ? device.drain : device.source;
+            const std::string& right = flip ? device.source : device.drain;
+            for (auto [column, net] : {std::pair<int, std::string>{k, left}, {k + 1, right}}) {
+                Terminal& terminal = frame.terminal[row][column];
+                if (!terminal.net.empty() && terminal.net != net)
+                    throw std::runtime_error(cell.name + ": shared diffusion joins " + terminal.net + " and " + net);
+                terminal.net = net;
+                terminal.activ_height = std::max(terminal.activ_height, device_width[index]);
+            }
+        }
+    }
+
+    // A diffusion needs a contact unless its net lives on this one shared
+    // column alone: the inner node of a series stack.
+    std::map<std::string, int> uses;
+    for (const std::string& port : cell.ports)
+        uses[port] += 2;
+    for (const Device& device : cell.devices)
+        uses[device.gate] += 2;
+    for (int row : {Nmos, Pmos})
+        for (const Terminal& terminal : frame.terminal[row])
+            if (!terminal.net.empty())
+                uses[terminal.net] += 1;
+    for (int row : {Nmos, Pmos}) {
+        for (Terminal& terminal : frame.terminal[row]) {
+            if (terminal.net.empty())
+                continue;
+            terminal.contacted = uses[terminal.net] > 1;
+            if (terminal.contacted)
+                terminal.activ_height = std::max(terminal.activ_height, narrow);
+        }
+    }
+
+    // contact-to-gate distance, wider where Activ steps next to a gate
+    const Coord normal_gap = rules.nm("pitch.contact_to_gate");
+    const Coord narrow_gap = rules.nm("pitch.contact_to_gate_narrow");
+    auto gap = [&](int gate, int contact) {
+        for (int row : {Nmos, Pmos}) {
+            int index = frame.device[row][gate];
+            if (index < 0)
+                continue;
+            if (frame.terminal[row][contact].activ_height > device_width[index])
+                return narrow_gap;
+        }
+        return normal_gap;
+    };
+
+    const Coord contact_end = rules.nm("pitch.contact_end");
+    const Coord margin = std::max(rules.nm("template.activ_edge"), rules.nm("template.pmos_activ_side")) + contact_end;
+    std::vector<Coord> x(2 * gates + 1);
+    x[0] = margin;
+    for (int k = 0; k < gates; ++k) {
+        x[2 * k + 1] = x[2 * k] + gap(k, k);
+        x[2 * k + 2] = x[2 * k + 1] + gap(k, k + 1);
+    }
+    const Coord site = rules.nm("site.width");
+    Coord used = x.back() + margin;
+    frame.width = (used + site - 1) / site * site;
+    Coord shift = (frame.width - used) / 2 / 5 * 5;
+    for (Coord& position : x)
+        position += shift;
+    frame.x = x;
+
+    // Metal2 tracks, where pins take their Via1 landings
+    const Coord m2_offset = grid_nm(rules.um("site.tracks.Metal2.x_offset"), "Metal2 track offset");
+    const Coord m2_pitch = grid_nm(rules.um("site.tracks.Metal2.x_pitch"), "Metal2 track pitch");
+    for (Coord track = m2_offset; track < frame.width; track += m2_pitch)
+        frame.landing_x.push_back(track);
+
+    // contacts and straps
+    for (int row : {Nmos, Pmos}) {
+        for (Terminal& terminal : frame.terminal[row]) {
+            if (!terminal.contacted)
+                continue;
+            Coord bottom = row == Nmos ? nmos_bottom : pmos_top - terminal.activ_height;
+            Coord top = bottom + terminal.activ_height;
+            terminal.contacts = contact_stack(bottom + cont_enclosure, top - cont_enclosure, cont, cont_space);
+            Coord low = terminal.contacts.front() - endcap;
+            Coord high = terminal.contacts.back() + cont + endcap;
+            for (int t = 1; t <= 6; ++t) {
+                Coord line_low = frame.track_y[t] - half_line, line_high = frame.track_y[t] + half_line;
+                if (line_low < high + metal_space && line_high > low - metal_space)
+                    terminal.tracks.push_back(t);
+            }
+            for (int t : terminal.tracks) {
+                low = std::min(low, frame.track_y[t] - half_line);
+                high = std::max(high, frame.track_y[t] + half_line);
+            }
+            terminal.strap = Rect{-half_line, low, half_line, high};   // x is relative to the column
+        }
+    }
+    return frame;
+}
+
+}  // namespace jutick

@@ -1,0 +1,327 @@
+// ---------------------------------------------------------------------------
+// geometry.cpp : rectangles of a cell from its models or its template
+// ---------------------------------------------------------------------------
+#include "geometry.h"
+
+#include <algorithm>
+#include <functional>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+#include "rules.h"
+
+namespace jutick {
+
+std::vector<Port> port_list(const Subckt& cell) {
+    std::vector<Port> ports;
+    for (const std::string& name : cell.ports) {
+        Port port{name, "INPUT", "SIGNAL"};
+        if (name == "VDD" || name == "VSS") {
+            port.direction = "INOUT";
+            port.use = name == "VDD" ? "POWER" : "GROUND";
+        } else {
+            for (const Device& device : cell.devices)
+                if (device.drain == name || device.source == name)
+                    port.direction = "OUTPUT";
+        }
+        ports.push_back(port);
+    }
+    return ports;
+}
+
+std::vector<Rect> small_pieces(const std::vector<Shape>& shapes, const std::string& layer, Coord least) {
+    std::vector<Rect> rects;
+    for (const Shape& shape : shapes)
+        if (shape.layer == layer)
+            rects.push_back(shape.rect);
+
+    // pieces: rectangles that overlap or touch
+    std::vector<int> parent(rects.size());
+    for (size_t i = 0; i < rects.size(); ++i)
+        parent[i] = static_cast<int>(i);
+    std::function<int(int)> find = [&](int i) { return parent[i] == i ? i : parent[i] = find(parent[i]); };
+    for (size_t i = 0; i < rects.size(); ++i)
+        for (size_t k = i + 1; k < rects.size(); ++k) {
+            const Rect& a = rects[i];
+            const Rect& c = rects[k];
+            if (a.x0 <= c.x1 && c.x0 <= a.x1 && a.y0 <= c.y1 && c.y0 <= a.y1 &&
+                (std::min(a.x1, c.x1) > std::max(a.x0, c.x0) || std::min(a.y1, c.y1) > std::max(a.y0, c.y0)))
+                parent[find(static_cast<int>(i))] = find(static_cast<int>(k));
+        }
+    std::map<int, std::vector<Rect>> pieces;
+    for (size_t i = 0; i < rects.size(); ++i)
+        pieces[find(static_cast<int>(i))].push_back(rects[i]);
+
+    // merged area by coordinate compression
+    std::vector<Rect> small;
+    for (const auto& [root, piece] : pieces) {
+        std::set<Coord> xs, ys;
+        for (const Rect& r : piece) {
+            xs.insert({r.x0, r.x1});
+            ys.insert({r.y0, r.y1});
+        }
+        std::vector<Coord> xv(xs.begin(), xs.end()), yv(ys.begin(), ys.end());
+        Coord area = 0;
+        Rect box = piece.front();
+        for (size_t i = 0; i + 1 < xv.size(); ++i)
+            for (size_t k = 0; k + 1 < yv.size(); ++k)
+                for (const Rect& r : piece)
+                    if (r.x0 <= xv[i] && xv[i + 1] <= r.x1 && r.y0 <= yv[k] && yv[k + 1] <= r.y1) {
+                        area += (xv[i + 1] - xv[i]) * (yv[k + 1] - yv[k]);
+                        break;
+                    }
+        for (const Rect& r : piece)
+            box = Rect{std::min(box.x0, r.x0), std::min(box.y0, r.y0), std::max(box.x1, r.x1), std::max(box.y1, r.y1)};
+        if (area < least)
+            small.push_back(box);
+    }
+    return small;
+}
+
+namespace {
+
+struct Drawing {
+    CellLayout layout;
+    void add(const std::string& layer, Rect rect, const std::string& net = "") {
+        layout.shapes.push_back({layer, rect, net});
+    }
+};
+
+// rails, wells, implants, boundary, port labels and pin shapes
+void draw_template(Drawing& d, const Rules& rules, bool band_whole) {
+    CellLayout& cell = d.layout;
+    const Coord w = cell.width, h = cell.height;
+    const Coord rail = rules.nm("template.rail_width") / 2;
+    const Coord well = rules.nm("template.well_edge");
+    const Coord overhang = rules.nm("template.nwell_overhang");
+    d.add("Metal1", {0, -rail, w, rail}, "VSS");
+    d.add("Metal1", {0, h - rail, w, h + rail}, "VDD");
+    d.add("NWell", {-overhang, well, w + overhang, h + overhang});
+    if (band_whole)
+        d.add("pSD", {0, well, w, h});
+    d.add("prBoundary", {0, 0, w, h});
+}
+
+void finish(Drawing& d, const Rules& rules, const std::map<std::string, std::pair<Coord, Coord>>& label_at) {
+    CellLayout& cell = d.layout;
+    for (const Port& port : cell.ports) {
+        auto it = label_at.find(port.name);
+        if (it == label_at.end())
+            throw std::runtime_error(cell.name + ": no label place for port " + port.name);
+        cell.labels.push_back({"Metal1_text", port.name, it->second.first, it->second.second});
+    }
+
+    // pin shapes copy every port net's Metal1
+    std::vector<Shape> pins;
+    for (const Shape& shape : cell.shapes)
+        if (shape.layer == "Metal1")
+            for (const Port& port : cell.ports)
+                if (shape.net == port.name)
+                    pins.push_back({"Metal1_pin", shape.rect, shape.net});
+    cell.shapes.insert(cell.shapes.end(), pins.begin(), pins.end());
+
+    // least areas of the drawn layers
+    const std::pair<const char*, const char*> least[] = {{"Metal1", "M1.d"}, {"GatPoly", "Gat.e"}, {"Activ", "Act.d"}};
+    for (auto [layer, rule] : least) {
+        Coord area = static_cast<Coord>(rules.um(rule) * 1e6 + 0.5);
+        auto small = small_pieces(cell.shapes, layer, area);
+        if (!small.empty()) {
+            const Rect& r = small.front();
+            throw std::runtime_error(cell.name + ": " + layer + " piece at (" + std::to_string(r.x0) + ", " +
+                                     std::to_string(r.y0) + ") nm is below " + rule);
+        }
+    }
+}
+
+void draw_contacts(Drawing& d, Coord x, const std::vector<Coord>& ys, Coord size) {
+    for (Coord y : ys)
+        d.add("Cont", {x - size / 2, y, x + size / 2, y + size});
+}
+
+}  // namespace
+
+CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& routing, const Rules& rules) {
+    Drawing d;
+    d.layout.name = cell.name;
+    d.layout.cls = CellClass::Core;
+    d.layout.width = frame.width;
+    d.layout.height = frame.height;
+    d.layout.ports = port_list(cell);
+    const auto& x = frame.x;
+    const auto& ty = frame.track_y;
+    const auto& nets = routing.nets;
+
+    const Coord half_line = rules.nm("M1.a") / 2;
+    const Coord half_poly = rules.nm("Gat.a") / 2;
+    const Coord cont = rules.nm("Cnt.a");
+    const Coord half_gate_pad = rules.nm("template.gate_pad") / 2;
+    const Coord half_contact_pad = rules.nm("pitch.contact_pad_long") / 2;
+    const Coord half_landing_long = rules.nm("pitch.landing_long") / 2;
+    const Coord half_landing_short = rules.nm("pitch.landing_short") / 2;
+    const Coord contact_end = rules.nm("pitch.contact_end");
+    const Coord end_cap = rules.nm("Gat.c");
+    const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
+    const Coord pmos_top = rules.nm("template.pmos_activ_top");
+    const Coord row_y[2] = {frame.lower_row, frame.upper_row};
+
+    draw_template(d, rules, true);
+
+    // diffusion
+    for (int row : {Nmos, Pmos}) {
+        for (int k = 0; k < frame.gates; ++k) {
+            int index = frame.device[row][k];
+            if (index < 0)
+                continue;
+            const Device& device = cell.devices[index];
+            Coord width = grid_nm(device.w_um, device.name);
+            Coord y0 = row == Nmos ? nmos_bottom : pmos_top - width;
+            d.add("Activ", {x[2 * k] - contact_end, y0, x[2 * k + 2] + contact_end, y0 + width});
+            Coord xg = x[2 * k + 1];
+            Rect gate = row == Nmos ? Rect{xg - half_poly, nmos_bottom - end_cap, xg + half_poly, row_y[0] + half_poly}
+                                    : Rect{xg - half_poly, row_y[1] - half_poly, xg + half_poly, pmos_top + end_cap};
+            d.add("GatPoly", gate, device.gate);
+        }
+        for (size_t c = 0; c < frame.terminal[row].size(); ++c) {
+            const Terminal& terminal = frame.terminal[row][c];
+            if (!terminal.contacted)
+                continue;
+            Coord xc = x[2 * c];
+            Coord y0 = row == Nmos ? nmos_bottom : pmos_top - terminal.activ_height;
+            d.add("Activ", {xc - contact_end, y0, xc + contact_end, y0 + terminal.activ_height});
+            draw_contacts(d, xc, terminal.contacts, cont);
+            d.add("Metal1", {xc + terminal.strap.x0, terminal.strap.y0, xc + terminal.strap.x1, terminal.strap.y1},
+                  terminal.net);
+        }
+    }
+
+    // GatPoly routes and gate contacts
+    for (const auto& [node, n] : routing.poly) {
+        auto [j, r] = node;
+        d.add("GatPoly", {x[j] - half_poly, row_y[r] - half_poly, x[j] + half_poly, row_y[r] + half_poly}, nets[n]);
+    }
+    for (auto [j, r] : routing.poly_across)
+        d.add("GatPoly", {x[j] - half_poly, row_y[r] - half_poly, x[j + 1] + half_poly, row_y[r] + half_poly},
+              nets[routing.poly.at({j, r})]);
+    for (int j : routing.poly_up)
+        d.add("GatPoly", {x[j] - half_poly, row_y[0] - half_poly, x[j] + half_poly, row_y[1] + half_poly},
+              nets[routing.poly.at({j, 0})]);
+    for (auto [j, r] : routing.contacts) {
+        const std::string& net = nets[routing.poly.at({j, r})];
+        d.add("GatPoly", {x[j] - half_gate_pad, row_y[r] - half_gate_pad, x[j] + half_gate_pad, row_y[r] + half_gate_pad},
+              net);
+        d.add("Cont", {x[j] - cont / 2, row_y[r] - cont / 2, x[j] + cont / 2, row_y[r] + cont / 2});
+        int t = contact_track(r);
+        d.add("Metal1", {x[j] - half_contact_pad, std::min(ty[t], row_y[r]) - half_line, x[j] + half_contact_pad,
+                         std::max(ty[t], row_y[r]) + half_line},
+              net);
+    }
+
+    // Metal1 routes
+    for (const auto& [node, n] : routing.metal) {
+        auto [j, t] = node;
+        d.add("Metal1", {x[j] - half_line, ty[t] - half_line, x[j] + half_line, ty[t] + half_line}, nets[n]);
+    }
+    for (auto [j, t] : routing.metal_across)
+        d.add("Metal1", {x[j] - half_line, ty[t] - half_line, x[j + 1] + half_line, ty[t] + half_line},
+              nets[routing.metal.at({j, t})]);
+    for (auto [j, t] : routing.metal_up) {
+        Coord y0 = t == 0 ? ty[0] : ty[t] - half_line;
+        Coord y1 = t == 6 ? ty[7] : ty[t + 1] + half_line;
+        int owner = routing.metal.at({j, t == 0 ? 1 : t});
+        d.add("Metal1", {x[j] - half_line, y0, x[j] + half_line, y1}, nets[owner]);
+    }
+
+    // bridges between near pieces of one net
+    for (size_t i = 0; i < routing.fills.size(); ++i)
+        d.add(routing.fills[i].first, routing.fills[i].second, nets[routing.fill_nets[i]]);
+
+    // Via1 landings
+    std::map<std::string, std::pair<Coord, Coord>> label_at;
+    label_at["VSS"] = {frame.width / 2, 0};
+    label_at["VDD"] = {frame.width / 2, frame.height};
+    for (const Landing& landing : routing.landings) {
+        Coord lx = frame.landing_x[landing.landing], y = ty[landing.track];
+        const std::string& net = nets[landing.net];
+        d.add("Metal1", {lx - half_landing_long, y - half_landing_short, lx + half_landing_long, y + half_landing_short},
+              net);
+        Coord xj = x[landing.column];
+        d.add("Metal1", {std::min(lx, xj - half_line), y - half_line, std::max(lx, xj + half_line), y + half_line}, net);
+        label_at[net] = {lx, y};
+    }
+
+    finish(d, rules, label_at);
+    return d.layout;
+}
+
+CellLayout draw_template_cell(const Subckt& cell, CellClass cls, const Rules& rules) {
+    if (!cell.devices.empty())
+        throw std::runtime_error(cell.name + ": a tap or spacer cell has no devices in its schematic");
+    Drawing d;
+    d.layout.name = cell.name;
+    d.layout.cls = cls;
+    d.layout.height = rules.nm("site.height");
+    d.layout.ports = port_list(cell);
+    const Coord site = rules.nm("site.width");
+    const Coord h = d.layout.height;
+
+    if (cls == CellClass::Spacer) {
+        d.layout.width = site;
+        draw_template(d, rules, true);
+    } else {
+        const Coord w = rules.integer("taps.sites") * site;
+        d.layout.width = w;
+        draw_template(d, rules, false);
+        const Coord well = rules.nm("template.well_edge");
+        const Coord side = rules.nm("taps.window_side");
+        const Coord top = rules.nm("taps.window_top");
+        const Coord inset = rules.nm("taps.substrate_inset");
+        const Coord tie = rules.nm("taps.tie_width");
+        const Coord tie_left = rules.nm("taps.tie_left");
+        const Coord cont = rules.nm("Cnt.a");
+        const Coord space = rules.nm("Cnt.b");
+        const Coord enclosure = rules.nm("Cnt.c");
+        const Coord endcap = rules.nm("M1.c1");
+        const Coord half_line = rules.nm("M1.a") / 2;
+        const Coord rail = rules.nm("template.rail_width") / 2;
+
+        // pSD band around the N+ tie window
+        d.add("pSD", {0, well, side, h});
+        d.add("pSD", {w - side, well, w, h});
+        d.add("pSD", {side, h - top, w - side, h});
+
+        // pSD of the substrate tie
+        d.add("pSD", {inset, inset, w - inset, rules.nm("taps.substrate_top")});
+
+        auto tie_column = [&](Coord y0, Coord y1, Coord contact_low, Coord contact_high, const std::string& net) {
+            d.add("Activ", {tie_left, y0, tie_left + tie, y1});
+            Coord length = contact_high - contact_low;
+            int count = static_cast<int>(std::max<Coord>(1, (length + space) / (cont + space)));
+            Coord stack = count * cont + (count - 1) * space;
+            Coord start = contact_low + (length - stack) / 2 / 5 * 5;
+            std::vector<Coord> ys;
+            for (int i = 0; i < count; ++i)
+                ys.push_back(start + i * (cont + space));
+            draw_contacts(d, w / 2, ys, cont);
+            Coord low = net == "VSS" ? -rail : ys.front() - endcap;
+            Coord high = net == "VSS" ? ys.back() + cont + endcap : h + rail;
+            d.add("Metal1", {w / 2 - half_line, low, w / 2 + half_line, high}, net);
+        };
+
+        // N+ NWell tie in the window, kept Cnt.g1 from the band above it
+        Coord n0 = rules.nm("taps.nwell_tie_bottom"), n1 = rules.nm("taps.nwell_tie_top");
+        tie_column(n0, n1, n0 + enclosure, std::min(n1 - enclosure, h - top - rules.nm("Cnt.g1")), "VDD");
+
+        // P+ substrate tie
+        Coord s0 = rules.nm("taps.substrate_tie_bottom"), s1 = rules.nm("taps.substrate_tie_top");
+        tie_column(s0, s1, s0 + enclosure, s1 - enclosure, "VSS");
+    }
+
+    std::map<std::string, std::pair<Coord, Coord>> label_at;
+    label_at["VSS"] = {d.layout.width / 2, 0};
+    label_at["VDD"] = {d.layout.width / 2, h};
+    finish(d, rules, label_at);
+    return d.layout;
+}
+
+}  // namespace jutick

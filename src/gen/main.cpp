@@ -1,0 +1,188 @@
+// ---------------------------------------------------------------------------
+// main.cpp : jutick-gen command line
+// ---------------------------------------------------------------------------
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+
+#include <nlohmann/json.hpp>
+
+#include "frame.h"
+#include "gds.h"
+#include "geometry.h"
+#include "lef.h"
+#include "listing.h"
+#include "netlist.h"
+#include "place.h"
+#include "route.h"
+#include "rules.h"
+#include "solver.h"
+
+namespace fs = std::filesystem;
+using namespace jutick;
+
+namespace {
+
+const char* usage =
+    "usage: jutick-gen cell --rules FILE --z3 BINARY --netlist FILE --cell NAME [--class core|welltap|spacer] --out DIR\n"
+    "       jutick-gen site --rules FILE --out FILE\n";
+
+void write_text(const fs::path& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+struct Attempt {
+    std::string stage;
+    int columns;
+    std::string answer;
+    long long rlimit_count;
+    double seconds;
+    std::string problem;
+};
+
+SolverAnswer solve(const std::string& cell, const fs::path& problem_path, const Problem& problem,
+                   const std::string& z3, const std::string& stage, int columns, std::vector<Attempt>& attempts) {
+    write_text(problem_path, problem.text);
+    SolverRun run{cell, problem_path.string(), z3, problem.symbols};
+    SolverAnswer answer = run_solver(run);
+    fs::path model_path = problem_path;
+    model_path.replace_extension(".model");
+    write_text(model_path, answer.output);
+    attempts.push_back({stage, columns, answer.sat ? "sat" : "unsat", answer.rlimit_count, answer.seconds,
+                        problem_path.string()});
+    std::cout << cell << ": " << stage << " at " << columns << " columns: " << (answer.sat ? "sat" : "unsat")
+              << ", rlimit " << answer.rlimit_count << ", " << answer.seconds << " s\n";
+    return answer;
+}
+
+int make_cell(const std::map<std::string, std::string>& options) {
+    for (const char* key : {"--rules", "--netlist", "--cell", "--out"})
+        if (!options.count(key))
+            throw std::runtime_error(std::string("missing ") + key + "\n" + usage);
+    Rules rules = Rules::load(options.at("--rules"));
+    const std::string name = options.at("--cell");
+    Subckt cell = read_subckt(options.at("--netlist"), name, rules);
+
+    std::string class_option = options.count("--class") ? options.at("--class") : "core";
+    CellClass cls;
+    if (class_option == "core")
+        cls = CellClass::Core;
+    else if (class_option == "welltap")
+        cls = CellClass::WellTap;
+    else if (class_option == "spacer")
+        cls = CellClass::Spacer;
+    else
+        throw std::runtime_error("unknown class " + class_option + "\n" + usage);
+
+    fs::path out = options.at("--out");
+    fs::path work = out / "cells" / name;
+    fs::create_directories(work);
+    fs::create_directories(out / "gds");
+    fs::create_directories(out / "lef");
+
+    nlohmann::ordered_json report;
+    report["cell"] = name;
+    std::vector<Attempt> attempts;
+    CellLayout layout;
+
+    if (cls != CellClass::Core) {
+        layout = draw_template_cell(cell, cls, rules);
+    } else {
+        if (!options.count("--z3"))
+            throw std::runtime_error(std::string("missing --z3\n") + usage);
+        const std::string z3 = options.at("--z3");
+        const int bound = diffusion_bound(cell);
+        const int tried = static_cast<int>(rules.integer("solver.widths_tried"));
+        report["diffusion_bound"] = bound;
+        bool done = false;
+        for (int columns = bound; columns < bound + tried && !done; ++columns) {
+            std::string stem = std::to_string(columns);
+            Problem place = placement_problem(cell, columns, rules);
+            SolverAnswer placed = solve(name, work / ("place-" + stem + ".smt2"), place, z3, "placement", columns, attempts);
+            if (!placed.sat)
+                continue;
+            Placement placement = read_placement(cell, columns, placed);
+            Frame frame = make_frame(cell, placement, rules);
+            RoutingProblem route = routing_problem(cell, frame, rules);
+            SolverAnswer routed =
+                solve(name, work / ("route-" + stem + ".smt2"), route.problem, z3, "routing", columns, attempts);
+            if (!routed.sat)
+                continue;
+            Routing routing = read_routing(cell, frame, route, routed);
+            layout = draw_cell(cell, frame, routing, rules);
+            report["columns"] = columns;
+            done = true;
+        }
+        if (!done)
+            throw std::runtime_error(name + ": no layout in " + std::to_string(tried) + " widths from " +
+                                     std::to_string(bound) + " columns");
+    }
+
+    write_listing((work / "shapes.json").string(), layout);
+    write_gds((out / "gds" / (name + ".gds")).string(), layout, rules);
+    write_lef((out / "lef" / (name + ".lef")).string(), layout, rules);
+
+    const Coord site = rules.nm("site.width");
+    report["class"] = class_name(layout.cls);
+    report["sites"] = layout.width / site;
+    report["width_um"] = layout.width / 1000.0;
+    report["height_um"] = layout.height / 1000.0;
+    report["area_um2"] = static_cast<double>(layout.width) * static_cast<double>(layout.height) / 1e6;
+    report["solver"] = nlohmann::ordered_json::array();
+    for (const Attempt& attempt : attempts)
+        report["solver"].push_back({{"stage", attempt.stage},
+                                    {"columns", attempt.columns},
+                                    {"answer", attempt.answer},
+                                    {"rlimit_count", attempt.rlimit_count},
+                                    {"seconds", attempt.seconds},
+                                    {"problem", attempt.problem}});
+    write_text(work / "report.json", report.dump(1) + "\n");
+    std::cout << name << ": " << report["sites"] << " sites, " << report["area_um2"] << " um2\n";
+    return 0;
+}
+
+int make_site(const std::map<std::string, std::string>& options) {
+    if (!options.count("--rules") || !options.count("--out"))
+        throw std::runtime_error(usage);
+    Rules rules = Rules::load(options.at("--rules"));
+    fs::path out = options.at("--out");
+    if (out.has_parent_path())
+        fs::create_directories(out.parent_path());
+    write_site_lef(out.string(), rules);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    std::string command = argv[1];
+    std::map<std::string, std::string> options;
+    for (int i = 2; i < argc; i += 2) {
+        if (i + 1 >= argc || std::string(argv[i]).rfind("--", 0) != 0) {
+            std::cerr << "jutick-gen: bad argument " << argv[i] << "\n" << usage;
+            return 2;
+        }
+        options[argv[i]] = argv[i + 1];
+    }
+    try {
+        if (command == "cell")
+            return make_cell(options);
+        if (command == "site")
+            return make_site(options);
+        std::cerr << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "jutick-gen: " << error.what() << "\n";
+        return 1;
+    }
+}

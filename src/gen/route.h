@@ -1,0 +1,67 @@
+// ---------------------------------------------------------------------------
+// route.h : routing problem on GatPoly, Cont and Metal1
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "frame.h"
+#include "netlist.h"
+#include "place.h"
+
+namespace jutick {
+
+class Rules;
+struct SolverAnswer;
+
+// Grid of the routing problem. Metal1 rows are tracks 1 to 6 (the rails are
+// rows 0 and 7); GatPoly rows are the lower (0) and upper (1) gate-contact
+// rows; columns are the frame's routing columns.
+struct Landing {
+    int net = -1;
+    int landing = 0;     // index into Frame::landing_x
+    int track = 0;
+    int column = 0;      // routing column whose Metal1 node it joins
+};
+
+// Filler between two near shapes of one net, so that they leave no notch.
+struct Bridge {
+    std::string layer;      // "Metal1" or "GatPoly"
+    Rect rect;
+    std::string symbol;     // true where both shapes are drawn
+    std::string owner;      // net index or owner variable
+};
+
+struct RoutingProblem {
+    Problem problem;
+    std::vector<Bridge> bridges;
+};
+
+struct Routing {
+    std::vector<std::string> nets;
+    std::map<std::pair<int, int>, int> metal;        // (column, track) -> net
+    std::map<std::pair<int, int>, int> poly;         // (column, row) -> net
+    std::vector<std::pair<int, int>> metal_across;   // (column, track): to column + 1
+    std::vector<std::pair<int, int>> metal_up;       // (column, track): to track + 1, 0 and 6 reach a rail
+    std::vector<std::pair<int, int>> poly_across;    // (column, row): to column + 1
+    std::vector<int> poly_up;                        // column: lower row to upper row
+    std::vector<std::pair<int, int>> contacts;       // (column, row): GatPoly to Metal1
+    std::vector<Landing> landings;
+    std::vector<std::pair<std::string, Rect>> fills;   // drawn bridges: layer and rectangle, with their net below
+    std::vector<int> fill_nets;
+};
+
+// Nets in a fixed order: ports first, then the rest as they appear.
+std::vector<std::string> net_order(const Subckt& cell);
+
+RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rules& rules);
+Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProblem& problem,
+                     const SolverAnswer& answer);
+
+// Metal1 track of the pad over a gate contact in `row`
+int contact_track(int row);
+
+}  // namespace jutick

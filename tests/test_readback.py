@@ -1,0 +1,424 @@
+# ---------------------------------------------------------------------------
+# test_readback.py : read-back and template check of cell layouts
+# ---------------------------------------------------------------------------
+import json
+import random
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "readback.py"
+RULES = ROOT / "rules" / "jutick.toml"
+CASES = ROOT / "tests" / "cases" / "readback"
+
+with open(RULES, "rb") as handle:
+    RULE_DATA = tomllib.load(handle)
+LAYERS = {name: tuple(pair) for name, pair in RULE_DATA["layers"].items()}
+
+
+def rule_nm(section, key):
+    item = RULE_DATA[section][key]
+    return round((item["value"] if isinstance(item, dict) else item) * 1000)
+
+
+# ===========================================================================
+# Writers of the read-back inputs
+# ===========================================================================
+def baseline(name):
+    with open(CASES / f"{name}.json", encoding="utf-8") as handle:
+        return json.load(handle)
+
+
+def write_gds(listing, path, extra=(), tops=()):
+    """GDS of a listing, with each port net's Metal1 repeated on Metal1_pin."""
+    layout = kdb.Layout()
+    layout.dbu = RULE_DATA["units"]["dbu_um"]
+    top = layout.create_cell(listing["cell"])
+    ports = {port["name"] for port in listing["ports"]}
+
+    for shape in list(listing["shapes"]) + list(extra):
+        box = kdb.Box(*shape["rect"])
+        top.shapes(layout.layer(*LAYERS[shape["layer"]])).insert(box)
+        if shape["layer"] == "Metal1" and shape.get("net") in ports:
+            top.shapes(layout.layer(*LAYERS["Metal1_pin"])).insert(box)
+
+    for label in listing["labels"]:
+        text = kdb.Text(label["text"], kdb.Trans(kdb.Vector(label["x"], label["y"])))
+        top.shapes(layout.layer(*LAYERS[label["layer"]])).insert(text)
+
+    for name in tops:
+        layout.create_cell(name)
+    layout.write(str(path))
+
+
+def write_lef(listing, path, size=None, cell_class=None):
+    width, height = size or (listing["width_nm"] / 1000, listing["height_nm"] / 1000)
+    name = listing["cell"]
+    path.write_text(
+        "VERSION 5.8 ;\n"
+        f"MACRO {name}\n"
+        f"  CLASS {cell_class or listing['class']} ;\n"
+        "  ORIGIN 0 0 ;\n"
+        f"  SIZE {width:.3f} BY {height:.3f} ;\n"
+        "  SYMMETRY X Y ;\n"
+        f"  SITE {RULE_DATA['site']['name']} ;\n"
+        f"END {name}\n"
+        "END LIBRARY\n")
+
+
+def run_readback(tmp_path, listing, gds_extra=(), lef_size=None, tops=()):
+    listing_path = tmp_path / "cell.json"
+    gds_path = tmp_path / "cell.gds"
+    lef_path = tmp_path / "cell.lef"
+    listing_path.write_text(json.dumps(listing, indent=1))
+    write_gds(listing, gds_path, gds_extra, tops)
+    write_lef(listing, lef_path, lef_size)
+    return run_paths(listing_path, gds_path, lef_path)
+
+
+def run_paths(listing_path, gds_path, lef_path, rules=RULES):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "--rules", str(rules), "--gds", str(gds_path),
+         "--listing", str(listing_path), "--lef", str(lef_path)],
+        capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def assert_fails(result, phrase):
+    assert result.returncode == 1, result.stdout
+    assert phrase in result.stdout
+    assert not result.stdout.strip().endswith(": pass")
+
+
+def assert_passes(result, cell):
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip().splitlines()[-1] == f"readback {cell}: pass"
+
+
+# ===========================================================================
+# Listing edits
+# ===========================================================================
+def move(listing, layer, old, new):
+    hits = [shape for shape in listing["shapes"] if shape["layer"] == layer and shape["rect"] == old]
+    assert len(hits) == 1, f"baseline has no single {layer} {old}"
+    hits[0]["rect"] = new
+    return listing
+
+
+def add(listing, layer, rect, net=""):
+    listing["shapes"].append({"layer": layer, "rect": rect, "net": net})
+    return listing
+
+
+def drop_label(listing, text):
+    kept = [label for label in listing["labels"] if label["text"] != text]
+    assert len(kept) == len(listing["labels"]) - 1
+    listing["labels"] = kept
+    return listing
+
+
+def split_band(listing, left, right, top):
+    """Replaces the pSD band of the upper half by three pieces around a window."""
+    width, height = listing["width_nm"], listing["height_nm"]
+    well_edge = rule_nm("template", "well_edge")
+    listing["shapes"] = [shape for shape in listing["shapes"]
+                         if not (shape["layer"] == "pSD" and shape["rect"][1] >= well_edge)]
+    for rect in ([0, well_edge, left, height], [right, well_edge, width, height], [left, top, right, height]):
+        add(listing, "pSD", rect)
+    return listing
+
+
+def core_pin_on_track_1(listing):
+    pitch = rule_nm("site", "track_pitch")
+    move(listing, "Metal1", [615, 1115, 825, 1405], [615, pitch - 145, 825, pitch + 145])
+    for label in listing["labels"]:
+        if label["text"] == "A":
+            label["y"] = pitch
+    return listing
+
+
+def window_side_short(side):
+    def edit(listing):
+        width = listing["width_nm"]
+        keep = rule_nm("taps", "window_side") - 5
+        left, right = (keep, width - keep - 5) if side == "left" else (keep + 5, width - keep)
+        return split_band(listing, left, right, listing["height_nm"] - rule_nm("taps", "window_top"))
+    return edit
+
+
+def nwell_short(listing):
+    overhang = rule_nm("template", "nwell_overhang")
+    well_edge = rule_nm("template", "well_edge")
+    width, height = listing["width_nm"], listing["height_nm"]
+    return move(listing, "NWell", [-overhang, well_edge, width + overhang, height + overhang],
+                [-overhang, well_edge, width + overhang - 5, height + overhang])
+
+
+def rail_short(net):
+    def edit(listing):
+        half = rule_nm("template", "rail_width") // 2
+        centre = 0 if net == "VSS" else listing["height_nm"]
+        width = listing["width_nm"]
+        return move(listing, "Metal1", [0, centre - half, width, centre + half],
+                    [0, centre - half, width - 5, centre + half])
+    return edit
+
+
+def psd_past_outline(listing):
+    well_edge = rule_nm("template", "well_edge")
+    width, height = listing["width_nm"], listing["height_nm"]
+    return move(listing, "pSD", [0, well_edge, width, height], [0, well_edge, width + 5, height])
+
+
+def remove_activ(rect):
+    def edit(listing):
+        listing["shapes"] = [shape for shape in listing["shapes"]
+                             if not (shape["layer"] == "Activ" and shape["rect"] == rect)]
+        return listing
+    return edit
+
+
+# ===========================================================================
+# Baselines
+# ===========================================================================
+@pytest.mark.parametrize("name, cell", [("core", "JU_CASE_INV"), ("tap", "JU_CASE_TAP"),
+                                        ("spacer", "JU_CASE_FILL1")])
+def test_baseline_passes(tmp_path, name, cell):
+    assert_passes(run_readback(tmp_path, baseline(name)), cell)
+
+
+def test_listing_with_its_own_pin_shapes_passes(tmp_path):
+    listing = baseline("core")
+    ports = {port["name"] for port in listing["ports"]}
+    for shape in list(listing["shapes"]):
+        if shape["layer"] == "Metal1" and shape["net"] in ports:
+            add(listing, "Metal1_pin", shape["rect"], shape["net"])
+    assert_passes(run_readback(tmp_path, listing), "JU_CASE_INV")
+
+
+def test_listing_pin_shape_off_its_net_fails(tmp_path):
+    listing = baseline("core")
+    ports = {port["name"] for port in listing["ports"]}
+    for shape in list(listing["shapes"]):
+        if shape["layer"] == "Metal1" and shape["net"] in ports:
+            add(listing, "Metal1_pin", shape["rect"], shape["net"])
+    add(listing, "Metal1_pin", [280, 1150, 440, 1370], "A")
+    assert_fails(run_readback(tmp_path, listing), "listing Metal1_pin differs from the Metal1 "
+                                                  "of its ports, first at (0.280, 1.150)-(0.440, 1.370) um")
+
+
+# ===========================================================================
+# Limits, each applied to the listing and the GDS alike
+# ===========================================================================
+@pytest.mark.parametrize("top, passes", [(2850, True), (2860, False)])
+def test_gate_poly_top(tmp_path, top, passes):
+    listing = move(baseline("core"), "GatPoly", [655, 120, 785, 2820], [655, 120, 785, top])
+    result = run_readback(tmp_path, listing)
+    if passes:
+        assert_passes(result, "JU_CASE_INV")
+    else:
+        assert_fails(result, "GatPoly past the poly edge at (0.655, 2.850)-(0.785, 2.860) um")
+
+
+# Other-net Metal1 beside the landing of pin A, near and far in both orders.
+@pytest.mark.parametrize("gap, passes", [(180, True), (175, False)])
+@pytest.mark.parametrize("near_first", [True, False])
+def test_landing_space_to_other_metal(tmp_path, gap, passes, near_first):
+    near = [615 - gap - 160, 1150, 615 - gap, 1370]
+    far = [95, 1150, 255, 1370]
+    listing = baseline("core")
+    for rect in ([near, far] if near_first else [far, near]):
+        add(listing, "Metal1", rect, "n1")
+    result = run_readback(tmp_path, listing)
+    if passes:
+        assert_passes(result, "JU_CASE_INV")
+    else:
+        assert_fails(result, "pin A has no Via1 landing")
+        assert "lies closer than 0.180 um to other Metal1 (0.280, 1.150)-(0.440, 1.370) um" in result.stdout
+
+
+# Faults drawn into the listing and its GDS alike
+FAULTS = [
+    ("nwell overhang short", "core", nwell_short,
+     "NWell differs from (-0.240, 1.470)-(1.680, 3.180) um, first at (1.675, 1.470)-(1.680, 3.180) um"),
+    ("pSD past outline", "core", psd_past_outline,
+     "pSD outside the cell outline at (1.440, 1.470)-(1.445, 2.940) um"),
+    ("pin only on track 1", "core", core_pin_on_track_1,
+     "pin A has no Via1 landing on a Metal2 track and tracks 2 to 5"),
+    ("pSD window in core", "core", lambda listing: split_band(listing, 400, 1040, 2630),
+     "pSD window outside a WELLTAP cell"),
+    ("pSD window in spacer", "spacer", lambda listing: split_band(listing, 100, 380, 2630),
+     "pSD window outside a WELLTAP cell"),
+    ("tap window left short", "tap", window_side_short("left"), "0.395 um of band at the left"),
+    ("tap window right short", "tap", window_side_short("right"), "0.395 um of band at the right"),
+    ("tap window top short", "tap", lambda listing: split_band(listing, 400, 1040, 2635),
+     "0.305 um of band above it"),
+    ("VSS rail short", "core", rail_short("VSS"), "VSS rail (0.000, -0.150)-(1.440, 0.150) um not covered"),
+    ("VDD rail short", "core", rail_short("VDD"), "VDD rail (0.000, 2.790)-(1.440, 3.090) um not covered"),
+    ("label missing", "core", lambda listing: drop_label(listing, "Y"), "no Metal1 label for port Y"),
+    ("off grid", "core", lambda listing: move(listing, "Metal1", [355, 0, 515, 650], [355, 0, 517, 650]),
+     "GDS Metal1 point (0.517, 0.650) um is off the 0.005 um grid"),
+    ("shape on Metal2", "core", lambda listing: add(listing, "Metal2", [1095, 1535, 1305, 1825], "Y"),
+     "shapes on Metal2, which a cell must not use"),
+    ("NMOS Activ above its band", "core",
+     lambda listing: move(listing, "Activ", [285, 300, 1235, 740], [285, 300, 1235, 1045]),
+     "NMOS Activ outside its band"),
+    ("PMOS Activ at the side", "core",
+     lambda listing: move(listing, "Activ", [285, 1960, 1235, 2640], [175, 1960, 1235, 2640]),
+     "PMOS Activ outside its band"),
+    ("Activ past the edge", "tap",
+     lambda listing: move(listing, "Activ", [570, 300, 870, 1040], [100, 300, 870, 1040]),
+     "Activ past the diffusion edge"),
+    ("Metal1 past the edge", "core",
+     lambda listing: move(listing, "Metal1", [1005, 1535, 1305, 1825], [1005, 1535, 1355, 1825]),
+     "Metal1 past the metal edge"),
+    ("tap without NWell tie", "tap", remove_activ([570, 1710, 870, 2600]), "no N+ Activ in NWell"),
+    ("tap without substrate tie", "tap", remove_activ([570, 300, 870, 1040]), "no P+ Activ outside NWell"),
+    ("substrate pSD too low", "tap",
+     lambda listing: move(listing, "pSD", [540, 270, 900, 1070], [540, 150, 900, 1070]),
+     "substrate tie pSD too close to the cell edge"),
+    ("substrate pSD too high", "tap",
+     lambda listing: move(listing, "pSD", [540, 270, 900, 1070], [540, 270, 900, 1165]),
+     "substrate tie pSD too close to the cell edge or above its limit"),
+    ("pSD below the well edge in core", "core", lambda listing: add(listing, "pSD", [285, 300, 1235, 740]),
+     "pSD below the well edge in a non-tap cell"),
+    ("Activ in spacer", "spacer", lambda listing: add(listing, "Activ", [150, 300, 330, 740]),
+     "SPACER cell holds Activ"),
+]
+
+
+@pytest.mark.parametrize("name, fault, phrase", [(case[1], case[2], case[3]) for case in FAULTS],
+                         ids=[case[0] for case in FAULTS])
+def test_fault_in_listing_and_gds_fails(tmp_path, name, fault, phrase):
+    assert_fails(run_readback(tmp_path, fault(baseline(name))), phrase)
+
+
+def test_substrate_pSD_at_its_limits_passes(tmp_path):
+    inset, top = rule_nm("taps", "substrate_inset"), rule_nm("taps", "substrate_top")
+    listing = baseline("tap")
+    move(listing, "pSD", [540, 270, 900, 1070], [inset, inset, listing["width_nm"] - inset, top])
+    assert_passes(run_readback(tmp_path, listing), "JU_CASE_TAP")
+
+
+def test_lef_size_off_by_5nm_fails(tmp_path):
+    listing = baseline("core")
+    result = run_readback(tmp_path, listing, lef_size=(1.445, 2.94))
+    assert_fails(result, "LEF SIZE 1.445 BY 2.94, boundary 1.440 BY 2.940")
+
+
+def test_lef_class_other_than_listing_fails(inputs):
+    listing = baseline("core")
+    write_lef(listing, inputs["lef"], cell_class="CORE SPACER")
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]),
+                 "LEF CLASS CORE SPACER, listing class CORE")
+
+
+def test_shape_only_in_gds_fails(tmp_path):
+    extra = [{"layer": "Metal1", "rect": [100, 1000, 260, 1100], "net": ""}]
+    result = run_readback(tmp_path, baseline("core"), gds_extra=extra)
+    assert_fails(result, "Metal1 in GDS, not in listing, at (0.100, 1.000)-(0.260, 1.100) um")
+
+
+def test_listing_only_shape_fails(tmp_path):
+    listing = baseline("core")
+    listing_path = tmp_path / "cell.json"
+    write_gds(listing, tmp_path / "cell.gds")
+    write_lef(listing, tmp_path / "cell.lef")
+    add(listing, "Cont", [1005, 1600, 1165, 1760], "Y")
+    listing_path.write_text(json.dumps(listing))
+    result = run_paths(listing_path, tmp_path / "cell.gds", tmp_path / "cell.lef")
+    assert_fails(result, "Cont in listing, not in GDS, at (1.005, 1.600)-(1.165, 1.760) um")
+
+
+# ===========================================================================
+# Missing and garbled inputs
+# ===========================================================================
+@pytest.fixture
+def inputs(tmp_path):
+    listing = baseline("core")
+    paths = {"listing": tmp_path / "cell.json", "gds": tmp_path / "cell.gds", "lef": tmp_path / "cell.lef"}
+    paths["listing"].write_text(json.dumps(listing))
+    write_gds(listing, paths["gds"])
+    write_lef(listing, paths["lef"])
+    return paths
+
+
+def test_missing_gds_fails(inputs):
+    inputs["gds"].unlink()
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "no such GDS")
+
+
+def test_random_bytes_gds_fails(inputs):
+    inputs["gds"].write_bytes(random.Random(3).randbytes(4096))
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "not a GDS stream")
+
+
+def test_truncated_gds_fails(inputs):
+    data = inputs["gds"].read_bytes()
+    inputs["gds"].write_bytes(data[:len(data) // 2] + random.Random(5).randbytes(64))
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "unreadable GDS")
+
+
+def test_garbled_listing_fails(inputs):
+    text = inputs["listing"].read_text()
+    inputs["listing"].write_text(text[:len(text) // 2])
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "garbled JSON listing")
+
+
+def test_listing_with_unknown_layer_fails(inputs):
+    listing = add(baseline("core"), "Metal9", [0, 0, 100, 100])
+    inputs["listing"].write_text(json.dumps(listing))
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]),
+                 "layer Metal9 is not in the rule file")
+
+
+def test_missing_listing_fails(inputs):
+    inputs["listing"].unlink()
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "no such listing")
+
+
+def test_missing_lef_fails(inputs):
+    inputs["lef"].unlink()
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "no such LEF")
+
+
+def test_lef_without_macro_fails(inputs):
+    inputs["lef"].write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "LEF has no MACRO JU_CASE_INV")
+
+
+def test_lef_without_size_fails(inputs):
+    text = "".join(line for line in inputs["lef"].read_text().splitlines(True) if "SIZE" not in line)
+    inputs["lef"].write_text(text)
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "MACRO JU_CASE_INV has no SIZE")
+
+
+def test_missing_rule_file_fails(inputs, tmp_path):
+    result = run_paths(inputs["listing"], inputs["gds"], inputs["lef"], rules=tmp_path / "none.toml")
+    assert_fails(result, "no such rule file")
+
+
+def test_two_top_cells_fail(tmp_path):
+    result = run_readback(tmp_path, baseline("core"), tops=["JU_STRAY"])
+    assert_fails(result, "has 2 top cells")
+
+
+def test_gds_without_cells_fails(inputs):
+    layout = kdb.Layout()
+    layout.dbu = RULE_DATA["units"]["dbu_um"]
+    layout.write(str(inputs["gds"]))
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "has 0 top cells (none)")
+
+
+def test_top_cell_named_otherwise_fails(inputs):
+    listing = baseline("core")
+    listing["cell"] = "JU_OTHER"
+    write_gds(listing, inputs["gds"])
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]),
+                 "top cell JU_OTHER, listing names JU_CASE_INV")

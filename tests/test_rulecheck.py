@@ -1,0 +1,250 @@
+# ---------------------------------------------------------------------------
+# test_rulecheck.py : formulas and bounds of the rule file
+# ---------------------------------------------------------------------------
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "rulecheck.py"
+RULES = ROOT / "rules" / "jutick.toml"
+CASES = ROOT / "tests" / "cases" / "rulecheck"
+
+spec = importlib.util.spec_from_file_location("rulecheck", SCRIPT)
+rulecheck = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(rulecheck)
+
+REAL = rulecheck.load(RULES)
+
+
+# ===========================================================================
+# Helpers
+# ===========================================================================
+def run(path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def copy_rules(tmp_path, old=None, new=None, extra=""):
+    """The real rule file with one text replaced and more tables appended."""
+    text = RULES.read_text()
+    if old is not None:
+        assert text.count(old) == 1, f"rule file no longer holds {old!r} once"
+        text = text.replace(old, new)
+    path = tmp_path / "jutick.toml"
+    path.write_text(text + extra)
+    return path
+
+
+def probe(*entries):
+    return "\n[probe]\n" + "".join(f"{key} = {{ {body} }}\n" for key, body in entries)
+
+
+def failed_line(result, key):
+    lines = [line for line in result.stdout.splitlines() if line.startswith("FAIL") and key in line]
+    assert lines, f"no failure line for {key}"
+    return lines[0]
+
+
+def assert_fails(result, key, phrase):
+    assert result.returncode == 1, result.stdout
+    assert phrase in failed_line(result, key)
+
+
+def assert_passes(result):
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "FAIL" not in result.stdout
+
+
+# ===========================================================================
+# The real rule file
+# ===========================================================================
+def test_real_rule_file_passes():
+    result = run(RULES)
+    assert_passes(result)
+    assert result.stdout.strip().splitlines()[-1].endswith("numbers pass")
+
+
+@pytest.mark.parametrize("key", rulecheck.derived_keys(REAL))
+def test_derived_numbers_recomputed_from_their_rule_inputs(key):
+    stated = rulecheck.lookup(REAL, key)
+    recomputed = rulecheck.recompute(REAL, key)
+    print(f"{key:<32} {recomputed:.6g}   stated {stated:.6g}")
+    assert abs(recomputed - stated) <= 1e-9
+
+
+# ===========================================================================
+# Derived values and names
+# ===========================================================================
+def test_derived_value_5nm_off_fails(tmp_path):
+    path = copy_rules(tmp_path, 'poly_edge         = { value = 0.09,', 'poly_edge         = { value = 0.095,')
+    assert_fails(run(path), "template.poly_edge", "value differs from formula 'Gat.b / 2' by 0.005")
+
+
+def test_formula_naming_unknown_rule_fails(tmp_path):
+    path = copy_rules(tmp_path, 'formula = "Gat.b / 2"', 'formula = "Gat.z / 2"')
+    assert_fails(run(path), "template.poly_edge", "unknown name Gat.z")
+
+
+def test_formula_that_does_not_parse_fails(tmp_path):
+    path = copy_rules(tmp_path, extra=probe(("broken", 'value = 0.1, formula = "Gat.b / * 2"')))
+    assert_fails(run(path), "probe.broken", "does not parse")
+
+
+@pytest.mark.parametrize("formula, phrase", [
+    ("__import__('os').getcwd()", "calls something other than"),
+    ("Gat.b ** 2", "uses the Pow operator"),
+    ("Gat.b % 0.1", "uses the Mod operator"),
+    ("+Gat.b", "uses the UAdd operator"),
+    ("Gat.b if 1 else 0", "uses IfExp"),
+    ("[Gat.b][0]", "uses Subscript"),
+    ("round(Gat.b)", "calls something other than"),
+    ("'0.18'", "uses the constant '0.18'"),
+    ("Gat.b in (0.18,)", "uses Compare"),
+])
+def test_disallowed_expression_fails(tmp_path, formula, phrase):
+    body = f'value = 0.18, formula = "{formula}"'
+    path = copy_rules(tmp_path, extra=probe(("unsafe", body)))
+    assert_fails(run(path), "probe.unsafe", phrase)
+
+
+@pytest.mark.parametrize("body, phrase", [
+    ('value = 0.18, formula = "Gat.b", basis = "the gate space"', "has both formula and basis"),
+    ("value = 0.18", "has neither formula nor basis"),
+    ('formula = "Gat.b"', "missing value"),
+    ('value = 0.18, basis = ""', "basis is not a written reason"),
+    ('value = 0.18, formula = "Gat.b", rounding = "up"', "unknown field rounding"),
+    ('value = 0.18, formula = "site.name"', "site.name is not a number"),
+])
+def test_malformed_number_table_fails(tmp_path, body, phrase):
+    path = copy_rules(tmp_path, extra=probe(("malformed", body)))
+    assert_fails(run(path), "probe.malformed", phrase)
+
+
+@pytest.mark.parametrize("key, old, new", [
+    ("template.poly_edge", 'poly_edge         = { value = 0.09, formula = "Gat.b / 2" }', "poly_edge = 0.09"),
+    ("pitch.contact_end", 'contact_end            = { value = 0.15,  formula = "Cnt.a / 2 + Cnt.c" }',
+     "contact_end = 0.15"),
+    ("taps.tie_width", 'tie_width        = { value = 0.30, formula = "Cnt.a + 2 * Cnt.c" }', "tie_width = 0.30"),
+    ("site.width", 'width    = { value = 0.48, basis = "the Metal2 pitch of the kit\'s technology LEF" }',
+     "width = 0.48"),
+])
+def test_bare_template_number_fails(tmp_path, key, old, new):
+    result = run(copy_rules(tmp_path, old, new))
+    assert result.returncode == 1
+    assert f"{key}: bare number without formula or basis" in result.stdout
+
+
+def test_bare_track_count_must_be_an_integer(tmp_path):
+    path = copy_rules(tmp_path, "track_last        = 6", "track_last        = 6.0")
+    result = run(path)
+    assert result.returncode == 1
+    assert "template.track_last: bare number without formula or basis" in result.stdout
+
+
+def test_formula_cycle_fails_in_recompute(tmp_path):
+    path = copy_rules(tmp_path, extra=probe(("first", 'value = 1, formula = "probe.second"'),
+                                            ("second", 'value = 1, formula = "probe.first"')))
+    with pytest.raises(rulecheck.RuleFileError, match="formula cycle"):
+        rulecheck.recompute(rulecheck.load(path), "probe.first")
+
+
+# ===========================================================================
+# Missing and garbled files
+# ===========================================================================
+def test_garbled_toml_fails():
+    result = run(CASES / "garbled.toml")
+    assert result.returncode == 1
+    assert "garbled TOML" in result.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path / "none.toml")
+    assert result.returncode == 1
+    assert "no such rule file" in result.stdout
+
+
+# ===========================================================================
+# Bounds
+# ===========================================================================
+@pytest.mark.parametrize("value, passes", [("0.31", True), ("0.305", False)])
+def test_at_least_bound(tmp_path, value, passes):
+    old = "window_side      = { value = 0.40,"
+    path = copy_rules(tmp_path, old, old.replace("0.40", value))
+    result = run(path)
+    if passes:
+        assert_passes(result)
+    else:
+        assert_fails(result, "taps.window_side", "at_least 'pSD.a' = 0.31 broken")
+
+
+# M1.a + M1.b is 0.33999999999999997 in binary.
+@pytest.mark.parametrize("value, passes", [("0.34", True), ("0.335", False)])
+def test_at_least_bound_met_by_a_sum(tmp_path, value, passes):
+    body = f'value = {value}, basis = "a chosen pitch", at_least = "M1.a + M1.b"'
+    result = run(copy_rules(tmp_path, extra=probe(("pitch", body))))
+    if passes:
+        assert_passes(result)
+    else:
+        assert_fails(result, "probe.pitch", "at_least 'M1.a + M1.b' = 0.34 broken")
+
+
+@pytest.mark.parametrize("value, passes", [("0.34", True), ("0.345", False)])
+def test_at_most_bound(tmp_path, value, passes):
+    body = f'value = {value}, basis = "a chosen pitch", at_most = "M1.a + M1.b"'
+    result = run(copy_rules(tmp_path, extra=probe(("pitch", body))))
+    if passes:
+        assert_passes(result)
+    else:
+        assert_fails(result, "probe.pitch", "at_most 'M1.a + M1.b' = 0.34 broken")
+
+
+# ===========================================================================
+# Functions
+# ===========================================================================
+# Gat.a = 0.13 and Gat.b = 0.18 are given in both orders.
+@pytest.mark.parametrize("formula, value, passes", [
+    ("min(Gat.a, Gat.b)", "0.13", True),
+    ("min(Gat.b, Gat.a)", "0.13", True),
+    ("min(Gat.a, Gat.b)", "0.18", False),
+    ("min(Gat.b, Gat.a)", "0.18", False),
+    ("max(Gat.a, Gat.b)", "0.18", True),
+    ("max(Gat.b, Gat.a)", "0.18", True),
+    ("max(Gat.a, Gat.b)", "0.13", False),
+    ("max(Gat.b, Gat.a)", "0.13", False),
+])
+def test_min_and_max_pick(tmp_path, formula, value, passes):
+    result = run(copy_rules(tmp_path, extra=probe(("picked", f'value = {value}, formula = "{formula}"'))))
+    if passes:
+        assert_passes(result)
+    else:
+        assert_fails(result, "probe.picked", "value differs from formula")
+
+
+@pytest.mark.parametrize("formula, value", [
+    ("floor_to(0.955, site.width)", "0.48"),
+    ("floor_to(0.96, site.width)", "0.96"),
+    ("floor_to(0.3, 0.1)", "0.3"),
+    ("ceil_to(0.965, site.width)", "1.44"),
+    ("ceil_to(0.96, site.width)", "0.96"),
+    ("ceil(3 * 0.1 / 0.1)", "3"),
+    ("floor(0.3 / 0.1)", "3"),
+    ("ceil(1.01)", "2"),
+    ("floor(2.99)", "2"),
+])
+def test_rounding_functions(tmp_path, formula, value):
+    result = run(copy_rules(tmp_path, extra=probe(("rounded", f'value = {value}, formula = "{formula}"'))))
+    assert_passes(result)
+
+
+@pytest.mark.parametrize("formula, value", [
+    ("floor_to(0.955, site.width)", "0.96"),
+    ("floor_to(0.96, site.width)", "0.48"),
+])
+def test_floor_to_wrong_step_fails(tmp_path, formula, value):
+    result = run(copy_rules(tmp_path, extra=probe(("rounded", f'value = {value}, formula = "{formula}"'))))
+    assert_fails(result, "probe.rounded", "value differs from formula")

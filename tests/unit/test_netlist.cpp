@@ -1,0 +1,152 @@
+// ---------------------------------------------------------------------------
+// test_netlist.cpp : unit tests of the SPICE subcircuit reader
+// ---------------------------------------------------------------------------
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "netlist.h"
+#include "rules.h"
+
+using namespace jutick;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinAbs;
+
+namespace {
+
+const std::string cases = JUTICK_ROOT "/tests/cases/netlist/";
+
+const Rules& rules()
+{
+    static const Rules loaded = Rules::load(JUTICK_ROOT "/rules/jutick.toml");
+    return loaded;
+}
+
+}  // namespace
+
+TEST_CASE("netlist: correct inverter", "[netlist]")
+{
+    const Subckt cell = read_subckt(cases + "inv.spice", "JU_INV_X1", rules());
+    CHECK(cell.name == "JU_INV_X1");
+    CHECK(cell.ports == std::vector<std::string>{"A", "Y", "VDD", "VSS"});
+    REQUIRE(cell.devices.size() == 2);
+
+    const Device& n = cell.devices[0];
+    CHECK(n.name == "XMN1");
+    CHECK(n.model == "sg13_lv_nmos");
+    CHECK_FALSE(n.pmos);
+    CHECK(n.drain == "Y");
+    CHECK(n.gate == "A");
+    CHECK(n.source == "VSS");
+    CHECK(n.bulk == "VSS");
+    CHECK_THAT(n.w_um, WithinAbs(0.30, 1e-12));
+    CHECK_THAT(n.l_um, WithinAbs(0.13, 1e-12));
+
+    const Device& p = cell.devices[1];
+    CHECK(p.name == "XMP1");
+    CHECK(p.pmos);
+    CHECK(p.bulk == "VDD");
+    CHECK_THAT(p.w_um, WithinAbs(0.45, 1e-12));
+}
+
+TEST_CASE("netlist: continuation lines, comments and SI suffixes", "[netlist]")
+{
+    const Subckt cell = read_subckt(cases + "continuation.spice", "JU_NAND2_X1", rules());
+    CHECK(cell.ports == std::vector<std::string>{"A", "B", "Y", "VDD", "VSS"});
+    REQUIRE(cell.devices.size() == 4);
+
+    const std::vector<std::string> names = {"MN1", "MN2", "mP1", "XMP2"};
+    const std::vector<bool> pmos = {false, false, true, true};
+    const std::vector<double> widths = {0.5, 0.5, 0.45, 0.45};
+    for (std::size_t i = 0; i < names.size(); ++i) {
+        CHECK(cell.devices[i].name == names[i]);
+        CHECK(cell.devices[i].pmos == pmos[i]);
+        CHECK(cell.devices[i].w_um == widths[i]);
+        CHECK(cell.devices[i].l_um == 0.13);
+    }
+    CHECK(cell.devices[1].drain == "N1");
+
+    const Subckt buffer = read_subckt(cases + "continuation.spice", "JU_BUF_X1", rules());
+    CHECK(buffer.devices.size() == 1);
+}
+
+TEST_CASE("netlist: garbled subcircuits fail with line and fault", "[netlist]")
+{
+    const std::string path = cases + "garbled.spice";
+    auto read = [&](const std::string& name) { return read_subckt(path, name, rules()); };
+
+    REQUIRE_THROWS_AS(read("SHORT_LINE"), NetlistError);
+    REQUIRE_THROWS_WITH(read("SHORT_LINE"), ContainsSubstring(path + ":5: garbled device line"));
+    REQUIRE_THROWS_WITH(read("NO_EQUALS"),
+                        ContainsSubstring(path + ":9: garbled parameter w of XMN1"));
+    REQUIRE_THROWS_WITH(read("BAD_NUMBER"),
+                        ContainsSubstring(path + ":13: bad number 0.3q for w of XMN1"));
+    REQUIRE_THROWS_WITH(read("PARAMS_LINE"),
+                        ContainsSubstring(path + ":16: parameters on the .subckt line"));
+    REQUIRE_THROWS_WITH(read("DUPLICATE_INSTANCE"),
+                        ContainsSubstring(path + ":22: duplicate instance name XMN1"));
+    REQUIRE_THROWS_WITH(read("DUPLICATE_PORT"), ContainsSubstring(path + ":25: duplicate port A"));
+    REQUIRE_THROWS_WITH(read("UNKNOWN_PARAMETER"),
+                        ContainsSubstring(path + ":30: unknown parameter nf of XMN1"));
+    REQUIRE_THROWS_WITH(read("NO_LENGTH"), ContainsSubstring(path + ":34: XMN1 has no l"));
+    REQUIRE_THROWS_WITH(read("RESISTOR"), ContainsSubstring(path + ":38: unsupported line R1"));
+    REQUIRE_THROWS_WITH(read("TWO_MULTIPLIERS"),
+                        ContainsSubstring(path + ":46: m=2 of XMN1 is not supported"));
+}
+
+TEST_CASE("netlist: garbled text outside a subcircuit fails", "[netlist]")
+{
+    const std::string text = "* title\n"
+                             "stray words\n"
+                             ".subckt JU_INV_X1 A Y VDD VSS\n"
+                             ".ends\n";
+    REQUIRE_THROWS_WITH(parse_subckt(text, "memory.spice", "JU_INV_X1", rules()),
+                        ContainsSubstring("memory.spice:2: unexpected line outside a subcircuit"));
+
+    const std::string nested = ".subckt A X\n.subckt B Y\n.ends\n.ends\n";
+    REQUIRE_THROWS_WITH(parse_subckt(nested, "memory.spice", "A", rules()),
+                        ContainsSubstring("memory.spice:2: nested .subckt"));
+
+    const std::string dangling = "+ w=1u\n.subckt A X\n.ends\n";
+    REQUIRE_THROWS_WITH(parse_subckt("* title\n" + dangling, "memory.spice", "A", rules()),
+                        ContainsSubstring("memory.spice:2: continuation line"));
+}
+
+TEST_CASE("netlist: unknown device model fails", "[netlist]")
+{
+    const std::string path = cases + "unknown_model.spice";
+    REQUIRE_THROWS_AS(read_subckt(path, "JU_INV_X1", rules()), NetlistError);
+    REQUIRE_THROWS_WITH(read_subckt(path, "JU_INV_X1", rules()),
+                        ContainsSubstring(path + ":5: unknown device model nokit_nmos of XMN1"));
+}
+
+TEST_CASE("netlist: missing subcircuit fails", "[netlist]")
+{
+    const std::string path = cases + "inv.spice";
+    REQUIRE_THROWS_AS(read_subckt(path, "JU_NOR2_X1", rules()), NetlistError);
+    REQUIRE_THROWS_WITH(read_subckt(path, "JU_NOR2_X1", rules()),
+                        ContainsSubstring(path + ": no subcircuit JU_NOR2_X1"));
+}
+
+TEST_CASE("netlist: missing .ends fails", "[netlist]")
+{
+    const std::string path = cases + "missing_ends.spice";
+    REQUIRE_THROWS_AS(read_subckt(path, "JU_INV_X1", rules()), NetlistError);
+    REQUIRE_THROWS_WITH(read_subckt(path, "JU_INV_X1", rules()),
+                        ContainsSubstring(path + ":4: subcircuit JU_INV_X1 has no .ends"));
+}
+
+TEST_CASE("netlist: ng=2 refused", "[netlist]")
+{
+    const std::string path = cases + "garbled.spice";
+    REQUIRE_THROWS_AS(read_subckt(path, "TWO_FINGERS", rules()), NetlistError);
+    REQUIRE_THROWS_WITH(read_subckt(path, "TWO_FINGERS", rules()),
+                        ContainsSubstring(path + ":42: ng=2 of XMN1 is not supported, only 1"));
+}
+
+TEST_CASE("netlist: missing file fails", "[netlist]")
+{
+    const std::string path = cases + "nokit.spice";
+    REQUIRE_THROWS_WITH(read_subckt(path, "JU_INV_X1", rules()),
+                        ContainsSubstring(path + ": cannot read the netlist"));
+}
