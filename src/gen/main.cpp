@@ -10,16 +10,12 @@
 
 #include <nlohmann/json.hpp>
 
-#include "frame.h"
+#include "build.h"
 #include "gds.h"
-#include "geometry.h"
 #include "lef.h"
 #include "listing.h"
 #include "netlist.h"
-#include "place.h"
-#include "route.h"
 #include "rules.h"
-#include "solver.h"
 
 namespace fs = std::filesystem;
 using namespace jutick;
@@ -35,30 +31,6 @@ void write_text(const fs::path& path, const std::string& text) {
     out << text;
     if (!out)
         throw std::runtime_error("cannot write " + path.string());
-}
-
-struct Attempt {
-    std::string stage;
-    int columns;
-    std::string answer;
-    long long rlimit_count;
-    double seconds;
-    std::string problem;
-};
-
-SolverAnswer solve(const std::string& cell, const fs::path& problem_path, const Problem& problem,
-                   const std::string& z3, const std::string& stage, int columns, std::vector<Attempt>& attempts) {
-    write_text(problem_path, problem.text);
-    SolverRun run{cell, problem_path.string(), z3, problem.symbols};
-    SolverAnswer answer = run_solver(run);
-    fs::path model_path = problem_path;
-    model_path.replace_extension(".model");
-    write_text(model_path, answer.output);
-    attempts.push_back({stage, columns, answer.sat ? "sat" : "unsat", answer.rlimit_count, answer.seconds,
-                        problem_path.string()});
-    std::cout << cell << ": " << stage << " at " << columns << " columns: " << (answer.sat ? "sat" : "unsat")
-              << ", rlimit " << answer.rlimit_count << ", " << answer.seconds << " s\n";
-    return answer;
 }
 
 int make_cell(const std::map<std::string, std::string>& options) {
@@ -86,42 +58,13 @@ int make_cell(const std::map<std::string, std::string>& options) {
     fs::create_directories(out / "gds");
     fs::create_directories(out / "lef");
 
+    BuiltCell built = build_cell(cell, cls, rules, options.count("--z3") ? options.at("--z3") : "", work.string());
+    const CellLayout& layout = built.layout;
     nlohmann::ordered_json report;
     report["cell"] = name;
-    std::vector<Attempt> attempts;
-    CellLayout layout;
-
-    if (cls != CellClass::Core) {
-        layout = draw_template_cell(cell, cls, rules);
-    } else {
-        if (!options.count("--z3"))
-            throw std::runtime_error(std::string("missing --z3\n") + usage);
-        const std::string z3 = options.at("--z3");
-        const int bound = diffusion_bound(cell);
-        const int tried = static_cast<int>(rules.integer("solver.widths_tried"));
-        report["diffusion_bound"] = bound;
-        bool done = false;
-        for (int columns = bound; columns < bound + tried && !done; ++columns) {
-            std::string stem = std::to_string(columns);
-            Problem place = placement_problem(cell, columns, rules);
-            SolverAnswer placed = solve(name, work / ("place-" + stem + ".smt2"), place, z3, "placement", columns, attempts);
-            if (!placed.sat)
-                continue;
-            Placement placement = read_placement(cell, columns, placed);
-            Frame frame = make_frame(cell, placement, rules);
-            RoutingProblem route = routing_problem(cell, frame, rules);
-            SolverAnswer routed =
-                solve(name, work / ("route-" + stem + ".smt2"), route.problem, z3, "routing", columns, attempts);
-            if (!routed.sat)
-                continue;
-            Routing routing = read_routing(cell, frame, route, routed);
-            layout = draw_cell(cell, frame, routing, rules);
-            report["columns"] = columns;
-            done = true;
-        }
-        if (!done)
-            throw std::runtime_error(name + ": no layout in " + std::to_string(tried) + " widths from " +
-                                     std::to_string(bound) + " columns");
+    if (cls == CellClass::Core) {
+        report["diffusion_bound"] = built.bound;
+        report["columns"] = built.columns;
     }
 
     write_listing((work / "shapes.json").string(), layout);
@@ -135,10 +78,10 @@ int make_cell(const std::map<std::string, std::string>& options) {
     report["height_um"] = layout.height / 1000.0;
     report["area_um2"] = static_cast<double>(layout.width) * static_cast<double>(layout.height) / 1e6;
     report["solver"] = nlohmann::ordered_json::array();
-    for (const Attempt& attempt : attempts)
+    for (const Attempt& attempt : built.attempts)
         report["solver"].push_back({{"stage", attempt.stage},
                                     {"columns", attempt.columns},
-                                    {"answer", attempt.answer},
+                                    {"answer", attempt.sat ? "sat" : "unsat"},
                                     {"rlimit_count", attempt.rlimit_count},
                                     {"seconds", attempt.seconds},
                                     {"problem", attempt.problem}});
