@@ -1,3 +1,4 @@
+# written by jutick-gen from rules/jutick.toml; rebuilt by make, copied by make views
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

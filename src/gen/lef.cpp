@@ -23,6 +23,7 @@ constexpr const char* kPinLayer = "Metal1";
 // which sets the database units, and the kit's own standard-cell LEF
 // carries none either.
 const char* const kPreamble =
+    "# written by jutick-gen from rules/jutick.toml; rebuilt by make, copied by make views\n"
     "VERSION 5.8 ;\n"
     "BUSBITCHARS \"[]\" ;\n"
     "DIVIDERCHAR \"/\" ;\n"

@@ -99,7 +99,8 @@ TEST_CASE("lef: header, PIN and OBS blocks of a small cell", "[lef]") {
     write_lef(path, small_cell(), project_rules());
     std::string text = read_text(path);
 
-    CHECK(text.rfind("VERSION 5.8 ;\n"
+    CHECK(text.rfind("# written by jutick-gen from rules/jutick.toml; rebuilt by make, copied by make views\n"
+                     "VERSION 5.8 ;\n"
                      "BUSBITCHARS \"[]\" ;\n"
                      "DIVIDERCHAR \"/\" ;\n"
                      "\n"
@@ -220,6 +221,7 @@ TEST_CASE("lef: the site LEF", "[lef]") {
     Scratch scratch("site");
     write_site_lef(scratch.file("site.lef"), project_rules());
     CHECK(read_text(scratch.file("site.lef")) ==
+          "# written by jutick-gen from rules/jutick.toml; rebuilt by make, copied by make views\n"
           "VERSION 5.8 ;\n"
           "BUSBITCHARS \"[]\" ;\n"
           "DIVIDERCHAR \"/\" ;\n"

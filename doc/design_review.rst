@@ -1,0 +1,197 @@
+==========================
+juniper-tick design review
+==========================
+
+1. Findings of the architecture's review
+========================================
+
+The findings R1 to R17 of the design review of the juniper-tick
+architecture are kept below, each with the case that fails, its severity,
+the fix in the project and the test or run that covers it. A finding whose part is not built yet names the
+part that will cover it, and that part stands in ``signoff/pending``.
+Python tests are in ``tests/test_readback.py`` and
+``tests/test_rulecheck.py``, C++ tests are Catch2 cases of ``unit_tests``,
+and "sign-off" is ``signoff run signoff/jutick.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PMOS Activ up to 2.83 um puts its gate end past the top edge, where
+       the mirrored row's gates meet it.
+     - high
+     - PMOS Activ ends at ``template.pmos_activ_top`` (2.64); GatPoly stays
+       ``template.poly_edge`` inside the top and bottom edges.
+     - read-back case ``test_gate_poly_top`` (2.85 passes, 2.86 fails);
+       sign-off abutment of every pair in every flip, passed.
+   * - R2
+     - NWell and pSD clipped at the outline give NW.c of 0.27 at the top
+       and 0.105 at a row end.
+     - high
+     - NWell ``template.nwell_overhang`` past the sides and top; the pSD
+       band on the outline, PMOS Activ ``template.pmos_activ_side`` from
+       the sides.
+     - read-back cases "nwell overhang short" and "pSD past outline";
+       sign-off drc of every cell, passed. Row ends of a routed block:
+       core_fe, not built yet.
+   * - R3
+     - With pSD over the whole upper half, JU_TAP has no N+ NWell tie.
+     - high
+     - An N+ tie in a window of the band, closed along the top
+       (``taps.window_top``) and sides (``taps.window_side``); substrate pSD
+       inset ``taps.substrate_inset``; three sites.
+     - read-back check that a WELLTAP holds an N+ Activ in NWell and a P+
+       Activ outside it (cases "tap without NWell tie", "tap without
+       substrate tie"); sign-off drc and abutment of JU_TAP, passed. Ties
+       in a block's LVS: core_fe, not built yet.
+   * - R4
+     - tapcell's ``-distance`` taken as a pitch leaves 37 um from a row
+       start to its first tie.
+     - high
+     - ``taps.tapcell_distance`` derived from LU.a and LU.b, the tie's
+       offset and the Activ edge clearance (19.2 um).
+     - ``test_derived_numbers_recomputed_from_their_rule_inputs``. The
+       worst tie distance of a row placed by tapcell and the block's DRC:
+       not built yet (plan:part:tap_row_distance, core_fe).
+   * - R5
+     - FIXED delay-line cells placed by z3 land on taps.
+     - high
+     - The line carries its own taps in a slot of its period.
+     - not built yet: the delay line and its overlap test.
+   * - R6
+     - Gate pads at 1.26 and 1.68 leave 0.12 um of GatPoly space.
+     - high
+     - Upper contact row at ``template.contact_row_upper`` (1.74), PMOS
+       Activ from 1.96, both derived in the rule file.
+     - ``routing: both gate-contact rows hold pads of two nets in one
+       column`` (pads drawn exactly Gat.b apart); sign-off drc of the
+       flip-flops when they are drawn.
+   * - R7
+     - A gate contact on the gate column beside the output strap leaves
+       0.095 um of Metal1 space, and the model is as satisfiable as the
+       legal one.
+     - high
+     - Spacing clauses from the shapes each grid choice would draw: two
+       nets' shapes closer than the layer's space are never both drawn.
+     - ``routing: a gate contact on the gate column beside the output
+       strap is refused``, ``routing: Metal1 of two nets on neighbouring
+       columns may not overlap in y``, ``routing: a gate pad blocks the
+       gates of other nets beside it``, ``routing: gate contacts in
+       neighbouring columns of one row keep Cnt.b``, ``routing: a Via1
+       landing keeps other nets' Metal1 away``; sign-off drc of every cell,
+       passed.
+   * - R8
+     - A Via1 pad on track 1 is 0.165 um from the VSS rail.
+     - medium
+     - Pins land on tracks ``template.pin_track_first`` to
+       ``template.pin_track_last`` (2 to 5), derived from the rail and the
+       landing size.
+     - read-back case "pin only on track 1"; the routed block's DRC:
+       core_fe, not built yet.
+   * - R9
+     - A contact widened for a device under 0.30 um comes 0.04 um from
+       the gate.
+     - medium
+     - ``pitch.contact_to_gate_narrow`` (0.285) wherever the Activ at a
+       contact column is taller than the device beside it.
+     - ``narrow device: its contact sits Gat.d of widened Activ from the
+       gate`` (a 0.19 um NMOS); ``narrow device: its columns take the
+       wider contact-to-gate distance``; sign-off drc of JU_DFF_STD_X1
+       when it is drawn.
+   * - R10
+     - jutick_fe needs cells that are not drawn yet, and gaps leave NWell
+       islands.
+     - medium
+     - JU_FILL1 with the template; a core block of the central cells first.
+     - JU_FILL1 passes sign-off drc, abutment, lvs and lef. The routed
+       core block: core_fe, not built yet.
+   * - R11
+     - Dummy stage 0 drives no sampler, so stage 1 runs 5% fast.
+     - medium
+     - Both dummies in the z3 problem, a 33rd sampler on dummy 0.
+     - not built yet: the delay line.
+   * - R12
+     - A sampler inside its setup window shows a long clock-to-Q.
+     - medium
+     - Clock-to-Q measured with every D settled.
+     - not built yet: the delay line's spread run.
+   * - R13
+     - NMOS switches of the DCO load stop near VDD - Vtn, so the hand
+       check misses a factor of 2.
+     - medium
+     - Transmission gates, capacitors in inversion, a hand value for each
+       edge.
+     - not built yet: JU_DCO_STG_X1.
+   * - R14
+     - The CI budget had no reserve.
+     - medium
+     - Every stage prints its time; measured times replace the estimate.
+     - ``.ci/run`` and ``make check`` print each stage's elapsed time.
+   * - R15
+     - The width search leaned on unsat proofs below the diffusion bound.
+     - low
+     - The search starts at ``diffusion_bound`` and steps only on unsat;
+       unknown stops the build.
+     - ``width search: starts at the bound and steps up on unsat``,
+       ``width search: an unknown answer stops the build instead of
+       stepping``, the solver runner's answer-table tests, and the fault
+       ``solver_unknown`` in sign-off, passed.
+   * - R16
+     - The tap's substrate pSD reaching the VSS edge is 0.27 um from the
+       mirrored row's NFET gates.
+     - medium
+     - NMOS Activ from ``template.nmos_activ_bottom`` (0.30); substrate
+       pSD from ``taps.substrate_inset``. Least area of Metal1, GatPoly and
+       Activ pieces is checked on the drawn cell, and the build stops below
+       it.
+     - sign-off abutment with JU_TAP in every flip, passed; read-back
+       cases "substrate pSD too low" and "too high"; ``least area`` tests.
+       A least-area clause in the routing problem is not built yet
+       (plan:part:least_area_clause).
+   * - R17
+     - A pSD overhang leaves slivers and corner contacts against the tap.
+     - high
+     - The pSD band covers exactly the outline; the tap keeps the band
+       along its sides and top.
+     - sign-off abutment, passed; read-back cases "pSD past outline" and
+       the tap window cases.
+
+2. Cases of the second review
+=============================
+
+Four cases were found by reading the architecture and the specification.
+Each held for the architecture as written, and each concerns a part that is not built yet. The rule of
+each is written into the specification, and the case stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - What fails
+     - Where it is held
+   * - 1
+     - STOP skew shifts the TDC's bin edges while both spreads of the
+       architecture read 0%; a skew of 10 ps gives bins of 50 and 70 ps.
+     - row ``tdc_bin_width`` and matched STOP branches in
+       ``tdc_matching``; plan:spec:tdc_bin_width.
+   * - 2
+     - A ported hardened flip-flop softer than STDFF passes every check.
+     - row ``qcrit_hardened`` (ratio of at least 1.2 at nodes 1 and 3);
+       plan:spec:qcrit_hardened.
+   * - 3
+     - Near lock the PFD's reset can clear both flip-flops before the
+       loaded outputs switch, a dead zone that no row sees.
+     - row ``pfd_near_lock``; plan:spec:pfd_near_lock.
+   * - 4
+     - Equal tap and stage lengths still allow 10 or 20 um of wire on a
+       stage's three-pin net.
+     - a third equality, sampler D to the next stage's input, in
+       ``tdc_matching``; plan:spec:tdc_matching.
