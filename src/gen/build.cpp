@@ -8,6 +8,7 @@
 #include <iostream>
 #include <stdexcept>
 
+#include "files.h"
 #include "frame.h"
 #include "geometry.h"
 #include "place.h"
@@ -21,20 +22,13 @@ namespace jutick {
 
 namespace {
 
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream out(path);
-    out << text;
-    if (!out)
-        throw std::runtime_error("cannot write " + path.string());
-}
-
 SolverAnswer solve(const std::string& cell, const fs::path& path, const Problem& problem, const std::string& z3,
                    const std::string& stage, int columns, std::vector<Attempt>& attempts) {
-    write_text(path, problem.text);
+    write_file((path).string(), problem.text);
     SolverAnswer answer = run_solver(SolverRun{cell, path.string(), z3, problem.symbols});
     fs::path model = path;
     model.replace_extension(".model");
-    write_text(model, answer.output);
+    write_file((model).string(), answer.output);
     attempts.push_back({stage, columns, answer.sat, answer.rlimit_count, answer.seconds, path.string()});
     std::cout << cell << ": " << stage << " at " << columns << " columns: " << (answer.sat ? "sat" : "unsat")
               << ", rlimit count " << answer.rlimit_count << ", " << answer.seconds << " s\n";

@@ -19,12 +19,9 @@ Coord grid_nm(double um, const std::string& what) {
     return nm;
 }
 
-namespace {
-
-// contact stack centred in [low, high]
 std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space) {
     Coord length = high - low;
-    int count = std::max<Coord>(1, (length + space) / (size + space));
+    int count = static_cast<int>(std::max<Coord>(1, (length + space) / (size + space)));
     Coord stack = count * size + (count - 1) * space;
     Coord start = low + ((length - stack) / 2) / 5 * 5;
     std::vector<Coord> result;
@@ -32,8 +29,6 @@ std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space)
         result.push_back(start + i * (size + space));
     return result;
 }
-
-}  // namespace
 
 Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& rules) {
     Frame frame;

@@ -41,6 +41,10 @@ struct Frame {
 
 Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& rules);
 
+// Lower edges of as many contacts as fit in [low, high], centred there
+// (one at the least), on the 5 nm grid.
+std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space);
+
 // nm from um on the 5 nm grid, or an error naming what was converted
 Coord grid_nm(double um, const std::string& what);
 

@@ -16,6 +16,7 @@
 #include <utility>
 #include <vector>
 
+#include "files.h"
 #include "rules.h"
 
 namespace jutick {
@@ -189,29 +190,6 @@ private:
     std::set<std::string> layers_;
 };
 
-// Every check runs while the stream is built in memory, and the file is
-// renamed into place only once it is complete, so an error leaves no file.
-void commit(const std::string& path, const std::vector<std::uint8_t>& bytes) {
-    std::string partial = path + ".part";
-    {
-        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
-        if (!out) throw std::runtime_error(path + ": cannot open " + partial + " for writing");
-        out.write(reinterpret_cast<const char*>(bytes.data()), static_cast<std::streamsize>(bytes.size()));
-        out.close();
-        if (!out) {
-            std::filesystem::remove(partial);
-            throw std::runtime_error(path + ": write to " + partial + " failed");
-        }
-    }
-
-    std::error_code error;
-    std::filesystem::rename(partial, path, error);
-    if (error) {
-        std::filesystem::remove(partial);
-        throw std::runtime_error(path + ": rename failed: " + error.message());
-    }
-}
-
 }  // namespace
 
 void write_gds(const std::string& path, const CellLayout& cell, const Rules& rules) {
@@ -274,7 +252,8 @@ void write_gds(const std::string& path, const CellLayout& cell, const Rules& rul
     stream.tag(kEndStr);
     stream.tag(kEndLib);
 
-    commit(path, stream.bytes());
+    const auto& bytes = stream.bytes();
+    write_file(path, std::string(bytes.begin(), bytes.end()));
 }
 
 }  // namespace jutick

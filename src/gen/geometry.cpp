@@ -295,13 +295,7 @@ CellLayout draw_template_cell(const Subckt& cell, CellClass cls, const Rules& ru
 
         auto tie_column = [&](Coord y0, Coord y1, Coord contact_low, Coord contact_high, const std::string& net) {
             d.add("Activ", {tie_left, y0, tie_left + tie, y1});
-            Coord length = contact_high - contact_low;
-            int count = static_cast<int>(std::max<Coord>(1, (length + space) / (cont + space)));
-            Coord stack = count * cont + (count - 1) * space;
-            Coord start = contact_low + (length - stack) / 2 / 5 * 5;
-            std::vector<Coord> ys;
-            for (int i = 0; i < count; ++i)
-                ys.push_back(start + i * (cont + space));
+            std::vector<Coord> ys = contact_stack(contact_low, contact_high, cont, space);
             draw_contacts(d, w / 2, ys, cont);
             Coord low = net == "VSS" ? -rail : ys.front() - endcap;
             Coord high = net == "VSS" ? ys.back() + cont + endcap : h + rail;

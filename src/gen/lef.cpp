@@ -11,6 +11,7 @@
 #include <string>
 #include <system_error>
 
+#include "files.h"
 #include "rules.h"
 
 namespace jutick {
@@ -66,29 +67,6 @@ void check_rect(const CellLayout& cell, const Shape& shape, std::size_t index, C
         if (value % grid != 0)
             throw std::runtime_error(what + " has coordinate " + std::to_string(value) +
                                      " nm, off the " + std::to_string(grid) + " nm grid");
-}
-
-// The text is complete before the file is opened, and it is renamed into
-// place only once written, so an error leaves no file.
-void commit(const std::string& path, const std::string& text) {
-    std::string partial = path + ".part";
-    {
-        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
-        if (!out) throw std::runtime_error(path + ": cannot open " + partial + " for writing");
-        out << text;
-        out.close();
-        if (!out) {
-            std::filesystem::remove(partial);
-            throw std::runtime_error(path + ": write to " + partial + " failed");
-        }
-    }
-
-    std::error_code error;
-    std::filesystem::rename(partial, path, error);
-    if (error) {
-        std::filesystem::remove(partial);
-        throw std::runtime_error(path + ": rename failed: " + error.message());
-    }
 }
 
 }  // namespace
@@ -166,7 +144,7 @@ void write_lef(const std::string& path, const CellLayout& cell, const Rules& rul
         << "\n"
         << "END LIBRARY\n";
 
-    commit(path, out.str());
+    write_file(path, out.str());
 }
 
 void write_site_lef(const std::string& path, const Rules& rules) {
@@ -195,7 +173,7 @@ void write_site_lef(const std::string& path, const Rules& rules) {
         << "\n"
         << "END LIBRARY\n";
 
-    commit(path, out.str());
+    write_file(path, out.str());
 }
 
 }  // namespace jutick

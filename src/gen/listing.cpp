@@ -8,6 +8,8 @@
 
 #include <nlohmann/json.hpp>
 
+#include "files.h"
+
 namespace jutick {
 
 std::string class_name(CellClass cls) {
@@ -39,10 +41,7 @@ void write_listing(const std::string& path, const CellLayout& cell) {
     for (const Label& label : cell.labels)
         doc["labels"].push_back({{"layer", label.layer}, {"text", label.text}, {"x", label.x}, {"y", label.y}});
 
-    std::ofstream out(path);
-    out << doc.dump(1) << "\n";
-    if (!out)
-        throw std::runtime_error("cannot write " + path);
+    write_file(path, doc.dump(1) + "\n");
 }
 
 }  // namespace jutick

@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include "build.h"
+#include "files.h"
 #include "gds.h"
 #include "lef.h"
 #include "listing.h"
@@ -25,13 +26,6 @@ namespace {
 const char* usage =
     "usage: jutick-gen cell --rules FILE --z3 BINARY --netlist FILE --cell NAME [--class core|welltap|spacer] --out DIR\n"
     "       jutick-gen site --rules FILE --out FILE\n";
-
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream out(path);
-    out << text;
-    if (!out)
-        throw std::runtime_error("cannot write " + path.string());
-}
 
 int make_cell(const std::map<std::string, std::string>& options) {
     for (const char* key : {"--rules", "--netlist", "--cell", "--out"})
@@ -85,7 +79,7 @@ int make_cell(const std::map<std::string, std::string>& options) {
                                     {"rlimit_count", attempt.rlimit_count},
                                     {"seconds", attempt.seconds},
                                     {"problem", attempt.problem}});
-    write_text(work / "report.json", report.dump(1) + "\n");
+    write_file((work / "report.json").string(), report.dump(1) + "\n");
     std::cout << name << ": " << report["sites"] << " sites, " << report["area_um2"] << " um2\n";
     return 0;
 }

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// gen_helpers.h : shared setup of the generator stage tests
+// gen_helpers.h : shared setup of the unit tests
 // ---------------------------------------------------------------------------
 #pragma once
 
@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <string>
+#include <system_error>
 #include <unistd.h>
 
 #include "netlist.h"
@@ -33,13 +34,25 @@ inline std::string pinned_z3() {
     return path;
 }
 
-// a fresh folder for one test's problem files
-inline std::string work_folder(const std::string& name) {
-    std::filesystem::path path = std::filesystem::temp_directory_path() /
-                                 ("jutick-test-" + std::to_string(getpid())) / name;
-    std::filesystem::remove_all(path);
-    std::filesystem::create_directories(path);
-    return path.string();
-}
+// fresh folder per test, removed afterwards
+struct Scratch {
+    std::filesystem::path folder;
+
+    explicit Scratch(const std::string& name) {
+        folder = std::filesystem::temp_directory_path() / ("jutick_test_" + std::to_string(::getpid())) / name;
+        std::filesystem::remove_all(folder);
+        std::filesystem::create_directories(folder);
+    }
+    ~Scratch() {
+        std::filesystem::remove_all(folder);
+        std::error_code busy;   // the run folder stays while other tests use it
+        std::filesystem::remove(folder.parent_path(), busy);
+    }
+    Scratch(const Scratch&) = delete;
+    Scratch& operator=(const Scratch&) = delete;
+
+    std::string path() const { return folder.string(); }
+    std::string file(const std::string& name) const { return (folder / name).string(); }
+};
 
 }  // namespace jutick_test

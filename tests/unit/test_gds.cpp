@@ -18,37 +18,16 @@
 #include <vector>
 
 #include "gds.h"
+#include "gen_helpers.h"
 #include "rules.h"
 
 using namespace jutick;
+using namespace jutick_test;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
 namespace fs = std::filesystem;
-
-const std::string kRoot = JUTICK_ROOT;
-
-Rules project_rules() { return Rules::load(kRoot + "/rules/jutick.toml"); }
-
-// fresh folder per test, removed afterwards
-struct Scratch {
-    fs::path folder;
-
-    explicit Scratch(const std::string& name) {
-        folder = fs::temp_directory_path() /
-                 ("jutick_gds_" + std::to_string(::getpid())) / name;
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-    }
-    ~Scratch() {
-        fs::remove_all(folder);
-        std::error_code busy;   // the run folder stays while other tests use it
-        fs::remove(folder.parent_path(), busy);
-    }
-
-    std::string file(const std::string& name) const { return (folder / name).string(); }
-};
 
 std::vector<std::uint8_t> read_bytes(const std::string& path) {
     std::ifstream in(path, std::ios::binary);
@@ -143,7 +122,7 @@ constexpr int kString   = 0x19;
 
 TEST_CASE("gds: a rebuild is byte-identical", "[gds]") {
     Scratch scratch("rebuild");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
     write_gds(scratch.file("first.gds"), small_cell(), rules);
     write_gds(scratch.file("second.gds"), small_cell(), rules);
 
@@ -155,7 +134,7 @@ TEST_CASE("gds: a rebuild is byte-identical", "[gds]") {
 
 TEST_CASE("gds: UNITS holds 1e-3 and 1e-9 as excess-64 reals", "[gds]") {
     Scratch scratch("units");
-    write_gds(scratch.file("cell.gds"), small_cell(), project_rules());
+    write_gds(scratch.file("cell.gds"), small_cell(), rule_file());
     auto records = walk(read_bytes(scratch.file("cell.gds")));
 
     REQUIRE(records.size() > 3);
@@ -171,7 +150,7 @@ TEST_CASE("gds: UNITS holds 1e-3 and 1e-9 as excess-64 reals", "[gds]") {
 
 TEST_CASE("gds: record walk of a small file", "[gds]") {
     Scratch scratch("walk");
-    write_gds(scratch.file("cell.gds"), small_cell(), project_rules());
+    write_gds(scratch.file("cell.gds"), small_cell(), rule_file());
     auto bytes = read_bytes(scratch.file("cell.gds"));
     auto records = walk(bytes);
 
@@ -253,11 +232,11 @@ TEST_CASE("gds: an odd-length cell name is padded with one NUL", "[gds]") {
     Scratch scratch("padding");
     CellLayout cell = small_cell();
     cell.name = "JU_TEST1";
-    write_gds(scratch.file("even.gds"), cell, project_rules());
+    write_gds(scratch.file("even.gds"), cell, rule_file());
     CHECK(walk(read_bytes(scratch.file("even.gds")))[5].text() == "JU_TEST1");
 
     cell.name = "JU_TEST12";
-    write_gds(scratch.file("odd.gds"), cell, project_rules());
+    write_gds(scratch.file("odd.gds"), cell, rule_file());
     auto name = walk(read_bytes(scratch.file("odd.gds")))[5];
     CHECK(name.length == 14);
     CHECK(name.text() == std::string("JU_TEST12\0", 10));
@@ -269,7 +248,7 @@ TEST_CASE("gds: a shape on an unknown layer throws and leaves no file", "[gds]")
     cell.shapes.push_back({"Metal9", {0, 0, 480, 480}, ""});
     std::string path = scratch.file("cell.gds");
 
-    REQUIRE_THROWS_WITH(write_gds(path, cell, project_rules()), ContainsSubstring("Metal9"));
+    REQUIRE_THROWS_WITH(write_gds(path, cell, rule_file()), ContainsSubstring("Metal9"));
     CHECK(fs::is_empty(scratch.folder));
 }
 
@@ -277,13 +256,13 @@ TEST_CASE("gds: a label on an unknown layer throws", "[gds]") {
     Scratch scratch("unknown_label_layer");
     CellLayout cell = small_cell();
     cell.labels.push_back({"Metal9_text", "A", 240, 1470});
-    REQUIRE_THROWS_WITH(write_gds(scratch.file("cell.gds"), cell, project_rules()),
+    REQUIRE_THROWS_WITH(write_gds(scratch.file("cell.gds"), cell, rule_file()),
                         ContainsSubstring("Metal9_text"));
 }
 
 TEST_CASE("gds: an off-grid coordinate throws", "[gds]") {
     Scratch scratch("grid");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
 
     CellLayout cell = small_cell();
     cell.shapes[2].rect.x1 = 376;
@@ -306,7 +285,7 @@ TEST_CASE("gds: an off-grid coordinate throws", "[gds]") {
 
 TEST_CASE("gds: a coordinate beyond 32 bits throws", "[gds]") {
     Scratch scratch("range");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
     CellLayout cell = small_cell();
 
     cell.shapes[2].rect.x1 = 2147483645;
@@ -322,7 +301,7 @@ TEST_CASE("gds: a coordinate beyond 32 bits throws", "[gds]") {
 
 TEST_CASE("gds: a degenerate rectangle throws", "[gds]") {
     Scratch scratch("degenerate");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
     const std::vector<Rect> bad = {
         {105, 300, 105, 1040},   // zero width
         {375, 300, 105, 1040},   // x reversed
@@ -341,7 +320,7 @@ TEST_CASE("gds: a degenerate rectangle throws", "[gds]") {
 
 TEST_CASE("gds: an empty cell name or label text throws", "[gds]") {
     Scratch scratch("names");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
 
     CellLayout cell = small_cell();
     cell.name.clear();
@@ -355,7 +334,7 @@ TEST_CASE("gds: an empty cell name or label text throws", "[gds]") {
 
 TEST_CASE("gds: a database unit other than 1 nm throws", "[gds]") {
     Scratch scratch("dbu");
-    Rules rules = Rules::load(kRoot + "/tests/cases/writers/coarse_dbu.toml");
+    Rules rules = Rules::load(root + "/tests/cases/writers/coarse_dbu.toml");
     REQUIRE_THROWS_WITH(write_gds(scratch.file("cell.gds"), small_cell(), rules),
                         ContainsSubstring("dbu_um"));
     CHECK(fs::is_empty(scratch.folder));
@@ -364,13 +343,13 @@ TEST_CASE("gds: a database unit other than 1 nm throws", "[gds]") {
 TEST_CASE("gds: a folder that does not exist throws", "[gds]") {
     Scratch scratch("no_folder");
     std::string path = scratch.file("missing/cell.gds");
-    REQUIRE_THROWS_WITH(write_gds(path, small_cell(), project_rules()), ContainsSubstring("cannot open"));
+    REQUIRE_THROWS_WITH(write_gds(path, small_cell(), rule_file()), ContainsSubstring("cannot open"));
     CHECK_FALSE(fs::exists(path));
 }
 
 TEST_CASE("gds: a new write replaces the old file whole", "[gds]") {
     Scratch scratch("replace");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
     std::string path = scratch.file("cell.gds");
 
     CellLayout cell = small_cell();
@@ -392,7 +371,7 @@ TEST_CASE("gds: KLayout reads the file", "[gds][klayout]") {
     Scratch scratch("klayout");
     std::string gds = scratch.file("cell.gds");
     std::string report = scratch.file("report.txt");
-    write_gds(gds, small_cell(), project_rules());
+    write_gds(gds, small_cell(), rule_file());
 
     // Double quotes only inside the script, because the shell gets it in single quotes.
     const std::string script =

@@ -31,7 +31,8 @@ bool overlaps(const Rect& a, const Rect& b) {
 TEST_CASE("narrow device: its contact sits Gat.d of widened Activ from the gate", "[geometry]") {
     Rules rules = rule_file();
     Subckt cell = case_cell("narrow_inverter.sp", "NARROW_INV", rules);
-    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), work_folder("narrow"));
+    Scratch scratch("narrow");
+    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
 
     // the contact landing is widened to a whole contact's Activ
     const Coord landing = rules.nm("pitch.narrow_width");

@@ -14,37 +14,16 @@
 #include <vector>
 
 #include "lef.h"
+#include "gen_helpers.h"
 #include "rules.h"
 
 using namespace jutick;
+using namespace jutick_test;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
 namespace fs = std::filesystem;
-
-const std::string kRoot = JUTICK_ROOT;
-
-Rules project_rules() { return Rules::load(kRoot + "/rules/jutick.toml"); }
-
-// fresh folder per test, removed afterwards
-struct Scratch {
-    fs::path folder;
-
-    explicit Scratch(const std::string& name) {
-        folder = fs::temp_directory_path() /
-                 ("jutick_lef_" + std::to_string(::getpid())) / name;
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-    }
-    ~Scratch() {
-        fs::remove_all(folder);
-        std::error_code busy;   // the run folder stays while other tests use it
-        fs::remove(folder.parent_path(), busy);
-    }
-
-    std::string file(const std::string& name) const { return (folder / name).string(); }
-};
 
 std::string read_text(const std::string& path) {
     std::ifstream in(path);
@@ -96,7 +75,7 @@ CellLayout small_cell() {
 TEST_CASE("lef: header, PIN and OBS blocks of a small cell", "[lef]") {
     Scratch scratch("blocks");
     std::string path = scratch.file("JU_TEST.lef");
-    write_lef(path, small_cell(), project_rules());
+    write_lef(path, small_cell(), rule_file());
     std::string text = read_text(path);
 
     CHECK(text.rfind("# written by jutick-gen from rules/jutick.toml; rebuilt by make, copied by make views\n"
@@ -171,7 +150,7 @@ TEST_CASE("lef: pins follow port order and skip other layers", "[lef]") {
     Scratch scratch("order");
     CellLayout cell = small_cell();
     std::swap(cell.ports[0], cell.ports[3]);
-    write_lef(scratch.file("cell.lef"), cell, project_rules());
+    write_lef(scratch.file("cell.lef"), cell, rule_file());
     std::string text = read_text(scratch.file("cell.lef"));
 
     auto vss = text.find("  PIN VSS");
@@ -192,7 +171,7 @@ TEST_CASE("lef: no OBS block without internal Metal1", "[lef]") {
     Scratch scratch("no_obs");
     CellLayout cell = small_cell();
     cell.shapes.erase(cell.shapes.begin() + 7);
-    write_lef(scratch.file("cell.lef"), cell, project_rules());
+    write_lef(scratch.file("cell.lef"), cell, rule_file());
     std::string text = read_text(scratch.file("cell.lef"));
     CHECK(text.find("OBS") == std::string::npos);
     CHECK(text.find("  END VSS\nEND JU_TEST\n\nEND LIBRARY\n") != std::string::npos);
@@ -200,7 +179,7 @@ TEST_CASE("lef: no OBS block without internal Metal1", "[lef]") {
 
 TEST_CASE("lef: class strings of the three cell classes", "[lef]") {
     Scratch scratch("classes");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
     const std::vector<std::pair<CellClass, std::string>> classes = {
         {CellClass::Core, "  CLASS CORE ;\n"},
         {CellClass::WellTap, "  CLASS CORE WELLTAP ;\n"},
@@ -219,7 +198,7 @@ TEST_CASE("lef: class strings of the three cell classes", "[lef]") {
 
 TEST_CASE("lef: the site LEF", "[lef]") {
     Scratch scratch("site");
-    write_site_lef(scratch.file("site.lef"), project_rules());
+    write_site_lef(scratch.file("site.lef"), rule_file());
     CHECK(read_text(scratch.file("site.lef")) ==
           "# written by jutick-gen from rules/jutick.toml; rebuilt by make, copied by make views\n"
           "VERSION 5.8 ;\n"
@@ -237,7 +216,7 @@ TEST_CASE("lef: the site LEF", "[lef]") {
 
 TEST_CASE("lef: a site symmetry that LEF does not know throws", "[lef]") {
     Scratch scratch("bad_symmetry");
-    Rules rules = Rules::load(kRoot + "/tests/cases/writers/bad_symmetry.toml");
+    Rules rules = Rules::load(root + "/tests/cases/writers/bad_symmetry.toml");
     REQUIRE_THROWS_WITH(write_site_lef(scratch.file("site.lef"), rules), ContainsSubstring("site.symmetry"));
     CHECK(fs::is_empty(scratch.folder));
 }
@@ -251,7 +230,7 @@ TEST_CASE("lef: nm to um text", "[lef]") {
         {"Metal1", {-1005, -20, 0, 1000}, "A"},
         {"Metal1", {-2000, -995, 30, 10}, "A"},
     };
-    write_lef(scratch.file("cell.lef"), cell, project_rules());
+    write_lef(scratch.file("cell.lef"), cell, rule_file());
     CHECK(block(read_text(scratch.file("cell.lef")), "      LAYER Metal1", "    END") ==
           "      LAYER Metal1 ;\n"
           "        RECT -0.15 1.155 0.005 12.345 ;\n"
@@ -262,7 +241,7 @@ TEST_CASE("lef: nm to um text", "[lef]") {
 
 TEST_CASE("lef: garbled ports throw and leave no file", "[lef]") {
     Scratch scratch("ports");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
     std::string path = scratch.file("cell.lef");
 
     CellLayout cell = small_cell();
@@ -286,7 +265,7 @@ TEST_CASE("lef: garbled ports throw and leave no file", "[lef]") {
 
 TEST_CASE("lef: a bad Metal1 rectangle or cell size throws", "[lef]") {
     Scratch scratch("rects");
-    Rules rules = project_rules();
+    Rules rules = rule_file();
     std::string path = scratch.file("cell.lef");
 
     const std::vector<Rect> degenerate = {
@@ -324,7 +303,7 @@ TEST_CASE("lef: a bad Metal1 rectangle or cell size throws", "[lef]") {
 TEST_CASE("lef: a folder that does not exist throws", "[lef]") {
     Scratch scratch("no_folder");
     std::string path = scratch.file("missing/cell.lef");
-    REQUIRE_THROWS_WITH(write_lef(path, small_cell(), project_rules()), ContainsSubstring("cannot open"));
-    REQUIRE_THROWS_WITH(write_site_lef(path, project_rules()), ContainsSubstring("cannot open"));
+    REQUIRE_THROWS_WITH(write_lef(path, small_cell(), rule_file()), ContainsSubstring("cannot open"));
+    REQUIRE_THROWS_WITH(write_site_lef(path, rule_file()), ContainsSubstring("cannot open"));
     CHECK_FALSE(fs::exists(path));
 }

@@ -42,7 +42,8 @@ namespace {
 
 SolverAnswer solve_placement(const Subckt& cell, int columns, const Rules& rules, const std::string& folder) {
     Problem problem = placement_problem(cell, columns, rules);
-    std::string path = work_folder(folder) + "/place.smt2";
+    Scratch scratch(folder);
+    std::string path = scratch.file("place.smt2");
     std::ofstream(path) << problem.text;
     return run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols});
 }
@@ -85,7 +86,8 @@ TEST_CASE("placement: the problem sets the rule file's resource limit and seeds"
 TEST_CASE("width search: starts at the bound and steps up on unsat", "[place][build]") {
     Rules rules = rule_file();
     Subckt cell = case_cell("split_gates.sp", "SPLIT_GATES", rules);
-    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), work_folder("search"));
+    Scratch scratch("search");
+    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
     REQUIRE(built.bound == 1);
     REQUIRE(built.attempts.size() >= 2);
     CHECK(built.attempts[0].stage == "placement");
@@ -96,7 +98,8 @@ TEST_CASE("width search: starts at the bound and steps up on unsat", "[place][bu
 }
 
 TEST_CASE("width search: an unknown answer stops the build instead of stepping", "[place][build]") {
-    std::string folder = work_folder("unknown");
+    Scratch scratch("unknown");
+    std::string folder = scratch.path();
     std::string text;
     {
         std::ifstream in(root + "/rules/jutick.toml");

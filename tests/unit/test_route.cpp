@@ -61,7 +61,8 @@ struct Case {
     SolverAnswer solve(const std::string& folder, const std::string& extra) const {
         std::string text = problem.problem.text;
         text.insert(text.find("(check-sat)"), extra + "\n");
-        std::string path = work_folder(folder) + "/route.smt2";
+        Scratch scratch(folder);
+        std::string path = scratch.file("route.smt2");
         std::ofstream(path) << text;
         return run_solver(SolverRun{cell.name, path, pinned_z3(), problem.problem.symbols});
     }

@@ -7,25 +7,16 @@
 #include <cstdlib>
 #include <unistd.h>
 
+#include "gen_helpers.h"
 #include "solver.h"
 
 using namespace jutick;
+using namespace jutick_test;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
 const std::string cases = JUTICK_ROOT "/tests/cases/solver/";
-
-// The pinned z3 comes from JUTICK_Z3, and a test fails without it.
-std::string pinned_z3()
-{
-    const char* path = std::getenv("JUTICK_Z3");
-    if (!path || !*path)
-        FAIL("JUTICK_Z3 must name the pinned z3 binary but is not set");
-    if (access(path, X_OK) != 0)
-        FAIL("JUTICK_Z3 = " << path << " is not an executable file");
-    return path;
-}
 
 SolverRun make_run(const std::string& problem, const std::vector<std::string>& symbols)
 {
