@@ -57,3 +57,30 @@ lvs, pex, lef, original, logic, spec, rebuilt and faults for the three
 cells, and ended SIGNOFF OPEN with liberty, arcs and routed pending. The
 flip-flops, the remaining cells, characterisation and the routed block
 are not built yet and stand in `signoff/pending`.
+
+## 4. Generator and CI figures
+
+The solver figures below come from `build/cells/JU_INV_X1/report.json` of
+`make` at commit 3c33d80. JU_TAP and JU_FILL1 are drawn from the template
+and need no solver.
+
+| Cell | Stage | Gate columns | Answer | z3 rlimit count | Wall time (s) |
+|---|---|---|---|---|---|
+| JU_INV_X1 | placement | 1 | sat | 138 | 0.03 |
+| JU_INV_X1 | routing | 1 | sat | 778,800 | 0.35 |
+
+The stage times below were printed by `.ci/run` on a fresh clone of commit
+3c33d80, held to two cores with `taskset -c 0,1` and run with an empty
+HOME. They replace the architecture's estimate for the stages built so
+far.
+
+| Stage | Time (s) |
+|---|---|
+| install (Debian packages present, Python environment) | 15 |
+| build (`jutick-gen`, unit tests, three cells) | 46 |
+| unit tests | 10 |
+| Python tests | 27 |
+| rule file | 0 |
+| central cells (read-back, byte-for-byte rebuild) | 1 |
+| signoff run, with the fault | 117 |
+| total | 216 |
