@@ -47,27 +47,28 @@ that derives it. The cells built so far are listed below.
 | JU_TAP | NWell and substrate ties | 3 | 4.234 | none | |
 | JU_FILL1 | wells and implants only | 1 | 1.411 | sg13g2_fill_1 | 1.814 |
 
-The areas were taken from `build/cells/NAME/report.json` of `make` at
-commit ef1587d. The kit areas are the SIZE of its LEF.
+The areas were taken from `build/cells/NAME/report.json` of the `.ci/run`
+of section 4. The kit areas are the SIZE of its LEF.
 
 ## 3. Status
 
-`signoff run signoff/jutick.toml` at commit ef1587d passed drc, abutment,
-lvs, pex, lef, original, logic, spec, rebuilt and faults for the three
-cells, and ended SIGNOFF OPEN with liberty, arcs and routed pending. The
+`signoff run signoff/jutick.toml` in the `.ci/run` of section 4 passed
+drc, abutment, lvs, pex, lef, original, logic, spec, rebuilt and faults
+for the three cells, and ended SIGNOFF OPEN with liberty, arcs and routed pending. The
 flip-flops, the remaining cells, characterisation and the routed block
 are not built yet and stand in `signoff/pending`.
 
 ## 4. Generator and CI figures
 
 The solver figures below come from `build/cells/JU_INV_X1/report.json` of
-`make` at commit 3c33d80. JU_TAP and JU_FILL1 are drawn from the template
-and need no solver.
+the `.ci/run` described next. The rlimit count is the same on every run;
+the wall time is only reported. JU_TAP and JU_FILL1 are drawn from the
+template and need no solver.
 
 | Cell | Stage | Gate columns | Answer | z3 rlimit count | Wall time (s) |
 |---|---|---|---|---|---|
-| JU_INV_X1 | placement | 1 | sat | 138 | 0.03 |
-| JU_INV_X1 | routing | 1 | sat | 778,800 | 0.35 |
+| JU_INV_X1 | placement | 1 | sat | 138 | 0.02 |
+| JU_INV_X1 | routing | 1 | sat | 778,800 | 0.30 |
 
 The stage times below were printed by `.ci/run` on a fresh clone of commit
 3c33d80, held to two cores with `taskset -c 0,1` and run with an empty
