@@ -54,9 +54,9 @@ of section 4. The kit areas are the SIZE of its LEF.
 
 `signoff run signoff/jutick.toml` in the `.ci/run` of section 4 passed
 drc, abutment, lvs, pex, lef, original, logic, spec, rebuilt and faults
-for the three cells, and ended SIGNOFF OPEN with liberty, arcs and routed pending. The
-flip-flops, the remaining cells, characterisation and the routed block
-are not built yet and stand in `signoff/pending`.
+for the three cells, and ended SIGNOFF OPEN with liberty, arcs and routed
+pending. The flip-flops, the remaining cells, characterisation and the
+routed block are not built yet and stand in `signoff/pending`.
 
 ## 4. Generator and CI figures
 
