@@ -4,7 +4,6 @@
 #include "build.h"
 
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <stdexcept>
 
@@ -24,11 +23,11 @@ namespace {
 
 SolverAnswer solve(const std::string& cell, const fs::path& path, const Problem& problem, const std::string& z3,
                    const std::string& stage, int columns, std::vector<Attempt>& attempts) {
-    write_file((path).string(), problem.text);
+    write_file(path.string(), problem.text);
     SolverAnswer answer = run_solver(SolverRun{cell, path.string(), z3, problem.symbols});
     fs::path model = path;
     model.replace_extension(".model");
-    write_file((model).string(), answer.output);
+    write_file(model.string(), answer.output);
     attempts.push_back({stage, columns, answer.sat, answer.rlimit_count, answer.seconds, path.string()});
     std::cout << cell << ": " << stage << " at " << columns << " columns: " << (answer.sat ? "sat" : "unsat")
               << ", rlimit count " << answer.rlimit_count << ", " << answer.seconds << " s\n";

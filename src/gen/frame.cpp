@@ -12,18 +12,19 @@
 
 namespace jutick {
 
-Coord grid_nm(double um, const std::string& what) {
+Coord grid_nm(double um, Coord grid, const std::string& what) {
     Coord nm = std::llround(um * 1000.0);
-    if (nm % 5 != 0 || std::fabs(um * 1000.0 - static_cast<double>(nm)) > 1e-6)
-        throw std::runtime_error(what + ": " + std::to_string(um) + " um is off the 5 nm grid");
+    if (nm % grid != 0 || std::fabs(um * 1000.0 - static_cast<double>(nm)) > 1e-6)
+        throw std::runtime_error(what + ": " + std::to_string(um) + " um is off the " + std::to_string(grid) +
+                                 " nm grid");
     return nm;
 }
 
-std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space) {
+std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space, Coord grid) {
     Coord length = high - low;
     int count = static_cast<int>(std::max<Coord>(1, (length + space) / (size + space)));
     Coord stack = count * size + (count - 1) * space;
-    Coord start = low + ((length - stack) / 2) / 5 * 5;
+    Coord start = low + (length - stack) / 2 / grid * grid;
     std::vector<Coord> result;
     for (int i = 0; i < count; ++i)
         result.push_back(start + i * (size + space));
@@ -35,6 +36,7 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
     frame.gates = placement.columns;
     frame.height = rules.nm("site.height");
     const int gates = placement.columns;
+    const Coord grid = rules.nm("units.grid_um");
 
     const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
     const Coord pmos_top = rules.nm("template.pmos_activ_top");
@@ -58,11 +60,12 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
         frame.device[row].assign(gates, -1);
         frame.terminal[row].assign(gates + 1, Terminal{});
     }
-    std::vector<Coord> device_width(cell.devices.size());
+    std::vector<Coord>& device_width = frame.device_width;
+    device_width.resize(cell.devices.size());
     for (size_t i = 0; i < cell.devices.size(); ++i) {
         const Device& device = cell.devices[i];
         int row = device.pmos ? Pmos : Nmos;
-        device_width[i] = grid_nm(device.w_um, cell.name + ": width of " + device.name);
+        device_width[i] = grid_nm(device.w_um, grid, cell.name + ": width of " + device.name);
         if (device_width[i] > row_max[row])
             throw std::runtime_error(cell.name + ": " + device.name + " is wider than one finger allows");
         int column = placement.column[i];
@@ -138,14 +141,14 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
     const Coord site = rules.nm("site.width");
     Coord used = x.back() + margin;
     frame.width = (used + site - 1) / site * site;
-    Coord shift = (frame.width - used) / 2 / 5 * 5;
+    Coord shift = (frame.width - used) / 2 / grid * grid;
     for (Coord& position : x)
         position += shift;
     frame.x = x;
 
     // Metal2 tracks, where pins take their Via1 landings
-    const Coord m2_offset = grid_nm(rules.um("site.tracks.Metal2.x_offset"), "Metal2 track offset");
-    const Coord m2_pitch = grid_nm(rules.um("site.tracks.Metal2.x_pitch"), "Metal2 track pitch");
+    const Coord m2_offset = rules.nm("site.tracks.Metal2.x_offset");
+    const Coord m2_pitch = rules.nm("site.tracks.Metal2.x_pitch");
     for (Coord track = m2_offset; track < frame.width; track += m2_pitch)
         frame.landing_x.push_back(track);
 
@@ -156,7 +159,7 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
                 continue;
             Coord bottom = row == Nmos ? nmos_bottom : pmos_top - terminal.activ_height;
             Coord top = bottom + terminal.activ_height;
-            terminal.contacts = contact_stack(bottom + cont_enclosure, top - cont_enclosure, cont, cont_space);
+            terminal.contacts = contact_stack(bottom + cont_enclosure, top - cont_enclosure, cont, cont_space, grid);
             Coord low = terminal.contacts.front() - endcap;
             Coord high = terminal.contacts.back() + cont + endcap;
             for (int t = 1; t <= 6; ++t) {

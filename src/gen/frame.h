@@ -33,6 +33,7 @@ struct Frame {
     Coord width = 0, height = 0;
     std::vector<Coord> x;                         // per routing column
     std::vector<int> device[2];                   // per gate column and row, -1 if empty
+    std::vector<Coord> device_width;              // per device, in netlist order
     std::vector<Terminal> terminal[2];            // per contact column and row
     std::vector<Coord> landing_x;                 // Metal2 tracks inside the cell
     std::vector<Coord> track_y;                   // 0 .. 7, the rails at 0 and 7
@@ -42,10 +43,10 @@ struct Frame {
 Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& rules);
 
 // Lower edges of as many contacts as fit in [low, high], centred there
-// (one at the least), on the 5 nm grid.
-std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space);
+// (one at the least), starting on the grid.
+std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space, Coord grid);
 
-// nm from um on the 5 nm grid, or an error naming what was converted
-Coord grid_nm(double um, const std::string& what);
+// nm from um on the grid, or an error naming what was converted
+Coord grid_nm(double um, Coord grid, const std::string& what);
 
 }  // namespace jutick

@@ -174,7 +174,7 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
             if (index < 0)
                 continue;
             const Device& device = cell.devices[index];
-            Coord width = grid_nm(device.w_um, device.name);
+            Coord width = frame.device_width[index];
             Coord y0 = row == Nmos ? nmos_bottom : pmos_top - width;
             d.add("Activ", {x[2 * k] - contact_end, y0, x[2 * k + 2] + contact_end, y0 + width});
             Coord xg = x[2 * k + 1];
@@ -295,7 +295,7 @@ CellLayout draw_template_cell(const Subckt& cell, CellClass cls, const Rules& ru
 
         auto tie_column = [&](Coord y0, Coord y1, Coord contact_low, Coord contact_high, const std::string& net) {
             d.add("Activ", {tie_left, y0, tie_left + tie, y1});
-            std::vector<Coord> ys = contact_stack(contact_low, contact_high, cont, space);
+            std::vector<Coord> ys = contact_stack(contact_low, contact_high, cont, space, rules.nm("units.grid_um"));
             draw_contacts(d, w / 2, ys, cont);
             Coord low = net == "VSS" ? -rail : ys.front() - endcap;
             Coord high = net == "VSS" ? ys.back() + cont + endcap : h + rail;

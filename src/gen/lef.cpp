@@ -3,13 +3,10 @@
 // ---------------------------------------------------------------------------
 #include "lef.h"
 
-#include <filesystem>
-#include <fstream>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
-#include <system_error>
 
 #include "files.h"
 #include "rules.h"

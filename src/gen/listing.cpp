@@ -3,9 +3,6 @@
 // ---------------------------------------------------------------------------
 #include "listing.h"
 
-#include <fstream>
-#include <stdexcept>
-
 #include <nlohmann/json.hpp>
 
 #include "files.h"

@@ -1,9 +1,7 @@
 // ---------------------------------------------------------------------------
 // main.cpp : jutick-gen command line
 // ---------------------------------------------------------------------------
-#include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <string>
@@ -52,6 +50,8 @@ int make_cell(const std::map<std::string, std::string>& options) {
     fs::create_directories(out / "gds");
     fs::create_directories(out / "lef");
 
+    if (cls == CellClass::Core && !options.count("--z3"))
+        throw std::runtime_error(std::string("missing --z3\n") + usage);
     BuiltCell built = build_cell(cell, cls, rules, options.count("--z3") ? options.at("--z3") : "", work.string());
     const CellLayout& layout = built.layout;
     nlohmann::ordered_json report;
