@@ -68,8 +68,8 @@ views: $(LEF)
 unit: $(GEN) $(VENV)/.done
 	cd build/gen && JUTICK_Z3=$(abspath $(Z3)) PYTHON_EXE=$(PYTHON_EXE) ctest --output-on-failure -j $(JOBS)
 
-pytest: $(VENV)/.done
-	$(PY) -m pytest -q -p no:cacheprovider tests
+pytest: $(GEN) $(VENV)/.done
+	JUTICK_Z3=$(abspath $(Z3)) $(PY) -m pytest -q -p no:cacheprovider tests
 
 readback: $(READBACK)
 

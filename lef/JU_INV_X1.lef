@@ -15,10 +15,10 @@ MACRO JU_INV_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.18 0.595 1.34 ;
-        RECT 0.385 1.18 0.545 1.34 ;
-        RECT 0.095 1.155 0.385 1.365 ;
-        RECT 0.24 1.18 0.545 1.34 ;
+        RECT 0.335 1.6 0.595 1.82 ;
+        RECT 0.385 1.6 0.545 1.76 ;
+        RECT 0.095 1.575 0.385 1.785 ;
+        RECT 0.24 1.6 0.545 1.76 ;
     END
   END A
   PIN Y
@@ -28,19 +28,33 @@ MACRO JU_INV_X1
       LAYER Metal1 ;
         RECT 0.895 0.34 1.055 0.92 ;
         RECT 0.895 2 1.055 2.6 ;
+        RECT 0.385 1.18 0.545 1.34 ;
+        RECT 0.64 1.18 0.8 1.34 ;
         RECT 0.895 0.34 1.055 0.5 ;
         RECT 0.895 0.76 1.055 0.92 ;
         RECT 0.895 1.18 1.055 1.34 ;
         RECT 0.895 1.6 1.055 1.76 ;
         RECT 0.895 2.02 1.055 2.18 ;
         RECT 0.895 2.44 1.055 2.6 ;
+        RECT 0.385 1.18 0.8 1.34 ;
+        RECT 0.64 1.18 1.055 1.34 ;
         RECT 0.895 0.34 1.055 0.92 ;
         RECT 0.895 0.76 1.055 1.34 ;
         RECT 0.895 1.18 1.055 1.76 ;
         RECT 0.895 1.6 1.055 2.18 ;
         RECT 0.895 2.02 1.055 2.6 ;
-        RECT 1.055 1.155 1.345 1.365 ;
-        RECT 0.895 1.18 1.2 1.34 ;
+        RECT 0.545 1.18 0.64 1.34 ;
+        RECT 0.545 1.18 0.64 1.34 ;
+        RECT 0.545 1.18 0.64 1.34 ;
+        RECT 0.545 1.18 0.64 1.34 ;
+        RECT 0.8 1.18 0.895 1.34 ;
+        RECT 0.8 1.18 0.895 1.34 ;
+        RECT 0.8 1.18 0.895 1.34 ;
+        RECT 0.8 1.18 0.895 1.34 ;
+        RECT 0.8 1.18 0.895 1.34 ;
+        RECT 0.8 1.18 0.895 1.34 ;
+        RECT 0.095 1.155 0.385 1.365 ;
+        RECT 0.24 1.18 0.545 1.34 ;
     END
   END Y
   PIN VDD

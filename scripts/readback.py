@@ -56,6 +56,9 @@ class Template:
         "substrate_top":     "taps.substrate_top",
     }
     HALVED = ("rail_width", "landing_long", "landing_short")
+    AREAS = {
+        "metal1_area":       "M1.d",
+    }
     COUNTS = {
         "pin_track_first": "template.pin_track_first",
         "pin_track_last":  "template.pin_track_last",
@@ -75,6 +78,8 @@ class Template:
             if count != int(count):
                 raise RuleFileError(f"{key} = {count} is not a whole track number")
             setattr(self, attribute, int(count))
+        for attribute, key in self.AREAS.items():
+            setattr(self, attribute, self.square_units(key, lookup(data, key)))
         self.layers = read_layers(data)
 
     def units(self, key, value):
@@ -83,8 +88,17 @@ class Template:
             raise RuleFileError(f"{key} = {value} is off the database unit")
         return round(scaled)
 
+    def square_units(self, key, value):
+        scaled = value / self.dbu ** 2
+        if abs(scaled - round(scaled)) > 1e-6:
+            raise RuleFileError(f"{key} = {value} um2 is off the square database unit")
+        return round(scaled)
+
     def um(self, units):
         return f"{units * self.dbu:.3f}"
+
+    def um2(self, units):
+        return f"{units * self.dbu ** 2:.6g}"
 
     def point(self, x, y):
         return f"({self.um(x)}, {self.um(y)})"
@@ -368,6 +382,7 @@ class Readback:
         self.check_landings()
         self.check_layer_use()
         self.check_ties()
+        self.check_metal1_area()
         return self.failures
 
     # ---- 1 top cell ---------------------------------------------------------
@@ -695,6 +710,20 @@ class Readback:
                 if not self.gds[name].is_empty():
                     where = self.rules.box(first_box(self.gds[name]))
                     self.fail("ties", f"SPACER cell holds {name} at {where}")
+
+    # ---- 14 Metal1 area -----------------------------------------------------
+    # Pieces that meet only at a corner are measured apart, as the generator
+    # does, so the merge keeps minimum coherence.
+    def check_metal1_area(self):
+        least = self.rules.metal1_area
+        pieces = sorted(self.gds["Metal1"].merged(True, 0).each(),
+                        key=lambda piece: (piece.bbox().bottom, piece.bbox().left))
+        for piece in pieces:
+            area = piece.area()
+            if area < least:
+                where = self.rules.box(piece.bbox())
+                self.fail("area", f"Metal1 piece {where} has {self.rules.um2(area)} um2, "
+                                  f"below M1.d {self.rules.um2(least)} um2")
 
 
 # ===========================================================================

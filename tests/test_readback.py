@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import json
 import random
+import re
 import subprocess
 import sys
 import tomllib
@@ -134,13 +135,17 @@ def split_band(listing, left, right, top):
     return listing
 
 
-def core_pin_on_track_1(listing):
-    pitch = rule_nm("site", "track_pitch")
-    move(listing, "Metal1", [615, 1115, 825, 1405], [615, pitch - 145, 825, pitch + 145])
-    for label in listing["labels"]:
-        if label["text"] == "A":
-            label["y"] = pitch
-    return listing
+def core_pin_on_track(track):
+    def edit(listing):
+        y = track * rule_nm("site", "track_pitch")
+        pads = [shape for shape in listing["shapes"] if shape["layer"] == "Metal1" and shape["net"] == "A"]
+        assert len(pads) == 1
+        pads[0]["rect"] = [615, y - 215, 825, y + 215]
+        for label in listing["labels"]:
+            if label["text"] == "A":
+                label["y"] = y
+        return listing
+    return edit
 
 
 def window_side_short(side):
@@ -230,8 +235,8 @@ def test_gate_poly_top(tmp_path, top, passes):
 @pytest.mark.parametrize("gap, passes", [(180, True), (175, False)])
 @pytest.mark.parametrize("near_first", [True, False])
 def test_landing_space_to_other_metal(tmp_path, gap, passes, near_first):
-    near = [615 - gap - 160, 1150, 615 - gap, 1370]
-    far = [95, 1150, 255, 1370]
+    near = [615 - gap - 160, 980, 615 - gap, 1545]
+    far = [95, 980, 255, 1545]
     listing = baseline("core")
     for rect in ([near, far] if near_first else [far, near]):
         add(listing, "Metal1", rect, "n1")
@@ -240,7 +245,15 @@ def test_landing_space_to_other_metal(tmp_path, gap, passes, near_first):
         assert_passes(result, "JU_CASE_INV")
     else:
         assert_fails(result, "pin A has no Via1 landing")
-        assert "lies closer than 0.180 um to other Metal1 (0.280, 1.150)-(0.440, 1.370) um" in result.stdout
+        assert "lies closer than 0.180 um to other Metal1 (0.280, 0.980)-(0.440, 1.545) um" in result.stdout
+
+
+# Track 6 lies too near the VDD rail for a landing, so only its absence
+# from the message shows that the track was never tried.
+def test_pin_only_on_track_6_fails(tmp_path):
+    result = run_readback(tmp_path, core_pin_on_track(6)(baseline("core")))
+    assert_fails(result, "FAIL  landing      pin A has no Via1 landing on a Metal2 track and tracks 2 to 5, "
+                         "Metal1 (0.615, 2.305)-(0.825, 2.735) um\n")
 
 
 # Faults drawn into the listing and its GDS alike
@@ -249,7 +262,7 @@ FAULTS = [
      "NWell differs from (-0.240, 1.470)-(1.680, 3.180) um, first at (1.675, 1.470)-(1.680, 3.180) um"),
     ("pSD past outline", "core", psd_past_outline,
      "pSD outside the cell outline at (1.440, 1.470)-(1.445, 2.940) um"),
-    ("pin only on track 1", "core", core_pin_on_track_1,
+    ("pin only on track 1", "core", core_pin_on_track(1),
      "pin A has no Via1 landing on a Metal2 track and tracks 2 to 5"),
     ("pSD window in core", "core", lambda listing: split_band(listing, 400, 1040, 2630),
      "pSD window outside a WELLTAP cell"),
@@ -325,6 +338,12 @@ def test_shape_only_in_gds_fails(tmp_path):
     assert_fails(result, "Metal1 in GDS, not in listing, at (0.100, 1.000)-(0.260, 1.100) um")
 
 
+def test_forbidden_layer_only_in_gds_fails(tmp_path):
+    extra = [{"layer": "Metal2", "rect": [1095, 1535, 1305, 1825], "net": ""}]
+    result = run_readback(tmp_path, baseline("core"), gds_extra=extra)
+    assert_fails(result, "FAIL  layer use    shapes on Metal2, which a cell must not use")
+
+
 def test_listing_only_shape_fails(tmp_path):
     listing = baseline("core")
     listing_path = tmp_path / "cell.json"
@@ -334,6 +353,63 @@ def test_listing_only_shape_fails(tmp_path):
     listing_path.write_text(json.dumps(listing))
     result = run_paths(listing_path, tmp_path / "cell.gds", tmp_path / "cell.lef")
     assert_fails(result, "Cont in listing, not in GDS, at (1.005, 1.600)-(1.165, 1.760) um")
+
+
+# Of several labels missing from the GDS the lowest is named, then the
+# leftmost, then the first by text.
+LABEL_ORDER = [
+    ("by height", [("M", "Metal1_text", 600, 1000), ("Z", "Metal1_text", 1200, 300),
+                   ("A", "Metal1_text", 100, 2000), ("K", "Metal1_text", 900, 2500)],
+     "label Z on Metal1_text at (1.200, 0.300) um"),
+    ("by x", [("A", "Metal1_text", 1200, 500), ("Z", "Metal1_text", 100, 500),
+              ("M", "Metal1_text", 600, 500)],
+     "label Z on Metal1_text at (0.100, 0.500) um"),
+    ("by text", [("D", "Metal1_pin", 300, 500), ("B", "Metal1_pin", 300, 500), ("F", "Metal1_pin", 300, 500),
+                 ("A", "Metal1_text", 300, 500), ("C", "Metal1_pin", 300, 500), ("E", "Metal1_pin", 300, 500)],
+     "label A on Metal1_text at (0.300, 0.500) um"),
+]
+
+
+@pytest.mark.parametrize("labels, phrase", [(case[1], case[2]) for case in LABEL_ORDER],
+                         ids=[case[0] for case in LABEL_ORDER])
+def test_first_of_several_listing_only_labels_named(inputs, labels, phrase):
+    listing = baseline("core")
+    for text, layer, x, y in labels:
+        listing["labels"].append({"layer": layer, "text": text, "x": x, "y": y})
+    inputs["listing"].write_text(json.dumps(listing))
+    result = run_paths(inputs["listing"], inputs["gds"], inputs["lef"])
+    assert_fails(result, f"FAIL  labels       {phrase} in listing, not in GDS\n")
+
+
+# ===========================================================================
+# Metal1 area
+# ===========================================================================
+# A free Metal1 piece beside the straps, drawn as rectangles from its lower
+# left corner, and the part of it that must be named with its area.
+AREA_CASES = [
+    ("just under M1.d", [[0, 0, 295, 305]], ([0, 0, 295, 305], "0.089975")),
+    ("exactly M1.d", [[0, 0, 300, 300]], None),
+    ("two halves of one piece", [[0, 0, 300, 150], [0, 150, 300, 300]], None),
+    ("halves meeting at a corner", [[0, 0, 150, 300], [150, 300, 300, 600]], ([0, 0, 150, 300], "0.045")),
+]
+
+
+@pytest.mark.parametrize("rects, small", [(case[1], case[2]) for case in AREA_CASES],
+                         ids=[case[0] for case in AREA_CASES])
+@pytest.mark.parametrize("name, cell, left", [("tap", "JU_CASE_TAP", 1000), ("spacer", "JU_CASE_FILL1", 90)])
+def test_metal1_piece_area(tmp_path, name, cell, left, rects, small):
+    bottom = 1000
+    listing = baseline(name)
+    for rect in rects:
+        add(listing, "Metal1", [left + rect[0], bottom + rect[1], left + rect[2], bottom + rect[3]])
+    result = run_readback(tmp_path, listing)
+    if small is None:
+        assert_passes(result, cell)
+        return
+    rect, area = small
+    corners = [(offset + coordinate) / 1000 for offset, coordinate in zip([left, bottom] * 2, rect)]
+    box = "({:.3f}, {:.3f})-({:.3f}, {:.3f}) um".format(*corners)
+    assert_fails(result, f"FAIL  area         Metal1 piece {box} has {area} um2, below M1.d 0.09 um2\n")
 
 
 # ===========================================================================
@@ -378,6 +454,25 @@ def test_listing_with_unknown_layer_fails(inputs):
                  "layer Metal9 is not in the rule file")
 
 
+@pytest.mark.parametrize("key", ["width_nm", "height_nm"])
+def test_listing_with_zero_size_fails(inputs, key):
+    listing = baseline("core")
+    listing[key] = 0
+    inputs["listing"].write_text(json.dumps(listing))
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]),
+                 "width_nm and height_nm must be positive")
+
+
+# JSON false equals 0 in Python, so the boundary would otherwise match the GDS.
+def test_listing_with_boolean_coordinate_fails(inputs):
+    listing = baseline("core")
+    assert listing["shapes"][0]["rect"] == [0, 0, 1440, 2940]
+    listing["shapes"][0]["rect"] = [False, False, 1440, 2940]
+    inputs["listing"].write_text(json.dumps(listing))
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]),
+                 "shapes[0]: rect is not four integers")
+
+
 def test_missing_listing_fails(inputs):
     inputs["listing"].unlink()
     assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "no such listing")
@@ -402,6 +497,28 @@ def test_lef_without_size_fails(inputs):
 def test_missing_rule_file_fails(inputs, tmp_path):
     result = run_paths(inputs["listing"], inputs["gds"], inputs["lef"], rules=tmp_path / "none.toml")
     assert_fails(result, "no such rule file")
+
+
+@pytest.mark.parametrize("entry, phrase", [
+    ("", "unknown name M1.d"),
+    ('"M1.d" = "0.09"', "M1.d is not a number"),
+    ('"M1.d" = 0.0900005', "M1.d = 0.0900005 um2 is off the square database unit"),
+])
+def test_rule_file_metal1_area_garbled_fails(inputs, tmp_path, entry, phrase):
+    rules, count = re.subn(r'^"M1\.d".*$', entry, RULES.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "rules.toml").write_text(rules)
+    result = run_paths(inputs["listing"], inputs["gds"], inputs["lef"], rules=tmp_path / "rules.toml")
+    assert_fails(result, f"readback: {phrase}")
+
+
+@pytest.mark.parametrize("pair", ["[19, 0.5]", '[19, "0"]', "[19, true]"])
+def test_rule_file_layer_pair_not_integers_fails(inputs, tmp_path, pair):
+    rules, count = re.subn(r"^Via1(\s*)= \[19, 0\]$", rf"Via1\1= {pair}", RULES.read_text(), flags=re.M)
+    assert count == 1
+    (tmp_path / "rules.toml").write_text(rules)
+    result = run_paths(inputs["listing"], inputs["gds"], inputs["lef"], rules=tmp_path / "rules.toml")
+    assert_fails(result, "layers.Via1 is not [layer, datatype]")
 
 
 def test_two_top_cells_fail(tmp_path):

@@ -16,10 +16,15 @@ class Rules;
 struct Attempt {
     std::string stage;        // placement or routing
     int columns = 0;
+    int placement = 0;        // attempt at this width, from 1
     bool sat = false;
     long long rlimit_count = 0;
     double seconds = 0;
     std::string problem;
+    size_t bytes = 0;         // problem text
+    size_t candidates = 0;    // routing only: shapes that may be drawn
+    size_t all_pairs = 0;     // routing only: same-layer pairs of them
+    size_t near_pairs = 0;    // routing only: pairs in the spacing table
 };
 
 struct BuiltCell {
@@ -30,8 +35,10 @@ struct BuiltCell {
 };
 
 // Tries widths from the diffusion bound upward, up to solver.widths_tried
-// of them, stepping only on unsat. Problem and model files go to `work`.
-// Any other answer throws SolverError, and no width routes throws.
+// of them. At each width a placement whose routing answers unsat is
+// excluded and placement is solved again, up to solver.placements_tried
+// times; a placement unsat steps the width. Problem and model files go to
+// `work`. Any other answer throws SolverError, and no width routes throws.
 BuiltCell build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3,
                      const std::string& work);
 

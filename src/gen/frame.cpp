@@ -116,6 +116,48 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
         }
     }
 
+    // Contacts and straps. A signal pad keeps M1.b from its row's rail; where
+    // the centred contact would bring it closer, the contact moves inward and
+    // the Activ under it grows to enclose it (a widened landing).
+    const Coord rail_clear = rules.nm("template.rail_width") / 2 + metal_space + endcap;
+    for (int row : {Nmos, Pmos}) {
+        const std::string rail_net = row == Nmos ? "VSS" : "VDD";
+        for (Terminal& terminal : frame.terminal[row]) {
+            if (!terminal.contacted)
+                continue;
+            Coord bottom = row == Nmos ? nmos_bottom : pmos_top - terminal.activ_height;
+            Coord top = bottom + terminal.activ_height;
+            terminal.contacts = contact_stack(bottom + cont_enclosure, top - cont_enclosure, cont, cont_space, grid);
+            if (terminal.net != rail_net) {
+                Coord shift = 0;
+                if (row == Nmos && terminal.contacts.front() < rail_clear)
+                    shift = rail_clear - terminal.contacts.front();
+                if (row == Pmos && terminal.contacts.back() + cont > frame.height - rail_clear)
+                    shift = frame.height - rail_clear - terminal.contacts.back() - cont;
+                for (Coord& y : terminal.contacts)
+                    y += shift;
+                if (row == Nmos)
+                    terminal.activ_height =
+                        std::max(terminal.activ_height, terminal.contacts.back() + cont + cont_enclosure - bottom);
+                else
+                    terminal.activ_height =
+                        std::max(terminal.activ_height, top - (terminal.contacts.front() - cont_enclosure));
+            }
+            Coord low = terminal.contacts.front() - endcap;
+            Coord high = terminal.contacts.back() + cont + endcap;
+            for (int t = 1; t <= 6; ++t) {
+                Coord line_low = frame.track_y[t] - half_line, line_high = frame.track_y[t] + half_line;
+                if (line_low < high + metal_space && line_high > low - metal_space)
+                    terminal.tracks.push_back(t);
+            }
+            for (int t : terminal.tracks) {
+                low = std::min(low, frame.track_y[t] - half_line);
+                high = std::max(high, frame.track_y[t] + half_line);
+            }
+            terminal.strap = Rect{-half_line, low, half_line, high};   // x is relative to the column
+        }
+    }
+
     // contact-to-gate distance, wider where Activ steps next to a gate
     const Coord normal_gap = rules.nm("pitch.contact_to_gate");
     const Coord narrow_gap = rules.nm("pitch.contact_to_gate_narrow");
@@ -152,28 +194,6 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
     for (Coord track = m2_offset; track < frame.width; track += m2_pitch)
         frame.landing_x.push_back(track);
 
-    // contacts and straps
-    for (int row : {Nmos, Pmos}) {
-        for (Terminal& terminal : frame.terminal[row]) {
-            if (!terminal.contacted)
-                continue;
-            Coord bottom = row == Nmos ? nmos_bottom : pmos_top - terminal.activ_height;
-            Coord top = bottom + terminal.activ_height;
-            terminal.contacts = contact_stack(bottom + cont_enclosure, top - cont_enclosure, cont, cont_space, grid);
-            Coord low = terminal.contacts.front() - endcap;
-            Coord high = terminal.contacts.back() + cont + endcap;
-            for (int t = 1; t <= 6; ++t) {
-                Coord line_low = frame.track_y[t] - half_line, line_high = frame.track_y[t] + half_line;
-                if (line_low < high + metal_space && line_high > low - metal_space)
-                    terminal.tracks.push_back(t);
-            }
-            for (int t : terminal.tracks) {
-                low = std::min(low, frame.track_y[t] - half_line);
-                high = std::max(high, frame.track_y[t] + half_line);
-            }
-            terminal.strap = Rect{-half_line, low, half_line, high};   // x is relative to the column
-        }
-    }
     return frame;
 }
 

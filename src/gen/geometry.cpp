@@ -6,9 +6,9 @@
 #include <algorithm>
 #include <functional>
 #include <map>
-#include <set>
 #include <stdexcept>
 
+#include "check.h"
 #include "rules.h"
 
 namespace jutick {
@@ -53,27 +53,12 @@ std::vector<Rect> small_pieces(const std::vector<Shape>& shapes, const std::stri
     for (size_t i = 0; i < rects.size(); ++i)
         pieces[find(static_cast<int>(i))].push_back(rects[i]);
 
-    // merged area by coordinate compression
     std::vector<Rect> small;
     for (const auto& [root, piece] : pieces) {
-        std::set<Coord> xs, ys;
-        for (const Rect& r : piece) {
-            xs.insert({r.x0, r.x1});
-            ys.insert({r.y0, r.y1});
-        }
-        std::vector<Coord> xv(xs.begin(), xs.end()), yv(ys.begin(), ys.end());
-        Coord area = 0;
         Rect box = piece.front();
-        for (size_t i = 0; i + 1 < xv.size(); ++i)
-            for (size_t k = 0; k + 1 < yv.size(); ++k)
-                for (const Rect& r : piece)
-                    if (r.x0 <= xv[i] && xv[i + 1] <= r.x1 && r.y0 <= yv[k] && yv[k + 1] <= r.y1) {
-                        area += (xv[i + 1] - xv[i]) * (yv[k + 1] - yv[k]);
-                        break;
-                    }
         for (const Rect& r : piece)
             box = Rect{std::min(box.x0, r.x0), std::min(box.y0, r.y0), std::max(box.x1, r.x1), std::max(box.y1, r.y1)};
-        if (area < least)
+        if (union_area(piece) < least)
             small.push_back(box);
     }
     return small;
@@ -120,6 +105,12 @@ void finish(Drawing& d, const Rules& rules, const std::map<std::string, std::pai
                 if (shape.net == port.name)
                     pins.push_back({"Metal1_pin", shape.rect, shape.net});
     cell.shapes.insert(cell.shapes.end(), pins.begin(), pins.end());
+
+    // spacing of the drawn shapes
+    std::vector<Conflict> conflicts = spacing_conflicts(cell.shapes, rules);
+    if (!conflicts.empty())
+        throw std::runtime_error(cell.name + ": drawn shapes too near, " + describe(conflicts.front()) + " (" +
+                                 std::to_string(conflicts.size()) + " in all)");
 
     // least areas of the drawn layers
     const std::pair<const char*, const char*> least[] = {{"Metal1", "M1.d"}, {"GatPoly", "Gat.e"}, {"Activ", "Act.d"}};

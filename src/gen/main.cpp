@@ -72,13 +72,22 @@ int make_cell(const std::map<std::string, std::string>& options) {
     report["height_um"] = layout.height / 1000.0;
     report["area_um2"] = static_cast<double>(layout.width) * static_cast<double>(layout.height) / 1e6;
     report["solver"] = nlohmann::ordered_json::array();
-    for (const Attempt& attempt : built.attempts)
-        report["solver"].push_back({{"stage", attempt.stage},
+    for (const Attempt& attempt : built.attempts) {
+        nlohmann::ordered_json call{{"stage", attempt.stage},
                                     {"columns", attempt.columns},
+                                    {"placement", attempt.placement},
                                     {"answer", attempt.sat ? "sat" : "unsat"},
                                     {"rlimit_count", attempt.rlimit_count},
                                     {"seconds", attempt.seconds},
-                                    {"problem", attempt.problem}});
+                                    {"problem", attempt.problem},
+                                    {"bytes", attempt.bytes}};
+        if (attempt.stage == "routing") {
+            call["candidates"] = attempt.candidates;
+            call["all_pairs"] = attempt.all_pairs;
+            call["near_pairs"] = attempt.near_pairs;
+        }
+        report["solver"].push_back(call);
+    }
     write_file((work / "report.json").string(), report.dump(1) + "\n");
     std::cout << name << ": " << report["sites"] << " sites, " << report["area_um2"] << " um2\n";
     return 0;

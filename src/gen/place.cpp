@@ -16,8 +16,47 @@ namespace jutick {
 
 namespace {
 
-std::string device_column(size_t index) { return "col_" + std::to_string(index); }
+std::string in_column(size_t index, int column) { return "p_" + std::to_string(index) + "_" + std::to_string(column); }
 std::string device_flip(size_t index) { return "flip_" + std::to_string(index); }
+std::string up_to(size_t index, int column) { return "a_" + std::to_string(index) + "_" + std::to_string(column); }
+std::string crossing(size_t net, int boundary) { return "x_" + std::to_string(net) + "_" + std::to_string(boundary); }
+
+bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
+
+// Literal for "net is on the device's left (or right) diffusion", from its
+// flip; "true" or "false" where the flip does not matter.
+std::string side_literal(const Device& device, size_t index, const std::string& net, bool left) {
+    bool source = device.source == net, drain = device.drain == net;
+    if (source && drain)
+        return "true";
+    if (!source && !drain)
+        return "false";
+    // left holds the source unless flipped
+    bool needs_flip = left ? drain : source;
+    return needs_flip ? device_flip(index) : "(not " + device_flip(index) + ")";
+}
+
+std::string conjunction(const std::vector<std::string>& terms) {
+    if (terms.empty())
+        return "true";
+    if (terms.size() == 1)
+        return terms.front();
+    std::string text = "(and";
+    for (const std::string& term : terms)
+        text += " " + term;
+    return text + ")";
+}
+
+std::string disjunction(const std::vector<std::string>& terms) {
+    if (terms.empty())
+        return "false";
+    if (terms.size() == 1)
+        return terms.front();
+    std::string text = "(or";
+    for (const std::string& term : terms)
+        text += " " + term;
+    return text + ")";
+}
 
 // Breaks one diffusion row needs: for each connected component of the graph
 // with nets as vertices and devices as edges, max(1, odd / 2) trails, and
@@ -64,48 +103,97 @@ int diffusion_bound(const Subckt& cell) {
     return std::max(n_width, p_width);
 }
 
-std::string problem_header(const Rules& rules, const std::string& title) {
+
+std::vector<std::string> wall_nets(const Subckt& cell) {
+    std::vector<std::string> walls;
+    for (const Device& first : cell.devices) {
+        for (const std::string& net : {first.drain, first.source}) {
+            if (is_supply(net) || std::find(walls.begin(), walls.end(), net) != walls.end())
+                continue;
+            bool rows[2] = {false, false};
+            bool gate = false;
+            for (const Device& device : cell.devices) {
+                if (device.drain == net || device.source == net)
+                    rows[device.pmos ? 1 : 0] = true;
+                gate = gate || device.gate == net;
+            }
+            if (rows[0] && rows[1] && !gate)
+                walls.push_back(net);
+        }
+    }
+    return walls;
+}
+
+std::string problem_header(const Rules& rules, const std::string& title, const std::string& logic) {
     std::ostringstream out;
     long seed = rules.integer("solver.seed");
     out << "; " << title << "\n"
         << "(set-option :rlimit " << rules.integer("solver.rlimit") << ")\n"
         << "(set-option :smt.random_seed " << seed << ")\n"
         << "(set-option :sat.random_seed " << seed << ")\n"
-        << "(set-logic QF_LIA)\n";
+        << "(set-logic " << logic << ")\n";
     return out.str();
 }
 
-Problem placement_problem(const Subckt& cell, int columns, const Rules& rules) {
+Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, const std::vector<Placement>& excluded) {
     Problem problem;
     std::ostringstream out;
-    out << problem_header(rules, "placement of " + cell.name + " in " + std::to_string(columns) + " columns");
-
+    out << problem_header(rules, "placement of " + cell.name + " in " + std::to_string(columns) + " columns", "ALL");
     const auto& devices = cell.devices;
+    const size_t count = devices.size();
 
-    // columns and orientations
-    for (size_t i = 0; i < devices.size(); ++i) {
-        out << "(declare-const " << device_column(i) << " Int)\n"
-            << "(declare-const " << device_flip(i) << " Bool)\n"
-            << "(assert (and (<= 0 " << device_column(i) << ") (< " << device_column(i) << " "
-            << columns << ")))\n";
-        problem.symbols.push_back(device_column(i));
+    // one column for each device
+    for (size_t i = 0; i < count; ++i) {
+        for (int k = 0; k < columns; ++k) {
+            out << "(declare-const " << in_column(i, k) << " Bool)\n";
+            problem.symbols.push_back(in_column(i, k));
+        }
+        out << "(declare-const " << device_flip(i) << " Bool)\n";
         problem.symbols.push_back(device_flip(i));
+        out << "(assert ((_ pbeq 1";
+        for (int k = 0; k < columns; ++k)
+            out << " 1";
+        out << ")";
+        for (int k = 0; k < columns; ++k)
+            out << " " << in_column(i, k);
+        out << "))\n";
+        for (int k = 0; k < columns; ++k) {
+            out << "(define-fun " << up_to(i, k) << " () Bool ";
+            if (k == 0)
+                out << in_column(i, 0);
+            else
+                out << "(or " << up_to(i, k - 1) << " " << in_column(i, k) << ")";
+            out << ")\n";
+        }
     }
 
-    for (size_t i = 0; i < devices.size(); ++i) {
-        for (size_t j = i + 1; j < devices.size(); ++j) {
-            const Device& a = devices[i];
-            const Device& b = devices[j];
+    // at most one device in each row and column
+    for (bool pmos : {false, true}) {
+        std::vector<size_t> row;
+        for (size_t i = 0; i < count; ++i)
+            if (devices[i].pmos == pmos)
+                row.push_back(i);
+        if (row.size() > 1) {
+            for (int k = 0; k < columns; ++k) {
+                out << "(assert ((_ at-most 1)";
+                for (size_t i : row)
+                    out << " " << in_column(i, k);
+                out << "))\n";
+            }
+        }
 
-            // one device for each row and column; a shared column shares its gate
-            if (a.pmos == b.pmos || a.gate != b.gate)
-                out << "(assert (distinct " << device_column(i) << " " << device_column(j) << "))\n";
+        // no row starts with an empty column
+        if (!row.empty()) {
+            std::vector<std::string> first;
+            for (size_t i : row)
+                first.push_back(in_column(i, 0));
+            out << "(assert " << disjunction(first) << ")\n";
         }
     }
 
     // neighbours in a row share their touching diffusion
-    for (size_t i = 0; i < devices.size(); ++i) {
-        for (size_t j = 0; j < devices.size(); ++j) {
+    for (size_t i = 0; i < count; ++i) {
+        for (size_t j = 0; j < count; ++j) {
             if (i == j || devices[i].pmos != devices[j].pmos)
                 continue;
             const Device& left = devices[i];
@@ -122,16 +210,110 @@ Problem placement_problem(const Subckt& cell, int columns, const Rules& rules) {
                     allowed.push_back("(and " + a + " " + b + ")");
                 }
             }
-            out << "(assert (=> (= " << device_column(j) << " (+ " << device_column(i) << " 1)) ";
-            if (allowed.empty())
-                out << "false";
-            else
-                out << "(or";
-            for (const std::string& term : allowed)
+            std::string shared = disjunction(allowed);
+            for (int k = 0; k + 1 < columns; ++k)
+                out << "(assert (=> (and " << in_column(i, k) << " " << in_column(j, k + 1) << ") " << shared << "))\n";
+        }
+    }
+
+    // Walls at the ends: the first such net is the rightmost diffusion of
+    // each row (empty columns may follow it), the second the leftmost.
+    std::vector<std::string> walls = wall_nets(cell);
+    for (size_t w = 0; w < walls.size() && w < 2; ++w) {
+        bool right_end = w == 0;
+        for (bool pmos : {false, true}) {
+            std::vector<std::string> ends;
+            for (size_t i = 0; i < count; ++i) {
+                if (devices[i].pmos != pmos)
+                    continue;
+                std::string side = side_literal(devices[i], i, walls[w], !right_end);
+                if (side == "false")
+                    continue;
+                if (!right_end) {
+                    std::string place = in_column(i, 0);
+                    ends.push_back(side == "true" ? place : "(and " + place + " " + side + ")");
+                    continue;
+                }
+                for (int k = 0; k < columns; ++k) {
+                    std::vector<std::string> last{in_column(i, k)};
+                    if (side != "true")
+                        last.push_back(side);
+                    for (size_t j = 0; j < count; ++j)
+                        if (j != i && devices[j].pmos == pmos)
+                            last.push_back(up_to(j, k));
+                    ends.push_back(conjunction(last));
+                }
+            }
+            out << "(assert " << disjunction(ends) << ")\n";
+        }
+    }
+
+    // without a wall the mirror image is cut by the first device's column
+    if (walls.empty() && count > 0)
+        for (int k = 0; k < columns; ++k)
+            if (2 * k > columns - 1)
+                out << "(assert (not " << in_column(0, k) << "))\n";
+
+    // channel density at every boundary between gate columns
+    const long density = rules.integer("solver.channel_density");
+    std::vector<std::string> nets;
+    for (const Device& device : devices)
+        for (const std::string& net : {device.drain, device.gate, device.source})
+            if (!is_supply(net) && std::find(nets.begin(), nets.end(), net) == nets.end())
+                nets.push_back(net);
+    for (int b = 1; b < columns && static_cast<long>(nets.size()) > density; ++b) {
+        std::vector<std::string> crossings;
+        for (size_t n = 0; n < nets.size(); ++n) {
+            std::vector<std::string> before, after;
+            for (size_t i = 0; i < count; ++i) {
+                const Device& device = devices[i];
+                // terminal positions: left contact 2k, gate 2k + 1, right contact 2k + 2
+                if (device.gate == nets[n]) {
+                    before.push_back(up_to(i, b - 1));
+                    after.push_back("(not " + up_to(i, b - 1) + ")");
+                }
+                std::string left = side_literal(device, i, nets[n], true);
+                std::string right = side_literal(device, i, nets[n], false);
+                if (left != "false") {
+                    before.push_back(left == "true" ? up_to(i, b - 1) : "(and " + up_to(i, b - 1) + " " + left + ")");
+                    after.push_back(left == "true" ? "(not " + up_to(i, b) + ")"
+                                                   : "(and (not " + up_to(i, b) + ") " + left + ")");
+                }
+                if (right != "false") {
+                    if (b >= 2)
+                        before.push_back(right == "true" ? up_to(i, b - 2)
+                                                         : "(and " + up_to(i, b - 2) + " " + right + ")");
+                    after.push_back(right == "true" ? "(not " + up_to(i, b - 1) + ")"
+                                                    : "(and (not " + up_to(i, b - 1) + ") " + right + ")");
+                }
+            }
+            if (before.empty() || after.empty())
+                continue;
+            out << "(define-fun " << crossing(n, b) << " () Bool (and " << disjunction(before) << " "
+                << disjunction(after) << "))\n";
+            crossings.push_back(crossing(n, b));
+        }
+        if (static_cast<long>(crossings.size()) > density) {
+            out << "(assert ((_ at-most " << density << ")";
+            for (const std::string& term : crossings)
                 out << " " << term;
-            if (!allowed.empty())
-                out << ")";
             out << "))\n";
+        }
+    }
+
+    // placements whose routing failed, with their mirror images
+    for (const Placement& placement : excluded) {
+        if (placement.columns != columns || placement.column.size() != count)
+            throw std::runtime_error(cell.name + ": excluded placement does not match the problem");
+        for (bool mirror : {false, true}) {
+            std::vector<std::string> terms;
+            for (size_t i = 0; i < count; ++i) {
+                int k = mirror ? columns - 1 - placement.column[i] : placement.column[i];
+                bool flip = placement.flip[i] != mirror;
+                terms.push_back(in_column(i, k));
+                terms.push_back(flip ? device_flip(i) : "(not " + device_flip(i) + ")");
+            }
+            out << "(assert (not " << conjunction(terms) << "))\n";
         }
     }
 
@@ -144,15 +326,55 @@ Placement read_placement(const Subckt& cell, int columns, const SolverAnswer& an
     Placement placement;
     placement.columns = columns;
     for (size_t i = 0; i < cell.devices.size(); ++i) {
-        const std::string& column = answer.model.at(device_column(i));
+        int found = -1;
+        for (int k = 0; k < columns; ++k) {
+            const std::string& value = answer.model.at(in_column(i, k));
+            if (value != "true" && value != "false")
+                throw std::runtime_error(cell.name + ": placement model garbled for " + cell.devices[i].name);
+            if (value == "true") {
+                if (found >= 0)
+                    throw std::runtime_error(cell.name + ": " + cell.devices[i].name + " placed in two columns");
+                found = k;
+            }
+        }
         const std::string& flip = answer.model.at(device_flip(i));
-        int value = std::stoi(column);
-        if (value < 0 || value >= columns || (flip != "true" && flip != "false"))
+        if (found < 0 || (flip != "true" && flip != "false"))
             throw std::runtime_error(cell.name + ": placement model out of range for " + cell.devices[i].name);
-        placement.column.push_back(value);
+        placement.column.push_back(found);
         placement.flip.push_back(flip == "true");
     }
     return placement;
+}
+
+std::vector<int> channel_density(const Subckt& cell, const Placement& placement) {
+    // span of each net in routing-column positions
+    std::map<std::string, std::pair<int, int>> span;
+    auto note = [&](const std::string& net, int position) {
+        if (is_supply(net))
+            return;
+        auto [it, fresh] = span.emplace(net, std::make_pair(position, position));
+        if (!fresh) {
+            it->second.first = std::min(it->second.first, position);
+            it->second.second = std::max(it->second.second, position);
+        }
+    };
+    for (size_t i = 0; i < cell.devices.size(); ++i) {
+        const Device& device = cell.devices[i];
+        int k = placement.column.at(i);
+        bool flip = placement.flip.at(i);
+        note(flip ? device.drain : device.source, 2 * k);
+        note(device.gate, 2 * k + 1);
+        note(flip ? device.source : device.drain, 2 * k + 2);
+    }
+    std::vector<int> density;
+    for (int b = 1; b < placement.columns; ++b) {
+        int crossing = 0;
+        for (const auto& [net, range] : span)
+            if (range.first < 2 * b && range.second > 2 * b)
+                ++crossing;
+        density.push_back(crossing);
+    }
+    return density;
 }
 
 }  // namespace jutick

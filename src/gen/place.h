@@ -13,12 +13,17 @@ namespace jutick {
 class Rules;
 struct SolverAnswer;
 
-// One gate column per position; a row holds at most one device there.
+// One gate column per position; a row holds at most one device there, and
+// an NMOS and a PMOS with different gates may share a column (split column).
 // flip = true puts the device's source on its right-hand side.
 struct Placement {
     int columns = 0;
     std::vector<int> column;     // per device, in netlist order
     std::vector<bool> flip;      // per device
+
+    bool operator==(const Placement& other) const {
+        return columns == other.columns && column == other.column && flip == other.flip;
+    }
 };
 
 // Least number of gate columns for each diffusion row: every pair of
@@ -26,15 +31,27 @@ struct Placement {
 // break, and a break costs a column.
 int diffusion_bound(const Subckt& cell);
 
+// Nets that join NMOS and PMOS diffusion and drive no gate, in order of
+// first use. No other net can cross their column, so the first goes to the
+// right-hand end and the second to the left-hand end.
+std::vector<std::string> wall_nets(const Subckt& cell);
+
 struct Problem {
     std::string text;                    // SMT-LIB2
     std::vector<std::string> symbols;    // every declared constant
 };
 
-Problem placement_problem(const Subckt& cell, int columns, const Rules& rules);
+// `excluded` holds placements whose routing answered unsat; each is
+// forbidden together with its class under the symmetry clauses.
+Problem placement_problem(const Subckt& cell, int columns, const Rules& rules,
+                          const std::vector<Placement>& excluded = {});
 Placement read_placement(const Subckt& cell, int columns, const SolverAnswer& answer);
 
-// Shared header of every problem file: resource limit and seeds.
-std::string problem_header(const Rules& rules, const std::string& title);
+// Nets other than the supplies with terminals on both sides of contact
+// column b (1 .. columns - 1), as the density bound counts them.
+std::vector<int> channel_density(const Subckt& cell, const Placement& placement);
+
+// Shared header of every problem file: resource limit, seeds and logic.
+std::string problem_header(const Rules& rules, const std::string& title, const std::string& logic = "QF_LIA");
 
 }  // namespace jutick

@@ -4,10 +4,9 @@
 #include "route.h"
 
 #include <algorithm>
-#include <set>
-#include <sstream>
 #include <stdexcept>
 
+#include "route_builder.h"
 #include "rules.h"
 #include "solver.h"
 
@@ -29,7 +28,7 @@ std::vector<std::string> net_order(const Subckt& cell) {
     return nets;
 }
 
-namespace {
+namespace route_detail {
 
 std::string name(const std::string& stem, std::initializer_list<int> indices) {
     std::string result = stem;
@@ -38,111 +37,80 @@ std::string name(const std::string& stem, std::initializer_list<int> indices) {
     return result;
 }
 
-std::string metal_owner(int j, int t) { return name("om", {j, t}); }
-std::string poly_owner(int j, int r) { return name("op", {j, r}); }
-std::string metal_across(int j, int t) { return name("emh", {j, t}); }
-std::string metal_up(int j, int t) { return name("emv", {j, t}); }
-std::string poly_across(int j, int r) { return name("eph", {j, r}); }
-std::string poly_up(int j) { return name("epv", {j}); }
-std::string contact(int j, int r) { return name("c", {j, r}); }
-std::string landing(int n, int m, int t, int j) { return name("l", {n, m, t, j}); }
-std::string metal_rank(int j, int t) { return name("rm", {j, t}); }
-std::string poly_rank(int j, int r) { return name("rp", {j, r}); }
-
-bool rect_near(const Rect& a, const Rect& b, Coord space) {
-    Coord dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
-    Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
-    return dx * dx + dy * dy < space * space;
+int Builder::net(const std::string& text) const {
+    return static_cast<int>(std::find(nets.begin(), nets.end(), text) - nets.begin());
 }
 
-// A shape that may be drawn: it is drawn when `active` holds and then
-// belongs to `owner` (a constant net index or an owner variable).
-struct Item {
-    Rect rect;
-    std::string active;
-    std::string owner;
-};
+void Builder::declare(const std::string& symbol, const char* sort) {
+    out << "(declare-const " << symbol << " " << sort << ")\n";
+    symbols.push_back(symbol);
+}
 
-// One connection into a node, for connectivity and degree.
-struct Link {
-    std::string used;     // edge, contact or landing variable
-    std::string rank;     // rank of the node at the other end; empty for a rail or a landing
-};
+void Builder::assert_that(const std::string& formula) {
+    out << "(assert " << formula << ")\n";
+    ++clauses;
+}
 
-struct Builder {
-    const Subckt& cell;
-    const Frame& frame;
-    const Rules& rules;
-    std::vector<std::string> nets;
-    int columns = 0;
-    std::ostringstream out;
-    std::vector<std::string> symbols;
+Rect Builder::node_rect(int j, int t) const {
+    const Coord half = rules.nm("M1.a") / 2;
+    return {frame.x[j] - half, frame.track_y[t] - half, frame.x[j] + half, frame.track_y[t] + half};
+}
 
-    std::map<std::pair<int, int>, int> forced_metal, forced_poly;
-    std::set<std::pair<int, int>> root_metal, root_poly;
-    std::set<std::pair<int, int>> forced_up;    // strap edges
+Rect Builder::across_rect(int j, int t) const {
+    const Coord half = rules.nm("M1.a") / 2;
+    return {frame.x[j] - half, frame.track_y[t] - half, frame.x[j + 1] + half, frame.track_y[t] + half};
+}
 
-    Builder(const Subckt& c, const Frame& f, const Rules& r) : cell(c), frame(f), rules(r) {}
+Rect Builder::up_rect(int j, int t) const {
+    const Coord half = rules.nm("M1.a") / 2;
+    Coord y0 = t == 0 ? frame.track_y[0] : frame.track_y[t] - half;
+    Coord y1 = t == 6 ? frame.track_y[7] : frame.track_y[t + 1] + half;
+    return {frame.x[j] - half, y0, frame.x[j] + half, y1};
+}
 
-    int net(const std::string& text) const {
-        return static_cast<int>(std::find(nets.begin(), nets.end(), text) - nets.begin());
-    }
-    void declare(const std::string& symbol, const char* sort) {
-        out << "(declare-const " << symbol << " " << sort << ")\n";
-        symbols.push_back(symbol);
-    }
-    static std::string used(const std::string& owner) { return "(not (= " + owner + " -1))"; }
-};
-
-}  // namespace
-
-RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rules& rules) {
-    Builder b(cell, frame, rules);
-    b.nets = net_order(cell);
-    b.columns = static_cast<int>(frame.x.size());
-    const int net_count = static_cast<int>(b.nets.size());
-    const int vss = b.net("VSS"), vdd = b.net("VDD");
-    if (vss == net_count || vdd == net_count)
-        throw std::runtime_error(cell.name + ": ports VDD and VSS are needed for the rails");
-
+Rect Builder::contact_pad_rect(int j, int r) const {
     const Coord half_line = rules.nm("M1.a") / 2;
-    const Coord metal_space = rules.nm("M1.b");
-    const Coord half_poly = rules.nm("Gat.a") / 2;
-    const Coord poly_space = rules.nm("Gat.b");
-    const Coord half_cont = rules.nm("Cnt.a") / 2;
-    const Coord cont_space = rules.nm("Cnt.b");
-    const Coord half_gate_pad = rules.nm("template.gate_pad") / 2;
-    const Coord half_contact_pad = rules.nm("pitch.contact_pad_long") / 2;
-    const Coord half_landing_long = rules.nm("pitch.landing_long") / 2;
-    const Coord half_landing_short = rules.nm("pitch.landing_short") / 2;
-    const Coord rail_half = rules.nm("template.rail_width") / 2;
-    const Coord end_cap = rules.nm("Gat.c");
-    const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
-    const Coord pmos_top = rules.nm("template.pmos_activ_top");
-    const int pin_first = static_cast<int>(rules.integer("template.pin_track_first"));
-    const int pin_last = static_cast<int>(rules.integer("template.pin_track_last"));
-    const Coord row_y[2] = {frame.lower_row, frame.upper_row};
-    const auto& x = frame.x;
-    const auto& ty = frame.track_y;
+    const Coord half_pad = rules.nm("pitch.contact_pad_long") / 2;
+    const Coord row_y = r == 0 ? frame.lower_row : frame.upper_row;
+    const Coord track_y = frame.track_y[contact_track(r)];
+    return {frame.x[j] - half_pad, std::min(track_y, row_y) - half_line, frame.x[j] + half_pad,
+            std::max(track_y, row_y) + half_line};
+}
+
+bool Builder::strap_at(int j, int t, Rect& strap) const {
+    if (j % 2 != 0)
+        return false;
+    for (int row : {Nmos, Pmos}) {
+        const Terminal& terminal = frame.terminal[row][j / 2];
+        if (!terminal.contacted || std::find(terminal.tracks.begin(), terminal.tracks.end(), t) == terminal.tracks.end())
+            continue;
+        strap = {frame.x[j] + terminal.strap.x0, terminal.strap.y0, frame.x[j] + terminal.strap.x1, terminal.strap.y1};
+        return true;
+    }
+    return false;
+}
+
+// ---- variables, terminals and edges ---------------------------------------
+void write_grid(Builder& b) {
     const int columns = b.columns;
-    auto& out = b.out;
+    const int net_count = static_cast<int>(b.nets.size());
+    const Frame& frame = b.frame;
+    const Subckt& cell = b.cell;
 
-    out << problem_header(rules, "routing of " + cell.name + " in " + std::to_string(frame.gates) + " gate columns");
-
-    // ---- variables -------------------------------------------------------
+    // variables
     for (int j = 0; j < columns; ++j) {
         for (int t = 1; t <= 6; ++t) {
             b.declare(metal_owner(j, t), "Int");
             b.declare(metal_rank(j, t), "Int");
-            out << "(assert (and (<= -1 " << metal_owner(j, t) << ") (< " << metal_owner(j, t) << " " << net_count
-                << ") (<= 0 " << metal_rank(j, t) << ")))\n";
+            b.assert_that("(and (<= -1 " + metal_owner(j, t) + ") (< " + metal_owner(j, t) + " " +
+                          std::to_string(net_count) + ") (<= 0 " + metal_rank(j, t) + "))");
         }
         for (int r = 0; r < 2; ++r) {
             b.declare(poly_owner(j, r), "Int");
             b.declare(poly_rank(j, r), "Int");
             b.declare(contact(j, r), "Bool");
-            out << "(assert (and (<= -1 " << poly_owner(j, r) << ") (< " << poly_owner(j, r) << " " << net_count
-                << ") (<= 0 " << poly_rank(j, r) << ")))\n";
+            b.assert_that("(and (<= -1 " + poly_owner(j, r) + ") (< " + poly_owner(j, r) + " " +
+                          std::to_string(net_count) + ") (<= 0 " + poly_rank(j, r) + "))");
         }
         for (int t = 0; t <= 6; ++t)
             b.declare(metal_up(j, t), "Bool");
@@ -155,8 +123,8 @@ RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rul
         }
     }
 
-    // ---- terminals -------------------------------------------------------
-    std::set<int> rooted = {vss, vdd};
+    // diffusion straps and gates are forced; the first terminal of a net is its root
+    std::set<int> rooted = {b.vss, b.vdd};
     auto force_metal = [&](int j, int t, int n, bool root) {
         auto [it, fresh] = b.forced_metal.emplace(std::make_pair(j, t), n);
         if (!fresh && it->second != n)
@@ -195,121 +163,144 @@ RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rul
         }
     }
     for (const auto& [node, n] : b.forced_metal)
-        out << "(assert (= " << metal_owner(node.first, node.second) << " " << n << "))\n";
+        b.assert_that("(= " + metal_owner(node.first, node.second) + " " + std::to_string(n) + ")");
     for (const auto& [node, n] : b.forced_poly)
-        out << "(assert (= " << poly_owner(node.first, node.second) << " " << n << "))\n";
+        b.assert_that("(= " + poly_owner(node.first, node.second) + " " + std::to_string(n) + ")");
     for (const auto& [j, t] : b.forced_up)
-        out << "(assert " << metal_up(j, t) << ")\n";
+        b.assert_that(metal_up(j, t));
 
-    // ---- edges join nodes of one net ------------------------------------
+    // an edge joins two nodes of one net
+    auto joins = [&](const std::string& edge, const std::string& from, const std::string& to) {
+        b.assert_that("(=> " + edge + " (and " + used(from) + " (= " + from + " " + to + ")))");
+    };
     for (int j = 0; j < columns; ++j) {
         for (int t = 1; t <= 6; ++t) {
             if (j + 1 < columns)
-                out << "(assert (=> " << metal_across(j, t) << " (and " << Builder::used(metal_owner(j, t)) << " (= "
-                    << metal_owner(j, t) << " " << metal_owner(j + 1, t) << "))))\n";
+                joins(metal_across(j, t), metal_owner(j, t), metal_owner(j + 1, t));
             if (t < 6)
-                out << "(assert (=> " << metal_up(j, t) << " (and " << Builder::used(metal_owner(j, t)) << " (= "
-                    << metal_owner(j, t) << " " << metal_owner(j, t + 1) << "))))\n";
+                joins(metal_up(j, t), metal_owner(j, t), metal_owner(j, t + 1));
         }
-        out << "(assert (=> " << metal_up(j, 0) << " (= " << metal_owner(j, 1) << " " << vss << ")))\n";
-        out << "(assert (=> " << metal_up(j, 6) << " (= " << metal_owner(j, 6) << " " << vdd << ")))\n";
+        b.assert_that("(=> " + metal_up(j, 0) + " (= " + metal_owner(j, 1) + " " + std::to_string(b.vss) + "))");
+        b.assert_that("(=> " + metal_up(j, 6) + " (= " + metal_owner(j, 6) + " " + std::to_string(b.vdd) + "))");
         for (int r = 0; r < 2; ++r) {
             if (j + 1 < columns)
-                out << "(assert (=> " << poly_across(j, r) << " (and " << Builder::used(poly_owner(j, r)) << " (= "
-                    << poly_owner(j, r) << " " << poly_owner(j + 1, r) << "))))\n";
-            out << "(assert (=> " << contact(j, r) << " (and " << Builder::used(poly_owner(j, r)) << " (= "
-                << poly_owner(j, r) << " " << metal_owner(j, contact_track(r)) << "))))\n";
+                joins(poly_across(j, r), poly_owner(j, r), poly_owner(j + 1, r));
+            joins(contact(j, r), poly_owner(j, r), metal_owner(j, contact_track(r)));
         }
-        out << "(assert (=> " << poly_up(j) << " (and " << Builder::used(poly_owner(j, 0)) << " (= "
-            << poly_owner(j, 0) << " " << poly_owner(j, 1) << "))))\n";
+        // in a split column this would short the two gates
+        joins(poly_up(j), poly_owner(j, 0), poly_owner(j, 1));
     }
+}
 
-    // ---- landings of signal pins ----------------------------------------
-    std::vector<Item> metal_items, poly_items, cont_items;
-    std::map<std::pair<int, int>, std::vector<Link>> metal_links;   // node -> landings into it
-    for (int n = 0; n < net_count; ++n) {
+// ---- landings of signal pins ---------------------------------------------
+void write_landings(Builder& b) {
+    const Coord half_line = b.rules.nm("M1.a") / 2;
+    const Coord half_long = b.rules.nm("pitch.landing_long") / 2;
+    const Coord half_short = b.rules.nm("pitch.landing_short") / 2;
+    const int pin_first = static_cast<int>(b.rules.integer("template.pin_track_first"));
+    const int pin_last = static_cast<int>(b.rules.integer("template.pin_track_last"));
+    const auto& x = b.frame.x;
+    const auto& ty = b.frame.track_y;
+
+    for (int n = 0; n < static_cast<int>(b.nets.size()); ++n) {
         const std::string& net_name = b.nets[n];
-        bool port = std::find(cell.ports.begin(), cell.ports.end(), net_name) != cell.ports.end();
-        if (!port || n == vss || n == vdd)
+        bool port = std::find(b.cell.ports.begin(), b.cell.ports.end(), net_name) != b.cell.ports.end();
+        if (!port || n == b.vss || n == b.vdd)
             continue;
         std::vector<std::string> choices;
-        for (size_t m = 0; m < frame.landing_x.size(); ++m) {
-            Coord lx = frame.landing_x[m];
+        for (size_t m = 0; m < b.frame.landing_x.size(); ++m) {
+            Coord lx = b.frame.landing_x[m];
             for (int t = pin_first; t <= pin_last; ++t) {
-                for (int j = 0; j < columns; ++j) {
-                    if (std::llabs(x[j] - lx) > half_landing_long + half_line)
+                for (int j = 0; j < b.columns; ++j) {
+                    if (std::llabs(x[j] - lx) > half_long + half_line)
                         continue;
                     std::string symbol = landing(n, static_cast<int>(m), t, j);
                     b.declare(symbol, "Bool");
                     choices.push_back(symbol);
-                    out << "(assert (=> " << symbol << " (= " << metal_owner(j, t) << " " << n << ")))\n";
-                    Rect pad{std::min(lx - half_landing_long, x[j] - half_line), ty[t] - half_landing_short,
-                             std::max(lx + half_landing_long, x[j] + half_line), ty[t] + half_landing_short};
-                    metal_items.push_back({pad, symbol, std::to_string(n)});
-                    metal_links[{j, t}].push_back({symbol, ""});
+                    b.assert_that("(=> " + symbol + " (= " + metal_owner(j, t) + " " + std::to_string(n) + "))");
+                    Rect pad{std::min(lx - half_long, x[j] - half_line), ty[t] - half_short,
+                             std::max(lx + half_long, x[j] + half_line), ty[t] + half_short};
+                    Rect square{lx - half_long, ty[t] - half_short, lx + half_long, ty[t] + half_short};
+                    Rect joint{std::min(lx, x[j] - half_line), ty[t] - half_line, std::max(lx, x[j] + half_line),
+                               ty[t] + half_line};
+                    b.landings.push_back({symbol, n, j, t, pad, {square, joint}});
                 }
             }
         }
         if (choices.empty())
-            throw std::runtime_error(cell.name + ": no Via1 landing can reach pin " + net_name);
-        out << "(assert (or";
+            throw std::runtime_error(b.cell.name + ": no Via1 landing can reach pin " + net_name);
+        std::string any = "(or";
         for (const std::string& choice : choices)
-            out << " " << choice;
-        out << "))\n";
+            any += " " + choice;
+        b.assert_that(any + ")");
         for (size_t i = 0; i < choices.size(); ++i)
             for (size_t k = i + 1; k < choices.size(); ++k)
-                out << "(assert (not (and " << choices[i] << " " << choices[k] << ")))\n";
+                b.assert_that("(not (and " + choices[i] + " " + choices[k] + "))");
     }
+}
 
-    // ---- shapes that may be drawn ----------------------------------------
+// ---- shapes that may be drawn ----------------------------------------------
+void collect_candidates(Builder& b) {
+    const Rules& rules = b.rules;
+    const Frame& frame = b.frame;
+    const Coord half_poly = rules.nm("Gat.a") / 2;
+    const Coord half_cont = rules.nm("Cnt.a") / 2;
+    const Coord half_gate_pad = rules.nm("template.gate_pad") / 2;
+    const Coord rail_half = rules.nm("template.rail_width") / 2;
+    const Coord end_cap = rules.nm("Gat.c");
+    const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
+    const Coord pmos_top = rules.nm("template.pmos_activ_top");
+    const Coord row_y[2] = {frame.lower_row, frame.upper_row};
+    const auto& x = frame.x;
+    const int columns = b.columns;
+    auto& items = b.candidates;
+    auto net_text = [&](int n) { return std::to_string(n); };
+
+    for (const LandingChoice& choice : b.landings)
+        items.push_back({"Metal1", choice.pad, choice.symbol, net_text(choice.net)});
     for (int j = 0; j < columns; ++j) {
         for (int t = 1; t <= 6; ++t) {
             std::string owner = metal_owner(j, t);
-            metal_items.push_back({{x[j] - half_line, ty[t] - half_line, x[j] + half_line, ty[t] + half_line},
-                                   Builder::used(owner), owner});
+            items.push_back({"Metal1", b.node_rect(j, t), used(owner), owner});
             if (j + 1 < columns)
-                metal_items.push_back({{x[j] - half_line, ty[t] - half_line, x[j + 1] + half_line, ty[t] + half_line},
-                                       metal_across(j, t), owner});
+                items.push_back({"Metal1", b.across_rect(j, t), metal_across(j, t), owner});
             if (t < 6)
-                metal_items.push_back({{x[j] - half_line, ty[t] - half_line, x[j] + half_line, ty[t + 1] + half_line},
-                                       metal_up(j, t), owner});
+                items.push_back({"Metal1", b.up_rect(j, t), metal_up(j, t), owner});
         }
-        metal_items.push_back({{x[j] - half_line, ty[0], x[j] + half_line, ty[1] + half_line}, metal_up(j, 0),
-                               std::to_string(vss)});
-        metal_items.push_back({{x[j] - half_line, ty[6] - half_line, x[j] + half_line, ty[7]}, metal_up(j, 6),
-                               std::to_string(vdd)});
+        items.push_back({"Metal1", b.up_rect(j, 0), metal_up(j, 0), net_text(b.vss)});
+        items.push_back({"Metal1", b.up_rect(j, 6), metal_up(j, 6), net_text(b.vdd)});
         for (int r = 0; r < 2; ++r) {
             std::string owner = poly_owner(j, r);
-            int t = contact_track(r);
-            Coord low = std::min(ty[t], row_y[r]) - half_line, high = std::max(ty[t], row_y[r]) + half_line;
-            metal_items.push_back({{x[j] - half_contact_pad, low, x[j] + half_contact_pad, high}, contact(j, r),
-                                   metal_owner(j, t)});
-            poly_items.push_back({{x[j] - half_poly, row_y[r] - half_poly, x[j] + half_poly, row_y[r] + half_poly},
-                                  Builder::used(owner), owner});
-            poly_items.push_back({{x[j] - half_gate_pad, row_y[r] - half_gate_pad, x[j] + half_gate_pad,
-                                   row_y[r] + half_gate_pad},
-                                  contact(j, r), owner});
+            items.push_back({"Metal1", b.contact_pad_rect(j, r), contact(j, r), metal_owner(j, contact_track(r))});
+            items.push_back({"GatPoly", {x[j] - half_poly, row_y[r] - half_poly, x[j] + half_poly, row_y[r] + half_poly},
+                             used(owner), owner});
+            items.push_back({"GatPoly",
+                             {x[j] - half_gate_pad, row_y[r] - half_gate_pad, x[j] + half_gate_pad,
+                              row_y[r] + half_gate_pad},
+                             contact(j, r), owner});
             if (j + 1 < columns)
-                poly_items.push_back({{x[j] - half_poly, row_y[r] - half_poly, x[j + 1] + half_poly,
-                                       row_y[r] + half_poly},
-                                      poly_across(j, r), owner});
-            cont_items.push_back({{x[j] - half_cont, row_y[r] - half_cont, x[j] + half_cont, row_y[r] + half_cont},
-                                  contact(j, r), name("contact", {j, r})});
+                items.push_back({"GatPoly",
+                                 {x[j] - half_poly, row_y[r] - half_poly, x[j + 1] + half_poly, row_y[r] + half_poly},
+                                 poly_across(j, r), owner});
+            items.push_back({"Cont", {x[j] - half_cont, row_y[r] - half_cont, x[j] + half_cont, row_y[r] + half_cont},
+                             contact(j, r), name("contact", {j, r})});
         }
-        poly_items.push_back({{x[j] - half_poly, row_y[0] - half_poly, x[j] + half_poly, row_y[1] + half_poly},
-                              poly_up(j), poly_owner(j, 0)});
+        items.push_back({"GatPoly", {x[j] - half_poly, row_y[0] - half_poly, x[j] + half_poly, row_y[1] + half_poly},
+                         poly_up(j), poly_owner(j, 0)});
     }
+
+    // fixed shapes: straps, diffusion contacts, gates and rails
     for (int row : {Nmos, Pmos}) {
         for (size_t c = 0; c < frame.terminal[row].size(); ++c) {
             const Terminal& terminal = frame.terminal[row][c];
             if (!terminal.contacted)
                 continue;
             Coord xc = x[2 * c];
-            metal_items.push_back({{xc + terminal.strap.x0, terminal.strap.y0, xc + terminal.strap.x1,
-                                    terminal.strap.y1},
-                                   "true", std::to_string(b.net(terminal.net))});
+            items.push_back({"Metal1",
+                             {xc + terminal.strap.x0, terminal.strap.y0, xc + terminal.strap.x1, terminal.strap.y1},
+                             "true", net_text(b.net(terminal.net))});
             for (Coord y : terminal.contacts)
-                cont_items.push_back({{xc - half_cont, y, xc + half_cont, y + 2 * half_cont}, "true", "diffusion"});
+                items.push_back({"Cont", {xc - half_cont, y, xc + half_cont, y + 2 * half_cont}, "true", "diffusion"});
         }
         for (int k = 0; k < frame.gates; ++k) {
             int index = frame.device[row][k];
@@ -318,126 +309,57 @@ RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rul
             Coord xg = x[2 * k + 1];
             Rect gate = row == Nmos ? Rect{xg - half_poly, nmos_bottom - end_cap, xg + half_poly, row_y[0] + half_poly}
                                     : Rect{xg - half_poly, row_y[1] - half_poly, xg + half_poly, pmos_top + end_cap};
-            poly_items.push_back({gate, "true", std::to_string(b.net(cell.devices[index].gate))});
+            items.push_back({"GatPoly", gate, "true", net_text(b.net(b.cell.devices[index].gate))});
         }
     }
-    metal_items.push_back({{0, -rail_half, frame.width, rail_half}, "true", std::to_string(vss)});
-    metal_items.push_back({{0, frame.height - rail_half, frame.width, frame.height + rail_half}, "true",
-                           std::to_string(vdd)});
+    items.push_back({"Metal1", {0, -rail_half, frame.width, rail_half}, "true", net_text(b.vss)});
+    items.push_back({"Metal1", {0, frame.height - rail_half, frame.width, frame.height + rail_half}, "true",
+                     net_text(b.vdd)});
+}
 
-    // ---- spacing ------------------------------------------------------------
-    // Near shapes of two nets are never both drawn. Near shapes of one net
-    // that do not touch are joined by a bridge over their common span, or
-    // never both drawn where that span is narrower than the layer's width.
-    std::vector<Bridge> bridges;
-    auto exclude = [&](const std::vector<Item>& items, Coord space, Coord least_width, const std::string& layer) {
-        std::vector<Item> fills;
-        for (size_t i = 0; i < items.size(); ++i) {
-            for (size_t k = i + 1; k < items.size(); ++k) {
-                const Item& a = items[i];
-                const Item& c = items[k];
-                if (!rect_near(a.rect, c.rect, space))
-                    continue;
-                if (a.active == "true" && c.active == "true")
-                    continue;   // fixed shapes: the template's own business
-                if (a.owner != c.owner)
-                    out << "(assert (=> (and " << a.active << " " << c.active << ") (= " << a.owner << " " << c.owner
-                        << ")))\n";
-                if (rect_near(a.rect, c.rect, 1))
-                    continue;   // touching or overlapping: one piece
-                Coord x0 = std::max(a.rect.x0, c.rect.x0), x1 = std::min(a.rect.x1, c.rect.x1);
-                Coord y0 = std::max(a.rect.y0, c.rect.y0), y1 = std::min(a.rect.y1, c.rect.y1);
-                Rect fill;
-                if (x1 - x0 >= least_width)
-                    fill = Rect{x0, std::min(a.rect.y1, c.rect.y1), x1, std::max(a.rect.y0, c.rect.y0)};
-                else if (y1 - y0 >= least_width)
-                    fill = Rect{std::min(a.rect.x1, c.rect.x1), y0, std::max(a.rect.x0, c.rect.x0), y1};
-                else {
-                    out << "(assert (not (and " << a.active << " " << c.active << ")))\n";
-                    continue;
-                }
-                std::string symbol = "br_" + std::to_string(bridges.size());
-                b.declare(symbol, "Bool");
-                out << "(assert (= " << symbol << " (and " << a.active << " " << c.active << ")))\n";
-                bridges.push_back({layer, fill, symbol, a.owner});
-                fills.push_back({fill, symbol, a.owner});
-            }
-        }
-        for (const Item& fill : fills)
-            for (const Item& item : items)
-                if (fill.owner != item.owner && rect_near(fill.rect, item.rect, space))
-                    out << "(assert (=> (and " << fill.active << " " << item.active << ") (= " << fill.owner << " "
-                        << item.owner << ")))\n";
-        for (size_t i = 0; i < fills.size(); ++i)
-            for (size_t k = i + 1; k < fills.size(); ++k)
-                if (fills[i].owner != fills[k].owner && rect_near(fills[i].rect, fills[k].rect, space))
-                    out << "(assert (=> (and " << fills[i].active << " " << fills[k].active << ") (= "
-                        << fills[i].owner << " " << fills[k].owner << ")))\n";
-    };
-    exclude(metal_items, metal_space, rules.nm("M1.a"), "Metal1");
-    exclude(poly_items, poly_space, rules.nm("Gat.a"), "GatPoly");
-    for (size_t i = 0; i < cont_items.size(); ++i)
-        for (size_t k = i + 1; k < cont_items.size(); ++k)
-            if (rect_near(cont_items[i].rect, cont_items[k].rect, cont_space) &&
-                !(cont_items[i].active == "true" && cont_items[k].active == "true"))
-                out << "(assert (not (and " << cont_items[i].active << " " << cont_items[k].active << ")))\n";
+}  // namespace route_detail
 
-    // ---- every used node reaches its net's root; no dangling ends --------
-    auto metal_node_links = [&](int j, int t) {
-        std::vector<Link> links = metal_links[{j, t}];
-        if (j > 0)
-            links.push_back({metal_across(j - 1, t), metal_rank(j - 1, t)});
-        if (j + 1 < columns)
-            links.push_back({metal_across(j, t), metal_rank(j + 1, t)});
-        links.push_back({metal_up(j, t - 1), t - 1 >= 1 ? metal_rank(j, t - 1) : ""});
-        links.push_back({metal_up(j, t), t + 1 <= 6 ? metal_rank(j, t + 1) : ""});
-        for (int r = 0; r < 2; ++r)
-            if (contact_track(r) == t)
-                links.push_back({contact(j, r), poly_rank(j, r)});
-        return links;
-    };
-    auto poly_node_links = [&](int j, int r) {
-        std::vector<Link> links;
-        if (j > 0)
-            links.push_back({poly_across(j - 1, r), poly_rank(j - 1, r)});
-        if (j + 1 < columns)
-            links.push_back({poly_across(j, r), poly_rank(j + 1, r)});
-        links.push_back({poly_up(j), poly_rank(j, 1 - r)});
-        links.push_back({contact(j, r), metal_rank(j, contact_track(r))});
-        return links;
-    };
-    auto reach = [&](const std::string& owner, const std::string& rank, const std::vector<Link>& links, bool root,
-                     bool forced) {
-        if (!root) {
-            out << "(assert (=> " << Builder::used(owner) << " (or";
-            for (const Link& link : links) {
-                if (link.rank.empty() && link.used.rfind("l_", 0) == 0)
-                    continue;   // a landing hangs off the net
-                if (link.rank.empty())
-                    out << " " << link.used;
-                else
-                    out << " (and " << link.used << " (< " << link.rank << " " << rank << "))";
-            }
-            out << ")))\n";
-        }
-        if (!forced) {
-            out << "(assert (=> " << Builder::used(owner) << " (>= (+";
-            for (const Link& link : links)
-                out << " (ite " << link.used << " 1 0)";
-            out << ") 2)))\n";
-        }
-    };
-    for (int j = 0; j < columns; ++j) {
-        for (int t = 1; t <= 6; ++t)
-            reach(metal_owner(j, t), metal_rank(j, t), metal_node_links(j, t), b.root_metal.count({j, t}) > 0,
-                  b.forced_metal.count({j, t}) > 0);
-        for (int r = 0; r < 2; ++r)
-            reach(poly_owner(j, r), poly_rank(j, r), poly_node_links(j, r), b.root_poly.count({j, r}) > 0,
-                  b.forced_poly.count({j, r}) > 0);
-    }
+using namespace route_detail;
 
-    out << "(check-sat)\n(get-info :reason-unknown)\n";
-    return RoutingProblem{Problem{out.str(), b.symbols}, bridges};
+RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rules& rules) {
+    Builder b(cell, frame, rules);
+    b.nets = net_order(cell);
+    b.columns = static_cast<int>(frame.x.size());
+    const int net_count = static_cast<int>(b.nets.size());
+    b.vss = b.net("VSS");
+    b.vdd = b.net("VDD");
+    if (b.vss == net_count || b.vdd == net_count)
+        throw std::runtime_error(cell.name + ": ports VDD and VSS are needed for the rails");
+
+    b.out << problem_header(rules, "routing of " + cell.name + " in " + std::to_string(frame.gates) + " gate columns");
+    b.out << "; grid\n";
+    write_grid(b);
+    b.out << "; landings\n";
+    write_landings(b);
+    collect_candidates(b);
+    b.out << "; spacing\n";
+    write_spacing(b);
+    b.out << "; connectivity\n";
+    write_connectivity(b);
+    b.out << "; least area\n";
+    write_least_area(b);
+    b.out << "(check-sat)\n(get-info :reason-unknown)\n";
+
+    RoutingProblem problem;
+    problem.problem = Problem{b.out.str(), b.symbols};
+    problem.bridges = b.bridges;
+    problem.candidates = b.candidates;
+    problem.pairs = b.pairs;
+    problem.size.candidates = b.candidates.size();
+    std::map<std::string, size_t> per_layer;
+    for (const Candidate& candidate : b.candidates)
+        per_layer[candidate.layer]++;
+    for (const auto& [layer, count] : per_layer)
+        problem.size.all_pairs += count * (count - 1) / 2;
+    problem.size.near_pairs = b.pairs.size();
+    problem.size.clauses = b.clauses;
+    problem.size.bytes = problem.problem.text.size();
+    return problem;
 }
 
 Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProblem& problem,
@@ -450,7 +372,7 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
         std::string text = value(symbol);
         return text == "(- 1)" ? -1 : std::stoi(text);
     };
-    auto on = [&](const std::string& symbol) { return value(symbol) == "true"; };
+    auto on = [&](const std::string& symbol) { return symbol == "true" || value(symbol) == "true"; };
 
     for (int j = 0; j < columns; ++j) {
         for (int t = 1; t <= 6; ++t) {

@@ -35,9 +35,38 @@ struct Bridge {
     std::string owner;      // net index or owner variable
 };
 
+// A shape that may be drawn: it is drawn when `active` holds ("true" for a
+// fixed shape) and then belongs to `owner`, a net index or an owner variable.
+struct Candidate {
+    std::string layer;      // "Metal1", "GatPoly" or "Cont"
+    Rect rect;
+    std::string active;
+    std::string owner;
+};
+
+// Two candidates of one layer nearer than its space, and the clause kept
+// for them: "owner" (drawn together only for one net), "bridge" (one net,
+// joined by a bridge), "apart" (never drawn together) or "fixed" (both
+// fixed, of one net).
+struct SpacingPair {
+    size_t first = 0, second = 0;   // indices into RoutingProblem::candidates
+    std::string clause;
+};
+
+struct ProblemSize {
+    size_t candidates = 0;
+    size_t all_pairs = 0;       // same-layer pairs of candidates
+    size_t near_pairs = 0;      // pairs in the table
+    size_t clauses = 0;         // assertions in the whole problem
+    size_t bytes = 0;
+};
+
 struct RoutingProblem {
     Problem problem;
     std::vector<Bridge> bridges;
+    std::vector<Candidate> candidates;
+    std::vector<SpacingPair> pairs;
+    ProblemSize size;
 };
 
 struct Routing {

@@ -7,6 +7,8 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <iterator>
 #include <string>
 #include <system_error>
 #include <unistd.h>
@@ -54,5 +56,20 @@ struct Scratch {
     std::string path() const { return folder.string(); }
     std::string file(const std::string& name) const { return (folder / name).string(); }
 };
+
+// The rule file with one line changed: the line starting with `key`
+// (spacing included) gets `value`, and the copy lives in `scratch`.
+inline jutick::Rules rules_with(const Scratch& scratch, const std::string& key, const std::string& value) {
+    std::ifstream in(root + "/rules/jutick.toml");
+    std::string text(std::istreambuf_iterator<char>(in), {});
+    auto at = text.find("\n" + key);
+    if (at == std::string::npos)
+        FAIL("rule file has no line " << key);
+    at += 1;
+    text.replace(at, text.find('\n', at) - at, key + value);
+    std::string path = scratch.file("rules.toml");
+    std::ofstream(path) << text;
+    return jutick::Rules::load(path);
+}
 
 }  // namespace jutick_test

@@ -34,14 +34,21 @@ TEST_CASE("narrow device: its contact sits Gat.d of widened Activ from the gate"
     Scratch scratch("narrow");
     BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
 
-    // the contact landing is widened to a whole contact's Activ
+    // Both landings hold a whole contact's Activ. The output's is taller,
+    // because its contact moves up until its pad keeps M1.b from the rail.
     const Coord landing = rules.nm("pitch.narrow_width");
     const Coord bottom = rules.nm("template.nmos_activ_bottom");
-    int widened = 0;
-    for (const Shape& shape : built.layout.shapes)
-        if (shape.layer == "Activ" && shape.rect.y0 == bottom && shape.rect.height() == landing)
-            ++widened;
+    int widened = 0, taller = 0;
+    for (const Shape& shape : built.layout.shapes) {
+        if (shape.layer != "Activ" || shape.rect.y0 != bottom || shape.rect.height() < landing)
+            continue;
+        ++widened;
+        Coord contact_top = rules.nm("template.rail_width") / 2 + rules.nm("M1.b") + rules.nm("M1.c1") +
+                            rules.nm("Cnt.a");
+        taller += shape.rect.y1 == contact_top + rules.nm("Cnt.c") && shape.rect.height() > landing;
+    }
     CHECK(widened == 2);
+    CHECK(taller == 1);
 
     // no Activ beside a gate comes closer than Gat.d
     const Coord least = rules.nm("Gat.d");

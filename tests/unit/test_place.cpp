@@ -66,11 +66,113 @@ TEST_CASE("placement: neighbours in a row share the net they touch", "[place]") 
         }
 }
 
-TEST_CASE("placement: a shared column needs a shared gate", "[place]") {
+TEST_CASE("placement: an NMOS and a PMOS with different gates share a split column", "[place]") {
     Rules rules = rule_file();
     Subckt cell = case_cell("split_gates.sp", "SPLIT_GATES", rules);
-    CHECK_FALSE(solve_placement(cell, 1, rules, "split1").sat);
-    CHECK(solve_placement(cell, 2, rules, "split2").sat);
+    SolverAnswer answer = solve_placement(cell, 1, rules, "split1");
+    REQUIRE(answer.sat);
+    Placement placement = read_placement(cell, 1, answer);
+    CHECK(placement.column == std::vector<int>{0, 0});
+}
+
+TEST_CASE("placement: the density bound admits its own count and refuses one net past it", "[place]") {
+    Subckt nand2 = case_cell("nand2.sp", "NAND2", rule_file());
+
+    // VSS | B | n1 | A | Y over Y | B | VDD | A | Y: only Y crosses contact column 1
+    Placement placement;
+    placement.columns = 2;
+    placement.column = {1, 0, 1, 0};
+    placement.flip = {false, false, false, true};
+    REQUIRE(channel_density(nand2, placement) == std::vector<int>{1});
+    std::string fixed;
+    for (size_t i = 0; i < placement.column.size(); ++i)
+        fixed += "(assert p_" + std::to_string(i) + "_" + std::to_string(placement.column[i]) + ")\n(assert " +
+                 (placement.flip[i] ? "" : "(not ") + "flip_" + std::to_string(i) + (placement.flip[i] ? "" : ")") +
+                 ")\n";
+
+    for (long density : {1L, 0L}) {
+        Scratch scratch("density" + std::to_string(density));
+        Rules rules = rules_with(scratch, "channel_density  = ", std::to_string(density));
+        Problem problem = placement_problem(nand2, 2, rules);
+        problem.text.insert(problem.text.find("(check-sat)"), fixed);
+        std::string path = scratch.file("place.smt2");
+        std::ofstream(path) << problem.text;
+        bool sat = run_solver(SolverRun{nand2.name, path, pinned_z3(), problem.symbols}).sat;
+        CHECK(sat == (density == 1));
+    }
+}
+
+TEST_CASE("placement: the density count takes each net's span in both orders", "[place]") {
+    Rules rules = rule_file();
+    Subckt nand2 = case_cell("nand2.sp", "NAND2", rules);
+    Placement placement;
+    placement.columns = 2;
+    placement.column = {1, 0, 1, 0};
+    placement.flip = {false, false, false, true};
+    Placement swapped = placement;   // A and B exchanged in the PMOS row: A then B cross
+    swapped.column = {1, 0, 0, 1};
+    swapped.flip = {false, false, true, false};
+    CHECK(channel_density(nand2, placement) == std::vector<int>{1});
+    CHECK(channel_density(nand2, swapped) == std::vector<int>{3});
+}
+
+TEST_CASE("placement: a wall net is the rightmost diffusion of both rows", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("stdff.sp", "STDFF", rules);
+    REQUIRE(wall_nets(cell) == std::vector<std::string>{"Q"});
+    SolverAnswer answer = solve_placement(cell, 16, rules, "stdff16");
+    REQUIRE(answer.sat);
+    Placement placement = read_placement(cell, 16, answer);
+    for (bool pmos : {false, true}) {
+        int rightmost = -1, q_column = -1;
+        for (size_t i = 0; i < cell.devices.size(); ++i) {
+            const Device& device = cell.devices[i];
+            if (device.pmos != pmos)
+                continue;
+            rightmost = std::max(rightmost, placement.column[i]);
+            const std::string& right = placement.flip[i] ? device.source : device.drain;
+            if (right == "Q")
+                q_column = placement.column[i];
+        }
+        CHECK(q_column == rightmost);
+    }
+}
+
+TEST_CASE("placement: the scaled STDFF with Q forced mid-row has no placement", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("stdff.sp", "STDFF", rules);
+    size_t mm28 = 0;
+    while (cell.devices[mm28].name != "XMM28")
+        ++mm28;
+    Problem problem = placement_problem(cell, 16, rules);
+    problem.text.insert(problem.text.find("(check-sat)"), "(assert p_" + std::to_string(mm28) + "_7)\n");
+    Scratch scratch("stdff_mid");
+    std::string path = scratch.file("place.smt2");
+    std::ofstream(path) << problem.text;
+    CHECK_FALSE(run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols}).sat);
+}
+
+TEST_CASE("placement: an excluded placement and its mirror image are not found again", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("gates.sp", "NOR2_N30", rules);
+    SolverAnswer first = solve_placement(cell, 3, rules, "exclude1");
+    REQUIRE(first.sat);
+    Placement excluded = read_placement(cell, 3, first);
+    Placement mirror = excluded;
+    for (size_t i = 0; i < mirror.column.size(); ++i) {
+        mirror.column[i] = 2 - mirror.column[i];
+        mirror.flip[i] = !mirror.flip[i];
+    }
+
+    Problem problem = placement_problem(cell, 3, rules, {excluded});
+    Scratch scratch("exclude2");
+    std::string path = scratch.file("place.smt2");
+    std::ofstream(path) << problem.text;
+    SolverAnswer second = run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols});
+    REQUIRE(second.sat);
+    Placement next = read_placement(cell, 3, second);
+    CHECK_FALSE(next == excluded);
+    CHECK_FALSE(next == mirror);
 }
 
 TEST_CASE("placement: the problem sets the rule file's resource limit and seeds", "[place]") {
@@ -85,32 +187,38 @@ TEST_CASE("placement: the problem sets the rule file's resource limit and seeds"
 
 TEST_CASE("width search: starts at the bound and steps up on unsat", "[place][build]") {
     Rules rules = rule_file();
-    Subckt cell = case_cell("split_gates.sp", "SPLIT_GATES", rules);
+    Subckt cell = case_cell("branches.sp", "WALL_MID", rules);
     Scratch scratch("search");
     BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
-    REQUIRE(built.bound == 1);
+    REQUIRE(built.bound == 2);
     REQUIRE(built.attempts.size() >= 2);
     CHECK(built.attempts[0].stage == "placement");
-    CHECK(built.attempts[0].columns == 1);
+    CHECK(built.attempts[0].columns == 2);
     CHECK_FALSE(built.attempts[0].sat);
-    CHECK(built.attempts[1].columns == 2);
-    CHECK(built.columns >= 2);
+    CHECK(built.attempts[1].columns == 3);
+    CHECK(built.columns >= 3);
+}
+
+TEST_CASE("width search: a routing unsat is followed by a new placement at the same width", "[place][build]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("inverter_pair.sp", "INV_PAIR", rules);
+    Scratch scratch("replace");
+    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
+    REQUIRE(built.attempts.size() >= 3);
+    CHECK(built.attempts[0].stage == "placement");
+    CHECK(built.attempts[0].sat);
+    CHECK(built.attempts[1].stage == "routing");
+    CHECK_FALSE(built.attempts[1].sat);
+    CHECK(built.attempts[2].stage == "placement");
+    CHECK(built.attempts[2].columns == built.attempts[1].columns);
+    CHECK(built.attempts[2].placement == 2);
 }
 
 TEST_CASE("width search: an unknown answer stops the build instead of stepping", "[place][build]") {
     Scratch scratch("unknown");
     std::string folder = scratch.path();
-    std::string text;
-    {
-        std::ifstream in(root + "/rules/jutick.toml");
-        text.assign(std::istreambuf_iterator<char>(in), {});
-    }
-    auto at = text.find("rlimit         = ");
-    REQUIRE(at != std::string::npos);
-    text.replace(at, text.find('\n', at) - at, "rlimit         = 1");
-    std::ofstream(folder + "/tight.toml") << text;
-    Rules rules = Rules::load(folder + "/tight.toml");
+    Rules rules = rules_with(scratch, "rlimit           = ", "1");
     Subckt cell = case_cell("nand2.sp", "NAND2", rules);
     REQUIRE_THROWS_WITH(build_cell(cell, CellClass::Core, rules, pinned_z3(), folder),
-                        ContainsSubstring("NAND2: " + folder + "/place-2.smt2: solver answered unknown"));
+                        ContainsSubstring("NAND2: " + folder + "/place-2-1.smt2: solver answered unknown"));
 }

@@ -3,7 +3,10 @@
 // ---------------------------------------------------------------------------
 #include <catch2/catch_test_macros.hpp>
 
+#include <algorithm>
+#include <cmath>
 #include <fstream>
+#include <set>
 
 #include "frame.h"
 #include "gen_helpers.h"
@@ -136,4 +139,88 @@ TEST_CASE("routing: both gate-contact rows hold pads of two nets in one column",
     REQUIRE(lower_top > 0);
     REQUIRE(upper_bottom > 0);
     CHECK(upper_bottom - lower_top == split.rules.nm("Gat.b"));
+}
+
+// ---- split columns, stubs and least area -------------------------------------------
+
+namespace {
+
+// SPLIT_GATES in one split column: A | X over Y | B. Nets X 0, Y 1, A 2, B 3.
+Placement one_split_column() {
+    Placement placement;
+    placement.columns = 1;
+    placement.column = {0, 0};
+    placement.flip = {true, true};
+    return placement;
+}
+
+}  // namespace
+
+TEST_CASE("routing: a split column routes, and never joins its two gates", "[route]") {
+    Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", one_split_column());
+    CHECK(split.solve("split_free", "").sat);
+    CHECK_FALSE(split.solve("split_joined", "(assert epv_1)").sat);
+}
+
+TEST_CASE("routing: a gate-only pin's pad and near landing alone are below M1.d", "[route]") {
+    Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
+    REQUIRE(split.frame.landing_x.at(1) - split.frame.x.at(1) == 15);
+    const std::string alone = "(assert c_1_0)\n(assert l_0_1_3_1)\n(assert (not emh_0_3))\n(assert (not emh_1_3))\n";
+    CHECK_FALSE(split.solve("pad_alone", alone + "(assert (not emv_1_2))\n(assert (not emv_1_3))").sat);
+    CHECK(split.solve("pad_stub", alone + "(assert emv_1_3)").sat);
+}
+
+TEST_CASE("routing: a stub ends only a net on gates alone", "[route]") {
+    Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
+
+    // A is the NMOS drain at routing column 2; a one-node stub beside it is refused
+    const std::string stub = "(assert (= om_3_1 2))\n(assert (not emh_3_1))\n(assert (not emv_3_0))\n(assert (not emv_3_1))\n";
+    CHECK_FALSE(split.solve("drain_stub", stub + "(assert emh_2_1)").sat);
+}
+
+TEST_CASE("pair table: every near pair of candidates that may both be drawn has a clause", "[route]") {
+    struct Frame_case {
+        const char* file;
+        const char* cell;
+        Placement placement;
+    };
+    Placement tgate;
+    tgate.columns = 2;
+    tgate.column = {0, 0};
+    tgate.flip = {true, true};
+    Placement clocked;
+    clocked.columns = 2;
+    clocked.column = {1, 0, 1, 0};
+    clocked.flip = {false, false, false, false};
+    const Frame_case cases[] = {{"cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", inverter_placement()},
+                                {"tests/cases/gen/gates.sp", "CLK_INV", clocked},
+                                {"tests/cases/gen/gates.sp", "TGATE", tgate}};
+    for (const Frame_case& frame_case : cases) {
+        Case routed(frame_case.file, frame_case.cell, frame_case.placement);
+        const auto& candidates = routed.problem.candidates;
+        std::set<std::pair<size_t, size_t>> table;
+        for (const SpacingPair& pair : routed.problem.pairs)
+            table.insert({pair.first, pair.second});
+
+        size_t conflicts = 0, missing = 0;
+        for (size_t i = 0; i < candidates.size(); ++i)
+            for (size_t k = i + 1; k < candidates.size(); ++k) {
+                const Candidate& a = candidates[i];
+                const Candidate& b = candidates[k];
+                if (a.layer != b.layer || (a.active == "true" && b.active == "true"))
+                    continue;
+                const char* rule = a.layer == "Metal1" ? "M1.b" : a.layer == "GatPoly" ? "Gat.b" : "Cnt.b";
+                double space = routed.rules.nm(rule);
+                double dx = std::max({0.0, double(a.rect.x0 - b.rect.x1), double(b.rect.x0 - a.rect.x1)});
+                double dy = std::max({0.0, double(a.rect.y0 - b.rect.y1), double(b.rect.y0 - a.rect.y1)});
+                if (std::hypot(dx, dy) >= space)
+                    continue;
+                ++conflicts;
+                missing += !table.count({i, k});
+            }
+        INFO(frame_case.cell);
+        CHECK(conflicts > 0);
+        CHECK(missing == 0);
+        CHECK(routed.problem.size.near_pairs < routed.problem.size.all_pairs);
+    }
 }

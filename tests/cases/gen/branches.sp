@@ -19,3 +19,10 @@ XP2 b A c VDD sg13_lv_pmos w=0.30u l=0.13u
 XP3 b A d VDD sg13_lv_pmos w=0.30u l=0.13u
 XN1 Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends
+* a wall net W inside the NMOS chain x-A-W-B-y: at the right-hand end it
+* costs a column over the bound
+.subckt WALL_MID A B C W VDD VSS
+XN1 x A W VSS sg13_lv_nmos w=0.45u l=0.13u
+XN2 W B y VSS sg13_lv_nmos w=0.45u l=0.13u
+XP1 W C VDD VDD sg13_lv_pmos w=0.68u l=0.13u
+.ends

@@ -1,0 +1,123 @@
+// ---------------------------------------------------------------------------
+// route_spacing.cpp : spacing clauses from the pair table, and bridges
+// ---------------------------------------------------------------------------
+#include <algorithm>
+#include <stdexcept>
+
+#include "check.h"
+#include "route_builder.h"
+#include "rules.h"
+
+namespace jutick {
+namespace route_detail {
+
+namespace {
+
+bool fixed(const Candidate& item) { return item.active == "true"; }
+
+// the net name of a constant owner, for messages
+std::string owner_name(const Builder& b, const std::string& owner) {
+    if (owner.empty() || !std::isdigit(static_cast<unsigned char>(owner[0])))
+        return owner;
+    return b.nets.at(std::stoul(owner));
+}
+
+// Near shapes of two nets are never both drawn. Near shapes of one net
+// that do not touch are joined by a bridge over their common span, or
+// never both drawn where that span is narrower than the layer's width.
+// Two fixed shapes of two nets are an error of the frame.
+void exclude(Builder& b, const std::string& layer, Coord space, Coord least_width, bool by_owner) {
+    std::vector<size_t> index;
+    std::vector<Rect> rects;
+    for (size_t i = 0; i < b.candidates.size(); ++i) {
+        if (b.candidates[i].layer != layer)
+            continue;
+        index.push_back(i);
+        rects.push_back(b.candidates[i].rect);
+    }
+
+    std::vector<Candidate> fills;
+    for (auto [first, second] : near_pairs(rects, space)) {
+        size_t i = index[first], k = index[second];
+        const Candidate& a = b.candidates[i];
+        const Candidate& c = b.candidates[k];
+        bool touching = rect_near(a.rect, c.rect, 1);
+
+        if (fixed(a) && fixed(c)) {
+            if (!by_owner || a.owner != c.owner) {
+                Shape first_shape{layer, a.rect, by_owner ? owner_name(b, a.owner) : ""};
+                Shape second_shape{layer, c.rect, by_owner ? owner_name(b, c.owner) : ""};
+                Coord dx = std::max<Coord>(0, std::max(a.rect.x0 - c.rect.x1, c.rect.x0 - a.rect.x1));
+                Coord dy = std::max<Coord>(0, std::max(a.rect.y0 - c.rect.y1, c.rect.y0 - a.rect.y1));
+                auto conflicts = spacing_conflicts({first_shape, second_shape}, b.rules);
+                std::string what = conflicts.empty() ? layer + " " + std::to_string(dx) + " by " + std::to_string(dy) +
+                                                           " nm apart"
+                                                     : describe(conflicts.front());
+                throw std::runtime_error(b.cell.name + ": fixed shapes too near, " + what);
+            }
+            if (touching)
+                continue;
+        }
+
+        if (!by_owner) {
+            b.assert_that("(not (and " + a.active + " " + c.active + "))");
+            b.pairs.push_back({i, k, "apart"});
+            continue;
+        }
+        if (a.owner != c.owner)
+            b.assert_that("(=> (and " + a.active + " " + c.active + ") (= " + a.owner + " " + c.owner + "))");
+        if (touching) {
+            b.pairs.push_back({i, k, "owner"});
+            continue;   // one piece
+        }
+        Coord x0 = std::max(a.rect.x0, c.rect.x0), x1 = std::min(a.rect.x1, c.rect.x1);
+        Coord y0 = std::max(a.rect.y0, c.rect.y0), y1 = std::min(a.rect.y1, c.rect.y1);
+        Rect fill;
+        if (x1 - x0 >= least_width)
+            fill = Rect{x0, std::min(a.rect.y1, c.rect.y1), x1, std::max(a.rect.y0, c.rect.y0)};
+        else if (y1 - y0 >= least_width)
+            fill = Rect{std::min(a.rect.x1, c.rect.x1), y0, std::max(a.rect.x0, c.rect.x0), y1};
+        else {
+            b.assert_that("(not (and " + a.active + " " + c.active + "))");
+            b.pairs.push_back({i, k, "apart"});
+            continue;
+        }
+        std::string symbol;
+        if (fixed(a) && fixed(c)) {
+            symbol = "true";
+            b.pairs.push_back({i, k, "fixed"});
+        } else {
+            symbol = "br_" + std::to_string(b.bridges.size());
+            b.declare(symbol, "Bool");
+            b.assert_that("(= " + symbol + " (and " + a.active + " " + c.active + "))");
+            b.pairs.push_back({i, k, "bridge"});
+        }
+        b.bridges.push_back({layer, fill, symbol, a.owner});
+        fills.push_back({layer, fill, symbol, a.owner});
+    }
+
+    // bridges keep the space too
+    for (const Candidate& fill : fills)
+        for (size_t i : index) {
+            const Candidate& item = b.candidates[i];
+            if (fill.owner != item.owner && rect_near(fill.rect, item.rect, space))
+                b.assert_that("(=> (and " + fill.active + " " + item.active + ") (= " + fill.owner + " " + item.owner +
+                              "))");
+        }
+    for (size_t i = 0; i < fills.size(); ++i)
+        for (size_t k = i + 1; k < fills.size(); ++k)
+            if (fills[i].owner != fills[k].owner && rect_near(fills[i].rect, fills[k].rect, space))
+                b.assert_that("(=> (and " + fills[i].active + " " + fills[k].active + ") (= " + fills[i].owner + " " +
+                              fills[k].owner + "))");
+}
+
+}  // namespace
+
+void write_spacing(Builder& b) {
+    exclude(b, "Metal1", b.rules.nm("M1.b"), b.rules.nm("M1.a"), true);
+    exclude(b, "GatPoly", b.rules.nm("Gat.b"), b.rules.nm("Gat.a"), true);
+    exclude(b, "Cont", b.rules.nm("Cnt.b"), 0, false);
+}
+
+}  // namespace route_detail
+}  // namespace jutick

@@ -1,0 +1,125 @@
+# ---------------------------------------------------------------------------
+# test_gen_cases.py : generator cases built and read back, misses listed
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GEN = ROOT / "build" / "gen" / "jutick-gen"
+Z3 = Path(os.environ.get("JUTICK_Z3", ROOT / ".venv" / "bin" / "z3"))
+RULES = ROOT / "rules" / "jutick.toml"
+NETLISTS = ROOT / "tests" / "cases" / "gen"
+PENDING = ROOT / "signoff" / "pending"
+MISS = "plan:miss:gen:"
+
+CASES = {
+    "CLK_INV":   "gates.sp",
+    "TGATE":     "gates.sp",
+    "NAND2_N30": "gates.sp",
+    "NOR2_N30":  "gates.sp",
+    "AOI21":     "gates.sp",
+    "OAI21":     "gates.sp",
+}
+
+
+def listed_misses(path=PENDING):
+    """Case names of the pending rows keyed plan:miss:gen:NAME, with reasons."""
+    misses = {}
+    for line in Path(path).read_text(encoding="utf-8").splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if key.startswith(MISS):
+            if not reason.strip():
+                raise ValueError(f"{path}: row {key} gives no reason")
+            misses[key[len(MISS):]] = reason.strip()
+    return misses
+
+
+def build_case(name, out):
+    """Generator and read-back of one case; None when both pass, else the failure."""
+    for tool in (GEN, Z3):
+        if not os.access(tool, os.X_OK):
+            return f"{tool} is missing"
+    netlist = NETLISTS / CASES[name]
+    built = subprocess.run([str(GEN), "cell", "--rules", str(RULES), "--z3", str(Z3), "--netlist", str(netlist),
+                            "--cell", name, "--out", str(out)], capture_output=True, text=True)
+    if built.returncode != 0:
+        return built.stderr.strip() or f"jutick-gen: exit {built.returncode}"
+    read = subprocess.run([sys.executable, str(ROOT / "scripts" / "readback.py"), "--rules", str(RULES),
+                           "--gds", str(out / "gds" / f"{name}.gds"),
+                           "--listing", str(out / "cells" / name / "shapes.json"),
+                           "--lef", str(out / "lef" / f"{name}.lef")], capture_output=True, text=True)
+    if read.returncode != 0:
+        return "read-back: " + (read.stdout + read.stderr).strip()
+    return None
+
+
+def verdict(name, failure, misses):
+    """The test's judgement: (passed, message)."""
+    listed = name in misses
+    if failure is None and listed:
+        return False, f"{name} now builds and reads back; remove its row {MISS}{name}"
+    if failure is not None and not listed:
+        return False, f"{name} failed and is not a listed miss: {failure}"
+    if failure is not None:
+        return True, f"listed miss {name}: {misses[name]} (seen: {failure.splitlines()[-1]})"
+    return True, f"{name} builds and reads back"
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gen_cases")
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        futures = {name: pool.submit(build_case, name, folder / name) for name in CASES}
+        return {name: future.result() for name, future in futures.items()}
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_case_builds_or_is_listed(results, name):
+    passed, message = verdict(name, results[name], listed_misses())
+    print(message)
+    assert passed, message
+
+
+# ===========================================================================
+# The judgement itself
+# ===========================================================================
+def test_listed_case_that_passes_fails():
+    passed, message = verdict("CLK_INV", None, {"CLK_INV": "no route"})
+    assert not passed and "remove its row" in message
+
+
+def test_unlisted_case_that_fails_fails():
+    passed, message = verdict("AOI21", "jutick-gen: no layout", {})
+    assert not passed and "not a listed miss" in message
+
+
+def test_listed_miss_does_not_fail():
+    assert verdict("AOI21", "jutick-gen: no layout", {"AOI21": "no route"})[0]
+
+
+def test_missing_tool_is_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "GEN", tmp_path / "absent")
+    assert "is missing" in build_case("CLK_INV", tmp_path / "out")
+
+
+def test_pending_row_without_reason_is_refused(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("plan:miss:gen:AOI21\n", encoding="utf-8")
+    with pytest.raises(ValueError, match="gives no reason"):
+        listed_misses(pending)
+
+
+def test_missing_pending_file_is_refused(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        listed_misses(tmp_path / "absent")
+
+
+def test_every_listed_miss_names_a_case():
+    assert set(listed_misses()) <= set(CASES), "a row names no generator case"
