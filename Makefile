@@ -91,6 +91,7 @@ signoff: cells
 check: all
 	@scripts/stage "unit tests" $(MAKE) --no-print-directory unit
 	@scripts/stage "python tests" $(MAKE) --no-print-directory pytest
+	@echo "---- solver calls ----"; $(PY) scripts/solver_report.py build/cells/*/report.json build/cases/*/cells/*/report.json
 	@scripts/stage "rule file" $(PY) scripts/rulecheck.py $(RULES)
 	@scripts/stage "central cells" $(MAKE) --no-print-directory readback rebuild-check
 	@echo "---- signoff/pending ----"; grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"

@@ -195,3 +195,100 @@ each is written into the specification, and the case stands in
        stage's three-pin net.
      - a third equality, sampler D to the next stage's input, in
        ``tdc_matching``; plan:spec:tdc_matching.
+
+3. Review of the generator model
+================================
+
+The first generator model drew JU_INV_X1, JU_TAP and JU_FILL1 and was then
+run on other netlists. The findings below are the placement and spacing
+part of that review. Routing room for crossings (M3, M5, G6 to G9) and the
+recorded search (G4, G5) are later parts and stand in ``signoff/pending``
+through the cells they block. The generator cases are built and read back
+by ``tests/test_gen_cases.py``, and a case that does not build stands in
+``signoff/pending`` as a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A clocked inverter finds no route at 3 or 4 columns, because an
+       NMOS and a PMOS with different gates cannot share a column.
+     - high
+     - Split columns: the NMOS gate ends at the lower contact row and the
+       PMOS gate at the upper one, and the routing never joins the two.
+     - ``placement: an NMOS and a PMOS with different gates share a split
+       column``; ``routing: a split column routes, and never joins its two
+       gates``; generator cases CLK_INV and TGATE, built and read back in
+       CI and passed sign-off drc, lvs, lef and abutment in a scratch run.
+   * - M2
+     - Integer column numbers leave STDFF's placement at 13 and 14 columns
+       undecided within 2e8.
+     - high
+     - One Boolean for each device and column with ``pbeq``, at most one
+       device in each row and column, and a channel-density bound
+       ``solver.channel_density`` at every boundary between gate columns.
+     - ``placement: the density bound admits its own count and refuses one
+       net past it``; the scaled STDFF is placed at 13 columns within the
+       build's limit in ``placement: no placement of the scaled STDFF puts
+       a device right of Q``. The replay limit of the recorded search is a
+       later part.
+   * - M4
+     - A NOR2 with a 0.30 um NMOS puts its drain pad 0.17 um from the VSS
+       rail, and no check before sign-off sees it.
+     - high
+     - A signal pad keeps M1.b from its rail: its contact moves inward and
+       its Activ grows under it. Fixed shapes enter the spacing model, two
+       fixed shapes of two nets stop the build, and every drawn layout is
+       checked for Metal1, GatPoly and contact spacing before it is
+       written.
+     - ``fixed shapes: the NOR2 drain pad sits exactly M1.b from VSS, 5 nm
+       closer fails``; ``fixed shapes: the clocked inverter's narrow
+       drains keep M1.b from both rails``; ``drawn shapes: the built NOR2
+       passes the generator's check and fails 5 nm closer``; sign-off drc
+       of the generator cases in a scratch run, passed.
+   * - G1
+     - STDFF with Q mid-row has a wall that no net can cross, and the
+       density bound admits it.
+     - high
+     - A net that joins NMOS and PMOS diffusion and drives no gate is the
+       rightmost diffusion of both rows (a second one the leftmost), no
+       row starts with an empty column, and without a wall the first
+       device stays in the left half. A routing unsat excludes the
+       placement and its mirror image, and placement is solved again at
+       the same width up to ``solver.placements_tried`` times.
+     - ``placement: no placement of the scaled STDFF puts a device right
+       of Q``; ``placement: the scaled STDFF with Q forced mid-row has no
+       placement``; ``placement: an excluded placement and its mirror image
+       are not found again``; ``width search: a routing unsat is followed
+       by a new placement at the same width``. The set of nets across the
+       failing boundary is not read from an unsat core yet
+       (plan:part:unsat_core_exclusion).
+   * - G2
+     - Spacing pairs taken from grid steps miss an upper-row gate pad
+       0.175 um from a track-5 landing.
+     - high
+     - The pair table is computed by a sweep over the candidate rectangles
+       bloated by each layer's space; the routing writer is split by clause
+       family.
+     - ``pair table: every near pair of candidates that may both be drawn
+       has a clause`` on the frames of JU_INV_X1, CLK_INV and TGATE;
+       ``pair table: the sweep finds every pair that a plain comparison
+       finds``.
+   * - G3
+     - A gate-only pin drawn as a contact pad with a landing covers
+       0.061 um2, under M1.d.
+     - high
+     - Least-area clauses forbid every one- or two-node Metal1 piece whose
+       pads, landings and straps stay under M1.d; a net on gates alone may
+       end in a stub to reach it. The read-back checks the area of every
+       drawn Metal1 piece.
+     - ``routing: a gate-only pin's pad and near landing alone are below
+       M1.d``; ``routing: a stub ends only a net on gates alone``;
+       read-back ``test_metal1_piece_area`` (0.089975 um2 refused, 0.09
+       accepted).

@@ -2,6 +2,7 @@
 # test_gen_cases.py : generator cases built and read back, misses listed
 # ---------------------------------------------------------------------------
 import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -73,8 +74,10 @@ def verdict(name, failure, misses):
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gen_cases")
+def results():
+    # kept in build/cases for the solver report
+    folder = ROOT / "build" / "cases"
+    shutil.rmtree(folder, ignore_errors=True)
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         futures = {name: pool.submit(build_case, name, folder / name) for name in CASES}
         return {name: future.result() for name, future in futures.items()}

@@ -53,9 +53,15 @@ Attempt placement_attempt(int columns, int number) {
 BuiltCell build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3,
                      const std::string& work) {
     BuiltCell built;
+    build_cell(cell, cls, rules, z3, work, built);
+    return built;
+}
+
+void build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3, const std::string& work,
+                BuiltCell& built) {
     if (cls != CellClass::Core) {
         built.layout = draw_template_cell(cell, cls, rules);
-        return built;
+        return;
     }
     fs::create_directories(work);
     built.bound = diffusion_bound(cell);
@@ -86,7 +92,7 @@ BuiltCell build_cell(const Subckt& cell, CellClass cls, const Rules& rules, cons
             }
             built.layout = draw_cell(cell, frame, read_routing(cell, frame, route, routed), rules);
             built.columns = columns;
-            return built;
+            return;
         }
     }
     throw std::runtime_error(cell.name + ": no layout in " + std::to_string(tried) + " widths from " +

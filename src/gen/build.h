@@ -42,4 +42,9 @@ struct BuiltCell {
 BuiltCell build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3,
                      const std::string& work);
 
+// The same, filling `built` as it goes, so that the calls made before a
+// failure can still be reported.
+void build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3, const std::string& work,
+                BuiltCell& built);
+
 }  // namespace jutick

@@ -52,25 +52,34 @@ int make_cell(const std::map<std::string, std::string>& options) {
 
     if (cls == CellClass::Core && !options.count("--z3"))
         throw std::runtime_error(std::string("missing --z3\n") + usage);
-    BuiltCell built = build_cell(cell, cls, rules, options.count("--z3") ? options.at("--z3") : "", work.string());
-    const CellLayout& layout = built.layout;
+    BuiltCell built;
+    std::string failure;
+    try {
+        build_cell(cell, cls, rules, options.count("--z3") ? options.at("--z3") : "", work.string(), built);
+    } catch (const std::exception& error) {
+        failure = error.what();
+    }
+
     nlohmann::ordered_json report;
     report["cell"] = name;
     if (cls == CellClass::Core) {
         report["diffusion_bound"] = built.bound;
         report["columns"] = built.columns;
     }
-
-    write_listing((work / "shapes.json").string(), layout);
-    write_gds((out / "gds" / (name + ".gds")).string(), layout, rules);
-    write_lef((out / "lef" / (name + ".lef")).string(), layout, rules);
-
-    const Coord site = rules.nm("site.width");
-    report["class"] = class_name(layout.cls);
-    report["sites"] = layout.width / site;
-    report["width_um"] = layout.width / 1000.0;
-    report["height_um"] = layout.height / 1000.0;
-    report["area_um2"] = static_cast<double>(layout.width) * static_cast<double>(layout.height) / 1e6;
+    const CellLayout& layout = built.layout;
+    if (failure.empty()) {
+        write_listing((work / "shapes.json").string(), layout);
+        write_gds((out / "gds" / (name + ".gds")).string(), layout, rules);
+        write_lef((out / "lef" / (name + ".lef")).string(), layout, rules);
+        const Coord site = rules.nm("site.width");
+        report["class"] = class_name(layout.cls);
+        report["sites"] = layout.width / site;
+        report["width_um"] = layout.width / 1000.0;
+        report["height_um"] = layout.height / 1000.0;
+        report["area_um2"] = static_cast<double>(layout.width) * static_cast<double>(layout.height) / 1e6;
+    } else {
+        report["error"] = failure;
+    }
     report["solver"] = nlohmann::ordered_json::array();
     for (const Attempt& attempt : built.attempts) {
         nlohmann::ordered_json call{{"stage", attempt.stage},
@@ -89,6 +98,8 @@ int make_cell(const std::map<std::string, std::string>& options) {
         report["solver"].push_back(call);
     }
     write_file((work / "report.json").string(), report.dump(1) + "\n");
+    if (!failure.empty())
+        throw std::runtime_error(failure);
     std::cout << name << ": " << report["sites"] << " sites, " << report["area_um2"] << " um2\n";
     return 0;
 }

@@ -8,6 +8,7 @@
 #include <cmath>
 #include <random>
 
+#include "build.h"
 #include "check.h"
 #include "frame.h"
 #include "gen_helpers.h"
@@ -167,6 +168,28 @@ TEST_CASE("fixed shapes: the NOR2 drain pad sits exactly M1.b from VSS, 5 nm clo
     REQUIRE_THROWS_WITH(routing_problem(nor2.cell, nor2.frame, nor2.rules),
                         ContainsSubstring("NOR2_N30: fixed shapes too near, M1.b: Metal1 of") &&
                             ContainsSubstring("175 nm apart"));
+}
+
+TEST_CASE("drawn shapes: the built NOR2 passes the generator's check and fails 5 nm closer", "[check][build]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("gates.sp", "NOR2_N30", rules);
+    Scratch scratch("nor2_drawn");
+    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
+    CHECK(spacing_conflicts(built.layout.shapes, rules).empty());
+
+    // the Y pad nearest the VSS rail, moved down
+    const Coord clear = rules.nm("template.rail_width") / 2 + rules.nm("M1.b");
+    std::vector<Shape> moved = built.layout.shapes;
+    int pads = 0;
+    for (Shape& shape : moved)
+        if (shape.layer == "Metal1" && shape.net == "Y" && shape.rect.y0 == clear) {
+            shape.rect.y0 -= 5;
+            ++pads;
+        }
+    REQUIRE(pads > 0);
+    auto conflicts = spacing_conflicts(moved, rules);
+    REQUIRE(conflicts.size() == static_cast<size_t>(pads));
+    CHECK_THAT(describe(conflicts.front()), ContainsSubstring("M1.b") && ContainsSubstring("175 nm apart"));
 }
 
 TEST_CASE("fixed shapes: the clocked inverter's narrow drains keep M1.b from both rails", "[check][route]") {

@@ -75,6 +75,36 @@ TEST_CASE("placement: an NMOS and a PMOS with different gates share a split colu
     CHECK(placement.column == std::vector<int>{0, 0});
 }
 
+namespace {
+
+// the placement problem with `extra` assertions, solved
+bool placement_sat(const Subckt& cell, int columns, const Rules& rules, const std::string& extra,
+                   const std::string& folder) {
+    Problem problem = placement_problem(cell, columns, rules);
+    problem.text.insert(problem.text.find("(check-sat)"), extra + "\n");
+    Scratch scratch(folder);
+    std::string path = scratch.file("place.smt2");
+    std::ofstream(path) << problem.text;
+    return run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols}).sat;
+}
+
+}  // namespace
+
+TEST_CASE("placement: no row starts with an empty column", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("nand2.sp", "NAND2", rules);
+    CHECK(placement_sat(cell, 3, rules, "(assert (not p_0_0))", "one_first"));
+    CHECK_FALSE(placement_sat(cell, 3, rules, "(assert (not p_0_0))\n(assert (not p_1_0))", "none_first"));
+}
+
+TEST_CASE("placement: without a wall the first device stays in the left half", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("branches.sp", "BRANCH", rules);
+    REQUIRE(wall_nets(cell).empty());
+    CHECK(placement_sat(cell, 4, rules, "(assert p_0_1)", "left_half"));
+    CHECK_FALSE(placement_sat(cell, 4, rules, "(assert p_0_2)", "right_half"));
+}
+
 TEST_CASE("placement: the density bound admits its own count and refuses one net past it", "[place]") {
     Subckt nand2 = case_cell("nand2.sp", "NAND2", rule_file());
 
@@ -135,6 +165,28 @@ TEST_CASE("placement: a wall net is the rightmost diffusion of both rows", "[pla
                 q_column = placement.column[i];
         }
         CHECK(q_column == rightmost);
+    }
+}
+
+TEST_CASE("placement: no placement of the scaled STDFF puts a device right of Q", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("stdff.sp", "STDFF", rules);
+    const int columns = 13;
+    for (const char* q_device : {"XMM28", "XMM29"}) {
+        size_t q = 0;
+        while (cell.devices[q].name != q_device)
+            ++q;
+
+        // Q on the left of its device, or a device of its row right of it
+        std::string escape = "(assert (or flip_" + std::to_string(q);
+        for (int k = 0; k < columns; ++k)
+            for (size_t j = 0; j < cell.devices.size(); ++j)
+                if (j != q && cell.devices[j].pmos == cell.devices[q].pmos)
+                    escape += " (and p_" + std::to_string(q) + "_" + std::to_string(k) + " (not a_" +
+                              std::to_string(j) + "_" + std::to_string(k) + "))";
+        escape += "))";
+        INFO(q_device);
+        CHECK_FALSE(placement_sat(cell, columns, rules, escape, std::string("escape_") + q_device));
     }
 }
 

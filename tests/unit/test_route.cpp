@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <map>
 #include <set>
 
 #include "frame.h"
@@ -218,9 +219,19 @@ TEST_CASE("pair table: every near pair of candidates that may both be drawn has 
                 ++conflicts;
                 missing += !table.count({i, k});
             }
+        // the reported sizes, against a count by layer
+        std::map<std::string, size_t> per_layer;
+        for (const Candidate& candidate : candidates)
+            per_layer[candidate.layer]++;
+        size_t all_pairs = 0;
+        for (const auto& [layer, count] : per_layer)
+            all_pairs += count * (count - 1) / 2;
+
         INFO(frame_case.cell);
         CHECK(conflicts > 0);
         CHECK(missing == 0);
-        CHECK(routed.problem.size.near_pairs < routed.problem.size.all_pairs);
+        CHECK(routed.problem.size.all_pairs == all_pairs);
+        CHECK(routed.problem.size.near_pairs == routed.problem.pairs.size());
+        CHECK(routed.problem.size.near_pairs < all_pairs);
     }
 }

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# solver_report.py : table of the solver calls of built cells
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import sys
+
+CALL_KEYS = ("stage", "columns", "placement", "answer", "rlimit_count", "seconds", "bytes")
+PAIR_KEYS = ("candidates", "all_pairs", "near_pairs")
+
+
+class ReportError(Exception):
+    pass
+
+
+def load(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            report = json.load(handle)
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from error
+    if not isinstance(report, dict) or not isinstance(report.get("cell"), str):
+        raise ReportError(f"{path}: no cell name")
+    calls = report.get("solver")
+    if not isinstance(calls, list):
+        raise ReportError(f"{path}: no list of solver calls")
+    for number, call in enumerate(calls, 1):
+        keys = CALL_KEYS + (PAIR_KEYS if isinstance(call, dict) and call.get("stage") == "routing" else ())
+        missing = [key for key in keys if not isinstance(call, dict) or key not in call]
+        if missing:
+            raise ReportError(f"{path}: call {number} lacks {', '.join(missing)}")
+    if "error" not in report:
+        for key in ("sites", "area_um2"):
+            if key not in report:
+                raise ReportError(f"{path}: no {key} and no error")
+    return report
+
+
+def lines(report):
+    name = report["cell"]
+    if "error" in report:
+        yield f"{name}: no layout: {report['error']}"
+    elif report.get("columns"):
+        yield (f"{name}: {report['columns']} gate columns (bound {report['diffusion_bound']}), "
+               f"{report['sites']} sites, {report['area_um2']:.3f} um2")
+    else:
+        yield f"{name}: {report['sites']} sites, {report['area_um2']:.3f} um2, drawn without the solver"
+    for call in report["solver"]:
+        text = (f"  {call['stage']:<9} {call['columns']:>2} columns  attempt {call['placement']}  "
+                f"{call['answer']:<5}  rlimit {call['rlimit_count']:>10}  {call['seconds']:7.2f} s  "
+                f"{call['bytes']:>9} bytes")
+        if call["stage"] == "routing":
+            text += (f"  {call['candidates']} shapes, {call['near_pairs']} near pairs"
+                     f" of {call['all_pairs']}")
+        yield text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="solver calls of built cells")
+    parser.add_argument("reports", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        reports = [load(path) for path in args.reports]
+    except ReportError as error:
+        print(f"solver_report: {error}", file=sys.stderr)
+        return 1
+    for report in reports:
+        for line in lines(report):
+            print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+# ---------------------------------------------------------------------------
+# test_solver_report.py : table of the solver calls of built cells
+# ---------------------------------------------------------------------------
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import solver_report  # noqa: E402
+
+CALL = {"stage": "placement", "columns": 1, "placement": 1, "answer": "sat", "rlimit_count": 62,
+        "seconds": 0.03, "problem": "place-1-1.smt2", "bytes": 900}
+ROUTE = dict(CALL, stage="routing", rlimit_count=782340, candidates=600, all_pairs=60000, near_pairs=2500)
+GOOD = {"cell": "JU_INV_X1", "diffusion_bound": 1, "columns": 1, "sites": 3, "area_um2": 4.2336,
+        "solver": [CALL, ROUTE]}
+
+
+def write(tmp_path, data, name="report.json"):
+    path = tmp_path / name
+    path.write_text(data if isinstance(data, str) else json.dumps(data), encoding="utf-8")
+    return str(path)
+
+
+def test_report_lists_every_call(tmp_path, capsys):
+    assert solver_report.main([write(tmp_path, GOOD)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "JU_INV_X1: 1 gate columns (bound 1), 3 sites, 4.234 um2"
+    assert "rlimit     782340" in out[2] and "2500 near pairs of 60000" in out[2]
+    assert len(out) == 3
+
+
+def test_failed_build_reports_its_calls(tmp_path, capsys):
+    failed = {"cell": "AOI21", "diffusion_bound": 3, "columns": 0, "error": "no layout", "solver": [CALL]}
+    assert solver_report.main([write(tmp_path, failed)]) == 0
+    assert capsys.readouterr().out.startswith("AOI21: no layout: no layout")
+
+
+@pytest.mark.parametrize("broken", [
+    "{not json",
+    json.dumps({"solver": []}),
+    json.dumps(dict(GOOD, solver=[CALL, {key: value for key, value in ROUTE.items() if key != "near_pairs"}])),
+    json.dumps({k: v for k, v in GOOD.items() if k != "sites"}),
+])
+def test_garbled_report_fails(tmp_path, broken, capsys):
+    assert solver_report.main([write(tmp_path, broken)]) == 1
+    assert "solver_report:" in capsys.readouterr().err
+
+
+def test_missing_report_fails(tmp_path, capsys):
+    assert solver_report.main([str(tmp_path / "absent.json")]) == 1
+    assert "absent.json" in capsys.readouterr().err
