@@ -31,6 +31,16 @@ std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space,
     return result;
 }
 
+Rect gate_rect(const Frame& frame, const Rules& rules, int row, int gate) {
+    const Coord half_poly = rules.nm("Gat.a") / 2;
+    const Coord end_cap = rules.nm("Gat.c");
+    const Coord xg = frame.x.at(2 * gate + 1);
+    if (row == Nmos)
+        return {xg - half_poly, rules.nm("template.nmos_activ_bottom") - end_cap, xg + half_poly,
+                frame.lower_row + half_poly};
+    return {xg - half_poly, frame.upper_row - half_poly, xg + half_poly, rules.nm("template.pmos_activ_top") + end_cap};
+}
+
 Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& rules) {
     Frame frame;
     frame.gates = placement.columns;

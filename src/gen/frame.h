@@ -42,6 +42,10 @@ struct Frame {
 
 Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& rules);
 
+// GatPoly of the device in gate column `gate` of `row`: over its Activ with
+// the end cap at the rail side, up to its own contact row.
+Rect gate_rect(const Frame& frame, const Rules& rules, int row, int gate);
+
 // Lower edges of as many contacts as fit in [low, high], centred there
 // (one at the least), starting on the grid.
 std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space, Coord grid);

@@ -151,7 +151,6 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     const Coord half_landing_long = rules.nm("pitch.landing_long") / 2;
     const Coord half_landing_short = rules.nm("pitch.landing_short") / 2;
     const Coord contact_end = rules.nm("pitch.contact_end");
-    const Coord end_cap = rules.nm("Gat.c");
     const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
     const Coord pmos_top = rules.nm("template.pmos_activ_top");
     const Coord row_y[2] = {frame.lower_row, frame.upper_row};
@@ -168,9 +167,7 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
             Coord width = frame.device_width[index];
             Coord y0 = row == Nmos ? nmos_bottom : pmos_top - width;
             d.add("Activ", {x[2 * k] - contact_end, y0, x[2 * k + 2] + contact_end, y0 + width});
-            Coord xg = x[2 * k + 1];
-            Rect gate = row == Nmos ? Rect{xg - half_poly, nmos_bottom - end_cap, xg + half_poly, row_y[0] + half_poly}
-                                    : Rect{xg - half_poly, row_y[1] - half_poly, xg + half_poly, pmos_top + end_cap};
+            Rect gate = gate_rect(frame, rules, row, k);
             d.add("GatPoly", gate, device.gate);
         }
         for (size_t c = 0; c < frame.terminal[row].size(); ++c) {

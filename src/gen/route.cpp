@@ -247,9 +247,6 @@ void collect_candidates(Builder& b) {
     const Coord half_cont = rules.nm("Cnt.a") / 2;
     const Coord half_gate_pad = rules.nm("template.gate_pad") / 2;
     const Coord rail_half = rules.nm("template.rail_width") / 2;
-    const Coord end_cap = rules.nm("Gat.c");
-    const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
-    const Coord pmos_top = rules.nm("template.pmos_activ_top");
     const Coord row_y[2] = {frame.lower_row, frame.upper_row};
     const auto& x = frame.x;
     const int columns = b.columns;
@@ -306,9 +303,7 @@ void collect_candidates(Builder& b) {
             int index = frame.device[row][k];
             if (index < 0)
                 continue;
-            Coord xg = x[2 * k + 1];
-            Rect gate = row == Nmos ? Rect{xg - half_poly, nmos_bottom - end_cap, xg + half_poly, row_y[0] + half_poly}
-                                    : Rect{xg - half_poly, row_y[1] - half_poly, xg + half_poly, pmos_top + end_cap};
+            Rect gate = gate_rect(frame, rules, row, k);
             items.push_back({"GatPoly", gate, "true", net_text(b.net(b.cell.devices[index].gate))});
         }
     }

@@ -196,12 +196,7 @@ TEST_CASE("placement: the scaled STDFF with Q forced mid-row has no placement", 
     size_t mm28 = 0;
     while (cell.devices[mm28].name != "XMM28")
         ++mm28;
-    Problem problem = placement_problem(cell, 16, rules);
-    problem.text.insert(problem.text.find("(check-sat)"), "(assert p_" + std::to_string(mm28) + "_7)\n");
-    Scratch scratch("stdff_mid");
-    std::string path = scratch.file("place.smt2");
-    std::ofstream(path) << problem.text;
-    CHECK_FALSE(run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols}).sat);
+    CHECK_FALSE(placement_sat(cell, 16, rules, "(assert p_" + std::to_string(mm28) + "_7)", "stdff_mid"));
 }
 
 TEST_CASE("placement: an excluded placement and its mirror image are not found again", "[place]") {
