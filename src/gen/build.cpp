@@ -24,15 +24,23 @@ namespace {
 SolverAnswer solve(const std::string& cell, const fs::path& path, const Problem& problem, const std::string& z3,
                    Attempt attempt, std::vector<Attempt>& attempts) {
     write_file(path.string(), problem.text);
-    SolverAnswer answer = run_solver(SolverRun{cell, path.string(), z3, problem.symbols});
+    attempt.problem = path.string();
+    attempt.bytes = problem.text.size();
+    SolverAnswer answer;
+    try {
+        answer = run_solver(SolverRun{cell, path.string(), z3, problem.symbols});
+    } catch (const SolverError& error) {
+        attempt.answer = error.answer();
+        attempts.push_back(attempt);
+        throw;
+    }
     fs::path model = path;
     model.replace_extension(".model");
     write_file(model.string(), answer.output);
     attempt.sat = answer.sat;
+    attempt.answer = answer.sat ? "sat" : "unsat";
     attempt.rlimit_count = answer.rlimit_count;
     attempt.seconds = answer.seconds;
-    attempt.problem = path.string();
-    attempt.bytes = problem.text.size();
     attempts.push_back(attempt);
     std::cout << cell << ": " << attempt.stage << " at " << attempt.columns << " columns, attempt "
               << attempt.placement << ": " << (answer.sat ? "sat" : "unsat") << ", rlimit count "

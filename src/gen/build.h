@@ -18,7 +18,8 @@ struct Attempt {
     int columns = 0;
     int placement = 0;        // attempt at this width, from 1
     bool sat = false;
-    long long rlimit_count = 0;
+    std::string answer;       // sat, unsat, or what the solver failed with
+    long long rlimit_count = -1;   // -1 where the answer gave none
     double seconds = 0;
     std::string problem;
     size_t bytes = 0;         // problem text

@@ -85,11 +85,13 @@ int make_cell(const std::map<std::string, std::string>& options) {
         nlohmann::ordered_json call{{"stage", attempt.stage},
                                     {"columns", attempt.columns},
                                     {"placement", attempt.placement},
-                                    {"answer", attempt.sat ? "sat" : "unsat"},
-                                    {"rlimit_count", attempt.rlimit_count},
+                                    {"answer", attempt.answer},
+                                    {"rlimit_count", nullptr},
                                     {"seconds", attempt.seconds},
                                     {"problem", attempt.problem},
                                     {"bytes", attempt.bytes}};
+        if (attempt.rlimit_count >= 0)
+            call["rlimit_count"] = attempt.rlimit_count;
         if (attempt.stage == "routing") {
             call["candidates"] = attempt.candidates;
             call["all_pairs"] = attempt.all_pairs;

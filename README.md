@@ -20,7 +20,7 @@ The two commands are:
 | Command | What it does |
 |---|---|
 | `make` | builds `jutick-gen`, a Python environment with the pinned z3-solver and pytest, and every cell's GDS, LEF and shape listing under `build/`, each read back by KLayout |
-| `make check` | the unit tests (C++ and Python), the rule-file check, the read-back of every cell, a byte-for-byte rebuild of every cell, the pending list, and `signoff run signoff/jutick.toml` last |
+| `make check` | the unit tests (C++ and Python, the generator cases among them), a table of every solver call, the rule-file check, the read-back of every cell, a byte-for-byte rebuild of every cell, the pending list, and `signoff run signoff/jutick.toml` last |
 
 `make views` copies the freshly built LEF into `lef/`, where the committed
 abstracts are kept. `.ci/run` installs the Debian packages that the build
@@ -55,33 +55,58 @@ of section 4. The kit areas are the SIZE of its LEF.
 `signoff run signoff/jutick.toml` in the `.ci/run` of section 4 passed
 drc, abutment, lvs, pex, lef, original, logic, spec, rebuilt and faults
 for the three cells, and ended SIGNOFF OPEN with liberty, arcs and routed
-pending. The flip-flops, the remaining cells, characterisation and the
+pending. AOI21 and OAI21 need crossings that the routing grid does not
+offer yet. The flip-flops, the remaining cells, characterisation and the
 routed block are not built yet and stand in `signoff/pending`.
 
 ## 4. Generator and CI figures
 
-The solver figures below come from `build/cells/JU_INV_X1/report.json` of
-the `.ci/run` described next. The rlimit count is the same on every run;
-the wall time is only reported. JU_TAP and JU_FILL1 are drawn from the
-template and need no solver.
+Placement gives each transistor one Boolean for each gate column, so an
+NMOS and a PMOS with different gates may share a split column. The number
+of signal nets crossing any boundary between gate columns is bounded by
+`solver.channel_density`, and a net that joins NMOS and PMOS diffusion and
+drives no gate (an output) is the rightmost diffusion of both rows. When a
+placement finds no route, it is excluded with its mirror image and
+placement is solved again at the same width, up to
+`solver.placements_tried` times, before the width steps up. Every drawn
+layout is checked for Metal1, GatPoly and contact spacing and for the
+least Metal1 area before it is written.
+
+The solver figures below come from the table of solver calls printed by
+`.ci/run` on a fresh clone of commit 1660fcb, held to two cores with
+`taskset -c 0,1` and run with an empty HOME. The rlimit count is the same
+on every run; the wall time is only reported. JU_TAP and JU_FILL1 are drawn
+from the template and need no solver.
 
 | Cell | Stage | Gate columns | Answer | z3 rlimit count | Wall time (s) |
 |---|---|---|---|---|---|
-| JU_INV_X1 | placement | 1 | sat | 138 | 0.02 |
-| JU_INV_X1 | routing | 1 | sat | 778,800 | 0.30 |
+| JU_INV_X1 | placement | 1 | sat | 62 | 0.03 |
+| JU_INV_X1 | routing | 1 | sat | 785,853 | 0.45 |
 
-The stage times below were printed by `.ci/run` on a fresh clone of commit
-3c33d80, held to two cores with `taskset -c 0,1` and run with an empty
-HOME. They replace the architecture's estimate for the stages built so
-far.
+The generator cases of `tests/cases/gen/gates.sp` are built and read back
+in CI by `tests/test_gen_cases.py`. A case that does not build stands in
+`signoff/pending` as a listed miss. The four that build also passed
+signoff's drc, lvs, lef and abutment checks in a scratch configuration
+that listed them with the library cells.
+
+| Case | Devices | Gate columns (bound) | Sites | Area (um2) | Result |
+|---|---|---|---|---|---|
+| CLK_INV, clocked inverter | 4 | 3 (2) | 5 | 7.056 | built |
+| TGATE, transmission gate | 2 | 3 (1) | 5 | 7.056 | built |
+| NAND2_N30, NMOS 0.30 um | 4 | 4 (2) | 6 | 8.467 | built |
+| NOR2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | built |
+| AOI21 | 6 | none in 3 to 6 | | | listed miss |
+| OAI21 | 6 | none in 3 to 5, unknown at 6 | | | listed miss |
+
+The stage times below come from the same run.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 15 |
-| build (`jutick-gen`, unit tests, three cells) | 46 |
-| unit tests | 10 |
-| Python tests | 27 |
-| rule file | 0 |
-| central cells (read-back, byte-for-byte rebuild) | 1 |
-| signoff run, with the fault | 117 |
-| total | 216 |
+| install (Debian packages present, Python environment) | 14 |
+| build (`jutick-gen`, unit tests, three cells) | 71 |
+| unit tests | 22 |
+| Python tests, generator cases included | 134 |
+| rule file | 1 |
+| central cells (read-back, byte-for-byte rebuild) | 0 |
+| signoff run, with the fault | 153 |
+| total | 395 |
