@@ -40,12 +40,20 @@ TEST_CASE("column bound: the wider row sets the bound in either row", "[place]")
 
 namespace {
 
-SolverAnswer solve_placement(const Subckt& cell, int columns, const Rules& rules, const std::string& folder) {
+// the placement problem with `extra` assertions, solved
+SolverAnswer solve_placement(const Subckt& cell, int columns, const Rules& rules, const std::string& folder,
+                             const std::string& extra = "") {
     Problem problem = placement_problem(cell, columns, rules);
+    problem.text.insert(problem.text.find("(check-sat)"), extra + "\n");
     Scratch scratch(folder);
     std::string path = scratch.file("place.smt2");
     std::ofstream(path) << problem.text;
     return run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols});
+}
+
+bool placement_sat(const Subckt& cell, int columns, const Rules& rules, const std::string& extra,
+                   const std::string& folder) {
+    return solve_placement(cell, columns, rules, folder, extra).sat;
 }
 
 }  // namespace
@@ -74,21 +82,6 @@ TEST_CASE("placement: an NMOS and a PMOS with different gates share a split colu
     Placement placement = read_placement(cell, 1, answer);
     CHECK(placement.column == std::vector<int>{0, 0});
 }
-
-namespace {
-
-// the placement problem with `extra` assertions, solved
-bool placement_sat(const Subckt& cell, int columns, const Rules& rules, const std::string& extra,
-                   const std::string& folder) {
-    Problem problem = placement_problem(cell, columns, rules);
-    problem.text.insert(problem.text.find("(check-sat)"), extra + "\n");
-    Scratch scratch(folder);
-    std::string path = scratch.file("place.smt2");
-    std::ofstream(path) << problem.text;
-    return run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols}).sat;
-}
-
-}  // namespace
 
 TEST_CASE("placement: no row starts with an empty column", "[place]") {
     Rules rules = rule_file();
