@@ -50,8 +50,9 @@ def lines(report):
         yield f"{name}: {report['sites']} sites, {report['area_um2']:.3f} um2, drawn without the solver"
     for call in report["solver"]:
         count = "-" if call["rlimit_count"] is None else call["rlimit_count"]
+        seconds = "-" if call["seconds"] is None else f"{call['seconds']:.2f}"
         text = (f"  {call['stage']:<9} {call['columns']:>2} columns  attempt {call['placement']}  "
-                f"{call['answer']:<5}  rlimit {count:>10}  {call['seconds']:7.2f} s  "
+                f"{call['answer']:<5}  rlimit {count:>10}  {seconds:>7} s  "
                 f"{call['bytes']:>9} bytes")
         if call["stage"] == "routing":
             text += (f"  {call['candidates']} shapes, {call['near_pairs']} near pairs"

@@ -32,13 +32,13 @@ def test_report_lists_every_call(tmp_path, capsys):
 
 
 def test_failed_build_reports_its_calls(tmp_path, capsys):
-    unknown = dict(ROUTE, answer="unknown (canceled)", rlimit_count=None)
+    unknown = dict(ROUTE, answer="unknown (canceled)", rlimit_count=None, seconds=None)
     failed = {"cell": "OAI21", "diffusion_bound": 3, "columns": 0, "error": "solver answered unknown",
               "solver": [CALL, unknown]}
     assert solver_report.main([write(tmp_path, failed)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0] == "OAI21: no layout: solver answered unknown"
-    assert "unknown (canceled)  rlimit          -" in out[2]
+    assert "unknown (canceled)  rlimit          -        - s" in out[2]
 
 
 @pytest.mark.parametrize("broken", [

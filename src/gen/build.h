@@ -20,7 +20,7 @@ struct Attempt {
     bool sat = false;
     std::string answer;       // sat, unsat, or what the solver failed with
     long long rlimit_count = -1;   // -1 where the answer gave none
-    double seconds = 0;
+    double seconds = -1;      // wall time, reported only; -1 where the call failed
     std::string problem;
     size_t bytes = 0;         // problem text
     size_t candidates = 0;    // routing only: shapes that may be drawn

@@ -87,11 +87,13 @@ int make_cell(const std::map<std::string, std::string>& options) {
                                     {"placement", attempt.placement},
                                     {"answer", attempt.answer},
                                     {"rlimit_count", nullptr},
-                                    {"seconds", attempt.seconds},
+                                    {"seconds", nullptr},
                                     {"problem", attempt.problem},
                                     {"bytes", attempt.bytes}};
         if (attempt.rlimit_count >= 0)
             call["rlimit_count"] = attempt.rlimit_count;
+        if (attempt.seconds >= 0)
+            call["seconds"] = attempt.seconds;
         if (attempt.stage == "routing") {
             call["candidates"] = attempt.candidates;
             call["all_pairs"] = attempt.all_pairs;
