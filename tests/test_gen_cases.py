@@ -78,7 +78,8 @@ def results():
     # kept in build/cases for the solver report
     folder = ROOT / "build" / "cases"
     shutil.rmtree(folder, ignore_errors=True)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    # one z3 run on each core this process may use, as make -j takes nproc
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = {name: pool.submit(build_case, name, folder / name) for name in CASES}
         return {name: future.result() for name, future in futures.items()}
 

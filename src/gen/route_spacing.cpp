@@ -2,6 +2,7 @@
 // route_spacing.cpp : spacing clauses from the pair table, and bridges
 // ---------------------------------------------------------------------------
 #include <algorithm>
+#include <cctype>
 #include <stdexcept>
 
 #include "check.h"
@@ -47,13 +48,9 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
             if (!by_owner || a.owner != c.owner) {
                 Shape first_shape{layer, a.rect, by_owner ? owner_name(b, a.owner) : ""};
                 Shape second_shape{layer, c.rect, by_owner ? owner_name(b, c.owner) : ""};
-                Coord dx = std::max<Coord>(0, std::max(a.rect.x0 - c.rect.x1, c.rect.x0 - a.rect.x1));
-                Coord dy = std::max<Coord>(0, std::max(a.rect.y0 - c.rect.y1, c.rect.y0 - a.rect.y1));
                 auto conflicts = spacing_conflicts({first_shape, second_shape}, b.rules);
-                std::string what = conflicts.empty() ? layer + " " + std::to_string(dx) + " by " + std::to_string(dy) +
-                                                           " nm apart"
-                                                     : describe(conflicts.front());
-                throw std::runtime_error(b.cell.name + ": fixed shapes too near, " + what);
+                throw std::runtime_error(b.cell.name + ": fixed shapes too near, " +
+                                         (conflicts.empty() ? layer : describe(conflicts.front())));
             }
             if (touching)
                 continue;

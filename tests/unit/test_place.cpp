@@ -116,12 +116,7 @@ TEST_CASE("placement: the density bound admits its own count and refuses one net
     for (long density : {1L, 0L}) {
         Scratch scratch("density" + std::to_string(density));
         Rules rules = rules_with(scratch, "channel_density  = ", std::to_string(density));
-        Problem problem = placement_problem(nand2, 2, rules);
-        problem.text.insert(problem.text.find("(check-sat)"), fixed);
-        std::string path = scratch.file("place.smt2");
-        std::ofstream(path) << problem.text;
-        bool sat = run_solver(SolverRun{nand2.name, path, pinned_z3(), problem.symbols}).sat;
-        CHECK(sat == (density == 1));
+        CHECK(placement_sat(nand2, 2, rules, fixed, "density_solve" + std::to_string(density)) == (density == 1));
     }
 }
 
