@@ -200,12 +200,12 @@ each is written into the specification, and the case stands in
 ================================
 
 The first generator model drew JU_INV_X1, JU_TAP and JU_FILL1 and was then
-run on other netlists. The findings below are the placement and spacing
-part of that review. Routing room for crossings (M3, M5, G6 to G9) and the
-recorded search (G4, G5) are later parts and stand in ``signoff/pending``
-through the cells they block. The generator cases are built and read back
-by ``tests/test_gen_cases.py``, and a case that does not build stands in
-``signoff/pending`` as a listed miss.
+run on other netlists. The findings below are the placement, spacing and
+routing-room part of that review. The recorded search (G4, G5) is a later
+part and stands in ``signoff/pending`` through the cells it blocks. The
+generator cases are built and read back by ``tests/test_gen_cases.py``,
+and a case that does not build stands in ``signoff/pending`` as a listed
+miss. Test names are those of the unit tests in ``tests/unit``.
 
 .. list-table::
    :header-rows: 1
@@ -238,20 +238,59 @@ by ``tests/test_gen_cases.py``, and a case that does not build stands in
        build's limit in ``placement: no placement of the scaled STDFF puts
        a device right of Q``. The replay limit of the recorded search is a
        later part.
+   * - M3
+     - A contact centred in its diffusion blocks both tracks over it, and
+       the routing-blind placement crosses up to 8 nets at one boundary
+       of STDFF.
+     - high
+     - Each contacted diffusion takes one of a few contact options that
+       the solver picks: one contact on the track it reaches without
+       coming within M1.b of another track or of its rail, or a stack
+       where two contacts fit. Supply diffusions stay at the rail edge
+       and are joined to the rail. Pads take their end caps left and
+       right. A channel-density bound, excluded placements, and two
+       placement rules from the latch's unsat cores: a gate net with one
+       NMOS and one PMOS gate on a common signal diffusion puts both in
+       one column, and the inner node of a series stack is shared.
+     - ``contact options: a wide drain may take either track or a stack,
+       and exactly one``; ``contact options: the chosen pad holds its
+       track for its own net only``; ``contact options: a supply contact
+       at the rail edge draws its step to the rail``; ``placement: a gate
+       pair on one signal diffusion shares a column``; ``placement: the
+       inner node of a series stack is shared by its two devices``; the
+       master-latch case STDFF_ML, which is still a listed miss (M5).
    * - M4
      - A NOR2 with a 0.30 um NMOS puts its drain pad 0.17 um from the VSS
        rail, and no check before sign-off sees it.
      - high
-     - A signal pad keeps M1.b from its rail: its contact moves inward and
-       its Activ grows under it. Fixed shapes enter the spacing model, two
-       fixed shapes of two nets stop the build, and every drawn layout is
-       checked for Metal1, GatPoly and contact spacing before it is
-       written.
-     - ``fixed shapes: the NOR2 drain pad sits exactly M1.b from VSS, 5 nm
-       closer fails``; ``fixed shapes: the clocked inverter's narrow
+     - A signal pad keeps M1.b from its rail; with its end caps left and
+       right it does so without moving its contact. Fixed shapes enter
+       the spacing model, two fixed shapes of two nets stop the build,
+       and every drawn layout is checked for Metal1, GatPoly and contact
+       spacing, and for Gat.d, Cnt.e and Cnt.f across layers, before it
+       is written.
+     - ``fixed shapes: the NOR2 drain pad keeps M1.b from VSS, 5 nm closer
+       than M1.b fails``; ``fixed shapes: the clocked inverter's narrow
        drains keep M1.b from both rails``; ``drawn shapes: the built NOR2
-       passes the generator's check and fails 5 nm closer``; sign-off drc
-       of the generator cases in a scratch run, passed.
+       passes the generator's check and fails 5 nm closer than M1.b``;
+       sign-off drc of the generator cases in a scratch run, passed.
+   * - M5
+     - With split columns, rail-side contacts and a density bound of 3,
+       the master latch finds no route even with every spacing clause
+       removed: poly runs only on gates and along the two contact rows.
+     - high
+     - GatPoly margin lines (0.09 to 0.22 um and 2.72 to 2.85 um) and band
+       lines beside gap-edge devices, each reached from a gate of its own
+       net through a link, and rail-edge gates drawn on to the margin
+       line's outer edge. Connectivity may be written as ranks to a root
+       or as one Boolean path a terminal (``solver.connectivity``).
+     - ``poly routes: a margin line joins two gates of its net past a
+       diffusion, never past another gate``; ``poly routes: a band line
+       passes a gap-edge gate of another net, never a rail-edge device``;
+       ``connectivity: both forms route the cases and refuse a dangling
+       node or a cut terminal``. AOI21 and OAI21 now build. STDFF_ML
+       still finds no route at 8 to 11 columns, three placements each, and
+       stays a listed miss; the measurements are in section 4.
    * - G1
      - STDFF with Q mid-row has a wall that no net can cross, and the
        density bound admits it.
@@ -285,10 +324,55 @@ by ``tests/test_gen_cases.py``, and a case that does not build stands in
        0.061 um2, under M1.d.
      - high
      - Least-area clauses forbid every one- or two-node Metal1 piece whose
-       pads, landings and straps stay under M1.d; a net on gates alone may
-       end in a stub to reach it. The read-back checks the area of every
-       drawn Metal1 piece.
+       pads, landings and contact metal stay under M1.d; a pin landing is
+       a terminal and may end a stub. The read-back checks the area of
+       every drawn Metal1 piece.
      - ``routing: a gate-only pin's pad and near landing alone are below
        M1.d``; ``routing: a stub ends only a net on gates alone``;
        read-back ``test_metal1_piece_area`` (0.089975 um2 refused, 0.09
        accepted).
+   * - G6
+     - A band line beside a 0.19 um device at the gap edge crosses the
+       VSS diffusion it shares with a 0.49 um device at the rail edge,
+       making an extra transistor.
+     - high
+     - Margin and band nodes are admitted column by column against the
+       drawn Activ (Gat.d), and the pair table holds GatPoly to Activ,
+       a contact on Activ to GatPoly (Cnt.f) and a contact on GatPoly to
+       Activ (Cnt.e).
+     - ``pair table: every near pair of candidates that may both be drawn
+       has a clause``, extended to the BAND_EDGE frame (a 0.19 um device
+       at the gap edge beside a 0.49 um one at the rail edge) and to a
+       contact row moved 5 nm toward the diffusion for Cnt.e; ``pairs
+       across layers: a gate contact 5 nm nearer than Cnt.e to a diffusion
+       is refused``; ``poly routes: a band line passes a gap-edge gate of
+       another net, never a rail-edge device``.
+   * - G7
+     - A band line costs a supply column both tracks, and a gap-edge pad
+       with vertical end caps comes 0.16 um from a lower-row gate pad.
+     - medium
+     - Supply diffusions stay at the rail edge; pads take their end caps
+       left and right, 0.21 um from track 3.
+     - ``poly routes: a gap-edge pad with end caps left and right keeps
+       M1.b from a lower-row gate pad`` (the same pad with vertical end
+       caps is refused); sign-off drc of TGATE_N19 in a scratch run.
+   * - G8
+     - A band line fits only beside devices up to 0.25 um (NMOS) or
+       0.19 um (PMOS), and the gap has no room for a third poly line.
+     - medium
+     - The limits and line positions are derived numbers of the rule file
+       (``routes``), with formulas over Gat.a, Gat.b, Gat.c, Gat.d and the
+       template; a device chain goes to the gap edge only where every
+       device is within the limit and no diffusion is a supply.
+     - The rule-file check, which recomputes every ``routes`` number from
+       its formula (``test_routes_limits_follow_their_rules``); ``device
+       edges: a narrow device alone goes to the gap edge, one on a supply
+       stays at the rail``.
+   * - G9
+     - Devices sharing a diffusion at opposite edges leave their node open
+       or bring Activ 0.04 um from a gate.
+     - medium
+     - Devices that share a diffusion sit at the same edge, and the
+       routing problem refuses a frame where they do not.
+     - ``device edges: two devices on one diffusion at opposite edges are
+       refused``.

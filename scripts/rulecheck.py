@@ -12,7 +12,7 @@ TOLERANCE_UM = 1e-9
 NUMBER_FIELDS = ("value", "formula", "basis", "at_least", "at_most")
 
 # sections whose numbers must all be derived or chosen
-TEMPLATE_SECTIONS = ("template", "pitch", "taps", "site")
+TEMPLATE_SECTIONS = ("template", "pitch", "routes", "taps", "site")
 BARE_INTEGERS = ("template.track_first", "template.track_last", "taps.sites")
 FREE_SUBTABLES = ("site.tracks",)
 

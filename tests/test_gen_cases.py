@@ -25,6 +25,8 @@ CASES = {
     "NOR2_N30":  "gates.sp",
     "AOI21":     "gates.sp",
     "OAI21":     "gates.sp",
+    "TGATE_N19": "gates.sp",
+    "STDFF_ML":  "latch.sp",
 }
 
 

@@ -77,6 +77,21 @@ def test_derived_numbers_recomputed_from_their_rule_inputs(key):
     assert abs(recomputed - stated) <= 1e-9
 
 
+def test_routes_limits_follow_their_rules(tmp_path):
+    for key, value in (("routes.nmos_band_device_max", 0.25), ("routes.pmos_band_device_max", 0.19),
+                       ("routes.nmos_margin_line", 0.155), ("routes.pmos_margin_line", 2.785)):
+        assert abs(rulecheck.recompute(REAL, key) - value) <= 1e-9, key
+
+    wide = copy_rules(tmp_path, "nmos_band_device_max = { value = 0.25,", "nmos_band_device_max = { value = 0.30,")
+    assert_fails(run(wide), "routes.nmos_band_device_max", "value differs from formula")
+
+    # a longer end cap leaves less room beside the band line
+    capped = tmp_path / "capped"
+    capped.mkdir()
+    path = copy_rules(capped, '"Gat.c"  = 0.18', '"Gat.c"  = 0.20')
+    assert_fails(run(path), "routes.nmos_band_device_max", "value differs from formula")
+
+
 # ===========================================================================
 # Derived values and names
 # ===========================================================================

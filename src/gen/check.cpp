@@ -93,6 +93,69 @@ std::vector<Conflict> spacing_conflicts(const std::vector<Shape>& shapes, const 
             conflicts.push_back({layer.rule, a, b, distance(a.rect, b.rect)});
         }
     }
+
+    // across layers: GatPoly off Activ (a gate crosses it, so only shapes
+    // that do not overlap, with Activ-free space between, are held to
+    // Gat.d; a GatPoly line across a diffusion is left to LVS), a contact on Activ off
+    // GatPoly, a contact on GatPoly off Activ
+    auto overlap = [](const Rect& a, const Rect& b) {
+        return std::min(a.x1, b.x1) > std::max(a.x0, b.x0) && std::min(a.y1, b.y1) > std::max(a.y0, b.y0);
+    };
+    std::vector<const Shape*> activ, poly, on_activ, on_poly;
+    for (const Shape& shape : shapes) {
+        if (shape.layer == "Activ")
+            activ.push_back(&shape);
+        if (shape.layer == "GatPoly")
+            poly.push_back(&shape);
+    }
+    for (const Shape& shape : shapes) {
+        if (shape.layer != "Cont")
+            continue;
+        bool in_activ = std::any_of(activ.begin(), activ.end(), [&](const Shape* a) { return overlap(a->rect, shape.rect); });
+        (in_activ ? on_activ : on_poly).push_back(&shape);
+    }
+    // the gap between two rectangles that do not overlap; Activ that fills
+    // it is one diffusion with the other, as beside a gate's end cap
+    auto gap_filled = [&](const Rect& a, const Rect& b) {
+        auto span = [](Coord a0, Coord a1, Coord b0, Coord b1) {
+            if (a1 <= b0)
+                return std::make_pair(a1, b0);
+            if (b1 <= a0)
+                return std::make_pair(b1, a0);
+            return std::make_pair(std::max(a0, b0), std::min(a1, b1));
+        };
+        auto [x0, x1] = span(a.x0, a.x1, b.x0, b.x1);
+        auto [y0, y1] = span(a.y0, a.y1, b.y0, b.y1);
+        if (x1 <= x0 || y1 <= y0)
+            return false;
+        Rect gap{x0, y0, x1, y1};
+        std::vector<Rect> inside;
+        for (const Shape* shape : activ)
+            if (overlap(shape->rect, gap))
+                inside.push_back({std::max(gap.x0, shape->rect.x0), std::max(gap.y0, shape->rect.y0),
+                                  std::min(gap.x1, shape->rect.x1), std::min(gap.y1, shape->rect.y1)});
+        return union_area(inside) == gap.width() * gap.height();
+    };
+    auto across = [&](const char* rule, const std::vector<const Shape*>& first, const std::vector<const Shape*>& second,
+                      bool skip_overlap) {
+        std::vector<Rect> rects;
+        for (const Shape* shape : first)
+            rects.push_back(shape->rect);
+        for (const Shape* shape : second)
+            rects.push_back(shape->rect);
+        for (auto [i, k] : near_pairs(rects, rules.nm(rule))) {
+            if ((i < first.size()) == (k < first.size()))
+                continue;
+            const Shape& a = *first[std::min(i, k)];
+            const Shape& b = *second[std::max(i, k) - first.size()];
+            if (skip_overlap && (overlap(a.rect, b.rect) || gap_filled(a.rect, b.rect)))
+                continue;
+            conflicts.push_back({rule, a, b, distance(a.rect, b.rect)});
+        }
+    };
+    across("Gat.d", poly, activ, true);
+    across("Cnt.f", on_activ, poly, false);
+    across("Cnt.e", on_poly, activ, false);
     return conflicts;
 }
 

@@ -25,14 +25,18 @@ std::vector<std::pair<size_t, size_t>> near_pairs(const std::vector<Rect>& rects
 Coord union_area(const std::vector<Rect>& rects);
 
 struct Conflict {
-    std::string rule;          // "M1.b", "Gat.b" or "Cnt.b"
+    std::string rule;          // "M1.b", "Gat.b", "Cnt.b", "Gat.d", "Cnt.e" or "Cnt.f"
     Shape first, second;
     Coord distance = 0;        // nm, Euclidean; 0 where they touch
 };
 
 // Shapes of two nets on Metal1 or GatPoly nearer than the layer's space,
 // and any two contacts nearer than Cnt.b. Shapes without a net are skipped
-// on Metal1 and GatPoly.
+// on Metal1 and GatPoly. Across layers: GatPoly nearer than Gat.d to an
+// Activ that it does not overlap, where the space between them is not all
+// Activ (an overlap is a gate, or a line across a diffusion that LVS
+// finds, and is not judged here), a contact on Activ nearer than Cnt.f to
+// GatPoly, and a contact on GatPoly nearer than Cnt.e to Activ.
 std::vector<Conflict> spacing_conflicts(const std::vector<Shape>& shapes, const Rules& rules);
 
 // "M1.b: Metal1 of Y and VSS 170 nm apart at (705, 150)" for an error message

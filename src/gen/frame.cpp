@@ -31,14 +31,57 @@ std::vector<Coord> contact_stack(Coord low, Coord high, Coord size, Coord space,
     return result;
 }
 
+std::pair<Coord, Coord> activ_span(const Rules& rules, int row, bool at_gap, Coord width) {
+    if (row == Nmos) {
+        if (at_gap) {
+            Coord top = rules.nm("template.nmos_activ_top");
+            return {top - width, top};
+        }
+        Coord bottom = rules.nm("template.nmos_activ_bottom");
+        return {bottom, bottom + width};
+    }
+    if (at_gap) {
+        Coord bottom = rules.nm("template.pmos_activ_bottom");
+        return {bottom, bottom + width};
+    }
+    Coord top = rules.nm("template.pmos_activ_top");
+    return {top - width, top};
+}
+
 Rect gate_rect(const Frame& frame, const Rules& rules, int row, int gate) {
     const Coord half_poly = rules.nm("Gat.a") / 2;
     const Coord end_cap = rules.nm("Gat.c");
     const Coord xg = frame.x.at(2 * gate + 1);
+    const int index = frame.device[row].at(gate);
+    const bool at_gap = frame.at_gap.at(index) != 0;
+    auto [y0, y1] = activ_span(rules, row, at_gap, frame.device_width.at(index));
+    // a gate at the rail edge runs on to the margin line's outer edge
+    const Coord rail_end = rules.nm("routes.rail_edge_gate_end");
     if (row == Nmos)
-        return {xg - half_poly, rules.nm("template.nmos_activ_bottom") - end_cap, xg + half_poly,
-                frame.lower_row + half_poly};
-    return {xg - half_poly, frame.upper_row - half_poly, xg + half_poly, rules.nm("template.pmos_activ_top") + end_cap};
+        return {xg - half_poly, at_gap ? y0 - end_cap : rail_end, xg + half_poly, frame.lower_row + half_poly};
+    return {xg - half_poly, frame.upper_row - half_poly, xg + half_poly, at_gap ? y1 + end_cap : frame.height - rail_end};
+}
+
+std::vector<Rect> activ_rects(const Frame& frame, const Rules& rules) {
+    const Coord contact_end = rules.nm("pitch.contact_end");
+    std::vector<Rect> rects;
+    for (int row : {Nmos, Pmos}) {
+        for (int k = 0; k < frame.gates; ++k) {
+            int index = frame.device[row][k];
+            if (index < 0)
+                continue;
+            auto [y0, y1] = activ_span(rules, row, frame.at_gap[index] != 0, frame.device_width[index]);
+            rects.push_back({frame.x[2 * k] - contact_end, y0, frame.x[2 * k + 2] + contact_end, y1});
+        }
+        for (size_t c = 0; c < frame.terminal[row].size(); ++c) {
+            const Terminal& terminal = frame.terminal[row][c];
+            if (!terminal.contacted)
+                continue;
+            auto [y0, y1] = activ_span(rules, row, terminal.at_gap, terminal.activ_height);
+            rects.push_back({frame.x[2 * c] - contact_end, y0, frame.x[2 * c] + contact_end, y1});
+        }
+    }
+    return rects;
 }
 
 Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& rules) {
@@ -48,14 +91,11 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
     const int gates = placement.columns;
     const Coord grid = rules.nm("units.grid_um");
 
-    const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
-    const Coord pmos_top = rules.nm("template.pmos_activ_top");
     const Coord row_max[2] = {rules.nm("devices.nmos_max"), rules.nm("devices.pmos_max")};
     const Coord narrow = rules.nm("pitch.narrow_width");
     const Coord cont = rules.nm("Cnt.a");
     const Coord cont_space = rules.nm("Cnt.b");
     const Coord cont_enclosure = rules.nm("Cnt.c");
-    const Coord endcap = rules.nm("M1.c1");
     const Coord half_line = rules.nm("M1.a") / 2;
     const Coord metal_space = rules.nm("M1.b");
     const Coord pitch = rules.nm("site.track_pitch");
@@ -64,6 +104,9 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
         frame.track_y.push_back(t * pitch);
     frame.lower_row = rules.nm("template.contact_row_lower");
     frame.upper_row = rules.nm("template.contact_row_upper");
+    frame.poly_y = {frame.lower_row, frame.upper_row, rules.nm("routes.nmos_margin_line"),
+                    rules.nm("routes.nmos_band_line"), rules.nm("routes.pmos_band_line"),
+                    rules.nm("routes.pmos_margin_line")};
 
     // devices in gate columns
     for (int row : {Nmos, Pmos}) {
@@ -126,45 +169,118 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
         }
     }
 
-    // Contacts and straps. A signal pad keeps M1.b from its row's rail; where
-    // the centred contact would bring it closer, the contact moves inward and
-    // the Activ under it grows to enclose it (a widened landing).
-    const Coord rail_clear = rules.nm("template.rail_width") / 2 + metal_space + endcap;
+    // Device edges: a chain of devices joined by shared diffusion goes to
+    // the gap edge where every device is narrow enough for a band line
+    // beside it and no diffusion of the chain is a supply.
+    const Coord band_max[2] = {rules.nm("routes.nmos_band_device_max"), rules.nm("routes.pmos_band_device_max")};
+    frame.at_gap.assign(cell.devices.size(), 0);
     for (int row : {Nmos, Pmos}) {
         const std::string rail_net = row == Nmos ? "VSS" : "VDD";
+        int k = 0;
+        while (k < gates) {
+            if (frame.device[row][k] < 0) {
+                ++k;
+                continue;
+            }
+            int end = k;   // the chain spans gate columns k .. end
+            while (end + 1 < gates && frame.device[row][end + 1] >= 0)
+                ++end;
+            bool gap = true;
+            for (int m = k; m <= end; ++m)
+                gap = gap && device_width[frame.device[row][m]] <= band_max[row];
+            for (int c = k; c <= end + 1; ++c)
+                gap = gap && frame.terminal[row][c].net != rail_net;
+            for (int m = k; m <= end; ++m)
+                frame.at_gap[frame.device[row][m]] = gap;
+            for (int c = k; c <= end + 1; ++c)
+                frame.terminal[row][c].at_gap = gap;
+            k = end + 1;
+        }
+    }
+
+    // Contact options. A signal diffusion takes one contact on the track
+    // that it can reach without coming within M1.b of another track or of
+    // its rail, or a stack of contacts where two fit; a supply diffusion
+    // takes one contact at its rail edge joined to the rail, or a stack.
+    const Coord rail_half = rules.nm("template.rail_width") / 2;
+    const Coord half_pad = rules.nm("pitch.contact_pad_long") / 2;
+    for (int row : {Nmos, Pmos}) {
+        const std::string rail_net = row == Nmos ? "VSS" : "VDD";
+        const int first = row == Nmos ? 1 : 4;
         for (Terminal& terminal : frame.terminal[row]) {
             if (!terminal.contacted)
                 continue;
-            Coord bottom = row == Nmos ? nmos_bottom : pmos_top - terminal.activ_height;
-            Coord top = bottom + terminal.activ_height;
-            terminal.contacts = contact_stack(bottom + cont_enclosure, top - cont_enclosure, cont, cont_space, grid);
-            if (terminal.net != rail_net) {
-                Coord shift = 0;
-                if (row == Nmos && terminal.contacts.front() < rail_clear)
-                    shift = rail_clear - terminal.contacts.front();
-                if (row == Pmos && terminal.contacts.back() + cont > frame.height - rail_clear)
-                    shift = frame.height - rail_clear - terminal.contacts.back() - cont;
-                for (Coord& y : terminal.contacts)
-                    y += shift;
-                if (row == Nmos)
-                    terminal.activ_height =
-                        std::max(terminal.activ_height, terminal.contacts.back() + cont + cont_enclosure - bottom);
-                else
-                    terminal.activ_height =
-                        std::max(terminal.activ_height, top - (terminal.contacts.front() - cont_enclosure));
+            const bool supply = terminal.net == rail_net;
+            if (supply && terminal.at_gap)
+                throw std::runtime_error(cell.name + ": a supply diffusion at the gap edge");
+            const auto [bottom, top] = activ_span(rules, row, terminal.at_gap, terminal.activ_height);
+            const Coord low = bottom + cont_enclosure, high = top - cont_enclosure - cont;
+
+            // the metal of a set of contacts, grown over the tracks it reaches
+            auto option = [&](const std::vector<Coord>& contacts, int track, bool rail) {
+                ContactOption made;
+                made.contacts = contacts;
+                made.rail = rail;
+                Coord y0 = contacts.front(), y1 = contacts.back() + cont;
+                if (track > 0) {
+                    y0 = std::min(y0, frame.track_y[track] - half_line);
+                    y1 = std::max(y1, frame.track_y[track] + half_line);
+                }
+                if (rail && row == Nmos)
+                    y0 = 0;
+                if (rail && row == Pmos)
+                    y1 = frame.height;
+                for (int t = 1; t <= 6; ++t) {
+                    Coord line_low = frame.track_y[t] - half_line, line_high = frame.track_y[t] + half_line;
+                    if (line_low < y1 + metal_space && line_high > y0 - metal_space)
+                        made.tracks.push_back(t);
+                }
+                for (int t : made.tracks) {
+                    y0 = std::min(y0, frame.track_y[t] - half_line);
+                    y1 = std::max(y1, frame.track_y[t] + half_line);
+                }
+                // a pad covers the whole line of a track it meets, so that
+                // Metal1 of its net beside it can join it without a notch
+                for (Coord y : contacts) {
+                    Coord pad0 = y, pad1 = y + cont;
+                    for (int t : made.tracks) {
+                        Coord line_low = frame.track_y[t] - half_line, line_high = frame.track_y[t] + half_line;
+                        if (line_low < y + cont && line_high > y) {
+                            pad0 = std::min(pad0, line_low);
+                            pad1 = std::max(pad1, line_high);
+                        }
+                    }
+                    made.metal.push_back({-half_pad, pad0, half_pad, pad1});
+                }
+                made.metal.push_back({-half_line, y0, half_line, y1});
+                return made;
+            };
+            auto clear_of_rail = [&](const ContactOption& made) {
+                if (supply)
+                    return true;
+                const Rect& strap = made.metal.back();
+                return row == Nmos ? strap.y0 - rail_half >= metal_space
+                                   : frame.height - rail_half - strap.y1 >= metal_space;
+            };
+
+            if (supply) {
+                terminal.options.push_back(option({row == Nmos ? low : high}, 0, true));
+            } else {
+                for (int t = first; t < first + 3; ++t) {
+                    Coord y = std::clamp(frame.track_y[t] - cont / 2, low, high);
+                    ContactOption made = option({y}, t, false);
+                    if (made.tracks == std::vector<int>{t} && clear_of_rail(made))
+                        terminal.options.push_back(made);
+                }
             }
-            Coord low = terminal.contacts.front() - endcap;
-            Coord high = terminal.contacts.back() + cont + endcap;
-            for (int t = 1; t <= 6; ++t) {
-                Coord line_low = frame.track_y[t] - half_line, line_high = frame.track_y[t] + half_line;
-                if (line_low < high + metal_space && line_high > low - metal_space)
-                    terminal.tracks.push_back(t);
+            std::vector<Coord> stack = contact_stack(low, high + cont, cont, cont_space, grid);
+            if (stack.size() > 1) {
+                ContactOption made = option(stack, 0, supply);
+                if (clear_of_rail(made))
+                    terminal.options.push_back(made);
             }
-            for (int t : terminal.tracks) {
-                low = std::min(low, frame.track_y[t] - half_line);
-                high = std::max(high, frame.track_y[t] + half_line);
-            }
-            terminal.strap = Rect{-half_line, low, half_line, high};   // x is relative to the column
+            if (terminal.options.empty())
+                throw std::runtime_error(cell.name + ": no contact fits the " + terminal.net + " diffusion");
         }
     }
 
@@ -205,6 +321,31 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
         frame.landing_x.push_back(track);
 
     return frame;
+}
+
+void check_edges(const Subckt& cell, const Frame& frame) {
+    for (int row : {Nmos, Pmos}) {
+        const std::string rail_net = row == Nmos ? "VSS" : "VDD";
+        for (int c = 0; c <= frame.gates; ++c) {
+            std::vector<int> touching;
+            for (int k : {c - 1, c})
+                if (k >= 0 && k < frame.gates && frame.device[row][k] >= 0)
+                    touching.push_back(frame.device[row][k]);
+            if (touching.size() == 2 && frame.at_gap[touching[0]] != frame.at_gap[touching[1]])
+                throw std::runtime_error(cell.name + ": " + cell.devices[touching[0]].name + " and " +
+                                         cell.devices[touching[1]].name + " share " + frame.terminal[row][c].net +
+                                         " at opposite edges");
+            for (int index : touching) {
+                if (frame.terminal[row][c].net == rail_net && frame.at_gap[index])
+                    throw std::runtime_error(cell.name + ": " + cell.devices[index].name +
+                                             " has its supply diffusion at the gap edge");
+                if ((frame.at_gap[index] != 0) != frame.terminal[row][c].at_gap)
+                    throw std::runtime_error(cell.name + ": " + cell.devices[index].name +
+                                             " and its diffusion " + frame.terminal[row][c].net +
+                                             " sit at opposite edges");
+            }
+        }
+    }
 }
 
 }  // namespace jutick

@@ -150,36 +150,28 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     const Coord half_contact_pad = rules.nm("pitch.contact_pad_long") / 2;
     const Coord half_landing_long = rules.nm("pitch.landing_long") / 2;
     const Coord half_landing_short = rules.nm("pitch.landing_short") / 2;
-    const Coord contact_end = rules.nm("pitch.contact_end");
-    const Coord nmos_bottom = rules.nm("template.nmos_activ_bottom");
-    const Coord pmos_top = rules.nm("template.pmos_activ_top");
-    const Coord row_y[2] = {frame.lower_row, frame.upper_row};
+    const auto& row_y = frame.poly_y;
 
     draw_template(d, rules, true);
 
-    // diffusion
+    // diffusion, gates and the chosen contacts
+    for (const Rect& rect : activ_rects(frame, rules))
+        d.add("Activ", rect);
     for (int row : {Nmos, Pmos}) {
         for (int k = 0; k < frame.gates; ++k) {
             int index = frame.device[row][k];
-            if (index < 0)
-                continue;
-            const Device& device = cell.devices[index];
-            Coord width = frame.device_width[index];
-            Coord y0 = row == Nmos ? nmos_bottom : pmos_top - width;
-            d.add("Activ", {x[2 * k] - contact_end, y0, x[2 * k + 2] + contact_end, y0 + width});
-            Rect gate = gate_rect(frame, rules, row, k);
-            d.add("GatPoly", gate, device.gate);
+            if (index >= 0)
+                d.add("GatPoly", gate_rect(frame, rules, row, k), cell.devices[index].gate);
         }
         for (size_t c = 0; c < frame.terminal[row].size(); ++c) {
             const Terminal& terminal = frame.terminal[row][c];
             if (!terminal.contacted)
                 continue;
+            const ContactOption& option = terminal.options.at(routing.diffusion.at({row, static_cast<int>(c)}));
             Coord xc = x[2 * c];
-            Coord y0 = row == Nmos ? nmos_bottom : pmos_top - terminal.activ_height;
-            d.add("Activ", {xc - contact_end, y0, xc + contact_end, y0 + terminal.activ_height});
-            draw_contacts(d, xc, terminal.contacts, cont);
-            d.add("Metal1", {xc + terminal.strap.x0, terminal.strap.y0, xc + terminal.strap.x1, terminal.strap.y1},
-                  terminal.net);
+            draw_contacts(d, xc, option.contacts, cont);
+            for (const Rect& r : option.metal)
+                d.add("Metal1", {xc + r.x0, r.y0, xc + r.x1, r.y1}, terminal.net);
         }
     }
 
@@ -194,6 +186,8 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     for (int j : routing.poly_up)
         d.add("GatPoly", {x[j] - half_poly, row_y[0] - half_poly, x[j] + half_poly, row_y[1] + half_poly},
               nets[routing.poly.at({j, 0})]);
+    for (auto [j, r] : routing.poly_links)
+        d.add("GatPoly", poly_link_rect(frame, rules, j, r), nets[routing.poly.at({j, r})]);
     for (auto [j, r] : routing.contacts) {
         const std::string& net = nets[routing.poly.at({j, r})];
         d.add("GatPoly", {x[j] - half_gate_pad, row_y[r] - half_gate_pad, x[j] + half_gate_pad, row_y[r] + half_gate_pad},

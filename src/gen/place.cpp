@@ -135,6 +135,56 @@ std::string problem_header(const Rules& rules, const std::string& title, const s
     return out.str();
 }
 
+std::vector<std::string> paired_gates(const Subckt& cell) {
+    std::map<std::string, std::vector<size_t>> gates[2];   // row -> gate net -> devices
+    std::vector<std::string> order;
+    for (size_t i = 0; i < cell.devices.size(); ++i) {
+        const Device& device = cell.devices[i];
+        if (std::find(order.begin(), order.end(), device.gate) == order.end())
+            order.push_back(device.gate);
+        gates[device.pmos][device.gate].push_back(i);
+    }
+    std::vector<std::string> paired;
+    for (const std::string& net : order) {
+        if (gates[0][net].size() != 1 || gates[1][net].size() != 1)
+            continue;
+        const Device& n = cell.devices[gates[0][net].front()];
+        const Device& p = cell.devices[gates[1][net].front()];
+        bool joined = false;
+        for (const std::string& a : {n.drain, n.source})
+            for (const std::string& b : {p.drain, p.source})
+                joined = joined || (a == b && !is_supply(a));
+        if (joined)
+            paired.push_back(net);
+    }
+    return paired;
+}
+
+std::vector<std::pair<size_t, size_t>> stack_pairs(const Subckt& cell) {
+    std::vector<std::pair<size_t, size_t>> pairs;
+    std::map<std::string, std::vector<size_t>> on_diffusion;
+    std::set<std::string> other_use(cell.ports.begin(), cell.ports.end());
+    for (size_t i = 0; i < cell.devices.size(); ++i) {
+        const Device& device = cell.devices[i];
+        other_use.insert(device.gate);
+        for (const std::string& net : {device.drain, device.source})
+            on_diffusion[net].push_back(i);
+    }
+    std::vector<std::string> order;
+    for (const Device& device : cell.devices)
+        for (const std::string& net : {device.drain, device.source})
+            if (std::find(order.begin(), order.end(), net) == order.end())
+                order.push_back(net);
+    for (const std::string& net : order) {
+        const std::vector<size_t>& users = on_diffusion[net];
+        if (other_use.count(net) || is_supply(net) || users.size() != 2 || users[0] == users[1] ||
+            cell.devices[users[0]].pmos != cell.devices[users[1]].pmos)
+            continue;
+        pairs.push_back({users[0], users[1]});
+    }
+    return pairs;
+}
+
 Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, const std::vector<Placement>& excluded) {
     Problem problem;
     std::ostringstream out;
@@ -214,6 +264,33 @@ Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, c
             for (int k = 0; k + 1 < columns; ++k)
                 out << "(assert (=> (and " << in_column(i, k) << " " << in_column(j, k + 1) << ") " << shared << "))\n";
         }
+    }
+
+    // A gate net with one NMOS and one PMOS gate, whose devices also share a
+    // signal diffusion net, puts both in one column, so that its gates join
+    // there: such a pair apart is a crossing that the routing may not have
+    // room for (the master latch's unsat core at eight columns held D and
+    // net013 so).
+    for (const std::string& gate : paired_gates(cell)) {
+        size_t n = count, p = count;
+        for (size_t i = 0; i < count; ++i)
+            if (devices[i].gate == gate)
+                (devices[i].pmos ? p : n) = i;
+        for (int k = 0; k < columns; ++k)
+            out << "(assert (= " << in_column(n, k) << " " << in_column(p, k) << "))\n";
+    }
+
+    // The inner node of a series stack (a net on the diffusion of two
+    // devices of one row and nothing else) is shared by the two devices:
+    // apart, it needs contacts and a line across the cell (the latch's
+    // unsat core at nine columns held net45 from one end to the other).
+    for (auto [i, j] : stack_pairs(cell)) {
+        std::vector<std::string> beside;
+        for (int k = 0; k + 1 < columns; ++k) {
+            beside.push_back("(and " + in_column(i, k) + " " + in_column(j, k + 1) + ")");
+            beside.push_back("(and " + in_column(j, k) + " " + in_column(i, k + 1) + ")");
+        }
+        out << "(assert " << disjunction(beside) << ")\n";
     }
 
     // Walls at the ends: the first such net is the rightmost diffusion of

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "netlist.h"
@@ -35,6 +36,17 @@ int diffusion_bound(const Subckt& cell);
 // first use. No other net can cross their column, so the first goes to the
 // right-hand end and the second to the left-hand end.
 std::vector<std::string> wall_nets(const Subckt& cell);
+
+// Gate nets with exactly one NMOS and one PMOS gate whose two devices also
+// share a diffusion net other than a supply (an inverter's or a clocked
+// stage's input pair), in order of first use; the placement puts each such
+// pair in one column.
+std::vector<std::string> paired_gates(const Subckt& cell);
+
+// Devices (in netlist order) that share the inner node of a series stack:
+// a net on the diffusion of exactly these two devices of one row, and on
+// no gate or port. The placement puts each pair side by side.
+std::vector<std::pair<size_t, size_t>> stack_pairs(const Subckt& cell);
 
 struct Problem {
     std::string text;                    // SMT-LIB2

@@ -4,8 +4,10 @@
 #include "route.h"
 
 #include <algorithm>
+#include <cstdio>
 #include <stdexcept>
 
+#include "check.h"
 #include "route_builder.h"
 #include "rules.h"
 #include "solver.h"
@@ -77,17 +79,48 @@ Rect Builder::contact_pad_rect(int j, int r) const {
             std::max(track_y, row_y) + half_line};
 }
 
-bool Builder::strap_at(int j, int t, Rect& strap) const {
-    if (j % 2 != 0)
-        return false;
-    for (int row : {Nmos, Pmos}) {
-        const Terminal& terminal = frame.terminal[row][j / 2];
-        if (!terminal.contacted || std::find(terminal.tracks.begin(), terminal.tracks.end(), t) == terminal.tracks.end())
-            continue;
-        strap = {frame.x[j] + terminal.strap.x0, terminal.strap.y0, frame.x[j] + terminal.strap.x1, terminal.strap.y1};
-        return true;
-    }
-    return false;
+Rect Builder::poly_link_rect(int j, int r) const { return jutick::poly_link_rect(frame, rules, j, r); }
+
+}  // namespace route_detail
+
+Rect poly_link_rect(const Frame& frame, const Rules& rules, int j, int r) {
+    const Coord half_poly = rules.nm("Gat.a") / 2;
+    const int row = r <= 3 ? Nmos : Pmos;
+    Rect gate = gate_rect(frame, rules, row, (j - 1) / 2);
+    const Coord y = frame.poly_y[r];
+    if (row == Nmos)
+        return {gate.x0, y - half_poly, gate.x1, std::max(gate.y0, y + half_poly)};
+    return {gate.x0, std::min(gate.y1, y - half_poly), gate.x1, y + half_poly};
+}
+
+namespace route_detail {
+
+Rect Builder::poly_rect(int j, int r) const {
+    const Coord half = rules.nm("Gat.a") / 2;
+    return {frame.x[j] - half, frame.poly_y[r] - half, frame.x[j] + half, frame.poly_y[r] + half};
+}
+
+Rect Builder::poly_across_rect(int j, int r) const {
+    const Coord half = rules.nm("Gat.a") / 2;
+    return {frame.x[j] - half, frame.poly_y[r] - half, frame.x[j + 1] + half, frame.poly_y[r] + half};
+}
+
+bool Builder::clear_of_activ(const Rect& rect) const {
+    const Coord space = rules.nm("Gat.d");
+    return std::none_of(activ.begin(), activ.end(), [&](const Rect& a) { return rect_near(rect, a, space); });
+}
+
+// The contact rows lie in the gap and are always open; a margin or band
+// node is admitted column by column where it keeps Gat.d from all Activ.
+bool Builder::open(int j, int r) const { return r < 2 || clear_of_activ(poly_rect(j, r)); }
+
+bool Builder::forced(const std::string& edge) const {
+    auto it = forcers.find(edge);
+    return it != forcers.end() && std::find(it->second.begin(), it->second.end(), "true") != it->second.end();
+}
+
+const ContactOption& Builder::option_of(const DiffusionChoice& choice) const {
+    return frame.terminal[choice.row].at(choice.column).options.at(choice.option);
 }
 
 // ---- variables, terminals and edges ---------------------------------------
@@ -97,99 +130,140 @@ void write_grid(Builder& b) {
     const Frame& frame = b.frame;
     const Subckt& cell = b.cell;
 
-    // variables
+    // nodes; a closed GatPoly node has none
+    b.activ = activ_rects(frame, b.rules);
+    b.nodes.assign(Builder::per_column * columns + 2, GraphNode{});
+    for (int j = 0; j < columns; ++j) {
+        for (int t = 1; t <= 6; ++t)
+            b.nodes[b.metal_node(j, t)] = {metal_owner(j, t), metal_rank(j, t), false};
+        for (int r = 0; r < kPolyRows; ++r)
+            if (b.open(j, r))
+                b.nodes[b.poly_node(j, r)] = {poly_owner(j, r), poly_rank(j, r), false};
+    }
+    b.nodes[b.rail_node(Nmos)] = {std::to_string(b.vss), "", true};
+    b.nodes[b.rail_node(Pmos)] = {std::to_string(b.vdd), "", true};
     for (int j = 0; j < columns; ++j) {
         for (int t = 1; t <= 6; ++t) {
             b.declare(metal_owner(j, t), "Int");
-            b.declare(metal_rank(j, t), "Int");
             b.assert_that("(and (<= -1 " + metal_owner(j, t) + ") (< " + metal_owner(j, t) + " " +
-                          std::to_string(net_count) + ") (<= 0 " + metal_rank(j, t) + "))");
+                          std::to_string(net_count) + "))");
         }
-        for (int r = 0; r < 2; ++r) {
+        for (int r = 0; r < kPolyRows; ++r) {
+            if (!b.open(j, r))
+                continue;
             b.declare(poly_owner(j, r), "Int");
-            b.declare(poly_rank(j, r), "Int");
-            b.declare(contact(j, r), "Bool");
             b.assert_that("(and (<= -1 " + poly_owner(j, r) + ") (< " + poly_owner(j, r) + " " +
-                          std::to_string(net_count) + ") (<= 0 " + poly_rank(j, r) + "))");
-        }
-        for (int t = 0; t <= 6; ++t)
-            b.declare(metal_up(j, t), "Bool");
-        b.declare(poly_up(j), "Bool");
-        if (j + 1 < columns) {
-            for (int t = 1; t <= 6; ++t)
-                b.declare(metal_across(j, t), "Bool");
-            for (int r = 0; r < 2; ++r)
-                b.declare(poly_across(j, r), "Bool");
+                          std::to_string(net_count) + "))");
         }
     }
 
-    // diffusion straps and gates are forced; the first terminal of a net is its root
-    std::set<int> rooted = {b.vss, b.vdd};
-    auto force_metal = [&](int j, int t, int n, bool root) {
-        auto [it, fresh] = b.forced_metal.emplace(std::make_pair(j, t), n);
-        if (!fresh && it->second != n)
-            throw std::runtime_error(cell.name + ": two nets forced onto one Metal1 node");
-        if (root)
-            b.root_metal.insert({j, t});
+    // edges: an edge joins two nodes of one net
+    auto edge = [&](const std::string& symbol, int from, int to) {
+        b.declare(symbol, "Bool");
+        b.edges.push_back({symbol, from, to});
+        const std::string& a = b.nodes[from].owner;
+        const std::string& c = b.nodes[to].owner;
+        b.assert_that("(=> " + symbol + " (and " + used(a) + " (= " + a + " " + c + ")))");
     };
-    for (int row : {Nmos, Pmos}) {
-        for (size_t c = 0; c < frame.terminal[row].size(); ++c) {
-            const Terminal& terminal = frame.terminal[row][c];
-            if (!terminal.contacted)
-                continue;
-            int n = b.net(terminal.net);
-            bool root = !rooted.count(n);
-            rooted.insert(n);
-            int j = static_cast<int>(2 * c);
-            for (size_t i = 0; i < terminal.tracks.size(); ++i) {
-                force_metal(j, terminal.tracks[i], n, root);
-                if (i + 1 < terminal.tracks.size())
-                    b.forced_up.insert({j, terminal.tracks[i]});
-            }
+    for (int j = 0; j < columns; ++j) {
+        for (int t = 1; t <= 6; ++t) {
+            if (j + 1 < columns)
+                edge(metal_across(j, t), b.metal_node(j, t), b.metal_node(j + 1, t));
+            if (t < 6)
+                edge(metal_up(j, t), b.metal_node(j, t), b.metal_node(j, t + 1));
         }
+        edge(metal_up(j, 0), b.metal_node(j, 1), b.rail_node(Nmos));
+        edge(metal_up(j, 6), b.metal_node(j, 6), b.rail_node(Pmos));
+        for (int r = 0; r < kPolyRows; ++r)
+            if (j + 1 < columns && b.open(j, r) && b.open(j + 1, r) && b.clear_of_activ(b.poly_across_rect(j, r)))
+                edge(poly_across(j, r), b.poly_node(j, r), b.poly_node(j + 1, r));
+        for (int r = 0; r < 2; ++r)
+            edge(contact(j, r), b.poly_node(j, r), b.metal_node(j, contact_track(r)));
+        // in a split column this would short the two gates
+        edge(poly_up(j), b.poly_node(j, 0), b.poly_node(j, 1));
     }
+    // a gate reaches the margin and band lines of its own half
+    for (int k = 0; k < frame.gates; ++k) {
+        const int j = 2 * k + 1;
+        if (frame.device[Nmos][k] >= 0)
+            for (int r : {2, 3})
+                if (b.open(j, r))
+                    edge(poly_link(j, r), b.poly_node(j, 0), b.poly_node(j, r));
+        if (frame.device[Pmos][k] >= 0)
+            for (int r : {4, 5})
+                if (b.open(j, r))
+                    edge(poly_link(j, r), b.poly_node(j, 1), b.poly_node(j, r));
+    }
+
+    // terminals: the rails first, then gates, then diffusions
+    b.terminals.push_back({b.vss, "rail VSS", {{b.rail_node(Nmos), "true"}}});
+    b.terminals.push_back({b.vdd, "rail VDD", {{b.rail_node(Pmos), "true"}}});
     for (int row : {Nmos, Pmos}) {
         for (int k = 0; k < frame.gates; ++k) {
             int index = frame.device[row][k];
             if (index < 0)
                 continue;
             int n = b.net(cell.devices[index].gate);
-            std::pair<int, int> node{2 * k + 1, row};
-            b.forced_poly[node] = n;
-            if (!rooted.count(n)) {
-                rooted.insert(n);
-                b.root_poly.insert(node);
-            }
+            b.forced_poly[{2 * k + 1, row}] = n;
+            b.terminals.push_back({n, "gate of " + cell.devices[index].name, {{b.poly_node(2 * k + 1, row), "true"}}});
         }
     }
-    for (const auto& [node, n] : b.forced_metal)
-        b.assert_that("(= " + metal_owner(node.first, node.second) + " " + std::to_string(n) + ")");
+    for (int row : {Nmos, Pmos}) {
+        for (size_t c = 0; c < frame.terminal[row].size(); ++c) {
+            const Terminal& terminal = frame.terminal[row][c];
+            if (!terminal.contacted)
+                continue;
+            const int n = b.net(terminal.net);
+            const int j = static_cast<int>(2 * c);
+            NetTerminal item{n, "diffusion " + std::to_string(c) + " of row " + std::to_string(row), {}};
+            std::vector<std::string> symbols;
+            for (size_t i = 0; i < terminal.options.size(); ++i) {
+                const ContactOption& option = terminal.options[i];
+                std::string symbol = terminal.options.size() == 1
+                                         ? "true"
+                                         : diffusion_choice(row, static_cast<int>(c), static_cast<int>(i));
+                if (symbol != "true") {
+                    b.declare(symbol, "Bool");
+                    symbols.push_back(symbol);
+                }
+                b.diffusion.push_back({symbol, row, static_cast<int>(c), static_cast<int>(i), n});
+                item.sites.push_back({b.metal_node(j, option.tracks.front()), symbol});
+                std::string then = "(and";
+                for (size_t k = 0; k < option.tracks.size(); ++k) {
+                    int t = option.tracks[k];
+                    b.covered.push_back({b.metal_node(j, t), symbol});
+                    then += " (= " + metal_owner(j, t) + " " + std::to_string(n) + ")";
+                    if (symbol == "true") {
+                        auto [it, fresh] = b.forced_metal.emplace(std::make_pair(j, t), n);
+                        if (!fresh && it->second != n)
+                            throw std::runtime_error(cell.name + ": two nets forced onto one Metal1 node");
+                    }
+                    if (k + 1 < option.tracks.size()) {
+                        then += " " + metal_up(j, t);
+                        b.forcers[metal_up(j, t)].push_back(symbol);
+                    }
+                }
+                if (option.rail) {
+                    std::string step = metal_up(j, row == Nmos ? 0 : 6);
+                    then += " " + step;
+                    b.forcers[step].push_back(symbol);
+                }
+                b.assert_that(symbol == "true" ? then + ")" : "(=> " + symbol + " " + then + "))");
+            }
+            if (!symbols.empty()) {
+                std::string any = "(or";
+                for (const std::string& symbol : symbols)
+                    any += " " + symbol;
+                b.assert_that(any + ")");
+                for (size_t i = 0; i < symbols.size(); ++i)
+                    for (size_t k = i + 1; k < symbols.size(); ++k)
+                        b.assert_that("(not (and " + symbols[i] + " " + symbols[k] + "))");
+            }
+            b.terminals.push_back(item);
+        }
+    }
     for (const auto& [node, n] : b.forced_poly)
         b.assert_that("(= " + poly_owner(node.first, node.second) + " " + std::to_string(n) + ")");
-    for (const auto& [j, t] : b.forced_up)
-        b.assert_that(metal_up(j, t));
-
-    // an edge joins two nodes of one net
-    auto joins = [&](const std::string& edge, const std::string& from, const std::string& to) {
-        b.assert_that("(=> " + edge + " (and " + used(from) + " (= " + from + " " + to + ")))");
-    };
-    for (int j = 0; j < columns; ++j) {
-        for (int t = 1; t <= 6; ++t) {
-            if (j + 1 < columns)
-                joins(metal_across(j, t), metal_owner(j, t), metal_owner(j + 1, t));
-            if (t < 6)
-                joins(metal_up(j, t), metal_owner(j, t), metal_owner(j, t + 1));
-        }
-        b.assert_that("(=> " + metal_up(j, 0) + " (= " + metal_owner(j, 1) + " " + std::to_string(b.vss) + "))");
-        b.assert_that("(=> " + metal_up(j, 6) + " (= " + metal_owner(j, 6) + " " + std::to_string(b.vdd) + "))");
-        for (int r = 0; r < 2; ++r) {
-            if (j + 1 < columns)
-                joins(poly_across(j, r), poly_owner(j, r), poly_owner(j + 1, r));
-            joins(contact(j, r), poly_owner(j, r), metal_owner(j, contact_track(r)));
-        }
-        // in a split column this would short the two gates
-        joins(poly_up(j), poly_owner(j, 0), poly_owner(j, 1));
-    }
 }
 
 // ---- landings of signal pins ---------------------------------------------
@@ -229,6 +303,10 @@ void write_landings(Builder& b) {
         }
         if (choices.empty())
             throw std::runtime_error(b.cell.name + ": no Via1 landing can reach pin " + net_name);
+        NetTerminal pin{n, "pin " + net_name, {}};
+        for (size_t i = b.landings.size() - choices.size(); i < b.landings.size(); ++i)
+            pin.sites.push_back({b.metal_node(b.landings[i].column, b.landings[i].track), b.landings[i].symbol});
+        b.terminals.push_back(pin);
         std::string any = "(or";
         for (const std::string& choice : choices)
             any += " " + choice;
@@ -247,11 +325,14 @@ void collect_candidates(Builder& b) {
     const Coord half_cont = rules.nm("Cnt.a") / 2;
     const Coord half_gate_pad = rules.nm("template.gate_pad") / 2;
     const Coord rail_half = rules.nm("template.rail_width") / 2;
-    const Coord row_y[2] = {frame.lower_row, frame.upper_row};
+    const auto& row_y = frame.poly_y;
     const auto& x = frame.x;
     const int columns = b.columns;
     auto& items = b.candidates;
     auto net_text = [&](int n) { return std::to_string(n); };
+    std::set<std::string> across;   // GatPoly edges that exist
+    for (const GraphEdge& edge : b.edges)
+        across.insert(edge.symbol);
 
     for (const LandingChoice& choice : b.landings)
         items.push_back({"Metal1", choice.pad, choice.symbol, net_text(choice.net)});
@@ -266,19 +347,20 @@ void collect_candidates(Builder& b) {
         }
         items.push_back({"Metal1", b.up_rect(j, 0), metal_up(j, 0), net_text(b.vss)});
         items.push_back({"Metal1", b.up_rect(j, 6), metal_up(j, 6), net_text(b.vdd)});
-        for (int r = 0; r < 2; ++r) {
+        for (int r = 0; r < kPolyRows; ++r) {
+            if (!b.open(j, r))
+                continue;
             std::string owner = poly_owner(j, r);
+            items.push_back({"GatPoly", b.poly_rect(j, r), used(owner), owner});
+            if (j + 1 < columns && across.count(poly_across(j, r)))
+                items.push_back({"GatPoly", b.poly_across_rect(j, r), poly_across(j, r), owner});
+            if (r >= 2)
+                continue;
             items.push_back({"Metal1", b.contact_pad_rect(j, r), contact(j, r), metal_owner(j, contact_track(r))});
-            items.push_back({"GatPoly", {x[j] - half_poly, row_y[r] - half_poly, x[j] + half_poly, row_y[r] + half_poly},
-                             used(owner), owner});
             items.push_back({"GatPoly",
                              {x[j] - half_gate_pad, row_y[r] - half_gate_pad, x[j] + half_gate_pad,
                               row_y[r] + half_gate_pad},
                              contact(j, r), owner});
-            if (j + 1 < columns)
-                items.push_back({"GatPoly",
-                                 {x[j] - half_poly, row_y[r] - half_poly, x[j + 1] + half_poly, row_y[r] + half_poly},
-                                 poly_across(j, r), owner});
             items.push_back({"Cont", {x[j] - half_cont, row_y[r] - half_cont, x[j] + half_cont, row_y[r] + half_cont},
                              contact(j, r), name("contact", {j, r})});
         }
@@ -286,19 +368,27 @@ void collect_candidates(Builder& b) {
                          poly_up(j), poly_owner(j, 0)});
     }
 
-    // fixed shapes: straps, diffusion contacts, gates and rails
+    // links of gates to the margin and band lines
+    for (const GraphEdge& edge : b.edges) {
+        int j = 0, r = 0;
+        if (std::sscanf(edge.symbol.c_str(), "epg_%d_%d", &j, &r) == 2)
+            items.push_back({"GatPoly", b.poly_link_rect(j, r), edge.symbol, poly_owner(j, r)});
+    }
+
+    // diffusion contacts and their metal, one set for each option
+    for (const DiffusionChoice& choice : b.diffusion) {
+        const ContactOption& option = b.option_of(choice);
+        Coord xc = x[2 * choice.column];
+        for (const Rect& r : option.metal)
+            items.push_back({"Metal1", {xc + r.x0, r.y0, xc + r.x1, r.y1}, choice.symbol, net_text(choice.net)});
+        for (Coord y : option.contacts)
+            items.push_back({"Cont", {xc - half_cont, y, xc + half_cont, y + 2 * half_cont}, choice.symbol, "diffusion"});
+    }
+
+    // fixed shapes: Activ, gates and rails
+    for (const Rect& rect : activ_rects(frame, rules))
+        items.push_back({"Activ", rect, "true", "activ"});
     for (int row : {Nmos, Pmos}) {
-        for (size_t c = 0; c < frame.terminal[row].size(); ++c) {
-            const Terminal& terminal = frame.terminal[row][c];
-            if (!terminal.contacted)
-                continue;
-            Coord xc = x[2 * c];
-            items.push_back({"Metal1",
-                             {xc + terminal.strap.x0, terminal.strap.y0, xc + terminal.strap.x1, terminal.strap.y1},
-                             "true", net_text(b.net(terminal.net))});
-            for (Coord y : terminal.contacts)
-                items.push_back({"Cont", {xc - half_cont, y, xc + half_cont, y + 2 * half_cont}, "true", "diffusion"});
-        }
         for (int k = 0; k < frame.gates; ++k) {
             int index = frame.device[row][k];
             if (index < 0)
@@ -317,6 +407,7 @@ void collect_candidates(Builder& b) {
 using namespace route_detail;
 
 RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rules& rules) {
+    check_edges(cell, frame);
     Builder b(cell, frame, rules);
     b.nets = net_order(cell);
     b.columns = static_cast<int>(frame.x.size());
@@ -345,12 +436,14 @@ RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rul
     problem.bridges = b.bridges;
     problem.candidates = b.candidates;
     problem.pairs = b.pairs;
+    problem.diffusion = b.diffusion;
     problem.size.candidates = b.candidates.size();
     std::map<std::string, size_t> per_layer;
     for (const Candidate& candidate : b.candidates)
         per_layer[candidate.layer]++;
     for (const auto& [layer, count] : per_layer)
-        problem.size.all_pairs += count * (count - 1) / 2;
+        if (layer != "Activ")
+            problem.size.all_pairs += count * (count - 1) / 2;
     problem.size.near_pairs = b.pairs.size();
     problem.size.clauses = b.clauses;
     problem.size.bytes = problem.problem.text.size();
@@ -380,14 +473,18 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
         for (int t = 0; t <= 6; ++t)
             if (on(metal_up(j, t)))
                 routing.metal_up.push_back({j, t});
-        for (int r = 0; r < 2; ++r) {
+        for (int r = 0; r < kPolyRows; ++r) {
+            if (!answer.model.count(poly_owner(j, r)))
+                continue;   // a closed node
             int n = owner(poly_owner(j, r));
             if (n >= 0)
                 routing.poly[{j, r}] = n;
-            if (j + 1 < columns && on(poly_across(j, r)))
+            if (j + 1 < columns && answer.model.count(poly_across(j, r)) && on(poly_across(j, r)))
                 routing.poly_across.push_back({j, r});
-            if (on(contact(j, r)))
+            if (r < 2 && on(contact(j, r)))
                 routing.contacts.push_back({j, r});
+            if (r >= 2 && j % 2 == 1 && answer.model.count(poly_link(j, r)) && on(poly_link(j, r)))
+                routing.poly_links.push_back({j, r});
         }
         if (on(poly_up(j)))
             routing.poly_up.push_back(j);
@@ -401,6 +498,9 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
             throw std::runtime_error(cell.name + ": unreadable landing symbol " + symbol);
         routing.landings.push_back(landing);
     }
+    for (const DiffusionChoice& choice : problem.diffusion)
+        if (on(choice.symbol))
+            routing.diffusion[{choice.row, choice.column}] = choice.option;
     for (const Bridge& bridge : problem.bridges) {
         if (!on(bridge.symbol))
             continue;

@@ -19,7 +19,11 @@ struct SolverAnswer;
 
 // Grid of the routing problem. Metal1 rows are tracks 1 to 6 (the rails are
 // rows 0 and 7); GatPoly rows are the lower (0) and upper (1) gate-contact
-// rows; columns are the frame's routing columns.
+// rows, the NMOS margin line (2) and band line (3), and the PMOS band line
+// (4) and margin line (5), at Frame::poly_y; columns are the frame's routing
+// columns. Contacts join rows 0 and 1 only; a gate joins rows 2 to 5 of its
+// own column through a link.
+constexpr int kPolyRows = 6;
 struct Landing {
     int net = -1;
     int landing = 0;     // index into Frame::landing_x
@@ -48,6 +52,12 @@ struct Candidate {
 // for them: "owner" (drawn together only for one net), "bridge" (one net,
 // joined by a bridge), "apart" (never drawn together) or "fixed" (both
 // fixed, of one net).
+// A contact option of a diffusion terminal, and the symbol that picks it.
+struct DiffusionChoice {
+    std::string symbol;   // "true" where it is the only option
+    int row = 0, column = 0, option = 0, net = -1;
+};
+
 struct SpacingPair {
     size_t first = 0, second = 0;   // indices into RoutingProblem::candidates
     std::string clause;
@@ -66,6 +76,7 @@ struct RoutingProblem {
     std::vector<Bridge> bridges;
     std::vector<Candidate> candidates;
     std::vector<SpacingPair> pairs;
+    std::vector<DiffusionChoice> diffusion;
     ProblemSize size;
 };
 
@@ -77,8 +88,10 @@ struct Routing {
     std::vector<std::pair<int, int>> metal_up;       // (column, track): to track + 1, 0 and 6 reach a rail
     std::vector<std::pair<int, int>> poly_across;    // (column, row): to column + 1
     std::vector<int> poly_up;                        // column: lower row to upper row
+    std::vector<std::pair<int, int>> poly_links;     // (gate column, row 2 to 5): a gate's GatPoly to that row
     std::vector<std::pair<int, int>> contacts;       // (column, row): GatPoly to Metal1
     std::vector<Landing> landings;
+    std::map<std::pair<int, int>, int> diffusion;    // (row, contact column) -> chosen contact option
     std::vector<std::pair<std::string, Rect>> fills;   // drawn bridges: layer and rectangle, with their net below
     std::vector<int> fill_nets;
 };
@@ -92,5 +105,8 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
 
 // Metal1 track of the pad over a gate contact in `row`
 int contact_track(int row);
+
+// GatPoly from the gate in routing column j (odd) to routing row r (2 to 5)
+Rect poly_link_rect(const Frame& frame, const Rules& rules, int j, int r);
 
 }  // namespace jutick

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // route_area.cpp : least-area clauses of small Metal1 pieces
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <stdexcept>
 
 #include "check.h"
@@ -12,8 +13,8 @@ namespace route_detail {
 
 namespace {
 
-// A shape that may join a node's piece: a gate-contact pad, a landing or a
-// strap (always drawn).
+// A shape that may join a node's piece: a gate-contact pad, a landing or the
+// metal of a diffusion's contact option ("true" where it is the only one).
 struct Attachment {
     std::string symbol;   // "true" for a strap
     std::vector<Rect> rects;
@@ -52,7 +53,7 @@ void write_least_area(Builder& b) {
             edges.push_back(metal_across(j, t));
         edges.push_back(metal_up(j, t - 1));
         edges.push_back(metal_up(j, t));
-        return !b.forced_up.count({j, t - 1}) && !b.forced_up.count({j, t});
+        return !b.forced(metal_up(j, t - 1)) && !b.forced(metal_up(j, t));
     };
     auto attachments = [&](int j, int t) {
         std::vector<Attachment> list;
@@ -62,9 +63,15 @@ void write_least_area(Builder& b) {
         for (const LandingChoice& choice : b.landings)
             if (choice.column == j && choice.track == t)
                 list.push_back({choice.symbol, choice.drawn, true});
-        Rect strap;
-        if (b.strap_at(j, t, strap))
-            list.push_back({"true", {strap}, false});
+        for (const DiffusionChoice& choice : b.diffusion) {
+            const ContactOption& option = b.option_of(choice);
+            if (2 * choice.column != j || std::find(option.tracks.begin(), option.tracks.end(), t) == option.tracks.end())
+                continue;
+            std::vector<Rect> rects;
+            for (const Rect& r : option.metal)
+                rects.push_back({b.frame.x[j] + r.x0, r.y0, b.frame.x[j] + r.x1, r.y1});
+            list.push_back({choice.symbol, rects, false});
+        }
         return list;
     };
 

@@ -27,11 +27,37 @@ inline std::string metal_across(int j, int t) { return name("emh", {j, t}); }
 inline std::string metal_up(int j, int t) { return name("emv", {j, t}); }
 inline std::string poly_across(int j, int r) { return name("eph", {j, r}); }
 inline std::string poly_up(int j) { return name("epv", {j}); }
+inline std::string poly_link(int j, int r) { return name("epg", {j, r}); }
 inline std::string contact(int j, int r) { return name("c", {j, r}); }
 inline std::string landing(int n, int m, int t, int j) { return name("l", {n, m, t, j}); }
 inline std::string metal_rank(int j, int t) { return name("rm", {j, t}); }
 inline std::string poly_rank(int j, int r) { return name("rp", {j, r}); }
+inline std::string diffusion_choice(int row, int c, int option) { return name("d", {row, c, option}); }
 inline std::string used(const std::string& owner) { return "(not (= " + owner + " -1))"; }
+
+// The routing graph: Metal1 and GatPoly nodes, the two rails, and the
+// edges, contacts and straps between them.
+struct GraphNode {
+    std::string owner;    // owner variable, or the net index of a rail; empty where closed
+    std::string rank;     // rank variable of the rank form; empty for a rail
+    bool rail = false;
+};
+struct GraphEdge {
+    std::string symbol;
+    int a = -1, b = -1;   // b is the rail node for a step to a rail
+};
+
+// Where a terminal of a net may lie: exactly one site's condition holds.
+struct Site {
+    int node = -1;
+    std::string when;     // "true" for a fixed terminal
+};
+struct NetTerminal {
+    int net = -1;
+    std::string what;     // for messages: "gate of MM1", "diffusion 2 of row 0", "pin A"
+    std::vector<Site> sites;
+};
+
 
 // One connection into a node, for connectivity and degree.
 struct Link {
@@ -59,9 +85,13 @@ struct Builder {
     std::vector<std::string> symbols;
     std::size_t clauses = 0;
 
-    std::map<std::pair<int, int>, int> forced_metal, forced_poly;
-    std::set<std::pair<int, int>> root_metal, root_poly;
-    std::set<std::pair<int, int>> forced_up;    // strap edges
+    std::map<std::pair<int, int>, int> forced_metal, forced_poly;   // fixed owners
+    std::vector<GraphNode> nodes;
+    std::vector<GraphEdge> edges;
+    std::map<std::string, std::vector<std::string>> forcers;   // edge -> conditions that draw it
+    std::vector<NetTerminal> terminals;                          // each net's first is its root
+    std::vector<Site> covered;                                   // every node of a contact option
+    std::vector<DiffusionChoice> diffusion;
 
     std::vector<LandingChoice> landings;
     std::vector<Candidate> candidates;
@@ -79,7 +109,20 @@ struct Builder {
     Rect across_rect(int j, int t) const;
     Rect up_rect(int j, int t) const;
     Rect contact_pad_rect(int j, int r) const;
-    bool strap_at(int j, int t, Rect& strap) const;   // the diffusion strap over node (j, t), if any
+
+    // graph nodes
+    static constexpr int per_column = 6 + kPolyRows;
+    int metal_node(int j, int t) const { return per_column * j + t - 1; }
+    int poly_node(int j, int r) const { return per_column * j + 6 + r; }
+    int rail_node(int row) const { return per_column * columns + row; }
+    Rect poly_link_rect(int j, int r) const;   // a gate's GatPoly down or up to routing row r
+    Rect poly_rect(int j, int r) const;        // GatPoly node (j, r)
+    Rect poly_across_rect(int j, int r) const; // GatPoly from node (j, r) to (j + 1, r)
+    std::vector<Rect> activ;                   // the frame's Activ, as drawn
+    bool clear_of_activ(const Rect& rect) const;   // Gat.d from every Activ
+    bool open(int j, int r) const;             // GatPoly node (j, r) may be drawn
+    bool forced(const std::string& edge) const;   // drawn in every layout
+    const ContactOption& option_of(const DiffusionChoice& choice) const;
 };
 
 // clause families, in the order the problem is written
@@ -87,7 +130,7 @@ void write_grid(Builder& b);           // variables, terminals and edges
 void write_landings(Builder& b);       // Via1 landings of signal pins
 void collect_candidates(Builder& b);   // every shape that may be drawn
 void write_spacing(Builder& b);        // pair table, exclusions and bridges
-void write_connectivity(Builder& b);   // ranks to a root and degree
+void write_connectivity(Builder& b);   // ranks to a root, or one flow for each terminal
 void write_least_area(Builder& b);     // Metal1 pieces below M1.d
 
 }  // namespace route_detail

@@ -1,95 +1,228 @@
 // ---------------------------------------------------------------------------
-// route_connect.cpp : every used node reaches its net's root, no dangling ends
+// route_connect.cpp : every terminal of a net joined to its root
 // ---------------------------------------------------------------------------
+// Two forms, chosen by the rule file's solver.connectivity:
+//   rank  every used node that is not its net's root has a neighbour of lower
+//         rank, and every used node that is not a terminal has two edges;
+//   flow  one Boolean path for each terminal other than its net's root, with
+//         one edge at each end and none or two at every other node; every
+//         used edge lies on a path, and every used node is a terminal or
+//         has an edge.
+#include <stdexcept>
+
 #include "route_builder.h"
+#include "rules.h"
 
 namespace jutick {
 namespace route_detail {
 
-void write_connectivity(Builder& b) {
-    const int columns = b.columns;
-    std::map<std::pair<int, int>, std::vector<Link>> landing_links;
-    for (const LandingChoice& choice : b.landings)
-        landing_links[{choice.column, choice.track}].push_back({choice.symbol, ""});
+namespace {
 
-    auto metal_links = [&](int j, int t) {
-        std::vector<Link> links = landing_links[{j, t}];
-        if (j > 0)
-            links.push_back({metal_across(j - 1, t), metal_rank(j - 1, t)});
-        if (j + 1 < columns)
-            links.push_back({metal_across(j, t), metal_rank(j + 1, t)});
-        links.push_back({metal_up(j, t - 1), t - 1 >= 1 ? metal_rank(j, t - 1) : ""});
-        links.push_back({metal_up(j, t), t + 1 <= 6 ? metal_rank(j, t + 1) : ""});
-        for (int r = 0; r < 2; ++r)
-            if (contact_track(r) == t)
-                links.push_back({contact(j, r), poly_rank(j, r)});
-        return links;
-    };
-    auto poly_links = [&](int j, int r) {
-        std::vector<Link> links;
-        if (j > 0)
-            links.push_back({poly_across(j - 1, r), poly_rank(j - 1, r)});
-        if (j + 1 < columns)
-            links.push_back({poly_across(j, r), poly_rank(j + 1, r)});
-        links.push_back({poly_up(j), poly_rank(j, 1 - r)});
-        links.push_back({contact(j, r), metal_rank(j, contact_track(r))});
-        return links;
-    };
-
-    // Nets on gates only (input pins) may end in a stub, which gives a small
-    // piece of pad and landing its least area.
-    std::vector<int> gate_only;
-    for (int n = 0; n < static_cast<int>(b.nets.size()); ++n) {
-        bool diffusion = n == b.vss || n == b.vdd;
-        for (const Device& device : b.cell.devices)
-            diffusion = diffusion || device.drain == b.nets[n] || device.source == b.nets[n];
-        if (!diffusion)
-            gate_only.push_back(n);
+// the disjunction of `terms`, "false" when empty and "true" when one is
+std::string any_of(const std::vector<std::string>& all) {
+    std::vector<std::string> terms;
+    for (const std::string& term : all) {
+        if (term == "true")
+            return "true";
+        if (term != "false")
+            terms.push_back(term);
     }
+    if (terms.empty())
+        return "false";
+    if (terms.size() == 1)
+        return terms.front();
+    std::string text = "(or";
+    for (const std::string& term : terms)
+        text += " " + term;
+    return text + ")";
+}
 
-    // A node that is not its net's root has a neighbour of lower rank, or a
-    // rail; a landing hangs off the net and leads nowhere. A node that is
-    // not forced has at least two connections, or one at a stub.
-    auto reach = [&](const std::string& owner, const std::string& rank, const std::vector<Link>& links, bool root,
-                     bool forced, bool metal) {
-        if (!root) {
-            std::string any = "(or";
-            for (const Link& link : links) {
-                if (link.rank.empty() && link.used.rfind("l_", 0) == 0)
-                    continue;
-                if (link.rank.empty())
-                    any += " " + link.used;
-                else
-                    any += " (and " + link.used + " (< " + link.rank + " " + rank + "))";
-            }
-            b.assert_that("(=> " + used(owner) + " " + any + "))");
-        }
-        if (!forced) {
-            std::string degree = "(+";
-            for (const Link& link : links)
-                degree += " (ite " + link.used + " 1 0)";
-            degree += ")";
-            std::string stub;
-            if (metal && !gate_only.empty()) {
-                stub = " (and (>= " + degree + " 1) (or";
-                for (int n : gate_only)
-                    stub += " (= " + owner + " " + std::to_string(n) + ")";
-                stub += "))";
-            }
-            if (stub.empty())
-                b.assert_that("(=> " + used(owner) + " (>= " + degree + " 2))");
+// clauses over Booleans, so that the problem stays in QF_LIA
+std::string exactly_one(const std::vector<std::string>& terms) {
+    std::string text = "(and " + any_of(terms);
+    for (size_t i = 0; i < terms.size(); ++i)
+        for (size_t k = i + 1; k < terms.size(); ++k)
+            text += " (not (and " + terms[i] + " " + terms[k] + "))";
+    return text + ")";
+}
+
+// none or two: every term has a partner, and no three hold
+std::string none_or_two(const std::vector<std::string>& terms) {
+    std::string text = "(and";
+    for (size_t i = 0; i < terms.size(); ++i) {
+        std::vector<std::string> others;
+        for (size_t k = 0; k < terms.size(); ++k)
+            if (k != i)
+                others.push_back(terms[k]);
+        text += " (=> " + terms[i] + " " + any_of(others) + ")";
+    }
+    for (size_t a = 0; a < terms.size(); ++a)
+        for (size_t c = a + 1; c < terms.size(); ++c)
+            for (size_t e = c + 1; e < terms.size(); ++e)
+                text += " (not (and " + terms[a] + " " + terms[c] + " " + terms[e] + "))";
+    return text + ")";
+}
+
+struct Incidence {
+    std::vector<std::vector<size_t>> edges;   // node -> incident edges
+    std::vector<std::vector<std::string>> at; // node -> conditions of every terminal there, all nodes of a contact option included
+    std::vector<int> root;                    // net -> index of its root terminal
+};
+
+Incidence incidence(const Builder& b) {
+    Incidence inc;
+    inc.edges.resize(b.nodes.size());
+    for (size_t e = 0; e < b.edges.size(); ++e) {
+        inc.edges[b.edges[e].a].push_back(e);
+        inc.edges[b.edges[e].b].push_back(e);
+    }
+    inc.at.resize(b.nodes.size());
+    inc.root.assign(b.nets.size(), -1);
+    for (size_t i = 0; i < b.terminals.size(); ++i) {
+        const NetTerminal& terminal = b.terminals[i];
+        if (inc.root[terminal.net] < 0)
+            inc.root[terminal.net] = static_cast<int>(i);
+        for (const Site& site : terminal.sites)
+            inc.at[site.node].push_back(site.when);
+    }
+    for (const Site& site : b.covered)
+        inc.at[site.node].push_back(site.when);
+    return inc;
+}
+
+// the condition that `terminal` lies at `node`
+std::string lies_at(const NetTerminal& terminal, int node) {
+    std::vector<std::string> terms;
+    for (const Site& site : terminal.sites)
+        if (site.node == node)
+            terms.push_back(site.when);
+    return any_of(terms);
+}
+
+void write_rank(Builder& b, const Incidence& inc) {
+    for (size_t v = 0; v < b.nodes.size(); ++v) {
+        if (b.nodes[v].rail || b.nodes[v].owner.empty())
+            continue;
+        b.declare(b.nodes[v].rank, "Int");
+        b.assert_that("(<= 0 " + b.nodes[v].rank + ")");
+    }
+    for (size_t v = 0; v < b.nodes.size(); ++v) {
+        const GraphNode& node = b.nodes[v];
+        if (node.rail || node.owner.empty())
+            continue;
+        std::vector<std::string> roots;
+        for (int root : inc.root)
+            if (root >= 0)
+                roots.push_back(lies_at(b.terminals[root], static_cast<int>(v)));
+        std::string is_root = any_of(roots);
+
+        std::vector<std::string> reach, degree;
+        for (size_t e : inc.edges[v]) {
+            const GraphEdge& edge = b.edges[e];
+            int other = edge.a == static_cast<int>(v) ? edge.b : edge.a;
+            degree.push_back("(ite " + edge.symbol + " 1 0)");
+            if (b.nodes[other].rail)
+                reach.push_back(edge.symbol);
             else
-                b.assert_that("(=> " + used(owner) + " (or (>= " + degree + " 2)" + stub + "))");
+                reach.push_back("(and " + edge.symbol + " (< " + b.nodes[other].rank + " " + node.rank + "))");
         }
-    };
-    for (int j = 0; j < columns; ++j) {
-        for (int t = 1; t <= 6; ++t)
-            reach(metal_owner(j, t), metal_rank(j, t), metal_links(j, t), b.root_metal.count({j, t}) > 0,
-                  b.forced_metal.count({j, t}) > 0, true);
-        for (int r = 0; r < 2; ++r)
-            reach(poly_owner(j, r), poly_rank(j, r), poly_links(j, r), b.root_poly.count({j, r}) > 0,
-                  b.forced_poly.count({j, r}) > 0, false);
+        if (is_root != "true")
+            b.assert_that("(=> (and " + used(node.owner) + " (not " + is_root + ")) " + any_of(reach) + ")");
+        std::string terminal = any_of(inc.at[v]);
+        if (terminal != "true") {
+            std::string sum = "(+ 0";
+            for (const std::string& term : degree)
+                sum += " " + term;
+            b.assert_that("(=> (and " + used(node.owner) + " (not " + terminal + ")) (>= " + sum + ") 2))");
+        }
     }
+}
+
+void write_flow(Builder& b, const Incidence& inc) {
+    std::vector<std::vector<std::string>> carried(b.edges.size());   // edge -> flow variables on it
+    int commodity = 0;
+    for (size_t k = 0; k < b.terminals.size(); ++k) {
+        const NetTerminal& sink = b.terminals[k];
+        const int root = inc.root[sink.net];
+        if (root == static_cast<int>(k))
+            continue;
+        const NetTerminal& source = b.terminals[root];
+        const std::string net = std::to_string(sink.net);
+        b.out << "; path " << commodity << ": " << b.nets[sink.net] << " from " << source.what << " to " << sink.what
+              << "\n";
+        std::vector<std::string> flow(b.edges.size());
+        for (size_t e = 0; e < b.edges.size(); ++e) {
+            const GraphEdge& edge = b.edges[e];
+            flow[e] = name("f", {commodity, static_cast<int>(e)});
+            b.declare(flow[e], "Bool");
+            const GraphNode& a = b.nodes[edge.a];
+            const GraphNode& c = b.nodes[edge.b];
+            // a rail of another net carries no flow of this one
+            if ((a.rail && a.owner != net) || (c.rail && c.owner != net)) {
+                b.assert_that("(not " + flow[e] + ")");
+                continue;
+            }
+            b.assert_that("(=> " + flow[e] + " (and " + edge.symbol + " (= " + (a.rail ? c.owner : a.owner) + " " + net +
+                          ")))");
+            carried[e].push_back(flow[e]);
+        }
+        for (size_t v = 0; v < b.nodes.size(); ++v) {
+            std::vector<std::string> here;
+            for (size_t e : inc.edges[v])
+                here.push_back(flow[e]);
+            if (here.empty())
+                continue;
+            std::string from = lies_at(source, static_cast<int>(v));
+            std::string to = lies_at(sink, static_cast<int>(v));
+            std::string end = from == "false" ? to : to == "false" ? from : "(xor " + from + " " + to + ")";
+            std::string one = exactly_one(here);
+            std::string pass = none_or_two(here);
+            if (end == "false")
+                b.assert_that(pass);
+            else if (end == "true")
+                b.assert_that(one);
+            else
+                b.assert_that("(ite " + end + " " + one + " " + pass + ")");
+        }
+        ++commodity;
+    }
+
+    // every drawn edge is on a path or drawn by a chosen terminal
+    b.out << "; paths end\n";
+    for (size_t e = 0; e < b.edges.size(); ++e) {
+        const GraphEdge& edge = b.edges[e];
+        std::vector<std::string> why = carried[e];
+        auto it = b.forcers.find(edge.symbol);
+        if (it != b.forcers.end())
+            why.insert(why.end(), it->second.begin(), it->second.end());
+        std::string reason = any_of(why);
+        if (reason != "true")
+            b.assert_that("(=> " + edge.symbol + " " + reason + ")");
+    }
+    // every used node is a terminal or has an edge
+    for (size_t v = 0; v < b.nodes.size(); ++v) {
+        if (b.nodes[v].rail || b.nodes[v].owner.empty())
+            continue;
+        std::vector<std::string> why = inc.at[v];
+        for (size_t e : inc.edges[v])
+            why.push_back(b.edges[e].symbol);
+        std::string reason = any_of(why);
+        if (reason != "true")
+            b.assert_that("(=> " + used(b.nodes[v].owner) + " " + reason + ")");
+    }
+}
+
+}  // namespace
+
+void write_connectivity(Builder& b) {
+    const std::string form = b.rules.text("solver.connectivity");
+    Incidence inc = incidence(b);
+    if (form == "rank")
+        write_rank(b, inc);
+    else if (form == "flow")
+        write_flow(b, inc);
+    else
+        throw std::runtime_error(b.rules.path() + ": solver.connectivity is '" + form + "', not rank or flow");
 }
 
 }  // namespace route_detail

@@ -108,12 +108,47 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
                               fills[k].owner + "))");
 }
 
+bool contact_on_poly(const Candidate& item) { return item.layer == "Cont" && item.owner != "diffusion"; }
+bool contact_on_activ(const Candidate& item) { return item.layer == "Cont" && item.owner == "diffusion"; }
+
+// Shapes of two layers nearer than `space` are never both drawn. Two fixed
+// shapes are the frame's own (a gate over its Activ) and are left to it.
+template <typename First, typename Second>
+void exclude_across(Builder& b, const char* rule, First first, Second second, Coord space) {
+    std::vector<size_t> index;
+    std::vector<Rect> rects;
+    for (size_t i = 0; i < b.candidates.size(); ++i) {
+        if (!first(b.candidates[i]) && !second(b.candidates[i]))
+            continue;
+        index.push_back(i);
+        rects.push_back(b.candidates[i].rect);
+    }
+    for (auto [one, other] : near_pairs(rects, space)) {
+        size_t i = index[one], k = index[other];
+        const Candidate* a = &b.candidates[i];
+        const Candidate* c = &b.candidates[k];
+        if (!(first(*a) && second(*c)) && !(first(*c) && second(*a)))
+            continue;
+        if (fixed(*a) && fixed(*c))
+            continue;
+        b.assert_that("(not (and " + a->active + " " + c->active + "))");
+        b.pairs.push_back({i, k, std::string("apart ") + rule});
+    }
+}
+
 }  // namespace
 
 void write_spacing(Builder& b) {
     exclude(b, "Metal1", b.rules.nm("M1.b"), b.rules.nm("M1.a"), true);
     exclude(b, "GatPoly", b.rules.nm("Gat.b"), b.rules.nm("Gat.a"), true);
     exclude(b, "Cont", b.rules.nm("Cnt.b"), 0, false);
+
+    // across layers: poly off the diffusion, contacts off the other layer
+    auto poly = [](const Candidate& item) { return item.layer == "GatPoly"; };
+    auto activ = [](const Candidate& item) { return item.layer == "Activ"; };
+    exclude_across(b, "Gat.d", poly, activ, b.rules.nm("Gat.d"));
+    exclude_across(b, "Cnt.f", contact_on_activ, poly, b.rules.nm("Cnt.f"));
+    exclude_across(b, "Cnt.e", contact_on_poly, activ, b.rules.nm("Cnt.e"));
 }
 
 }  // namespace route_detail

@@ -153,42 +153,49 @@ Placement clocked_placement() {
 
 }  // namespace
 
-TEST_CASE("fixed shapes: the NOR2 drain pad sits exactly M1.b from VSS, 5 nm closer fails", "[check][route]") {
+// the metal of the only contact option of a diffusion: pads, then the strap
+Rect& only_strap(Terminal& terminal) {
+    REQUIRE(terminal.options.size() == 1);
+    return terminal.options.front().metal.back();
+}
+
+TEST_CASE("fixed shapes: the NOR2 drain pad keeps M1.b from VSS, 5 nm closer than M1.b fails", "[check][route]") {
     NarrowCase nor2("NOR2_N30", nor2_placement());
     const Coord rail_top = nor2.rules.nm("template.rail_width") / 2;
     const Coord space = nor2.rules.nm("M1.b");
     Terminal& drain = nor2.terminal(Nmos, 2);
     REQUIRE(drain.net == "Y");
-    CHECK(drain.strap.y0 - rail_top == space);
+    Rect& strap = only_strap(drain);
+    CHECK(strap.y0 - rail_top >= space);
 
     RoutingProblem problem = routing_problem(nor2.cell, nor2.frame, nor2.rules);
     CHECK(spacing_conflicts(fixed_shapes(problem, net_order(nor2.cell)), nor2.rules).empty());
 
-    drain.strap.y0 -= 5;
+    strap.y0 = rail_top + space - 5;
     REQUIRE_THROWS_WITH(routing_problem(nor2.cell, nor2.frame, nor2.rules),
                         ContainsSubstring("NOR2_N30: fixed shapes too near, M1.b: Metal1 of") &&
                             ContainsSubstring("175 nm apart"));
 }
 
-TEST_CASE("drawn shapes: the built NOR2 passes the generator's check and fails 5 nm closer", "[check][build]") {
+TEST_CASE("drawn shapes: the built NOR2 passes the generator's check and fails 5 nm closer than M1.b", "[check][build]") {
     Rules rules = rule_file();
     Subckt cell = case_cell("gates.sp", "NOR2_N30", rules);
     Scratch scratch("nor2_drawn");
     BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
     CHECK(spacing_conflicts(built.layout.shapes, rules).empty());
 
-    // the Y pad nearest the VSS rail, moved down
+    // the lowest Y shape, moved down to 5 nm inside M1.b from the VSS rail
     const Coord clear = rules.nm("template.rail_width") / 2 + rules.nm("M1.b");
     std::vector<Shape> moved = built.layout.shapes;
-    int pads = 0;
+    Shape* lowest = nullptr;
     for (Shape& shape : moved)
-        if (shape.layer == "Metal1" && shape.net == "Y" && shape.rect.y0 == clear) {
-            shape.rect.y0 -= 5;
-            ++pads;
-        }
-    REQUIRE(pads > 0);
+        if (shape.layer == "Metal1" && shape.net == "Y" && (!lowest || shape.rect.y0 < lowest->rect.y0))
+            lowest = &shape;
+    REQUIRE(lowest != nullptr);
+    REQUIRE(lowest->rect.y0 >= clear);
+    lowest->rect.y0 = clear - 5;
     auto conflicts = spacing_conflicts(moved, rules);
-    REQUIRE(conflicts.size() == static_cast<size_t>(pads));
+    REQUIRE(conflicts.size() == 1);
     CHECK_THAT(describe(conflicts.front()), ContainsSubstring("M1.b") && ContainsSubstring("175 nm apart"));
 }
 
@@ -201,13 +208,13 @@ TEST_CASE("fixed shapes: the clocked inverter's narrow drains keep M1.b from bot
     Terminal& pmos = clocked.terminal(Pmos, 2);
     REQUIRE(nmos.net == "Y");
     REQUIRE(pmos.net == "Y");
-    CHECK(nmos.strap.y0 - rail_half == space);
-    CHECK((clocked.frame.height - rail_half) - pmos.strap.y1 == space);
+    CHECK(only_strap(nmos).y0 - rail_half >= space);
+    CHECK((clocked.frame.height - rail_half) - only_strap(pmos).y1 >= space);
 
     RoutingProblem problem = routing_problem(clocked.cell, clocked.frame, rules);
     CHECK(spacing_conflicts(fixed_shapes(problem, net_order(clocked.cell)), rules).empty());
 
-    pmos.strap.y1 += 5;
+    only_strap(pmos).y1 = clocked.frame.height - rail_half - space + 5;
     REQUIRE_THROWS_WITH(routing_problem(clocked.cell, clocked.frame, rules),
                         ContainsSubstring("CLK_INV: fixed shapes too near, M1.b"));
 }

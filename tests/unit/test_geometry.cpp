@@ -34,8 +34,9 @@ TEST_CASE("narrow device: its contact sits Gat.d of widened Activ from the gate"
     Scratch scratch("narrow");
     BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
 
-    // Both landings hold a whole contact's Activ. The output's is taller,
-    // because its contact moves up until its pad keeps M1.b from the rail.
+    // Both landings hold exactly a whole contact's Activ: the pads take
+    // their end caps left and right, so the output's contact keeps M1.b
+    // from the rail without moving up and its landing grows no taller.
     const Coord landing = rules.nm("pitch.narrow_width");
     const Coord bottom = rules.nm("template.nmos_activ_bottom");
     int widened = 0, taller = 0;
@@ -43,12 +44,10 @@ TEST_CASE("narrow device: its contact sits Gat.d of widened Activ from the gate"
         if (shape.layer != "Activ" || shape.rect.y0 != bottom || shape.rect.height() < landing)
             continue;
         ++widened;
-        Coord contact_top = rules.nm("template.rail_width") / 2 + rules.nm("M1.b") + rules.nm("M1.c1") +
-                            rules.nm("Cnt.a");
-        taller += shape.rect.y1 == contact_top + rules.nm("Cnt.c") && shape.rect.height() > landing;
+        taller += shape.rect.height() > landing;
     }
     CHECK(widened == 2);
-    CHECK(taller == 1);
+    CHECK(taller == 0);
 
     // no Activ beside a gate comes closer than Gat.d
     const Coord least = rules.nm("Gat.d");

@@ -83,6 +83,33 @@ TEST_CASE("placement: an NMOS and a PMOS with different gates share a split colu
     CHECK(placement.column == std::vector<int>{0, 0});
 }
 
+TEST_CASE("placement: the latch's inverter pairs and stack nodes are found, its clock pairs are not", "[place]") {
+    Rules rules = rule_file();
+    Subckt latch = case_cell("latch.sp", "STDFF_ML", rules);
+    // QM's and net21's NMOS and PMOS gates share no signal diffusion; net49 has two of each
+    CHECK(paired_gates(latch) == std::vector<std::string>{"CP", "net013", "D"});
+    const std::vector<std::pair<size_t, size_t>> stacks{{2, 3}, {5, 6}, {9, 10}, {12, 13}};
+    CHECK(stack_pairs(latch) == stacks);   // net45, net47, net46, net48
+}
+
+TEST_CASE("placement: a gate pair on one signal diffusion shares a column", "[place]") {
+    Rules rules = rule_file();
+    // STDFF_ML at nine columns: D drives XMM0 and XMM2, both on net013;
+    // QM drives XMM9 and XMM7, on no common net
+    Subckt cell = case_cell("latch.sp", "STDFF_ML", rules);
+    CHECK(placement_sat(cell, 9, rules, "(assert p_6_3)\n(assert p_12_3)", "pair_together"));
+    CHECK_FALSE(placement_sat(cell, 9, rules, "(assert p_6_3)\n(assert p_12_4)", "pair_apart"));
+    CHECK(placement_sat(cell, 9, rules, "(assert p_2_4)\n(assert p_10_3)", "unpaired_apart"));
+}
+
+TEST_CASE("placement: the inner node of a series stack is shared by its two devices", "[place]") {
+    Rules rules = rule_file();
+    // n1 joins XN1 and XN2 only; Y, XN1's drain, ends the row
+    Subckt cell = case_cell("gates.sp", "CLK_INV", rules);
+    CHECK(placement_sat(cell, 3, rules, "(assert p_1_0)\n(assert p_0_1)", "stack_beside"));
+    CHECK_FALSE(placement_sat(cell, 3, rules, "(assert p_1_0)\n(assert p_0_2)", "stack_apart"));
+}
+
 TEST_CASE("placement: no row starts with an empty column", "[place]") {
     Rules rules = rule_file();
     Subckt cell = case_cell("nand2.sp", "NAND2", rules);
@@ -189,23 +216,24 @@ TEST_CASE("placement: the scaled STDFF with Q forced mid-row has no placement", 
 
 TEST_CASE("placement: an excluded placement and its mirror image are not found again", "[place]") {
     Rules rules = rule_file();
-    Subckt cell = case_cell("gates.sp", "NOR2_N30", rules);
-    SolverAnswer first = solve_placement(cell, 3, rules, "exclude1");
+    Subckt cell = case_cell("latch.sp", "STDFF_ML", rules);
+    const int columns = 9;
+    SolverAnswer first = solve_placement(cell, columns, rules, "exclude1");
     REQUIRE(first.sat);
-    Placement excluded = read_placement(cell, 3, first);
+    Placement excluded = read_placement(cell, columns, first);
     Placement mirror = excluded;
     for (size_t i = 0; i < mirror.column.size(); ++i) {
-        mirror.column[i] = 2 - mirror.column[i];
+        mirror.column[i] = columns - 1 - mirror.column[i];
         mirror.flip[i] = !mirror.flip[i];
     }
 
-    Problem problem = placement_problem(cell, 3, rules, {excluded});
+    Problem problem = placement_problem(cell, columns, rules, {excluded});
     Scratch scratch("exclude2");
     std::string path = scratch.file("place.smt2");
     std::ofstream(path) << problem.text;
     SolverAnswer second = run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols});
     REQUIRE(second.sat);
-    Placement next = read_placement(cell, 3, second);
+    Placement next = read_placement(cell, columns, second);
     CHECK_FALSE(next == excluded);
     CHECK_FALSE(next == mirror);
 }

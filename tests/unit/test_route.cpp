@@ -2,6 +2,7 @@
 // test_route.cpp : exclusion clauses of the routing problem
 // ---------------------------------------------------------------------------
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
 #include <cmath>
@@ -50,6 +51,17 @@ Placement inverter_placement() {
     return placement;
 }
 
+// BAND_EDGE in three gate columns: MA (0.19 um, Z | G1 | X) alone at the
+// gap edge, MB (0.49 um, VSS | G2 | Y) at the rail edge two columns on,
+// MP (VDD | G2 | Y) above MB. Routing columns 0 to 6.
+Placement band_placement() {
+    Placement placement;
+    placement.columns = 3;
+    placement.column = {0, 2, 2};
+    placement.flip = {false, false, false};
+    return placement;
+}
+
 struct Case {
     Rules rules = rule_file();
     Subckt cell;
@@ -60,6 +72,21 @@ struct Case {
         : cell(read_subckt(root + "/" + path, name, rules)),
           frame(make_frame(cell, placement, rules)),
           problem(routing_problem(cell, frame, rules)) {}
+    Case(const Rules& own, const std::string& path, const std::string& name, const Placement& placement)
+        : rules(own),
+          cell(read_subckt(root + "/" + path, name, rules)),
+          frame(make_frame(cell, placement, rules)),
+          problem(routing_problem(cell, frame, rules)) {}
+
+    // index of the contact option of (row, contact column) whose metal covers exactly `tracks`
+    int option(int row, int column, const std::vector<int>& tracks) const {
+        const auto& options = frame.terminal[row].at(column).options;
+        for (size_t i = 0; i < options.size(); ++i)
+            if (options[i].tracks == tracks)
+                return static_cast<int>(i);
+        FAIL("no contact option on those tracks");
+        return -1;
+    }
 
     // the routing problem with `extra` assertions, solved
     SolverAnswer solve(const std::string& folder, const std::string& extra) const {
@@ -179,6 +206,25 @@ TEST_CASE("routing: a stub ends only a net on gates alone", "[route]") {
     CHECK_FALSE(split.solve("drain_stub", stub + "(assert emh_2_1)").sat);
 }
 
+// The rule that holds two candidates apart, or nullptr where none does:
+// same layer, GatPoly to Activ, a contact on Activ to GatPoly, a contact on
+// GatPoly to Activ.
+const char* pair_rule(const Candidate& a, const Candidate& b) {
+    auto on_activ = [](const Candidate& c) { return c.layer == "Cont" && c.owner == "diffusion"; };
+    auto on_poly = [](const Candidate& c) { return c.layer == "Cont" && c.owner != "diffusion"; };
+    if (a.layer == b.layer)
+        return a.layer == "Metal1" ? "M1.b" : a.layer == "GatPoly" ? "Gat.b" : a.layer == "Cont" ? "Cnt.b" : nullptr;
+    for (auto [p, q] : {std::make_pair(&a, &b), std::make_pair(&b, &a)}) {
+        if (p->layer == "GatPoly" && q->layer == "Activ")
+            return "Gat.d";
+        if (on_activ(*p) && q->layer == "GatPoly")
+            return "Cnt.f";
+        if (on_poly(*p) && q->layer == "Activ")
+            return "Cnt.e";
+    }
+    return nullptr;
+}
+
 TEST_CASE("pair table: every near pair of candidates that may both be drawn has a clause", "[route]") {
     struct Frame_case {
         const char* file;
@@ -195,7 +241,8 @@ TEST_CASE("pair table: every near pair of candidates that may both be drawn has 
     clocked.flip = {false, false, false, false};
     const Frame_case cases[] = {{"cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", inverter_placement()},
                                 {"tests/cases/gen/gates.sp", "CLK_INV", clocked},
-                                {"tests/cases/gen/gates.sp", "TGATE", tgate}};
+                                {"tests/cases/gen/gates.sp", "TGATE", tgate},
+                                {"tests/cases/gen/band.sp", "BAND_EDGE", band_placement()}};
     for (const Frame_case& frame_case : cases) {
         Case routed(frame_case.file, frame_case.cell, frame_case.placement);
         const auto& candidates = routed.problem.candidates;
@@ -203,35 +250,260 @@ TEST_CASE("pair table: every near pair of candidates that may both be drawn has 
         for (const SpacingPair& pair : routed.problem.pairs)
             table.insert({pair.first, pair.second});
 
-        size_t conflicts = 0, missing = 0;
+        std::map<std::string, size_t> conflicts, missing;
         for (size_t i = 0; i < candidates.size(); ++i)
             for (size_t k = i + 1; k < candidates.size(); ++k) {
                 const Candidate& a = candidates[i];
                 const Candidate& b = candidates[k];
-                if (a.layer != b.layer || (a.active == "true" && b.active == "true"))
+                const char* rule = pair_rule(a, b);
+                if (!rule || (a.active == "true" && b.active == "true"))
                     continue;
-                const char* rule = a.layer == "Metal1" ? "M1.b" : a.layer == "GatPoly" ? "Gat.b" : "Cnt.b";
                 double space = routed.rules.nm(rule);
                 double dx = std::max({0.0, double(a.rect.x0 - b.rect.x1), double(b.rect.x0 - a.rect.x1)});
                 double dy = std::max({0.0, double(a.rect.y0 - b.rect.y1), double(b.rect.y0 - a.rect.y1)});
                 if (std::hypot(dx, dy) >= space)
                     continue;
-                ++conflicts;
-                missing += !table.count({i, k});
+                ++conflicts[rule];
+                missing[rule] += !table.count({i, k}) && !table.count({k, i});
             }
         // the reported sizes, against a count by layer
         std::map<std::string, size_t> per_layer;
         for (const Candidate& candidate : candidates)
-            per_layer[candidate.layer]++;
+            if (candidate.layer != "Activ")
+                per_layer[candidate.layer]++;
         size_t all_pairs = 0;
         for (const auto& [layer, count] : per_layer)
             all_pairs += count * (count - 1) / 2;
 
         INFO(frame_case.cell);
-        CHECK(conflicts > 0);
-        CHECK(missing == 0);
+        for (const char* rule : {"M1.b", "Gat.b", "Cnt.b"})
+            CHECK(conflicts[rule] > 0);
+        for (const auto& [rule, count] : missing) {
+            INFO(rule);
+            CHECK(count == 0);
+        }
         CHECK(routed.problem.size.all_pairs == all_pairs);
         CHECK(routed.problem.size.near_pairs == routed.problem.pairs.size());
         CHECK(routed.problem.size.near_pairs < all_pairs);
+        // GatPoly nodes near Activ are closed, not paired with it
+        CHECK(conflicts["Gat.d"] == 0);
     }
+
+    // with the lower contact row 5 nm nearer the diffusion, gate contacts
+    // meet Cnt.e, and each such pair has its clause
+    Scratch scratch("pairs_cnt_e");
+    Rules moved = rules_with(scratch, "contact_row_lower", " = 1.255");
+    Case band(moved, "tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
+    std::set<std::pair<size_t, size_t>> table;
+    for (const SpacingPair& pair : band.problem.pairs)
+        table.insert({std::min(pair.first, pair.second), std::max(pair.first, pair.second)});
+    size_t near = 0, missing = 0;
+    const auto& candidates = band.problem.candidates;
+    for (size_t i = 0; i < candidates.size(); ++i)
+        for (size_t k = i + 1; k < candidates.size(); ++k) {
+            const char* rule = pair_rule(candidates[i], candidates[k]);
+            if (!rule || std::string(rule) != "Cnt.e")
+                continue;
+            Coord dx = std::max<Coord>({0, candidates[i].rect.x0 - candidates[k].rect.x1, candidates[k].rect.x0 - candidates[i].rect.x1});
+            Coord dy = std::max<Coord>({0, candidates[i].rect.y0 - candidates[k].rect.y1, candidates[k].rect.y0 - candidates[i].rect.y1});
+            if (std::hypot(double(dx), double(dy)) >= band.rules.nm("Cnt.e"))
+                continue;
+            ++near;
+            missing += !table.count({i, k});
+        }
+    CHECK(near > 0);
+    CHECK(missing == 0);
+}
+
+// ---- placed contacts, poly routes and the pairs across layers ---------------------
+
+TEST_CASE("contact options: a wide drain may take either track or a stack, and exactly one", "[route]") {
+    Case inverter("cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", inverter_placement());
+    // Y is the PMOS drain at contact column 1 (routing column 2)
+    const int five = inverter.option(Pmos, 1, {5});
+    const int six = inverter.option(Pmos, 1, {6});
+    const int stack = inverter.option(Pmos, 1, {5, 6});
+    const std::string d5 = "d_1_1_" + std::to_string(five), d6 = "d_1_1_" + std::to_string(six);
+    const std::string ds = "d_1_1_" + std::to_string(stack);
+    CHECK(inverter.solve("one_option", "(assert " + d5 + ")").sat);
+    CHECK(inverter.solve("stack_option", "(assert " + ds + ")").sat);
+    CHECK_FALSE(inverter.solve("two_options", "(assert " + d5 + ")\n(assert " + d6 + ")").sat);
+    CHECK_FALSE(inverter.solve("no_option", "(assert (not " + d5 + "))\n(assert (not " + d6 + "))\n(assert (not " +
+                                                ds + "))").sat);
+}
+
+TEST_CASE("contact options: the chosen pad holds its track for its own net only", "[route]") {
+    Case inverter("cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", inverter_placement());
+    const std::string d5 = "(assert d_1_1_" + std::to_string(inverter.option(Pmos, 1, {5})) + ")\n";
+    CHECK_FALSE(inverter.solve("pad_other_net", d5 + "(assert (= om_2_5 0))").sat);   // A
+    CHECK(inverter.solve("pad_own_net", d5 + "(assert (= om_2_5 1))").sat);            // Y
+}
+
+TEST_CASE("contact options: a supply contact at the rail edge draws its step to the rail", "[route]") {
+    Case inverter("cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", inverter_placement());
+    // VDD is the PMOS source at contact column 0; its single contact is at the rail edge
+    const int single = inverter.option(Pmos, 0, {6});
+    REQUIRE(inverter.frame.terminal[Pmos][0].options[single].rail);
+    const std::string pick = "(assert d_1_0_" + std::to_string(single) + ")\n";
+    CHECK(inverter.solve("rail_step", pick).sat);
+    CHECK_FALSE(inverter.solve("no_rail_step", pick + "(assert (not emv_0_6))").sat);
+}
+
+TEST_CASE("device edges: a narrow device alone goes to the gap edge, one on a supply stays at the rail", "[route]") {
+    Case band("tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
+    CHECK(band.frame.at_gap[0] == 1);   // MA
+    CHECK(band.frame.at_gap[1] == 0);   // MB
+    CHECK(band.frame.terminal[Nmos][1].at_gap);
+    CHECK_FALSE(band.frame.terminal[Nmos][2].at_gap);
+}
+
+TEST_CASE("device edges: two devices on one diffusion at opposite edges are refused", "[route]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("gates.sp", "CLK_INV", rules);
+    Placement clocked;
+    clocked.columns = 2;
+    clocked.column = {1, 0, 1, 0};
+    clocked.flip = {false, false, false, false};
+    Frame frame = make_frame(cell, clocked, rules);
+    REQUIRE(frame.at_gap[0] == 0);
+    REQUIRE(frame.at_gap[1] == 0);
+    CHECK_NOTHROW(check_edges(cell, frame));
+    frame.at_gap[0] = 1;   // N1 to the gap edge, N2 left at the rail edge, sharing n1
+    REQUIRE_THROWS_WITH(routing_problem(cell, frame, rules),
+                        Catch::Matchers::ContainsSubstring("CLK_INV: XN2 and XN1 share n1 at opposite edges"));
+}
+
+TEST_CASE("poly routes: BAND_EDGE routes without extra clauses", "[route]") {
+    Case band("tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
+    CHECK(band.solve("band_free", "").sat);
+}
+
+namespace {
+
+// MARGIN_ROW, nets G 0, H 1, X 2, Y 3: gates G, H, G (X | VSS | Y | VSS)
+// or G, G, H (X | VSS | Y | VSS), in routing columns 1, 3 and 5.
+Placement margin_placement(bool gates_apart) {
+    Placement placement;
+    placement.columns = 3;
+    placement.column = gates_apart ? std::vector<int>{0, 1, 2} : std::vector<int>{0, 2, 1};
+    placement.flip = gates_apart ? std::vector<bool>{true, false, true} : std::vector<bool>{true, true, false};
+    return placement;
+}
+
+// BAND_ROW and BAND_ROW_WIDE: X | Z1 | Z2 | W with gates G, H, G
+Placement band_row_placement() {
+    Placement placement;
+    placement.columns = 3;
+    placement.column = {0, 1, 2};
+    placement.flip = {true, true, true};
+    return placement;
+}
+
+// a GatPoly line of routing row r from gate column `from` to gate column
+// `to`, linked to both gates
+std::string poly_line(int r, int from, int to) {
+    std::string text = "(assert epg_" + std::to_string(from) + "_" + std::to_string(r) + ")\n(assert epg_" +
+                       std::to_string(to) + "_" + std::to_string(r) + ")\n";
+    for (int j = from; j < to; ++j)
+        text += "(assert eph_" + std::to_string(j) + "_" + std::to_string(r) + ")\n";
+    return text;
+}
+
+}  // namespace
+
+TEST_CASE("poly routes: a margin line joins two gates of its net past a diffusion, never past another gate", "[route]") {
+    Case together("tests/cases/gen/band.sp", "MARGIN_ROW", margin_placement(false));
+    CHECK(together.solve("margin_own", poly_line(2, 1, 3)).sat);
+    Case apart("tests/cases/gen/band.sp", "MARGIN_ROW", margin_placement(true));
+    CHECK(apart.solve("margin_free", "").sat);
+    CHECK_FALSE(apart.solve("margin_other", poly_line(2, 1, 5)).sat);
+}
+
+TEST_CASE("poly routes: a gate's link carries its own net only", "[route]") {
+    Case row("tests/cases/gen/band.sp", "BAND_ROW", band_row_placement());
+    CHECK_FALSE(row.solve("link_other", "(assert epg_3_3)\n(assert (= op_3_3 0))").sat);
+}
+
+TEST_CASE("poly routes: a band line passes a gap-edge gate of another net, never a rail-edge device", "[route]") {
+    Case row("tests/cases/gen/band.sp", "BAND_ROW", band_row_placement());
+    REQUIRE(row.frame.at_gap == std::vector<char>{1, 1, 1});
+    CHECK(row.solve("band_past_gate", poly_line(3, 1, 5)).sat);
+    // a band node is admitted column by column against the drawn Activ
+    auto declared = [](const Case& routed, const std::string& symbol) {
+        const auto& symbols = routed.problem.problem.symbols;
+        return std::find(symbols.begin(), symbols.end(), symbol) != symbols.end();
+    };
+    Case wide("tests/cases/gen/band.sp", "BAND_ROW_WIDE", band_row_placement());
+    REQUIRE(wide.frame.at_gap == std::vector<char>{0, 0, 0});
+    CHECK(wide.solve("wide_free", "").sat);
+    for (int j = 0; j <= 6; ++j)
+        CHECK_FALSE(declared(wide, "op_" + std::to_string(j) + "_3"));
+    CHECK_FALSE(declared(wide, "epg_1_3"));
+    Case band("tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
+    CHECK(declared(band, "op_1_3"));         // MA's gate end, at the gap edge
+    CHECK(declared(band, "op_2_3"));         // X, at the gap edge
+    CHECK_FALSE(declared(band, "op_4_3"));   // VSS, at the rail edge
+    CHECK_FALSE(declared(band, "op_5_3"));   // MB's gate over its Activ
+    CHECK_FALSE(declared(band, "op_6_3"));   // Y, at the rail edge
+}
+
+TEST_CASE("poly routes: a gap-edge pad with end caps left and right keeps M1.b from a lower-row gate pad", "[route]") {
+    Case band("tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
+    const Terminal& x = band.frame.terminal[Nmos][1];
+    REQUIRE(x.net == "X");
+    REQUIRE(x.at_gap);
+    REQUIRE(x.options.size() == 1);
+    REQUIRE(x.options[0].tracks == std::vector<int>{2});
+    CHECK(band.solve("pad_beside_gate_pad", "(assert c_3_0)").sat);
+
+    // the same pad with its end caps up and down comes within M1.b of the gate pad
+    Frame tall = band.frame;
+    Rect& pad = tall.terminal[Nmos][1].options[0].metal.front();
+    const Coord half_line = band.rules.nm("M1.a") / 2, cap = band.rules.nm("M1.c1");
+    pad = Rect{-half_line, pad.y0 - cap, half_line, pad.y1 + cap};
+    tall.terminal[Nmos][1].options[0].metal.back().y1 = pad.y1;
+    RoutingProblem problem = routing_problem(band.cell, tall, band.rules);
+    std::string text = problem.problem.text;
+    text.insert(text.find("(check-sat)"), "(assert c_3_0)\n");
+    Scratch scratch("pad_capped_up");
+    std::ofstream(scratch.file("route.smt2")) << text;
+    CHECK_FALSE(run_solver(SolverRun{"BAND_EDGE", scratch.file("route.smt2"), pinned_z3(), problem.problem.symbols}).sat);
+}
+
+TEST_CASE("pairs across layers: a gate contact 5 nm nearer than Cnt.e to a diffusion is refused", "[route]") {
+    Scratch scratch("cnt_e");
+    Rules moved = rules_with(scratch, "contact_row_lower", " = 1.255");
+    Case band(moved, "tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
+    // MA's Activ reaches the gap edge under routing column 1
+    CHECK_FALSE(band.solve("cnt_e_near", "(assert c_1_0)").sat);
+    Case kept("tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
+    CHECK(kept.solve("cnt_e_kept", "(assert c_1_0)").sat);
+}
+
+TEST_CASE("connectivity: both forms route the cases and refuse a dangling node or a cut terminal", "[route]") {
+    for (const char* form : {"rank", "flow"}) {
+        INFO(form);
+        Scratch scratch(std::string("form_") + form);
+        Rules rules = rules_with(scratch, "connectivity", std::string(" = \"") + form + "\"");
+        Case inverter(rules, "cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", inverter_placement());
+        CHECK(inverter.solve(std::string("free_") + form, "").sat);
+        // Y owns track 2 at routing column 0 with every edge there cut
+        CHECK_FALSE(inverter.solve(std::string("dangling_") + form,
+                                   "(assert (= om_0_2 1))\n(assert (not emv_0_1))\n(assert (not emv_0_2))\n"
+                                   "(assert (not emh_0_2))").sat);
+        // the NMOS drain Y (contact column 1, track 1) with every edge cut but its pad
+        CHECK_FALSE(inverter.solve(std::string("cut_") + form,
+                                   "(assert (not emv_2_1))\n(assert (not emh_1_1))").sat);
+        Case split(rules, "tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
+        CHECK(split.solve(std::string("split_") + form, "").sat);
+    }
+}
+
+TEST_CASE("connectivity: an unknown form is refused", "[route]") {
+    Scratch scratch("form_unknown");
+    Rules rules = rules_with(scratch, "connectivity", " = \"nokit\"");
+    Subckt cell = read_subckt(root + "/cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", rules);
+    Frame frame = make_frame(cell, inverter_placement(), rules);
+    REQUIRE_THROWS_WITH(routing_problem(cell, frame, rules),
+                        Catch::Matchers::ContainsSubstring("solver.connectivity is 'nokit', not rank or flow"));
 }

@@ -49,3 +49,9 @@ XP1 Y A1 p1 VDD sg13_lv_pmos w=0.60u l=0.13u
 XP2 p1 A2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XP3 Y B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 .ends
+
+* transmission gate of narrow devices off the supplies: both at the gap edge
+.subckt TGATE_N19 A C CB Y VDD VSS
+XN1 Y C A VSS sg13_lv_nmos w=0.19u l=0.13u
+XP1 Y CB A VDD sg13_lv_pmos w=0.19u l=0.13u
+.ends
