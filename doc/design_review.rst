@@ -376,3 +376,59 @@ miss. Test names are those of the unit tests in ``tests/unit``.
        routing problem refuses a frame where they do not.
      - ``device edges: two devices on one diffusion at opposite edges are
        refused``.
+
+4. Routing measurements of the master latch
+===========================================
+
+STDFF_ML is the master latch of STDFF: the two clock inverters, the input
+clocked inverter, the storage inverter and the feedback clocked inverter,
+14 devices, with the latch node as the port QM (``tests/cases/gen/latch.sp``).
+The figures below come from scratch runs of ``jutick-gen`` at commit
+7797c78 on a copy of the rule file with ``solver.rlimit`` raised to 4e8,
+four widths and three placements at each width. Counts are z3 rlimit
+counts.
+
+All twelve routing calls at 8 to 11 gate columns answered ``unsat``, with
+the rank form, between 2.1e7 and 5.3e7. With the flow form the same three
+placements at 8 columns answered ``unsat`` in 2.2e7, 2.7e7 and 2.9e7,
+against 2.1e7, 2.3e7 and 2.4e7 in the rank form.
+
+The unsat cores below were read from the flow form, with one assumption
+for each terminal's path. Each names the few paths that cannot be joined
+together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - Paths in the unsat core
+   * - first model, 8 columns
+     - D between its NMOS and PMOS gates, net013 between its NMOS and
+       PMOS gates, net49 between two NMOS gates. The placement had put
+       each gate pair in different columns, so the three crossed.
+   * - pairs in one column, 9 columns
+     - net45 from one end of the NMOS row to the other, and net49 from
+       the gate of XMM3 to its diffusions. The placement had split the
+       inner node of a series stack.
+   * - both placement rules, 8 columns, three placements
+     - net21 and net49 from the clock inverters at one end to the clocked
+       stages at the other; in the third, net49 and QM.
+
+The first two cores led to the two placement rules of M3. What remains is
+the clock nets: net21 and net49 are driven at one end and must pass the
+vertical NMOS-to-PMOS joins of QM and net013 to reach the clocked stages.
+At such a column every Metal1 track is taken, the contact rows are held
+by the gates on either side, and the margin lines by rail-edge gates of
+other nets. The narrow feedback devices (0.19 um) cannot move to the gap
+edge, because they share their diffusion with a device on a supply.
+
+The bare connectivity of the 10-column latch in the model before margin
+lines (every spacing, landing, least-area and degree clause removed) was
+not decided by either form within 4e8 (257 s in the rank form, 304 s in
+the flow form), nor by the rank form rewritten over bit-vectors in 25
+minutes, so whether it was infeasible or only slow is still open. On the
+full problems neither form is faster by more than the spread between
+placements, and the rank form stays the default. The two placement rules
+and the contact options made AOI21 and OAI21 route, and both forms build
+every other case with the same sites.

@@ -36,27 +36,6 @@ std::string side_literal(const Device& device, size_t index, const std::string& 
     return needs_flip ? device_flip(index) : "(not " + device_flip(index) + ")";
 }
 
-std::string conjunction(const std::vector<std::string>& terms) {
-    if (terms.empty())
-        return "true";
-    if (terms.size() == 1)
-        return terms.front();
-    std::string text = "(and";
-    for (const std::string& term : terms)
-        text += " " + term;
-    return text + ")";
-}
-
-std::string disjunction(const std::vector<std::string>& terms) {
-    if (terms.empty())
-        return "false";
-    if (terms.size() == 1)
-        return terms.front();
-    std::string text = "(or";
-    for (const std::string& term : terms)
-        text += " " + term;
-    return text + ")";
-}
 
 // Breaks one diffusion row needs: for each connected component of the graph
 // with nets as vertices and devices as edges, max(1, odd / 2) trails, and
@@ -93,6 +72,28 @@ int row_breaks(const std::vector<const Device*>& devices) {
 }
 
 }  // namespace
+
+std::string conjunction(const std::vector<std::string>& terms) {
+    if (terms.empty())
+        return "true";
+    if (terms.size() == 1)
+        return terms.front();
+    std::string text = "(and";
+    for (const std::string& term : terms)
+        text += " " + term;
+    return text + ")";
+}
+
+std::string disjunction(const std::vector<std::string>& terms) {
+    if (terms.empty())
+        return "false";
+    if (terms.size() == 1)
+        return terms.front();
+    std::string text = "(or";
+    for (const std::string& term : terms)
+        text += " " + term;
+    return text + ")";
+}
 
 int diffusion_bound(const Subckt& cell) {
     std::vector<const Device*> nmos, pmos;

@@ -66,4 +66,9 @@ std::vector<int> channel_density(const Subckt& cell, const Placement& placement)
 // Shared header of every problem file: resource limit, seeds and logic.
 std::string problem_header(const Rules& rules, const std::string& title, const std::string& logic = "QF_LIA");
 
+// "(and a b)" and "(or a b)" of SMT-LIB terms; one term stands alone, and
+// none gives "true" and "false"
+std::string conjunction(const std::vector<std::string>& terms);
+std::string disjunction(const std::vector<std::string>& terms);
+
 }  // namespace jutick

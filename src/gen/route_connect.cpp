@@ -10,6 +10,7 @@
 //         has an edge.
 #include <stdexcept>
 
+#include "place.h"
 #include "route_builder.h"
 #include "rules.h"
 
@@ -18,7 +19,7 @@ namespace route_detail {
 
 namespace {
 
-// the disjunction of `terms`, "false" when empty and "true" when one is
+// the disjunction of `terms`, with the constants folded
 std::string any_of(const std::vector<std::string>& all) {
     std::vector<std::string> terms;
     for (const std::string& term : all) {
@@ -27,14 +28,7 @@ std::string any_of(const std::vector<std::string>& all) {
         if (term != "false")
             terms.push_back(term);
     }
-    if (terms.empty())
-        return "false";
-    if (terms.size() == 1)
-        return terms.front();
-    std::string text = "(or";
-    for (const std::string& term : terms)
-        text += " " + term;
-    return text + ")";
+    return disjunction(terms);
 }
 
 // clauses over Booleans, so that the problem stays in QF_LIA

@@ -52,12 +52,13 @@ of section 4. The kit areas are the SIZE of its LEF.
 
 ## 3. Status
 
-`signoff run signoff/jutick.toml` in the `.ci/run` of section 4 passed
-drc, abutment, lvs, pex, lef, original, logic, spec, rebuilt and faults
-for the three cells, and ended SIGNOFF OPEN with liberty, arcs and routed
-pending. AOI21 and OAI21 need crossings that the routing grid does not
-offer yet. The flip-flops, the remaining cells, characterisation and the
-routed block are not built yet and stand in `signoff/pending`.
+In the `.ci/run` of section 4, `signoff run signoff/jutick.toml` passed
+drc, abutment, lvs, pex, lef, original, logic, spec and faults for the
+three cells, with liberty, arcs and routed pending. It failed rebuilt,
+because the committed LEF of JU_INV_X1 was older than its new layout; the
+next commit copies it again with `make views`. The flip-flops, the
+remaining cells, characterisation and the routed block are not built yet
+and stand in `signoff/pending`.
 
 ## 4. Generator and CI figures
 
@@ -65,48 +66,60 @@ Placement gives each transistor one Boolean for each gate column, so an
 NMOS and a PMOS with different gates may share a split column. The number
 of signal nets crossing any boundary between gate columns is bounded by
 `solver.channel_density`, and a net that joins NMOS and PMOS diffusion and
-drives no gate (an output) is the rightmost diffusion of both rows. When a
-placement finds no route, it is excluded with its mirror image and
-placement is solved again at the same width, up to
-`solver.placements_tried` times, before the width steps up. Every drawn
-layout is checked for Metal1, GatPoly and contact spacing and for the
-least Metal1 area before it is written.
+drives no gate (an output) is the rightmost diffusion of both rows. A gate
+net whose NMOS and PMOS gates sit on a common signal diffusion (an
+inverter's input pair) takes one column, and the inner node of a series
+stack is shared. When a placement finds no route, it is excluded with its
+mirror image and placement is solved again at the same width, up to
+`solver.placements_tried` times, before the width steps up.
+
+Routing picks a contact option for every contacted diffusion: one contact
+on the track it reaches without blocking the other, or a stack. Pads take
+their end caps left and right, and supply diffusions are joined to their
+rail at the rail edge. A chain of narrow devices off the supplies sits at
+the gap edge of its band. Besides the two contact rows, GatPoly may run in
+the rail-side margins and in band lines beside gap-edge devices, reached
+from a gate of its own net. Every drawn layout is checked for spacing on
+Metal1, GatPoly and Cont, for Gat.d, Cnt.e and Cnt.f across layers, and
+for the least Metal1 area before it is written.
 
 The solver figures below come from the table of solver calls printed by
-`.ci/run` on a fresh clone of commit 1660fcb, held to two cores with
+`.ci/run` on a fresh clone of commit 7797c78, held to two cores with
 `taskset -c 0,1` and run with an empty HOME. The rlimit count is the same
 on every run; the wall time is only reported. JU_TAP and JU_FILL1 are drawn
 from the template and need no solver.
 
 | Cell | Stage | Gate columns | Answer | z3 rlimit count | Wall time (s) |
 |---|---|---|---|---|---|
-| JU_INV_X1 | placement | 1 | sat | 62 | 0.03 |
-| JU_INV_X1 | routing | 1 | sat | 785,853 | 0.45 |
+| JU_INV_X1 | placement | 1 | sat | 74 | 0.03 |
+| JU_INV_X1 | routing | 1 | sat | 1,345,310 | 0.55 |
 
-The generator cases of `tests/cases/gen/gates.sp` are built and read back
-in CI by `tests/test_gen_cases.py`. A case that does not build stands in
-`signoff/pending` as a listed miss. The four that build also passed
+The generator cases of `tests/cases/gen` are built and read back in CI by
+`tests/test_gen_cases.py`. A case that does not build stands in
+`signoff/pending` as a listed miss. The seven that build also passed
 signoff's drc, lvs, lef and abutment checks in a scratch configuration
-that listed them with the library cells.
+that listed them with the library cells, using the views of the same run.
 
 | Case | Devices | Gate columns (bound) | Sites | Area (um2) | Result |
 |---|---|---|---|---|---|
-| CLK_INV, clocked inverter | 4 | 3 (2) | 5 | 7.056 | built |
-| TGATE, transmission gate | 2 | 3 (1) | 5 | 7.056 | built |
-| NAND2_N30, NMOS 0.30 um | 4 | 4 (2) | 6 | 8.467 | built |
+| CLK_INV, clocked inverter | 4 | 2 (2) | 4 | 5.645 | built |
+| TGATE, transmission gate | 2 | 2 (1) | 4 | 5.645 | built |
+| TGATE_N19, at the gap edge | 2 | 3 (1) | 5 | 7.056 | built |
+| NAND2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | built |
 | NOR2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | built |
-| AOI21 | 6 | none in 3 to 6 | | | listed miss |
-| OAI21 | 6 | none in 3 to 5, unknown at 6 | | | listed miss |
+| AOI21 | 6 | 4 (3) | 6 | 8.467 | built |
+| OAI21 | 6 | 4 (3) | 6 | 8.467 | built |
+| STDFF_ML, master latch of STDFF | 14 | none at 8; unknown at the build's limit | | | listed miss |
 
 The stage times below come from the same run.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 14 |
-| build (`jutick-gen`, unit tests, three cells) | 71 |
-| unit tests | 22 |
-| Python tests, generator cases included | 134 |
-| rule file | 1 |
-| central cells (read-back, byte-for-byte rebuild) | 0 |
-| signoff run, with the fault | 153 |
-| total | 395 |
+| install (Debian packages present, Python environment) | 16 |
+| build (`jutick-gen`, unit tests, three cells) | 63 |
+| unit tests | 56 |
+| Python tests, generator cases included | 88 |
+| rule file | 0 |
+| central cells (read-back, byte-for-byte rebuild) | 1 |
+| signoff run, with the fault | 156 |
+| total | 380 |
