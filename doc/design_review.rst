@@ -423,6 +423,47 @@ by the gates on either side, and the margin lines by rail-edge gates of
 other nets. The narrow feedback devices (0.19 um) cannot move to the gap
 edge, because they share their diffusion with a device on a supply.
 
+Partitions in four orders were tried next, in scratch runs of
+``jutick-gen`` at the commit that adds ``--partitions``, with the same
+limits: clock inverters, input stage, feedback stage and storage
+inverter (39 routing calls in all, at 8 to 11 columns). Every call
+answered ``unsat``, except one at 11 columns with the clock inverters
+between the feedback stage and the storage inverter, which reached the
+limit of 4e8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Order, left to right
+     - Routing unsat
+     - Placement unsat
+     - Undecided
+   * - clock, input, feedback, storage
+     - 12
+     - 0
+     - 0
+   * - input, clock, feedback, storage
+     - 9
+     - 1
+     - 0
+   * - input, feedback, clock, storage
+     - 8
+     - 1
+     - 1
+   * - clock, input, storage, feedback
+     - 9
+     - 1
+     - 0
+
+In every order the clock nets or net013 must pass a column where an
+output joins its NMOS and PMOS drains. In Metal1 that column is closed;
+in GatPoly the contact rows are closed by the gates beside it, and a
+margin line is closed by every rail-edge gate of another net, because no
+GatPoly line can cross the diffusion band except at a gate. The latch
+therefore needs one of the fallbacks of the architecture's section 4.3
+(a Metal2 strap or a double-height cell), which are a later part.
+
 The bare connectivity of the 10-column latch in the model before margin
 lines (every spacing, landing, least-area and degree clause removed) was
 not decided by either form within 4e8 (257 s in the rank form, 304 s in

@@ -22,7 +22,8 @@ using namespace jutick;
 namespace {
 
 const char* usage =
-    "usage: jutick-gen cell --rules FILE --z3 BINARY --netlist FILE --cell NAME [--class core|welltap|spacer] --out DIR\n"
+    "usage: jutick-gen cell --rules FILE --z3 BINARY --netlist FILE --cell NAME [--partitions FILE]\n"
+    "                      [--class core|welltap|spacer] --out DIR\n"
     "       jutick-gen site --rules FILE --out FILE\n";
 
 int make_cell(const std::map<std::string, std::string>& options) {
@@ -32,6 +33,8 @@ int make_cell(const std::map<std::string, std::string>& options) {
     Rules rules = Rules::load(options.at("--rules"));
     const std::string name = options.at("--cell");
     Subckt cell = read_subckt(options.at("--netlist"), name, rules);
+    if (options.count("--partitions"))
+        read_partitions(options.at("--partitions"), cell);
 
     std::string class_option = options.count("--class") ? options.at("--class") : "core";
     CellClass cls;

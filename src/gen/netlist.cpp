@@ -291,4 +291,38 @@ Subckt read_subckt(const std::string& path, const std::string& name, const Rules
     return parse_subckt(text.str(), path, name, rules);
 }
 
+void read_partitions(const std::string& path, Subckt& cell)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw NetlistError(path + ": cannot read the partitions");
+    std::set<size_t> placed;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        line = line.substr(0, line.find('#'));
+        std::istringstream words(line);
+        std::string name, device;
+        if (!(words >> name))
+            continue;
+        std::vector<size_t> members;
+        while (words >> device) {
+            size_t index = 0;
+            while (index < cell.devices.size() && lower(cell.devices[index].name) != lower(device))
+                ++index;
+            if (index == cell.devices.size())
+                fail(path, number, "no device " + device + " in " + cell.name);
+            if (!placed.insert(index).second)
+                fail(path, number, "device " + device + " is in two partitions");
+            members.push_back(index);
+        }
+        if (members.empty())
+            fail(path, number, "partition " + name + " names no device");
+        cell.partitions.push_back(members);
+    }
+    if (file.bad())
+        throw NetlistError(path + ": cannot read the partitions");
+}
+
 }  // namespace jutick

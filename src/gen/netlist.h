@@ -28,6 +28,7 @@ struct Subckt {
     std::string name;
     std::vector<std::string> ports;
     std::vector<Device> devices;   // file order
+    std::vector<std::vector<size_t>> partitions;   // device indices, left to right
 };
 
 // Reads subcircuit `name` from `path`. Device models are checked against
@@ -38,5 +39,11 @@ Subckt read_subckt(const std::string& path, const std::string& name, const Rules
 // The same from text already in memory; `origin` stands for the file name.
 Subckt parse_subckt(const std::string& text, const std::string& origin,
                     const std::string& name, const Rules& rules);
+
+// Reads the placement partitions of `cell`: one line each, left to right, a
+// name and then device names. Devices of a partition lie in no column right
+// of any device of the next. Blank lines and lines from '#' are skipped; an
+// unknown or repeated device, or a name without devices, is an error.
+void read_partitions(const std::string& path, Subckt& cell);
 
 }  // namespace jutick

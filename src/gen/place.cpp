@@ -294,6 +294,13 @@ Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, c
         out << "(assert " << disjunction(beside) << ")\n";
     }
 
+    // partitions in order: no device of one lies right of a device of the next
+    for (size_t part = 0; part + 1 < cell.partitions.size(); ++part)
+        for (size_t a : cell.partitions[part])
+            for (size_t b : cell.partitions[part + 1])
+                for (int k = 0; k < columns; ++k)
+                    out << "(assert (=> " << in_column(b, k) << " " << up_to(a, k) << "))\n";
+
     // Walls at the ends: the first such net is the rightmost diffusion of
     // each row (empty columns may follow it), the second the leftmost.
     std::vector<std::string> walls = wall_nets(cell);
@@ -326,8 +333,9 @@ Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, c
         }
     }
 
-    // without a wall the mirror image is cut by the first device's column
-    if (walls.empty() && count > 0)
+    // without a wall or partitions the mirror image is cut by the first
+    // device's column
+    if (walls.empty() && cell.partitions.empty() && count > 0)
         for (int k = 0; k < columns; ++k)
             if (2 * k > columns - 1)
                 out << "(assert (not " << in_column(0, k) << "))\n";

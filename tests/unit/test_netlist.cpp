@@ -150,3 +150,27 @@ TEST_CASE("netlist: missing file fails", "[netlist]")
     REQUIRE_THROWS_WITH(read_subckt(path, "JU_INV_X1", rules()),
                         ContainsSubstring(path + ": cannot read the netlist"));
 }
+
+// ---- placement partitions ------------------------------------------------
+
+TEST_CASE("partitions: read in order, by device name", "[netlist]")
+{
+    Subckt cell = read_subckt(cases + "inv.spice", "JU_INV_X1", rules());
+    read_partitions(cases + "inv.partitions", cell);
+    const std::vector<std::vector<size_t>> expected{{1}, {0}};
+    CHECK(cell.partitions == expected);
+}
+
+TEST_CASE("partitions: an unknown or repeated device, a bare name or a missing file is refused", "[netlist]")
+{
+    Subckt cell = read_subckt(cases + "inv.spice", "JU_INV_X1", rules());
+    CHECK_THROWS_WITH(read_partitions(cases + "inv_unknown.partitions", cell),
+                      ContainsSubstring("inv_unknown.partitions:2") && ContainsSubstring("no device XMN9"));
+    cell.partitions.clear();
+    CHECK_THROWS_WITH(read_partitions(cases + "inv_twice.partitions", cell),
+                      ContainsSubstring("inv_twice.partitions:2") && ContainsSubstring("XMP1 is in two partitions"));
+    cell.partitions.clear();
+    CHECK_THROWS_WITH(read_partitions(cases + "inv_empty.partitions", cell),
+                      ContainsSubstring("partition down names no device"));
+    CHECK_THROWS_WITH(read_partitions(cases + "none.partitions", cell), ContainsSubstring("cannot read the partitions"));
+}

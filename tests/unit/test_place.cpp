@@ -110,6 +110,21 @@ TEST_CASE("placement: the inner node of a series stack is shared by its two devi
     CHECK_FALSE(placement_sat(cell, 3, rules, "(assert p_1_0)\n(assert p_0_2)", "stack_apart"));
 }
 
+TEST_CASE("placement: no device of a partition lies right of one of the next", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("latch.sp", "STDFF_ML", rules);
+    cell.partitions = {{1, 8}, {5, 6, 12, 13}};   // the CP inverter, then the input stage
+    SolverAnswer answer = solve_placement(cell, 9, rules, "partitions");
+    REQUIRE(answer.sat);
+    Placement placement = read_placement(cell, 9, answer);
+    for (size_t a : cell.partitions[0])
+        for (size_t b : cell.partitions[1])
+            CHECK(placement.column[a] <= placement.column[b]);
+    // XMM3 of the input stage left of XMM20 of the CP inverter
+    CHECK_FALSE(placement_sat(cell, 9, rules, "(assert p_5_2)\n(assert p_1_3)", "partitions_crossed"));
+    CHECK(placement_sat(cell, 9, rules, "(assert p_5_3)\n(assert p_1_2)", "partitions_kept"));
+}
+
 TEST_CASE("placement: no row starts with an empty column", "[place]") {
     Rules rules = rule_file();
     Subckt cell = case_cell("nand2.sp", "NAND2", rules);

@@ -71,7 +71,10 @@ net whose NMOS and PMOS gates sit on a common signal diffusion (an
 inverter's input pair) takes one column, and the inner node of a series
 stack is shared. When a placement finds no route, it is excluded with its
 mirror image and placement is solved again at the same width, up to
-`solver.placements_tried` times, before the width steps up.
+`solver.placements_tried` times, before the width steps up. A cell may be
+given placement partitions in signal-flow order with `--partitions FILE`
+(a name and its devices on each line, left to right); no device of one
+partition then lies right of a device of the next.
 
 Routing picks a contact option for every contacted diffusion: one contact
 on the track it reaches without blocking the other, or a stack. Pads take
