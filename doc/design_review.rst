@@ -464,6 +464,18 @@ GatPoly line can cross the diffusion band except at a gate. The latch
 therefore needs one of the fallbacks of the architecture's section 4.3
 (a Metal2 strap or a double-height cell), which are a later part.
 
+The scaled STDFF and PLTGFF netlists (``tests/cases/gen/stdff.sp`` and
+``pltgff.sp``, 24 devices each) were run the same way, without
+partitions. With the build's own limit of 2e7 each stops at its first
+routing call, which reaches the limit. With 4e8, every one of the twelve
+routing calls of each (STDFF at 13 to 16 columns, PLTGFF at 14 to 17)
+answered ``unsat``, between 3.0e7 and 4.7e7. The unsat core of STDFF's
+first placement at 13 columns holds net21 and net49 on their way from the
+clock inverters to the slave latch's clocked devices, the same limit as
+in the master latch.
+
+In the current model, with spacing, landing, least-area and degree
+clauses removed, the 8-column latch was still undecided at 4e8.
 The bare connectivity of the 10-column latch in the model before margin
 lines (every spacing, landing, least-area and degree clause removed) was
 not decided by either form within 4e8 (257 s in the rank form, 304 s in

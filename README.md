@@ -53,10 +53,9 @@ of section 4. The kit areas are the SIZE of its LEF.
 ## 3. Status
 
 In the `.ci/run` of section 4, `signoff run signoff/jutick.toml` passed
-drc, abutment, lvs, pex, lef, original, logic, spec and faults for the
-three cells, with liberty, arcs and routed pending. It failed rebuilt,
-because the committed LEF of JU_INV_X1 was older than its new layout; the
-next commit copies it again with `make views`. The flip-flops, the
+drc, abutment, lvs, pex, lef, original, logic, spec, rebuilt and faults
+for the three cells, and ended SIGNOFF OPEN with liberty, arcs and routed
+pending. The flip-flops, the
 remaining cells, characterisation and the routed block are not built yet
 and stand in `signoff/pending`.
 
@@ -87,7 +86,7 @@ Metal1, GatPoly and Cont, for Gat.d, Cnt.e and Cnt.f across layers, and
 for the least Metal1 area before it is written.
 
 The solver figures below come from the table of solver calls printed by
-`.ci/run` on a fresh clone of commit 7797c78, held to two cores with
+`.ci/run` on a fresh clone of commit 268652c, held to two cores with
 `taskset -c 0,1` and run with an empty HOME. The rlimit count is the same
 on every run; the wall time is only reported. JU_TAP and JU_FILL1 are drawn
 from the template and need no solver.
@@ -95,7 +94,7 @@ from the template and need no solver.
 | Cell | Stage | Gate columns | Answer | z3 rlimit count | Wall time (s) |
 |---|---|---|---|---|---|
 | JU_INV_X1 | placement | 1 | sat | 74 | 0.03 |
-| JU_INV_X1 | routing | 1 | sat | 1,345,310 | 0.55 |
+| JU_INV_X1 | routing | 1 | sat | 1,345,310 | 0.67 |
 
 The generator cases of `tests/cases/gen` are built and read back in CI by
 `tests/test_gen_cases.py`. A case that does not build stands in
@@ -118,11 +117,11 @@ The stage times below come from the same run.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 16 |
-| build (`jutick-gen`, unit tests, three cells) | 63 |
-| unit tests | 56 |
-| Python tests, generator cases included | 88 |
+| install (Debian packages present, Python environment) | 15 |
+| build (`jutick-gen`, unit tests, three cells) | 75 |
+| unit tests | 66 |
+| Python tests, generator cases included | 95 |
 | rule file | 0 |
 | central cells (read-back, byte-for-byte rebuild) | 1 |
-| signoff run, with the fault | 156 |
-| total | 380 |
+| signoff run, with the fault | 177 |
+| total | 429 |
