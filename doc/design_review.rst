@@ -288,7 +288,9 @@ miss. Test names are those of the unit tests in ``tests/unit``.
        diffusion, never past another gate``; ``poly routes: a band line
        passes a gap-edge gate of another net, never a rail-edge device``;
        ``connectivity: both forms route the cases and refuse a dangling
-       node or a cut terminal``. AOI21 and OAI21 now build. STDFF_ML
+       node or a cut terminal``; ``connectivity: a closed loop joined to
+       no terminal is refused in both forms`` (the flow form admits such a
+       loop, and the model reader refuses it). AOI21 and OAI21 now build. STDFF_ML
        still finds no route at 8 to 11 columns, three placements each, and
        stays a listed miss; the measurements are in section 4.
    * - G1
@@ -317,6 +319,9 @@ miss. Test names are those of the unit tests in ``tests/unit``.
        family.
      - ``pair table: every near pair of candidates that may both be drawn
        has a clause`` on the frames of JU_INV_X1, CLK_INV and TGATE;
+       ``landings: a Via1 landing is drawn whole, as the spacing model
+       sees it`` (a landing drawn as a pad and a narrower joint left slits
+       beside the bridges sized to its outline);
        ``pair table: the sweep finds every pair that a plain comparison
        finds``.
    * - G3
@@ -342,10 +347,9 @@ miss. Test names are those of the unit tests in ``tests/unit``.
        Activ (Cnt.e).
      - ``pair table: every near pair of candidates that may both be drawn
        has a clause``, extended to the BAND_EDGE frame (a 0.19 um device
-       at the gap edge beside a 0.49 um one at the rail edge) and to a
-       contact row moved 5 nm toward the diffusion for Cnt.e; ``pairs
-       across layers: a gate contact 5 nm nearer than Cnt.e to a diffusion
-       is refused``; ``poly routes: a band line passes a gap-edge gate of
+       at the gap edge beside a 0.49 um one at the rail edge) and to Cnt.e
+       raised by 5 nm; ``pairs across layers: a gate contact 5 nm nearer
+       than Cnt.e to a diffusion is refused``; ``poly routes: a band line passes a gap-edge gate of
        another net, never a rail-edge device``.
    * - G7
      - A band line costs a supply column both tracks, and a gap-edge pad

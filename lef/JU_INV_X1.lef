@@ -17,8 +17,7 @@ MACRO JU_INV_X1
       LAYER Metal1 ;
         RECT 0.845 1.18 1.105 1.34 ;
         RECT 0.895 1.18 1.055 1.34 ;
-        RECT 1.055 1.155 1.345 1.365 ;
-        RECT 0.895 1.18 1.2 1.34 ;
+        RECT 0.895 1.155 1.345 1.365 ;
     END
   END A
   PIN Y
@@ -74,7 +73,6 @@ MACRO JU_INV_X1
         RECT 0.8 2.02 0.895 2.18 ;
         RECT 0.8 2.02 0.895 2.18 ;
         RECT 0.575 1.995 0.865 2.205 ;
-        RECT 0.64 2.02 0.8 2.18 ;
     END
   END Y
   PIN VDD

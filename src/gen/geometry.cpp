@@ -148,8 +148,6 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     const Coord cont = rules.nm("Cnt.a");
     const Coord half_gate_pad = rules.nm("template.gate_pad") / 2;
     const Coord half_contact_pad = rules.nm("pitch.contact_pad_long") / 2;
-    const Coord half_landing_long = rules.nm("pitch.landing_long") / 2;
-    const Coord half_landing_short = rules.nm("pitch.landing_short") / 2;
     const auto& row_y = frame.poly_y;
 
     draw_template(d, rules, true);
@@ -223,13 +221,10 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     label_at["VSS"] = {frame.width / 2, 0};
     label_at["VDD"] = {frame.width / 2, frame.height};
     for (const Landing& landing : routing.landings) {
-        Coord lx = frame.landing_x[landing.landing], y = ty[landing.track];
+        // drawn whole, as the spacing model and its bridges see it
         const std::string& net = nets[landing.net];
-        d.add("Metal1", {lx - half_landing_long, y - half_landing_short, lx + half_landing_long, y + half_landing_short},
-              net);
-        Coord xj = x[landing.column];
-        d.add("Metal1", {std::min(lx, xj - half_line), y - half_line, std::max(lx, xj + half_line), y + half_line}, net);
-        label_at[net] = {lx, y};
+        d.add("Metal1", landing_rect(frame, rules, landing.landing, landing.track, landing.column), net);
+        label_at[net] = {frame.landing_x[landing.landing], ty[landing.track]};
     }
 
     finish(d, rules, label_at);

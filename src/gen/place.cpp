@@ -333,9 +333,9 @@ Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, c
         }
     }
 
-    // without a wall or partitions the mirror image is cut by the first
-    // device's column
-    if (walls.empty() && cell.partitions.empty() && count > 0)
+    // without a wall or an order of partitions the mirror image is cut by
+    // the first device's column
+    if (walls.empty() && cell.partitions.size() < 2 && count > 0)
         for (int k = 0; k < columns; ++k)
             if (2 * k > columns - 1)
                 out << "(assert (not " << in_column(0, k) << "))\n";

@@ -5,6 +5,8 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <set>
+#include <functional>
 #include <stdexcept>
 
 #include "check.h"
@@ -82,6 +84,15 @@ Rect Builder::contact_pad_rect(int j, int r) const {
 Rect Builder::poly_link_rect(int j, int r) const { return jutick::poly_link_rect(frame, rules, j, r); }
 
 }  // namespace route_detail
+
+Rect landing_rect(const Frame& frame, const Rules& rules, int landing, int track, int column) {
+    const Coord half_line = rules.nm("M1.a") / 2;
+    const Coord half_long = rules.nm("pitch.landing_long") / 2;
+    const Coord half_short = rules.nm("pitch.landing_short") / 2;
+    const Coord lx = frame.landing_x.at(landing), xj = frame.x.at(column), y = frame.track_y.at(track);
+    return {std::min(lx - half_long, xj - half_line), y - half_short, std::max(lx + half_long, xj + half_line),
+            y + half_short};
+}
 
 Rect poly_link_rect(const Frame& frame, const Rules& rules, int j, int r) {
     const Coord half_poly = rules.nm("Gat.a") / 2;
@@ -292,8 +303,7 @@ void write_landings(Builder& b) {
                     b.declare(symbol, "Bool");
                     choices.push_back(symbol);
                     b.assert_that("(=> " + symbol + " (= " + metal_owner(j, t) + " " + std::to_string(n) + "))");
-                    Rect pad{std::min(lx - half_long, x[j] - half_line), ty[t] - half_short,
-                             std::max(lx + half_long, x[j] + half_line), ty[t] + half_short};
+                    Rect pad = landing_rect(b.frame, b.rules, static_cast<int>(m), t, j);
                     Rect square{lx - half_long, ty[t] - half_short, lx + half_long, ty[t] + half_short};
                     Rect joint{std::min(lx, x[j] - half_line), ty[t] - half_line, std::max(lx, x[j] + half_line),
                                ty[t] + half_line};
@@ -450,6 +460,71 @@ RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rul
     return problem;
 }
 
+namespace {
+
+// Every drawn piece of routing holds a terminal: a gate, a chosen contact,
+// a landing or a rail. The flow form admits a closed loop of a net that
+// touches none, so a model with such a piece is refused here.
+void check_joined(const Subckt& cell, const Frame& frame, const Routing& routing) {
+    const int columns = static_cast<int>(frame.x.size());
+    const int per_column = 6 + kPolyRows;
+    auto metal = [&](int j, int t) { return per_column * j + t - 1; };
+    auto poly = [&](int j, int r) { return per_column * j + 6 + r; };
+    const int rails = per_column * columns;
+    std::vector<int> parent(rails + 2);
+    for (size_t i = 0; i < parent.size(); ++i)
+        parent[i] = static_cast<int>(i);
+    std::function<int(int)> find = [&](int i) { return parent[i] == i ? i : parent[i] = find(parent[i]); };
+    auto join = [&](int a, int b) { parent[find(a)] = find(b); };
+
+    for (auto [j, t] : routing.metal_across)
+        join(metal(j, t), metal(j + 1, t));
+    for (auto [j, t] : routing.metal_up)
+        join(t == 0 ? rails : metal(j, t), t == 6 ? rails + 1 : metal(j, t + 1));
+    for (auto [j, r] : routing.poly_across)
+        join(poly(j, r), poly(j + 1, r));
+    for (int j : routing.poly_up)
+        join(poly(j, 0), poly(j, 1));
+    for (auto [j, r] : routing.contacts)
+        join(poly(j, r), metal(j, contact_track(r)));
+    for (auto [j, r] : routing.poly_links)
+        join(poly(j, r <= 3 ? 0 : 1), poly(j, r));
+
+    std::set<int> held = {find(rails), find(rails + 1)};
+    for (int row : {Nmos, Pmos})
+        for (int k = 0; k < frame.gates; ++k)
+            if (frame.device[row][k] >= 0)
+                held.insert(find(poly(2 * k + 1, row)));
+    for (const auto& [where, index] : routing.diffusion) {
+        const ContactOption& option = frame.terminal[where.first].at(where.second).options.at(index);
+        const int j = 2 * where.second;
+        for (size_t i = 0; i + 1 < option.tracks.size(); ++i)
+            join(metal(j, option.tracks[i]), metal(j, option.tracks[i + 1]));
+        if (option.rail)
+            join(metal(j, option.tracks.front()), where.first == Nmos ? rails : rails + 1);
+    }
+    for (const auto& [where, index] : routing.diffusion)
+        held.insert(find(metal(2 * where.second, frame.terminal[where.first].at(where.second).options.at(index).tracks.front())));
+    for (const Landing& landing : routing.landings)
+        held.insert(find(metal(landing.column, landing.track)));
+    std::set<int> roots;
+    for (int root : held)
+        roots.insert(find(root));
+
+    auto refuse = [&](int n, const std::string& where) {
+        throw std::runtime_error(cell.name + ": the routing of " + routing.nets.at(n) + " at " + where +
+                                 " joins no terminal");
+    };
+    for (const auto& [node, n] : routing.metal)
+        if (!roots.count(find(metal(node.first, node.second))))
+            refuse(n, "Metal1 column " + std::to_string(node.first) + ", track " + std::to_string(node.second));
+    for (const auto& [node, n] : routing.poly)
+        if (!roots.count(find(poly(node.first, node.second))))
+            refuse(n, "GatPoly column " + std::to_string(node.first) + ", row " + std::to_string(node.second));
+}
+
+}  // namespace
+
 Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProblem& problem,
                      const SolverAnswer& answer) {
     Routing routing;
@@ -501,6 +576,7 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
     for (const DiffusionChoice& choice : problem.diffusion)
         if (on(choice.symbol))
             routing.diffusion[{choice.row, choice.column}] = choice.option;
+    check_joined(cell, frame, routing);
     for (const Bridge& bridge : problem.bridges) {
         if (!on(bridge.symbol))
             continue;

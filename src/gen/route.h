@@ -106,6 +106,11 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
 // Metal1 track of the pad over a gate contact in `row`
 int contact_track(int row);
 
+// Metal1 of a Via1 landing on Metal2 track `landing` and Metal1 track
+// `track`, joined to routing column `column`: the landing's pad and its
+// joint as one rectangle, as the spacing model sees it
+Rect landing_rect(const Frame& frame, const Rules& rules, int landing, int track, int column);
+
 // GatPoly from the gate in routing column j (odd) to routing row r (2 to 5)
 Rect poly_link_rect(const Frame& frame, const Rules& rules, int j, int r);
 

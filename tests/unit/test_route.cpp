@@ -289,10 +289,10 @@ TEST_CASE("pair table: every near pair of candidates that may both be drawn has 
         CHECK(conflicts["Gat.d"] == 0);
     }
 
-    // with the lower contact row 5 nm nearer the diffusion, gate contacts
-    // meet Cnt.e, and each such pair has its clause
+    // with Cnt.e 5 nm larger, gate contacts over a gap-edge diffusion meet
+    // it while their pads still keep Gat.d, and each such pair has its clause
     Scratch scratch("pairs_cnt_e");
-    Rules moved = rules_with(scratch, "contact_row_lower", " = 1.255");
+    Rules moved = rules_with(scratch, "\"Cnt.e\"", "  = 0.145");
     Case band(moved, "tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
     std::set<std::pair<size_t, size_t>> table;
     for (const SpacingPair& pair : band.problem.pairs)
@@ -471,10 +471,11 @@ TEST_CASE("poly routes: a gap-edge pad with end caps left and right keeps M1.b f
 }
 
 TEST_CASE("pairs across layers: a gate contact 5 nm nearer than Cnt.e to a diffusion is refused", "[route]") {
+    // Cnt.e raised by 5 nm: the contact is then too near MA's Activ at the
+    // gap edge under routing column 1, while its pad still keeps Gat.d
     Scratch scratch("cnt_e");
-    Rules moved = rules_with(scratch, "contact_row_lower", " = 1.255");
+    Rules moved = rules_with(scratch, "\"Cnt.e\"", "  = 0.145");
     Case band(moved, "tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
-    // MA's Activ reaches the gap edge under routing column 1
     CHECK_FALSE(band.solve("cnt_e_near", "(assert c_1_0)").sat);
     Case kept("tests/cases/gen/band.sp", "BAND_EDGE", band_placement());
     CHECK(kept.solve("cnt_e_kept", "(assert c_1_0)").sat);
@@ -506,4 +507,53 @@ TEST_CASE("connectivity: an unknown form is refused", "[route]") {
     Frame frame = make_frame(cell, inverter_placement(), rules);
     REQUIRE_THROWS_WITH(routing_problem(cell, frame, rules),
                         Catch::Matchers::ContainsSubstring("solver.connectivity is 'nokit', not rank or flow"));
+}
+
+TEST_CASE("connectivity: a closed loop joined to no terminal is refused in both forms", "[route]") {
+    // a ring of G (net 0) on Metal1 nodes (2, 5), (3, 5), (2, 6) and (3, 6),
+    // cut from everything else
+    std::string ring;
+    for (const char* term : {"(= om_2_5 0)", "(= om_3_5 0)", "(= om_2_6 0)", "(= om_3_6 0)", "emh_2_5", "emh_2_6",
+                             "emv_2_5", "emv_3_5", "(not emh_1_5)", "(not emh_3_5)", "(not emh_1_6)",
+                             "(not emh_3_6)", "(not emv_2_4)", "(not emv_3_4)", "(not emv_2_6)", "(not emv_3_6)"})
+        ring += std::string("(assert ") + term + ")\n";
+    for (const char* form : {"rank", "flow"}) {
+        INFO(form);
+        Scratch scratch(std::string("ring_") + form);
+        Rules rules = rules_with(scratch, "connectivity", std::string(" = \"") + form + "\"");
+        Case row(rules, "tests/cases/gen/band.sp", "BAND_ROW", band_row_placement());
+        std::string extra = ring;
+        for (const std::string& symbol : row.problem.problem.symbols)
+            if (symbol.rfind("l_0_", 0) == 0 &&
+                (symbol.size() > 4 && (symbol.substr(symbol.size() - 4) == "_5_2" || symbol.substr(symbol.size() - 4) == "_5_3")))
+                extra += "(assert (not " + symbol + "))\n";
+        SolverAnswer answer = row.solve(std::string("ring_") + form, extra);
+        if (std::string(form) == "rank") {
+            CHECK_FALSE(answer.sat);
+            continue;
+        }
+        // the flow form admits the loop; the reader refuses it
+        REQUIRE(answer.sat);
+        REQUIRE_THROWS_WITH(read_routing(row.cell, row.frame, row.problem, answer),
+                            Catch::Matchers::ContainsSubstring("the routing of G at Metal1 column 2, track 5 joins no terminal"));
+    }
+}
+
+TEST_CASE("landings: a Via1 landing is drawn whole, as the spacing model sees it", "[route]") {
+    Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
+    SolverAnswer answer = split.solve("landing_drawn", "");
+    REQUIRE(answer.sat);
+    Routing routing = read_routing(split.cell, split.frame, split.problem, answer);
+    CellLayout layout = draw_cell(split.cell, split.frame, routing, split.rules);
+    REQUIRE_FALSE(routing.landings.empty());
+    for (const Landing& landing : routing.landings) {
+        Rect whole = landing_rect(split.frame, split.rules, landing.landing, landing.track, landing.column);
+        bool drawn = std::any_of(layout.shapes.begin(), layout.shapes.end(), [&](const Shape& shape) {
+            return shape.layer == "Metal1" && shape.rect == whole;
+        });
+        CHECK(drawn);
+        bool modelled = std::any_of(split.problem.candidates.begin(), split.problem.candidates.end(),
+                                    [&](const Candidate& candidate) { return candidate.rect == whole; });
+        CHECK(modelled);
+    }
 }
