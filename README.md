@@ -86,7 +86,7 @@ Metal1, GatPoly and Cont, for Gat.d, Cnt.e and Cnt.f across layers, and
 for the least Metal1 area before it is written.
 
 The solver figures below come from the table of solver calls printed by
-`.ci/run` on a fresh clone of commit 268652c, held to two cores with
+`.ci/run` on a fresh clone of commit 6c489f2, held to two cores with
 `taskset -c 0,1` and run with an empty HOME. The rlimit count is the same
 on every run; the wall time is only reported. JU_TAP and JU_FILL1 are drawn
 from the template and need no solver.
@@ -94,7 +94,7 @@ from the template and need no solver.
 | Cell | Stage | Gate columns | Answer | z3 rlimit count | Wall time (s) |
 |---|---|---|---|---|---|
 | JU_INV_X1 | placement | 1 | sat | 74 | 0.03 |
-| JU_INV_X1 | routing | 1 | sat | 1,345,310 | 0.67 |
+| JU_INV_X1 | routing | 1 | sat | 1,345,310 | 0.49 |
 
 The generator cases of `tests/cases/gen` are built and read back in CI by
 `tests/test_gen_cases.py`. A case that does not build stands in
@@ -117,11 +117,11 @@ The stage times below come from the same run.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 15 |
-| build (`jutick-gen`, unit tests, three cells) | 75 |
-| unit tests | 66 |
-| Python tests, generator cases included | 95 |
+| install (Debian packages present, Python environment) | 13 |
+| build (`jutick-gen`, unit tests, three cells) | 66 |
+| unit tests | 60 |
+| Python tests, generator cases included | 87 |
 | rule file | 0 |
 | central cells (read-back, byte-for-byte rebuild) | 1 |
-| signoff run, with the fault | 177 |
-| total | 429 |
+| signoff run, with the fault | 158 |
+| total | 385 |
