@@ -211,8 +211,6 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
             if (!terminal.contacted)
                 continue;
             const bool supply = terminal.net == rail_net;
-            if (supply && terminal.at_gap)
-                throw std::runtime_error(cell.name + ": a supply diffusion at the gap edge");
             const auto [bottom, top] = activ_span(rules, row, terminal.at_gap, terminal.activ_height);
             const Coord low = bottom + cont_enclosure, high = top - cont_enclosure - cont;
 

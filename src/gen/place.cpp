@@ -73,27 +73,23 @@ int row_breaks(const std::vector<const Device*>& devices) {
 
 }  // namespace
 
-std::string conjunction(const std::vector<std::string>& terms) {
+namespace {
+
+std::string joined(const char* op, const char* none, const std::vector<std::string>& terms) {
     if (terms.empty())
-        return "true";
+        return none;
     if (terms.size() == 1)
         return terms.front();
-    std::string text = "(and";
+    std::string text = std::string("(") + op;
     for (const std::string& term : terms)
         text += " " + term;
     return text + ")";
 }
 
-std::string disjunction(const std::vector<std::string>& terms) {
-    if (terms.empty())
-        return "false";
-    if (terms.size() == 1)
-        return terms.front();
-    std::string text = "(or";
-    for (const std::string& term : terms)
-        text += " " + term;
-    return text + ")";
-}
+}  // namespace
+
+std::string conjunction(const std::vector<std::string>& terms) { return joined("and", "true", terms); }
+std::string disjunction(const std::vector<std::string>& terms) { return joined("or", "false", terms); }
 
 int diffusion_bound(const Subckt& cell) {
     std::vector<const Device*> nmos, pmos;

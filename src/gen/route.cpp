@@ -55,14 +55,29 @@ void Builder::assert_that(const std::string& formula) {
     ++clauses;
 }
 
+void Builder::assert_one_of(const std::vector<std::string>& symbols) {
+    std::string any = "(or";
+    for (const std::string& symbol : symbols)
+        any += " " + symbol;
+    assert_that(any + ")");
+    for (size_t i = 0; i < symbols.size(); ++i)
+        for (size_t k = i + 1; k < symbols.size(); ++k)
+            assert_that("(not (and " + symbols[i] + " " + symbols[k] + "))");
+}
+
+namespace {
+
+// a line of half width `half` at height y, from column x0 to column x1
+Rect line_rect(Coord x0, Coord x1, Coord y, Coord half) { return {x0 - half, y - half, x1 + half, y + half}; }
+
+}  // namespace
+
 Rect Builder::node_rect(int j, int t) const {
-    const Coord half = rules.nm("M1.a") / 2;
-    return {frame.x[j] - half, frame.track_y[t] - half, frame.x[j] + half, frame.track_y[t] + half};
+    return line_rect(frame.x[j], frame.x[j], frame.track_y[t], rules.nm("M1.a") / 2);
 }
 
 Rect Builder::across_rect(int j, int t) const {
-    const Coord half = rules.nm("M1.a") / 2;
-    return {frame.x[j] - half, frame.track_y[t] - half, frame.x[j + 1] + half, frame.track_y[t] + half};
+    return line_rect(frame.x[j], frame.x[j + 1], frame.track_y[t], rules.nm("M1.a") / 2);
 }
 
 Rect Builder::up_rect(int j, int t) const {
@@ -107,13 +122,11 @@ Rect poly_link_rect(const Frame& frame, const Rules& rules, int j, int r) {
 namespace route_detail {
 
 Rect Builder::poly_rect(int j, int r) const {
-    const Coord half = rules.nm("Gat.a") / 2;
-    return {frame.x[j] - half, frame.poly_y[r] - half, frame.x[j] + half, frame.poly_y[r] + half};
+    return line_rect(frame.x[j], frame.x[j], frame.poly_y[r], rules.nm("Gat.a") / 2);
 }
 
 Rect Builder::poly_across_rect(int j, int r) const {
-    const Coord half = rules.nm("Gat.a") / 2;
-    return {frame.x[j] - half, frame.poly_y[r] - half, frame.x[j + 1] + half, frame.poly_y[r] + half};
+    return line_rect(frame.x[j], frame.x[j + 1], frame.poly_y[r], rules.nm("Gat.a") / 2);
 }
 
 bool Builder::clear_of_activ(const Rect& rect) const {
@@ -143,7 +156,7 @@ void write_grid(Builder& b) {
 
     // nodes; a closed GatPoly node has none
     b.activ = activ_rects(frame, b.rules);
-    b.nodes.assign(Builder::per_column * columns + 2, GraphNode{});
+    b.nodes.assign(NodeIndex{columns}.count(), GraphNode{});
     for (int j = 0; j < columns; ++j) {
         for (int t = 1; t <= 6; ++t)
             b.nodes[b.metal_node(j, t)] = {metal_owner(j, t), metal_rank(j, t), false};
@@ -261,15 +274,8 @@ void write_grid(Builder& b) {
                 }
                 b.assert_that(symbol == "true" ? then + ")" : "(=> " + symbol + " " + then + "))");
             }
-            if (!symbols.empty()) {
-                std::string any = "(or";
-                for (const std::string& symbol : symbols)
-                    any += " " + symbol;
-                b.assert_that(any + ")");
-                for (size_t i = 0; i < symbols.size(); ++i)
-                    for (size_t k = i + 1; k < symbols.size(); ++k)
-                        b.assert_that("(not (and " + symbols[i] + " " + symbols[k] + "))");
-            }
+            if (!symbols.empty())
+                b.assert_one_of(symbols);
             b.terminals.push_back(item);
         }
     }
@@ -317,13 +323,7 @@ void write_landings(Builder& b) {
         for (size_t i = b.landings.size() - choices.size(); i < b.landings.size(); ++i)
             pin.sites.push_back({b.metal_node(b.landings[i].column, b.landings[i].track), b.landings[i].symbol});
         b.terminals.push_back(pin);
-        std::string any = "(or";
-        for (const std::string& choice : choices)
-            any += " " + choice;
-        b.assert_that(any + ")");
-        for (size_t i = 0; i < choices.size(); ++i)
-            for (size_t k = i + 1; k < choices.size(); ++k)
-                b.assert_that("(not (and " + choices[i] + " " + choices[k] + "))");
+        b.assert_one_of(choices);
     }
 }
 
@@ -466,12 +466,11 @@ namespace {
 // a landing or a rail. The flow form admits a closed loop of a net that
 // touches none, so a model with such a piece is refused here.
 void check_joined(const Subckt& cell, const Frame& frame, const Routing& routing) {
-    const int columns = static_cast<int>(frame.x.size());
-    const int per_column = 6 + kPolyRows;
-    auto metal = [&](int j, int t) { return per_column * j + t - 1; };
-    auto poly = [&](int j, int r) { return per_column * j + 6 + r; };
-    const int rails = per_column * columns;
-    std::vector<int> parent(rails + 2);
+    const NodeIndex index{static_cast<int>(frame.x.size())};
+    auto metal = [&](int j, int t) { return index.metal(j, t); };
+    auto poly = [&](int j, int r) { return index.poly(j, r); };
+    const int rails = index.rail(Nmos);
+    std::vector<int> parent(index.count());
     for (size_t i = 0; i < parent.size(); ++i)
         parent[i] = static_cast<int>(i);
     std::function<int(int)> find = [&](int i) { return parent[i] == i ? i : parent[i] = find(parent[i]); };

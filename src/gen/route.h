@@ -24,6 +24,17 @@ struct SolverAnswer;
 // columns. Contacts join rows 0 and 1 only; a gate joins rows 2 to 5 of its
 // own column through a link.
 constexpr int kPolyRows = 6;
+
+// Node numbers of the routing graph: the Metal1 tracks and GatPoly rows of
+// each column, then the VSS and VDD rails.
+struct NodeIndex {
+    int columns = 0;
+    static constexpr int per_column = 6 + kPolyRows;
+    int metal(int j, int t) const { return per_column * j + t - 1; }
+    int poly(int j, int r) const { return per_column * j + 6 + r; }
+    int rail(int row) const { return per_column * columns + row; }
+    int count() const { return per_column * columns + 2; }
+};
 struct Landing {
     int net = -1;
     int landing = 0;     // index into Frame::landing_x

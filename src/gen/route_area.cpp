@@ -5,6 +5,7 @@
 #include <stdexcept>
 
 #include "check.h"
+#include "place.h"
 #include "route_builder.h"
 #include "rules.h"
 
@@ -20,13 +21,6 @@ struct Attachment {
     std::vector<Rect> rects;
     bool landing = false;
 };
-
-std::string conjunction(const std::vector<std::string>& terms) {
-    std::string text = "(and";
-    for (const std::string& term : terms)
-        text += " " + term;
-    return text + ")";
-}
 
 }  // namespace
 

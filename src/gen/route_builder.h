@@ -111,10 +111,10 @@ struct Builder {
     Rect contact_pad_rect(int j, int r) const;
 
     // graph nodes
-    static constexpr int per_column = 6 + kPolyRows;
-    int metal_node(int j, int t) const { return per_column * j + t - 1; }
-    int poly_node(int j, int r) const { return per_column * j + 6 + r; }
-    int rail_node(int row) const { return per_column * columns + row; }
+    int metal_node(int j, int t) const { return NodeIndex{columns}.metal(j, t); }
+    int poly_node(int j, int r) const { return NodeIndex{columns}.poly(j, r); }
+    int rail_node(int row) const { return NodeIndex{columns}.rail(row); }
+    void assert_one_of(const std::vector<std::string>& symbols);   // exactly one holds
     Rect poly_link_rect(int j, int r) const;   // a gate's GatPoly down or up to routing row r
     Rect poly_rect(int j, int r) const;        // GatPoly node (j, r)
     Rect poly_across_rect(int j, int r) const; // GatPoly from node (j, r) to (j + 1, r)

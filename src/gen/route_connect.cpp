@@ -6,8 +6,10 @@
 //         rank, and every used node that is not a terminal has two edges;
 //   flow  one Boolean path for each terminal other than its net's root, with
 //         one edge at each end and none or two at every other node; every
-//         used edge lies on a path, and every used node is a terminal or
-//         has an edge.
+//         used edge carries a path, and every used node is a terminal or
+//         has an edge. A closed loop also has two edges at each node, so
+//         the flow form admits a loop that joins no terminal; read_routing
+//         refuses such a model.
 #include <stdexcept>
 
 #include "place.h"
