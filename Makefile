@@ -15,7 +15,7 @@ GEN          := build/gen/jutick-gen
 RULES        := rules/jutick.toml
 
 # ---- cells ------------------------------------------------------------------
-CORE_CELLS   := JU_INV_X1
+CORE_CELLS   := JU_INV_X1 JU_DLY_TDC_X1
 TAP_CELLS    := JU_TAP
 SPACER_CELLS := JU_FILL1
 CELLS        := $(CORE_CELLS) $(TAP_CELLS) $(SPACER_CELLS)
@@ -26,7 +26,7 @@ GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef) build/lef/jutick_site.lef
 READBACK     := $(CELLS:%=build/cells/%/readback.ok)
 
-.PHONY: all venv gen cells views unit pytest readback rebuild-check signoff check clean
+.PHONY: all venv gen cells views search unit pytest readback rebuild-check signoff check clean
 
 all: cells
 
@@ -48,9 +48,14 @@ $(GEN): CMakeLists.txt $(wildcard src/gen/*.cpp src/gen/*.h tests/unit/*.cpp)
 # ---- cells ------------------------------------------------------------------
 cells: $(GDS) $(LEF) $(READBACK)
 
+# a core cell is built by replaying its search record
+record_of = $(if $(filter $1,$(CORE_CELLS)),cells/$1/$1.search)
+search_option = $(if $(filter $1,$(CORE_CELLS)),--search cells/$1/$1.search)
+
 .SECONDEXPANSION:
-build/gds/%.gds build/lef/%.lef build/cells/%/shapes.json: cells/$$*/$$*.sp $(RULES) $(GEN) $(VENV)/.done
-	$(GEN) cell --rules $(RULES) --z3 $(Z3) --netlist $< --cell $* --class $(call class_of,$*) --out build
+build/gds/%.gds build/lef/%.lef build/cells/%/shapes.json: cells/$$*/$$*.sp $$(call record_of,$$*) $(RULES) $(GEN) $(VENV)/.done
+	$(GEN) cell --rules $(RULES) --z3 $(Z3) --netlist $< --cell $* --class $(call class_of,$*) \
+	    $(call search_option,$*) --out build
 
 build/lef/jutick_site.lef: $(RULES) $(GEN)
 	$(GEN) site --rules $(RULES) --out $@
@@ -64,6 +69,26 @@ build/cells/%/readback.ok: build/gds/%.gds build/cells/%/shapes.json build/lef/%
 views: $(LEF)
 	cp $(LEF) lef/
 
+# ---- open search, run while a cell is designed, never by CI -------------------
+# make search                 every core cell
+# make search CELL=NAME       one core cell: cells/NAME/NAME.search
+# make search CASE=NAME       a generator case of tests/cases/gen: tests/cases/gen/NAME.search
+# make search CASE=all        every generator case that has a record
+GEN_CASES    := $(basename $(notdir $(wildcard tests/cases/gen/*.search)))
+SEARCH_CASES := $(if $(filter all,$(CASE)),$(GEN_CASES),$(CASE))
+SEARCHES     := $(if $(CASE),$(SEARCH_CASES:%=search/case/%),$(addprefix search/,$(or $(CELL),$(CORE_CELLS))))
+
+search: $(SEARCHES)
+
+search/case/%: $(GEN) $(VENV)/.done
+	netlist=$$(grep -lie '^\.subckt $* ' tests/cases/gen/*.sp || true); \
+	[ "$$(wc -w <<< "$$netlist")" = 1 ] || { echo "search: case $* is in $${netlist:-no file} of tests/cases/gen" >&2; exit 1; }; \
+	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist $$netlist --cell $* --record tests/cases/gen/$*.search --out build
+
+search/%: $(GEN) $(VENV)/.done
+	$(if $(filter $*,$(CORE_CELLS)),,$(error search: $* is not a core cell))
+	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist cells/$*/$*.sp --cell $* --record cells/$*/$*.search --out build
+
 # ---- tests ------------------------------------------------------------------
 unit: $(GEN) $(VENV)/.done
 	cd build/gen && JUTICK_Z3=$(abspath $(Z3)) PYTHON_EXE=$(PYTHON_EXE) ctest --output-on-failure -j $(JOBS)
@@ -75,7 +100,8 @@ readback: $(READBACK)
 
 # every cell again from its schematic, byte for byte
 define rebuild_one
-	$(GEN) cell --rules $(RULES) --z3 $(Z3) --netlist cells/$1/$1.sp --cell $1 --class $(call class_of,$1) --out build/rebuild > /dev/null
+	$(GEN) cell --rules $(RULES) --z3 $(Z3) --netlist cells/$1/$1.sp --cell $1 --class $(call class_of,$1) \
+	    $(call search_option,$1) --out build/rebuild > /dev/null
 	cmp build/gds/$1.gds build/rebuild/gds/$1.gds
 	cmp build/lef/$1.lef build/rebuild/lef/$1.lef
 

@@ -200,12 +200,13 @@ each is written into the specification, and the case stands in
 ================================
 
 The first generator model drew JU_INV_X1, JU_TAP and JU_FILL1 and was then
-run on other netlists. The findings below are the placement, spacing and
-routing-room part of that review. The recorded search (G4, G5) is a later
-part and stands in ``signoff/pending`` through the cells it blocks. The
-generator cases are built and read back by ``tests/test_gen_cases.py``,
-and a case that does not build stands in ``signoff/pending`` as a listed
-miss. Test names are those of the unit tests in ``tests/unit``.
+run on other netlists. The findings below are the placement, spacing,
+routing-room and recorded-search parts of that review. G5 is covered only
+when the flip-flop faults are built, and stands in ``signoff/pending``
+through them. The generator cases are built from their search records and
+read back by ``tests/test_gen_cases.py``, and a case that does not build
+stands in ``signoff/pending`` as a listed miss. Test names are those of the
+unit tests in ``tests/unit``.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +237,8 @@ miss. Test names are those of the unit tests in ``tests/unit``.
      - ``placement: the density bound admits its own count and refuses one
        net past it``; the scaled STDFF is placed at 13 columns within the
        build's limit in ``placement: no placement of the scaled STDFF puts
-       a device right of Q``. The replay limit of the recorded search is a
-       later part.
+       a device right of Q``. The replay limit of half the build's
+       resource limit is covered under G4.
    * - M3
      - A contact centred in its diffusion blocks both tracks over it, and
        the routing-blind placement crosses up to 8 nets at one boundary
@@ -336,6 +337,49 @@ miss. Test names are those of the unit tests in ``tests/unit``.
        M1.d``; ``routing: a stub ends only a net on gates alone``;
        read-back ``test_metal1_piece_area`` (0.089975 um2 refused, 0.09
        accepted).
+   * - G4
+     - A wider problem can answer ``unknown`` after a narrower one
+       answered ``unsat``, and four widths from the bound end STDFF's
+       search at 16 columns, inside the range where nothing routed.
+     - high
+     - ``make search`` runs the open search outside CI with its own limit
+       (``solver.search_rlimit``, 4e8) over ``solver.widths_tried`` (8)
+       widths and writes ``cells/NAME/NAME.search``: every call in order
+       with its width, the placements it excludes, a hash of the problem
+       text, the answer and the rlimit count. The build replays exactly
+       those calls with ``solver.rlimit`` and fails on a changed hash
+       (saying to run the search again), a changed answer, a call above
+       half of the build's limit (recorded or as it runs), a record that
+       does not follow the search's order, or a missing or garbled record.
+       Nets are numbered by their first use in the device list.
+     - ``replay: a changed schematic fails and says to run the search
+       again``; ``replay: a record whose answer was edited fails``;
+       ``replay: a truncated or missing record fails``; ``replay: a call
+       over half of the build's limit fails, one at half passes``;
+       ``replay: a call that needs more than half of the limit as it runs
+       fails``; ``replay: a record that does not follow the search
+       fails``; ``search record: a garbled or truncated record fails,
+       naming its line``; ``net numbers: a schematic whose ports are
+       renamed or reordered gives the same problems``; ``replay: a
+       renamed-port copy replays the original's record``; signoff's
+       faults check of ``solver_unknown``, ``stale_search_record`` and
+       ``edited_search_answer``; signoff's rebuilt check and ``make
+       rebuild-check`` in CI. AOI21, OAI21 and TGATE_N19 are listed misses
+       under this rule: their routing calls need 1.03e7 to 1.20e7.
+   * - G5
+     - The PLTG width fault narrows a device to 0.19 um, which changes its
+       contact and the column step, so the fault's copy would search again
+       and may end without a layout.
+     - medium
+     - The hash covers only the problem that the solver sees, so a change
+       in the geometry stage replays the clean cell's record. The width
+       fault acts there; the N0 fault, which changes the circuit, carries
+       its own record in its patch.
+     - ``replay: a width that changes nothing the solver sees replays and
+       is drawn as the schematic says``. Not covered yet: signoff's faults
+       check of ``pltg_single_pmos`` and ``fbti_n0_cut``, which come with
+       the flip-flops (``plan:fault:pltg_single_pmos`` and
+       ``plan:fault:fbti_n0_cut`` in ``signoff/pending``).
    * - G6
      - A band line beside a 0.19 um device at the gap edge crosses the
        VSS diffusion it shares with a 0.49 um device at the rail edge,

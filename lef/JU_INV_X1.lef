@@ -17,7 +17,9 @@ MACRO JU_INV_X1
       LAYER Metal1 ;
         RECT 0.845 1.18 1.105 1.34 ;
         RECT 0.895 1.18 1.055 1.34 ;
-        RECT 0.895 1.155 1.345 1.365 ;
+        RECT 0.895 1.6 1.055 1.76 ;
+        RECT 0.895 1.18 1.055 1.76 ;
+        RECT 0.895 1.575 1.345 1.785 ;
     END
   END A
   PIN Y
@@ -32,47 +34,41 @@ MACRO JU_INV_X1
         RECT 0.385 0.76 0.545 0.92 ;
         RECT 0.385 1.18 0.545 1.34 ;
         RECT 0.385 1.6 0.545 1.76 ;
+        RECT 0.385 2.02 0.545 2.18 ;
         RECT 0.64 0.76 0.8 0.92 ;
-        RECT 0.64 1.6 0.8 1.76 ;
         RECT 0.64 2.02 0.8 2.18 ;
         RECT 0.895 0.34 1.055 0.5 ;
         RECT 0.895 0.76 1.055 0.92 ;
-        RECT 0.895 1.6 1.055 1.76 ;
         RECT 0.895 2.02 1.055 2.18 ;
         RECT 0.895 2.44 1.055 2.6 ;
         RECT 0.385 0.76 0.8 0.92 ;
-        RECT 0.385 1.6 0.8 1.76 ;
+        RECT 0.385 2.02 0.8 2.18 ;
         RECT 0.64 0.76 1.055 0.92 ;
-        RECT 0.64 1.6 1.055 1.76 ;
         RECT 0.64 2.02 1.055 2.18 ;
         RECT 0.385 0.76 0.545 1.34 ;
         RECT 0.385 1.18 0.545 1.76 ;
+        RECT 0.385 1.6 0.545 2.18 ;
         RECT 0.895 0.34 1.055 0.92 ;
-        RECT 0.895 1.6 1.055 2.18 ;
         RECT 0.895 2.02 1.055 2.6 ;
-        RECT 0.865 1.995 0.895 2.18 ;
-        RECT 0.865 2.02 0.895 2.18 ;
-        RECT 0.865 2.02 0.895 2.205 ;
+        RECT 0.8 0.76 0.895 0.92 ;
+        RECT 0.8 0.76 0.895 0.92 ;
         RECT 0.545 0.76 0.64 0.92 ;
         RECT 0.545 0.76 0.64 0.92 ;
         RECT 0.8 0.76 0.895 0.92 ;
         RECT 0.8 0.76 0.895 0.92 ;
         RECT 0.545 0.76 0.64 0.92 ;
         RECT 0.545 0.76 0.64 0.92 ;
-        RECT 0.545 1.6 0.64 1.76 ;
-        RECT 0.545 1.6 0.64 1.76 ;
-        RECT 0.545 1.6 0.64 1.76 ;
-        RECT 0.545 1.6 0.64 1.76 ;
-        RECT 0.8 1.6 0.895 1.76 ;
-        RECT 0.8 1.6 0.895 1.76 ;
-        RECT 0.8 0.76 0.895 0.92 ;
-        RECT 0.8 0.76 0.895 0.92 ;
-        RECT 0.8 1.6 0.895 1.76 ;
-        RECT 0.8 1.6 0.895 1.76 ;
+        RECT 0.545 2.02 0.64 2.18 ;
+        RECT 0.545 2.02 0.64 2.18 ;
+        RECT 0.545 2.02 0.64 2.18 ;
+        RECT 0.545 2.02 0.64 2.18 ;
         RECT 0.8 2.02 0.895 2.18 ;
         RECT 0.8 2.02 0.895 2.18 ;
+        RECT 0.8 0.76 0.895 0.92 ;
+        RECT 0.8 0.76 0.895 0.92 ;
         RECT 0.8 2.02 0.895 2.18 ;
-        RECT 0.575 1.995 0.865 2.205 ;
+        RECT 0.8 2.02 0.895 2.18 ;
+        RECT 0.895 0.735 1.345 0.945 ;
     END
   END Y
   PIN VDD

@@ -1,5 +1,6 @@
 // ---------------------------------------------------------------------------
-// build.cpp : width search of one cell through placement and routing
+// build.cpp : a cell through placement and routing, by open search or by
+//             replaying the search's record
 // ---------------------------------------------------------------------------
 #include "build.h"
 
@@ -21,14 +22,21 @@ namespace jutick {
 
 namespace {
 
-SolverAnswer solve(const std::string& cell, const fs::path& path, const Problem& problem, const std::string& z3,
-                   Attempt attempt, std::vector<Attempt>& attempts) {
-    write_file(path.string(), problem.text);
+std::string call_name(const Attempt& attempt) {
+    return attempt.stage + " at " + std::to_string(attempt.columns) + " columns, attempt " +
+           std::to_string(attempt.placement);
+}
+
+// Writes `text` to `path`, runs z3 on it and notes the call in `attempts`.
+SolverAnswer solve(const std::string& cell, const fs::path& path, const std::string& text,
+                   const std::vector<std::string>& symbols, const std::string& z3, Attempt attempt,
+                   std::vector<Attempt>& attempts) {
+    write_file(path.string(), text);
     attempt.problem = path.string();
-    attempt.bytes = problem.text.size();
+    attempt.bytes = text.size();
     SolverAnswer answer;
     try {
-        answer = run_solver(SolverRun{cell, path.string(), z3, problem.symbols});
+        answer = run_solver(SolverRun{cell, path.string(), z3, symbols});
     } catch (const SolverError& error) {
         attempt.answer = error.answer();
         attempts.push_back(attempt);
@@ -42,69 +50,257 @@ SolverAnswer solve(const std::string& cell, const fs::path& path, const Problem&
     attempt.rlimit_count = answer.rlimit_count;
     attempt.seconds = answer.seconds;
     attempts.push_back(attempt);
-    std::cout << cell << ": " << attempt.stage << " at " << attempt.columns << " columns, attempt "
-              << attempt.placement << ": " << (answer.sat ? "sat" : "unsat") << ", rlimit count "
+    std::cout << cell << ": " << call_name(attempt) << ": " << attempt.answer << ", rlimit count "
               << answer.rlimit_count << ", " << answer.seconds << " s\n";
     return answer;
 }
 
-Attempt placement_attempt(int columns, int number) {
+// Who decides which calls are made: the open search, or a record of it.
+class Calls {
+public:
+    virtual ~Calls() = default;
+    // whether the search goes on at this width, and with this attempt
+    virtual bool more_widths(int columns) = 0;
+    virtual bool more_attempts(int columns, int attempt) = 0;
+    // z3 on `problem`, whose text is as the build writes it
+    virtual SolverAnswer call(const Attempt& attempt, const std::string& excluded, const Problem& problem,
+                              const fs::path& path) = 0;
+    virtual void routed(int columns) = 0;
+    // no width routed: throws
+    virtual void none() = 0;
+};
+
+class OpenSearch : public Calls {
+public:
+    OpenSearch(const Subckt& cell, const Rules& rules, const std::string& z3, BuiltCell& built,
+               SearchRecord& record)
+        : cell_(cell), z3_(z3), built_(built), record_(record),
+          widths_(static_cast<int>(rules.integer("solver.widths_tried"))),
+          placements_(static_cast<int>(rules.integer("solver.placements_tried"))) {
+        record_.cell = cell.name;
+        record_.build_limit = rules.integer("solver.rlimit");
+        record_.search_limit = rules.integer("solver.search_rlimit");
+        record_.calls.clear();
+        record_.layout_columns = 0;
+        record_.failure.clear();
+    }
+
+    bool more_widths(int columns) override { return columns < built_.bound + widths_; }
+    bool more_attempts(int, int attempt) override { return attempt <= placements_; }
+
+    SolverAnswer call(const Attempt& attempt, const std::string& excluded, const Problem& problem,
+                      const fs::path& path) override {
+        RecordedCall call;
+        call.stage = attempt.stage;
+        call.columns = attempt.columns;
+        call.attempt = attempt.placement;
+        call.excluded = excluded;
+        call.hash = problem_hash(problem.text);
+        const std::string text = with_limit(problem.text, record_.build_limit, record_.search_limit);
+        try {
+            SolverAnswer answer = solve(cell_.name, path, text, problem.symbols, z3_, attempt, built_.attempts);
+            call.answer = answer.sat ? "sat" : "unsat";
+            call.rlimit_count = answer.rlimit_count;
+            record_.calls.push_back(call);
+            return answer;
+        } catch (const SolverError& error) {
+            call.answer = error.answer();
+            record_.calls.push_back(call);
+            record_.failure = call_name(attempt) + ": solver answered " + error.answer();
+            throw;
+        }
+    }
+
+    void routed(int columns) override { record_.layout_columns = columns; }
+
+    void none() override {
+        record_.failure = "no layout in " + std::to_string(widths_) + " widths from " + std::to_string(built_.bound) +
+                          " gate columns";
+        throw std::runtime_error(cell_.name + ": " + record_.failure);
+    }
+
+private:
+    const Subckt& cell_;
+    std::string z3_;
+    BuiltCell& built_;
+    SearchRecord& record_;
+    int widths_, placements_;
+};
+
+class Replay : public Calls {
+public:
+    Replay(const Subckt& cell, const Rules& rules, const std::string& z3, BuiltCell& built,
+           const SearchRecord& record, const std::string& path)
+        : cell_(cell), z3_(z3), built_(built), record_(record), path_(path),
+          limit_(rules.integer("solver.rlimit")) {
+        if (record.cell != cell.name)
+            throw fail("the record is of cell " + record.cell);
+        if (record.build_limit != limit_)
+            throw fail("the record was made for a build limit of " + std::to_string(record.build_limit) +
+                       " and the rule file sets " + std::to_string(limit_) + again());
+    }
+
+    bool more_widths(int columns) override {
+        if (next_ == record_.calls.size())
+            throw ended();
+        const RecordedCall& call = record_.calls[next_];
+        if (call.columns != columns)
+            throw fail("the search goes on at " + std::to_string(columns) + " columns and the record at " +
+                       std::to_string(call.columns) + ": it does not follow the search's order" + again());
+        return true;
+    }
+
+    bool more_attempts(int columns, int attempt) override {
+        if (next_ == record_.calls.size())
+            throw ended();
+        const RecordedCall& call = record_.calls[next_];
+        if (call.columns != columns)
+            return false;
+        if (call.stage != "placement" || call.attempt != attempt)
+            throw fail("the search makes placement attempt " + std::to_string(attempt) + " at " +
+                       std::to_string(columns) + " columns and the record " + recorded(call) +
+                       ": it does not follow the search's order" + again());
+        return true;
+    }
+
+    SolverAnswer call(const Attempt& attempt, const std::string& excluded, const Problem& problem,
+                      const fs::path& path) override {
+        if (next_ == record_.calls.size())
+            throw fail("the record ends before " + call_name(attempt));
+        const RecordedCall& call = record_.calls[next_];
+        const std::string where = call_name(attempt) + ": ";
+        if (call.stage != attempt.stage || call.columns != attempt.columns || call.attempt != attempt.placement)
+            throw fail(where + "the record has " + recorded(call) + " here: it does not follow the search's order" +
+                       again());
+        if (call.stage == "placement" && call.excluded != excluded)
+            throw fail(where + "the search excludes " + excluded + " and the record " + call.excluded + again());
+        const std::string hash = problem_hash(problem.text);
+        if (hash != call.hash)
+            throw fail(where + "the problem's hash " + hash + " differs from the recorded " + call.hash +
+                       ": the schematic or the rule file changed since the search" + again());
+        if (call.answer != "sat" && call.answer != "unsat")
+            throw fail(where + "the search did not decide this call (" + call.answer + ")");
+        const long long half = limit_ / 2;
+        if (call.rlimit_count > half)
+            throw fail(where + "the recorded call needs an rlimit count of " + std::to_string(call.rlimit_count) +
+                       ", more than half of the build's limit of " + std::to_string(limit_));
+        SolverAnswer answer = solve(cell_.name, path, problem.text, problem.symbols, z3_, attempt, built_.attempts);
+        const std::string got = answer.sat ? "sat" : "unsat";
+        if (got != call.answer)
+            throw fail(where + "the solver answered " + got + " and the record says " + call.answer);
+        if (answer.rlimit_count > half)
+            throw fail(where + "the call needed an rlimit count of " + std::to_string(answer.rlimit_count) +
+                       ", more than half of the build's limit of " + std::to_string(limit_) + " (recorded " +
+                       std::to_string(call.rlimit_count) + ")");
+        ++next_;
+        return answer;
+    }
+
+    void routed(int columns) override {
+        if (next_ != record_.calls.size())
+            throw fail("the layout at " + std::to_string(columns) + " columns routed, and the record has " +
+                       std::to_string(record_.calls.size() - next_) + " calls after it" + again());
+        if (record_.layout_columns != columns)
+            throw fail("the layout routed at " + std::to_string(columns) + " columns and the record says " +
+                       (record_.layout_columns > 0 ? std::to_string(record_.layout_columns) : "none"));
+    }
+
+    // more_widths never answers false
+    void none() override { throw ended(); }
+
+private:
+    RecordError ended() const {
+        return fail(record_.layout_columns > 0
+                        ? "the record ends before its layout at " + std::to_string(record_.layout_columns) + " columns"
+                        : "the recorded search found no layout: " + record_.failure);
+    }
+    RecordError fail(const std::string& what) const {
+        return RecordError(cell_.name + ": " + path_ + ": " + what);
+    }
+    std::string again() const { return "; run the search again: " + record_.command; }
+    static std::string recorded(const RecordedCall& call) {
+        return call.stage + " at " + std::to_string(call.columns) + " columns, attempt " +
+               std::to_string(call.attempt);
+    }
+
+    const Subckt& cell_;
+    std::string z3_;
+    BuiltCell& built_;
+    const SearchRecord& record_;
+    std::string path_;
+    long long limit_;
+    size_t next_ = 0;
+};
+
+Attempt attempt_at(const std::string& stage, int columns, int number) {
     Attempt attempt;
-    attempt.stage = "placement";
+    attempt.stage = stage;
     attempt.columns = columns;
     attempt.placement = number;
     return attempt;
 }
 
-}  // namespace
-
-BuiltCell build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3,
-                     const std::string& work) {
-    BuiltCell built;
-    build_cell(cell, cls, rules, z3, work, built);
-    return built;
-}
-
-void build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3, const std::string& work,
-                BuiltCell& built) {
-    if (cls != CellClass::Core) {
-        built.layout = draw_template_cell(cell, cls, rules);
-        return;
-    }
+// Widths from the diffusion bound upward; at each width a placement whose
+// routing answers unsat is excluded and placement is solved again; a
+// placement unsat steps the width. `calls` says how far this goes.
+void place_and_route(const Subckt& cell, const Rules& rules, const fs::path& work, BuiltCell& built, Calls& calls) {
     fs::create_directories(work);
     built.bound = diffusion_bound(cell);
-    const int tried = static_cast<int>(rules.integer("solver.widths_tried"));
-    const int placements = static_cast<int>(rules.integer("solver.placements_tried"));
-    for (int columns = built.bound; columns < built.bound + tried; ++columns) {
+    for (int columns = built.bound; calls.more_widths(columns); ++columns) {
         std::vector<Placement> excluded;
-        for (int attempt = 1; attempt <= placements; ++attempt) {
+        for (int attempt = 1; calls.more_attempts(columns, attempt); ++attempt) {
             const std::string stem = std::to_string(columns) + "-" + std::to_string(attempt);
             Problem place = placement_problem(cell, columns, rules, excluded);
-            SolverAnswer placed = solve(cell.name, fs::path(work) / ("place-" + stem + ".smt2"), place, z3,
-                                        placement_attempt(columns, attempt), built.attempts);
+            SolverAnswer placed = calls.call(attempt_at("placement", columns, attempt), placements_text(excluded),
+                                             place, work / ("place-" + stem + ".smt2"));
             if (!placed.sat)
                 break;
             Placement placement = read_placement(cell, columns, placed);
             Frame frame = make_frame(cell, placement, rules);
             RoutingProblem route = routing_problem(cell, frame, rules);
-            Attempt routing = placement_attempt(columns, attempt);
-            routing.stage = "routing";
+            Attempt routing = attempt_at("routing", columns, attempt);
             routing.candidates = route.size.candidates;
             routing.all_pairs = route.size.all_pairs;
             routing.near_pairs = route.size.near_pairs;
-            SolverAnswer routed = solve(cell.name, fs::path(work) / ("route-" + stem + ".smt2"), route.problem, z3,
-                                        routing, built.attempts);
+            SolverAnswer routed = calls.call(routing, "-", route.problem, work / ("route-" + stem + ".smt2"));
             if (!routed.sat) {
                 excluded.push_back(placement);
                 continue;
             }
             built.layout = draw_cell(cell, frame, read_routing(cell, frame, route, routed), rules);
             built.columns = columns;
+            calls.routed(columns);
             return;
         }
     }
-    throw std::runtime_error(cell.name + ": no layout in " + std::to_string(tried) + " widths from " +
-                             std::to_string(built.bound) + " gate columns");
+    calls.none();
+}
+
+}  // namespace
+
+void search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work,
+                 BuiltCell& built, SearchRecord& record) {
+    OpenSearch calls(cell, rules, z3, built, record);
+    place_and_route(cell, rules, work, built, calls);
+}
+
+BuiltCell search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work) {
+    BuiltCell built;
+    SearchRecord record;
+    search_cell(cell, rules, z3, work, built, record);
+    return built;
+}
+
+void build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3, const std::string& work,
+                const SearchRecord* record, const std::string& record_path, BuiltCell& built) {
+    if (cls != CellClass::Core) {
+        built.layout = draw_template_cell(cell, cls, rules);
+        return;
+    }
+    if (!record)
+        throw RecordError(cell.name + ": a core cell is built only from its search record");
+    Replay calls(cell, rules, z3, built, *record, record_path);
+    place_and_route(cell, rules, work, built, calls);
 }
 
 }  // namespace jutick

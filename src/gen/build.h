@@ -1,5 +1,6 @@
 // ---------------------------------------------------------------------------
-// build.h : width search of one cell through placement and routing
+// build.h : a cell through placement and routing, by open search or by
+//           replaying the search's record
 // ---------------------------------------------------------------------------
 #pragma once
 
@@ -7,6 +8,7 @@
 #include <vector>
 
 #include "netlist.h"
+#include "search.h"
 #include "types.h"
 
 namespace jutick {
@@ -35,17 +37,29 @@ struct BuiltCell {
     std::vector<Attempt> attempts;
 };
 
-// Tries widths from the diffusion bound upward, up to solver.widths_tried
-// of them. At each width a placement whose routing answers unsat is
-// excluded and placement is solved again, up to solver.placements_tried
-// times; a placement unsat steps the width. Problem and model files go to
-// `work`. Any other answer throws SolverError, and no width routes throws.
-BuiltCell build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3,
-                     const std::string& work);
+// The open search, run while a cell is designed (make search). It tries
+// widths from the diffusion bound upward, solver.widths_tried of them; at
+// each width a placement whose routing answers unsat is excluded and
+// placement is solved again, up to solver.placements_tried times; a
+// placement unsat steps the width. Every call runs with the search's own
+// limit, solver.search_rlimit, and goes into `record`, which also gets the
+// result. Any answer other than sat or unsat throws SolverError, and no
+// width routing throws; `built` and `record` hold the calls made before.
+void search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work,
+                 BuiltCell& built, SearchRecord& record);
 
-// The same, filling `built` as it goes, so that the calls made before a
-// failure can still be reported.
+// The same, for tests.
+BuiltCell search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work);
+
+// The build. A core cell replays exactly the calls of `record` (read from
+// `record_path`, which messages name) with the build's limit,
+// solver.rlimit, and throws RecordError where the record is not of this
+// cell, where a problem's hash differs (run the search again), where the
+// record does not follow the search's order, where an answer differs from
+// the record, where a recorded or a replayed call needs more than half of
+// the build's limit, or where the record ends without a layout. A
+// solver failure throws SolverError. Tap and spacer cells need no record.
 void build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3, const std::string& work,
-                BuiltCell& built);
+                const SearchRecord* record, const std::string& record_path, BuiltCell& built);
 
 }  // namespace jutick

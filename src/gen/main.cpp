@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // main.cpp : jutick-gen command line
 // ---------------------------------------------------------------------------
+#include <chrono>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -23,18 +24,72 @@ namespace {
 
 const char* usage =
     "usage: jutick-gen cell --rules FILE --z3 BINARY --netlist FILE --cell NAME [--partitions FILE]\n"
-    "                      [--class core|welltap|spacer] --out DIR\n"
+    "                      --search RECORD [--class core|welltap|spacer] --out DIR\n"
+    "       jutick-gen search --rules FILE --z3 BINARY --netlist FILE --cell NAME [--partitions FILE]\n"
+    "                      --record RECORD --out DIR\n"
     "       jutick-gen site --rules FILE --out FILE\n";
 
-int make_cell(const std::map<std::string, std::string>& options) {
-    for (const char* key : {"--rules", "--netlist", "--cell", "--out"})
+using Options = std::map<std::string, std::string>;
+
+void require(const Options& options, std::initializer_list<const char*> keys) {
+    for (const char* key : keys)
         if (!options.count(key))
             throw std::runtime_error(std::string("missing ") + key + "\n" + usage);
-    Rules rules = Rules::load(options.at("--rules"));
-    const std::string name = options.at("--cell");
-    Subckt cell = read_subckt(options.at("--netlist"), name, rules);
+}
+
+Subckt schematic(const Options& options, const Rules& rules) {
+    Subckt cell = read_subckt(options.at("--netlist"), options.at("--cell"), rules);
     if (options.count("--partitions"))
         read_partitions(options.at("--partitions"), cell);
+    return cell;
+}
+
+// The open search of one core cell: its record is written whatever the
+// end, and the exit is 1 where the build could not replay it.
+int search(const Options& options, const std::string& command) {
+    require(options, {"--rules", "--z3", "--netlist", "--cell", "--record", "--out"});
+    Rules rules = Rules::load(options.at("--rules"));
+    Subckt cell = schematic(options, rules);
+    const fs::path work = fs::path(options.at("--out")) / "search" / cell.name;
+    fs::remove_all(work);
+
+    BuiltCell built;
+    SearchRecord record;
+    record.command = command;
+    std::string failure;
+    const auto start = std::chrono::steady_clock::now();
+    try {
+        search_cell(cell, rules, options.at("--z3"), work.string(), built, record);
+    } catch (const std::exception& error) {
+        failure = error.what();
+    }
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    if (record.calls.empty())
+        throw std::runtime_error(failure.empty() ? cell.name + ": the search made no call" : failure);
+    write_file(options.at("--record"), format_record(record));
+
+    // what the build will refuse
+    const long long half = record.build_limit / 2;
+    for (const RecordedCall& call : record.calls)
+        if (call.rlimit_count > half && failure.empty())
+            failure = cell.name + ": " + call.stage + " at " + std::to_string(call.columns) + " columns, attempt " +
+                      std::to_string(call.attempt) + " needs an rlimit count of " + std::to_string(call.rlimit_count) +
+                      ", more than half of the build's limit of " + std::to_string(record.build_limit) +
+                      ": the build will refuse it";
+    std::cout << cell.name << ": search of " << record.calls.size() << " calls in " << seconds << " s, "
+              << (record.layout_columns > 0 ? std::to_string(record.layout_columns) + " gate columns"
+                                            : std::string("no layout"))
+              << "; record " << options.at("--record") << "\n";
+    if (!failure.empty())
+        throw std::runtime_error(failure);
+    return 0;
+}
+
+int make_cell(const Options& options) {
+    require(options, {"--rules", "--netlist", "--cell", "--out"});
+    Rules rules = Rules::load(options.at("--rules"));
+    const std::string name = options.at("--cell");
+    Subckt cell = schematic(options, rules);
 
     std::string class_option = options.count("--class") ? options.at("--class") : "core";
     CellClass cls;
@@ -53,12 +108,17 @@ int make_cell(const std::map<std::string, std::string>& options) {
     fs::create_directories(out / "gds");
     fs::create_directories(out / "lef");
 
-    if (cls == CellClass::Core && !options.count("--z3"))
-        throw std::runtime_error(std::string("missing --z3\n") + usage);
+    if (cls == CellClass::Core)
+        require(options, {"--z3", "--search"});
     BuiltCell built;
     std::string failure;
     try {
-        build_cell(cell, cls, rules, options.count("--z3") ? options.at("--z3") : "", work.string(), built);
+        SearchRecord record;
+        if (cls == CellClass::Core)
+            record = read_record(options.at("--search"));
+        build_cell(cell, cls, rules, options.count("--z3") ? options.at("--z3") : "", work.string(),
+                   cls == CellClass::Core ? &record : nullptr,
+                   options.count("--search") ? options.at("--search") : "", built);
     } catch (const std::exception& error) {
         failure = error.what();
     }
@@ -68,6 +128,7 @@ int make_cell(const std::map<std::string, std::string>& options) {
     if (cls == CellClass::Core) {
         report["diffusion_bound"] = built.bound;
         report["columns"] = built.columns;
+        report["search_record"] = options.at("--search");
     }
     const CellLayout& layout = built.layout;
     if (failure.empty()) {
@@ -111,7 +172,7 @@ int make_cell(const std::map<std::string, std::string>& options) {
     return 0;
 }
 
-int make_site(const std::map<std::string, std::string>& options) {
+int make_site(const Options& options) {
     if (!options.count("--rules") || !options.count("--out"))
         throw std::runtime_error(usage);
     Rules rules = Rules::load(options.at("--rules"));
@@ -129,8 +190,11 @@ int main(int argc, char** argv) {
         std::cerr << usage;
         return 2;
     }
-    std::string command = argv[1];
-    std::map<std::string, std::string> options;
+    const std::string verb = argv[1];
+    Options options;
+    std::string command = "jutick-gen";
+    for (int i = 1; i < argc; ++i)
+        command += std::string(" ") + argv[i];
     for (int i = 2; i < argc; i += 2) {
         if (i + 1 >= argc || std::string(argv[i]).rfind("--", 0) != 0) {
             std::cerr << "jutick-gen: bad argument " << argv[i] << "\n" << usage;
@@ -139,9 +203,11 @@ int main(int argc, char** argv) {
         options[argv[i]] = argv[i + 1];
     }
     try {
-        if (command == "cell")
+        if (verb == "cell")
             return make_cell(options);
-        if (command == "site")
+        if (verb == "search")
+            return search(options, command);
+        if (verb == "site")
             return make_site(options);
         std::cerr << usage;
         return 2;

@@ -24,11 +24,11 @@ std::vector<std::string> net_order(const Subckt& cell) {
         if (std::find(nets.begin(), nets.end(), net) == nets.end())
             nets.push_back(net);
     };
-    for (const std::string& port : cell.ports)
-        add(port);
     for (const Device& device : cell.devices)
         for (const std::string& net : {device.drain, device.gate, device.source})
             add(net);
+    for (const std::string& port : cell.ports)
+        add(port);
     return nets;
 }
 

@@ -107,7 +107,9 @@ struct Routing {
     std::vector<int> fill_nets;
 };
 
-// Nets in a fixed order: ports first, then the rest as they appear.
+// Nets numbered by their first use in the device list (drain, gate, source
+// of each device in file order), then any port that no device uses; a
+// schematic whose ports are only renamed gives the same numbers.
 std::vector<std::string> net_order(const Subckt& cell);
 
 RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rules& rules);

@@ -181,7 +181,7 @@ TEST_CASE("drawn shapes: the built NOR2 passes the generator's check and fails 5
     Rules rules = rule_file();
     Subckt cell = case_cell("gates.sp", "NOR2_N30", rules);
     Scratch scratch("nor2_drawn");
-    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
+    BuiltCell built = search_cell(cell, rules, pinned_z3(), scratch.path());
     CHECK(spacing_conflicts(built.layout.shapes, rules).empty());
 
     // the lowest Y shape, moved down to 5 nm inside M1.b from the VSS rail

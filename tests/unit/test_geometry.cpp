@@ -32,7 +32,7 @@ TEST_CASE("narrow device: its contact sits Gat.d of widened Activ from the gate"
     Rules rules = rule_file();
     Subckt cell = case_cell("narrow_inverter.sp", "NARROW_INV", rules);
     Scratch scratch("narrow");
-    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
+    BuiltCell built = search_cell(cell, rules, pinned_z3(), scratch.path());
 
     // Both landings hold exactly a whole contact's Activ: the pads take
     // their end caps left and right, so the output's contact keeps M1.b

@@ -267,7 +267,7 @@ TEST_CASE("width search: starts at the bound and steps up on unsat", "[place][bu
     Rules rules = rule_file();
     Subckt cell = case_cell("branches.sp", "WALL_MID", rules);
     Scratch scratch("search");
-    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
+    BuiltCell built = search_cell(cell, rules, pinned_z3(), scratch.path());
     REQUIRE(built.bound == 2);
     REQUIRE(built.attempts.size() >= 2);
     CHECK(built.attempts[0].stage == "placement");
@@ -281,7 +281,7 @@ TEST_CASE("width search: a routing unsat is followed by a new placement at the s
     Rules rules = rule_file();
     Subckt cell = case_cell("inverter_pair.sp", "INV_PAIR", rules);
     Scratch scratch("replace");
-    BuiltCell built = build_cell(cell, CellClass::Core, rules, pinned_z3(), scratch.path());
+    BuiltCell built = search_cell(cell, rules, pinned_z3(), scratch.path());
     REQUIRE(built.attempts.size() >= 3);
     CHECK(built.attempts[0].stage == "placement");
     CHECK(built.attempts[0].sat);
@@ -292,11 +292,11 @@ TEST_CASE("width search: a routing unsat is followed by a new placement at the s
     CHECK(built.attempts[2].placement == 2);
 }
 
-TEST_CASE("width search: an unknown answer stops the build instead of stepping", "[place][build]") {
+TEST_CASE("open search: an unknown answer stops the search instead of stepping", "[place][build]") {
     Scratch scratch("unknown");
     std::string folder = scratch.path();
-    Rules rules = rules_with(scratch, "rlimit           = ", "1");
+    Rules rules = rules_with(scratch, "search_rlimit    = ", "1");
     Subckt cell = case_cell("nand2.sp", "NAND2", rules);
-    REQUIRE_THROWS_WITH(build_cell(cell, CellClass::Core, rules, pinned_z3(), folder),
+    REQUIRE_THROWS_WITH(search_cell(cell, rules, pinned_z3(), folder),
                         ContainsSubstring("NAND2: " + folder + "/place-2-1.smt2: solver answered unknown"));
 }

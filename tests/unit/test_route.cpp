@@ -78,6 +78,15 @@ struct Case {
           frame(make_frame(cell, placement, rules)),
           problem(routing_problem(cell, frame, rules)) {}
 
+    // a net's number in the problem, as text
+    std::string net(const std::string& name) const {
+        const std::vector<std::string> nets = net_order(cell);
+        const auto at = std::find(nets.begin(), nets.end(), name);
+        if (at == nets.end())
+            FAIL("no net " << name);
+        return std::to_string(at - nets.begin());
+    }
+
     // index of the contact option of (row, contact column) whose metal covers exactly `tracks`
     int option(int row, int column, const std::vector<int>& tracks) const {
         const auto& options = frame.terminal[row].at(column).options;
@@ -121,15 +130,16 @@ TEST_CASE("routing: a gate boxed in by a neighbour's output column finds no cont
 
 TEST_CASE("routing: Metal1 of two nets on neighbouring columns may not overlap in y", "[route]") {
     Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
-    CHECK_FALSE(split.solve("m1_side", "(assert (= om_1_4 0))\n(assert (= om_2_4 1))").sat);
-    CHECK_FALSE(split.solve("m1_end", "(assert emh_1_4)\n(assert (= om_1_4 0))\n(assert (= om_3_4 1))").sat);
-    CHECK(split.solve("m1_apart", "(assert (= om_1_4 0))\n(assert (= om_3_4 1))").sat);
+    const std::string x = split.net("X"), y = split.net("Y");
+    CHECK_FALSE(split.solve("m1_side", "(assert (= om_1_4 " + x + "))\n(assert (= om_2_4 " + y + "))").sat);
+    CHECK_FALSE(split.solve("m1_end", "(assert emh_1_4)\n(assert (= om_1_4 " + x + "))\n(assert (= om_3_4 " + y + "))").sat);
+    CHECK(split.solve("m1_apart", "(assert (= om_1_4 " + x + "))\n(assert (= om_3_4 " + y + "))").sat);
 }
 
 TEST_CASE("routing: a gate pad blocks the gates of other nets beside it", "[route]") {
     Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
-    CHECK_FALSE(split.solve("pad_other_gate", "(assert c_2_0)\n(assert (= op_2_0 1))").sat);
-    CHECK(split.solve("pad_own_gate", "(assert c_2_0)\n(assert (= op_2_0 0))").sat);
+    CHECK_FALSE(split.solve("pad_other_gate", "(assert c_2_0)\n(assert (= op_2_0 " + split.net("Y") + "))").sat);
+    CHECK(split.solve("pad_own_gate", "(assert c_2_0)\n(assert (= op_2_0 " + split.net("X") + "))").sat);
 }
 
 TEST_CASE("routing: gate contacts in neighbouring columns of one row keep Cnt.b", "[route]") {
@@ -142,13 +152,15 @@ TEST_CASE("routing: a Via1 landing keeps other nets' Metal1 away", "[route]") {
     Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
     REQUIRE(split.frame.landing_x.at(1) == 720);
     REQUIRE(split.frame.x.at(1) == 705);
-    CHECK_FALSE(split.solve("landing_near", "(assert l_0_1_4_1)\n(assert (= om_2_4 1))").sat);
-    CHECK(split.solve("landing_far", "(assert l_0_1_4_1)\n(assert (= om_3_4 1))").sat);
+    const std::string landing = "(assert l_" + split.net("X") + "_1_4_1)\n";
+    CHECK_FALSE(split.solve("landing_near", landing + "(assert (= om_2_4 " + split.net("Y") + "))").sat);
+    CHECK(split.solve("landing_far", landing + "(assert (= om_3_4 " + split.net("Y") + "))").sat);
 }
 
 TEST_CASE("routing: both gate-contact rows hold pads of two nets in one column", "[route]") {
     Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
-    SolverAnswer answer = split.solve("two_rows", "(assert c_2_0)\n(assert c_2_1)\n(assert (= op_2_0 0))\n(assert (= op_2_1 1))");
+    SolverAnswer answer = split.solve("two_rows", "(assert c_2_0)\n(assert c_2_1)\n(assert (= op_2_0 " + split.net("X") +
+                                                      "))\n(assert (= op_2_1 " + split.net("Y") + "))");
     REQUIRE(answer.sat);
 
     // the two pads are drawn exactly Gat.b apart
@@ -193,7 +205,8 @@ TEST_CASE("routing: a split column routes, and never joins its two gates", "[rou
 TEST_CASE("routing: a gate-only pin's pad and near landing alone are below M1.d", "[route]") {
     Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
     REQUIRE(split.frame.landing_x.at(1) - split.frame.x.at(1) == 15);
-    const std::string alone = "(assert c_1_0)\n(assert l_0_1_3_1)\n(assert (not emh_0_3))\n(assert (not emh_1_3))\n";
+    const std::string alone = "(assert c_1_0)\n(assert l_" + split.net("X") +
+                              "_1_3_1)\n(assert (not emh_0_3))\n(assert (not emh_1_3))\n";
     CHECK_FALSE(split.solve("pad_alone", alone + "(assert (not emv_1_2))\n(assert (not emv_1_3))").sat);
     CHECK(split.solve("pad_stub", alone + "(assert emv_1_3)").sat);
 }
@@ -202,7 +215,8 @@ TEST_CASE("routing: a stub ends only a net on gates alone", "[route]") {
     Case split("tests/cases/gen/split_gates.sp", "SPLIT_GATES", split_placement());
 
     // A is the NMOS drain at routing column 2; a one-node stub beside it is refused
-    const std::string stub = "(assert (= om_3_1 2))\n(assert (not emh_3_1))\n(assert (not emv_3_0))\n(assert (not emv_3_1))\n";
+    const std::string stub = "(assert (= om_3_1 " + split.net("A") +
+                             "))\n(assert (not emh_3_1))\n(assert (not emv_3_0))\n(assert (not emv_3_1))\n";
     CHECK_FALSE(split.solve("drain_stub", stub + "(assert emh_2_1)").sat);
 }
 
@@ -335,8 +349,8 @@ TEST_CASE("contact options: a wide drain may take either track or a stack, and e
 TEST_CASE("contact options: the chosen pad holds its track for its own net only", "[route]") {
     Case inverter("cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", inverter_placement());
     const std::string d5 = "(assert d_1_1_" + std::to_string(inverter.option(Pmos, 1, {5})) + ")\n";
-    CHECK_FALSE(inverter.solve("pad_other_net", d5 + "(assert (= om_2_5 0))").sat);   // A
-    CHECK(inverter.solve("pad_own_net", d5 + "(assert (= om_2_5 1))").sat);            // Y
+    CHECK_FALSE(inverter.solve("pad_other_net", d5 + "(assert (= om_2_5 " + inverter.net("A") + "))").sat);
+    CHECK(inverter.solve("pad_own_net", d5 + "(assert (= om_2_5 " + inverter.net("Y") + "))").sat);
 }
 
 TEST_CASE("contact options: a supply contact at the rail edge draws its step to the rail", "[route]") {
@@ -421,7 +435,7 @@ TEST_CASE("poly routes: a margin line joins two gates of its net past a diffusio
 
 TEST_CASE("poly routes: a gate's link carries its own net only", "[route]") {
     Case row("tests/cases/gen/band.sp", "BAND_ROW", band_row_placement());
-    CHECK_FALSE(row.solve("link_other", "(assert epg_3_3)\n(assert (= op_3_3 0))").sat);
+    CHECK_FALSE(row.solve("link_other", "(assert epg_3_3)\n(assert (= op_3_3 " + row.net("G") + "))").sat);
 }
 
 TEST_CASE("poly routes: a band line passes a gap-edge gate of another net, never a rail-edge device", "[route]") {
@@ -490,7 +504,8 @@ TEST_CASE("connectivity: both forms route the cases and refuse a dangling node o
         CHECK(inverter.solve(std::string("free_") + form, "").sat);
         // Y owns track 2 at routing column 0 with every edge there cut
         CHECK_FALSE(inverter.solve(std::string("dangling_") + form,
-                                   "(assert (= om_0_2 1))\n(assert (not emv_0_1))\n(assert (not emv_0_2))\n"
+                                   "(assert (= om_0_2 " + inverter.net("Y") +
+                                       "))\n(assert (not emv_0_1))\n(assert (not emv_0_2))\n"
                                    "(assert (not emh_0_2))").sat);
         // the NMOS drain Y (contact column 1, track 1) with every edge cut but its pad
         CHECK_FALSE(inverter.solve(std::string("cut_") + form,
@@ -510,21 +525,24 @@ TEST_CASE("connectivity: an unknown form is refused", "[route]") {
 }
 
 TEST_CASE("connectivity: a closed loop joined to no terminal is refused in both forms", "[route]") {
-    // a ring of G (net 0) on Metal1 nodes (2, 5), (3, 5), (2, 6) and (3, 6),
-    // cut from everything else
-    std::string ring;
-    for (const char* term : {"(= om_2_5 0)", "(= om_3_5 0)", "(= om_2_6 0)", "(= om_3_6 0)", "emh_2_5", "emh_2_6",
-                             "emv_2_5", "emv_3_5", "(not emh_1_5)", "(not emh_3_5)", "(not emh_1_6)",
-                             "(not emh_3_6)", "(not emv_2_4)", "(not emv_3_4)", "(not emv_2_6)", "(not emv_3_6)"})
-        ring += std::string("(assert ") + term + ")\n";
+    // a ring of G on Metal1 nodes (2, 5), (3, 5), (2, 6) and (3, 6), cut
+    // from everything else
     for (const char* form : {"rank", "flow"}) {
         INFO(form);
         Scratch scratch(std::string("ring_") + form);
         Rules rules = rules_with(scratch, "connectivity", std::string(" = \"") + form + "\"");
         Case row(rules, "tests/cases/gen/band.sp", "BAND_ROW", band_row_placement());
-        std::string extra = ring;
+        const std::string g = row.net("G");
+        std::string extra;
+        for (std::string term : {"(= om_2_5 G)", "(= om_3_5 G)", "(= om_2_6 G)", "(= om_3_6 G)", "emh_2_5", "emh_2_6",
+                                 "emv_2_5", "emv_3_5", "(not emh_1_5)", "(not emh_3_5)", "(not emh_1_6)",
+                                 "(not emh_3_6)", "(not emv_2_4)", "(not emv_3_4)", "(not emv_2_6)", "(not emv_3_6)"}) {
+            if (term.find(" G)") != std::string::npos)
+                term.replace(term.find(" G)"), 3, " " + g + ")");
+            extra += "(assert " + term + ")\n";
+        }
         for (const std::string& symbol : row.problem.problem.symbols)
-            if (symbol.rfind("l_0_", 0) == 0 &&
+            if (symbol.rfind("l_" + g + "_", 0) == 0 &&
                 (symbol.size() > 4 && (symbol.substr(symbol.size() - 4) == "_5_2" || symbol.substr(symbol.size() - 4) == "_5_3")))
                 extra += "(assert (not " + symbol + "))\n";
         SolverAnswer answer = row.solve(std::string("ring_") + form, extra);
