@@ -32,6 +32,8 @@ def load(path):
         missing = [key for key in keys if not isinstance(call, dict) or key not in call]
         if missing:
             raise ReportError(f"{path}: call {number} lacks {', '.join(missing)}")
+    if not isinstance(report.get("generation_seconds"), (int, float)):
+        raise ReportError(f"{path}: no generation time")
     if "error" not in report:
         for key in ("sites", "area_um2"):
             if key not in report:
@@ -41,13 +43,14 @@ def load(path):
 
 def lines(report):
     name = report["cell"]
+    took = f"generated in {report['generation_seconds']:.2f} s"
     if "error" in report:
-        yield f"{name}: no layout: {report['error']}"
+        yield f"{name}: no layout after {report['generation_seconds']:.2f} s: {report['error']}"
     elif report.get("columns"):
         yield (f"{name}: {report['columns']} gate columns (bound {report['diffusion_bound']}), "
-               f"{report['sites']} sites, {report['area_um2']:.3f} um2")
+               f"{report['sites']} sites, {report['area_um2']:.3f} um2, {took}")
     else:
-        yield f"{name}: {report['sites']} sites, {report['area_um2']:.3f} um2, drawn without the solver"
+        yield f"{name}: {report['sites']} sites, {report['area_um2']:.3f} um2, drawn without the solver, {took}"
     for call in report["solver"]:
         count = "-" if call["rlimit_count"] is None else call["rlimit_count"]
         seconds = "-" if call["seconds"] is None else f"{call['seconds']:.2f}"

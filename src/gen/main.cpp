@@ -112,6 +112,7 @@ int make_cell(const Options& options) {
         require(options, {"--z3", "--search"});
     BuiltCell built;
     std::string failure;
+    const auto start = std::chrono::steady_clock::now();
     try {
         SearchRecord record;
         if (cls == CellClass::Core)
@@ -144,6 +145,9 @@ int make_cell(const Options& options) {
     } else {
         report["error"] = failure;
     }
+    // wall time of placement, routing and drawing, reported only
+    report["generation_seconds"] =
+        std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     report["solver"] = nlohmann::ordered_json::array();
     for (const Attempt& attempt : built.attempts) {
         nlohmann::ordered_json call{{"stage", attempt.stage},

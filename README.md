@@ -22,8 +22,12 @@ The two commands are:
 | `make` | builds `jutick-gen`, a Python environment with the pinned z3-solver and pytest, and every cell's GDS, LEF and shape listing under `build/`, each read back by KLayout |
 | `make check` | the unit tests (C++ and Python, the generator cases among them), a table of every solver call, the rule-file check, the read-back of every cell, a byte-for-byte rebuild of every cell, the pending list, and `signoff run signoff/jutick.toml` last |
 
-`make views` copies the freshly built LEF into `lef/`, where the committed
-abstracts are kept. `.ci/run` installs the Debian packages that the build
+`make search CELL=NAME` runs the open search of a core cell while it is
+designed, and writes its record `cells/NAME/NAME.search` (section 4); `make
+search` does so for every core cell, and `make search CASE=NAME` for a
+generator case of `tests/cases/gen`. CI never runs the search: the build
+replays the records. `make views` copies the freshly built LEF into `lef/`,
+where the committed abstracts are kept. `.ci/run` installs the Debian packages that the build
 uses and then runs `make` and `make check`, printing the elapsed time of
 each stage.
 
@@ -44,20 +48,24 @@ that derives it. The cells built so far are listed below.
 | Cell | Function | Sites | Area (um2) | Kit counterpart | Kit area (um2) |
 |---|---|---|---|---|---|
 | JU_INV_X1 | Y = !A, NMOS 0.45 um, PMOS 0.68 um | 3 | 4.234 | sg13g2_inv_1 | 5.443 |
+| JU_DLY_TDC_X1 | X = A through two inverters: NMOS 0.30 and PMOS 0.45 um, then NMOS 0.45 and PMOS 0.68 um | 5 | 7.056 | sg13g2_buf_1; sg13g2_dlygate4sd1_1 | 7.258; 14.515 |
 | JU_TAP | NWell and substrate ties | 3 | 4.234 | none | |
 | JU_FILL1 | wells and implants only | 1 | 1.411 | sg13g2_fill_1 | 1.814 |
 
 The areas were taken from `build/cells/NAME/report.json` of the `.ci/run`
-of section 4. The kit areas are the SIZE of its LEF.
+of section 4. The kit areas are the SIZE of its LEF. JU_DLY_TDC_X1 is the
+delay stage of the TDC line: its first inverter is near minimum size, so
+that the tap it hangs on sees a light load, and its second drives the next
+stage, the sampler's D and the tap wire. Its delay is stated once the
+cells are characterised.
 
 ## 3. Status
 
 In the `.ci/run` of section 4, `signoff run signoff/jutick.toml` passed
 drc, abutment, lvs, pex, lef, original, logic, spec, rebuilt and faults
-for the three cells, and ended SIGNOFF OPEN with liberty, arcs and routed
-pending. The flip-flops, the
-remaining cells, characterisation and the routed block are not built yet
-and stand in `signoff/pending`.
+for the four cells, and ended SIGNOFF OPEN with liberty, arcs and routed
+pending. The flip-flops, the remaining cells, characterisation and the
+routed block are not built yet and stand in `signoff/pending`.
 
 ## 4. Generator and CI figures
 
@@ -84,6 +92,23 @@ the rail-side margins and in band lines beside gap-edge devices, reached
 from a gate of its own net. Every drawn layout is checked for spacing on
 Metal1, GatPoly and Cont, for Gat.d, Cnt.e and Cnt.f across layers, and
 for the least Metal1 area before it is written.
+
+The width search runs outside CI, by `make search`, with its own resource
+limit `solver.search_rlimit` (4e8) over up to `solver.widths_tried` widths
+(8). Its record, a generated file whose first line names the generator and
+its command, holds every call in order: the stage, the width, the attempt,
+the placements that the call excludes, a 64-bit FNV-1a hash of the problem
+text as the build writes it, the rlimit count and the answer, and last the
+width that routed. The build replays exactly those calls with the build's
+limit `solver.rlimit` (2e7). It stops, naming the record, where a problem's
+hash differs (with the command that runs the search again), where an answer
+differs, where a call needs more than half of the build's limit (as
+recorded or as it runs), where the record does not follow the search's
+order, and where the record is missing or garbled. Nets are numbered by
+their first use in the device list, so a schematic whose ports are only
+renamed or reordered replays the same record. A change that leaves the
+problem text as it was, such as a device width that keeps its contact and
+column step, replays the record and is drawn as the schematic says.
 
 The solver figures below come from the table of solver calls printed by
 `.ci/run` on a fresh clone of commit 6c489f2, held to two cores with
