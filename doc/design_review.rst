@@ -533,3 +533,11 @@ full problems neither form is faster by more than the spread between
 placements, and the rank form stays the default. The two placement rules
 and the contact options made AOI21 and OAI21 route, and both forms build
 every other case with the same sites.
+
+The latch's search record (``tests/cases/gen/STDFF_ML.search``, written by
+``make search CASE=STDFF_ML`` at the commit that adds the recorded search,
+in 531 s) takes eight widths with the search's limit of 4e8. Every routing
+call at 8 to 11 columns answered ``unsat`` (2.1e7 to 4.6e7), and the first
+at 12 columns reached the limit, which ends the search. The replaying build
+stops at the first routing call, whose recorded 2.1e7 is more than half of
+the build's limit.
