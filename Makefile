@@ -50,7 +50,7 @@ cells: $(GDS) $(LEF) $(READBACK)
 
 # a core cell is built by replaying its search record
 record_of = $(if $(filter $1,$(CORE_CELLS)),cells/$1/$1.search)
-search_option = $(if $(filter $1,$(CORE_CELLS)),--search cells/$1/$1.search)
+search_option = $(if $(call record_of,$1),--search $(call record_of,$1))
 
 .SECONDEXPANSION:
 build/gds/%.gds build/lef/%.lef build/cells/%/shapes.json: cells/$$*/$$*.sp $$(call record_of,$$*) $(RULES) $(GEN) $(VENV)/.done
@@ -81,13 +81,13 @@ SEARCHES     := $(if $(CASE),$(SEARCH_CASES:%=search/case/%),$(addprefix search/
 search: $(SEARCHES)
 
 search/case/%: $(GEN) $(VENV)/.done
-	netlist=$$(grep -lie '^\.subckt $* ' tests/cases/gen/*.sp || true); \
-	[ "$$(wc -w <<< "$$netlist")" = 1 ] || { echo "search: case $* is in $${netlist:-no file} of tests/cases/gen" >&2; exit 1; }; \
+	netlist=$$(grep -lie '^\.subckt $* ' tests/cases/gen/*.sp) || { echo "search: no file of tests/cases/gen holds case $*" >&2; exit 1; }; \
+	[ "$$(wc -w <<< "$$netlist")" = 1 ] || { echo "search: case $* is in more than one file: $$netlist" >&2; exit 1; }; \
 	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist $$netlist --cell $* --record tests/cases/gen/$*.search --out build
 
 search/%: $(GEN) $(VENV)/.done
 	$(if $(filter $*,$(CORE_CELLS)),,$(error search: $* is not a core cell))
-	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist cells/$*/$*.sp --cell $* --record cells/$*/$*.search --out build
+	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist cells/$*/$*.sp --cell $* --record $(call record_of,$*) --out build
 
 # ---- tests ------------------------------------------------------------------
 unit: $(GEN) $(VENV)/.done

@@ -22,10 +22,7 @@ namespace jutick {
 
 namespace {
 
-std::string call_name(const Attempt& attempt) {
-    return attempt.stage + " at " + std::to_string(attempt.columns) + " columns, attempt " +
-           std::to_string(attempt.placement);
-}
+std::string call_name(const Attempt& attempt) { return call_text(attempt.stage, attempt.columns, attempt.placement); }
 
 // Writes `text` to `path`, runs z3 on it and notes the call in `attempts`.
 SolverAnswer solve(const std::string& cell, const fs::path& path, const std::string& text,
@@ -180,7 +177,7 @@ public:
                        ": the schematic or the rule file changed since the search" + again());
         if (call.answer != "sat" && call.answer != "unsat")
             throw fail(where + "the search did not decide this call (" + call.answer + ")");
-        const long long half = limit_ / 2;
+        const long long half = replay_limit(limit_);
         if (call.rlimit_count > half)
             throw fail(where + "the recorded call needs an rlimit count of " + std::to_string(call.rlimit_count) +
                        ", more than half of the build's limit of " + std::to_string(limit_));
@@ -218,10 +215,7 @@ private:
         return RecordError(cell_.name + ": " + path_ + ": " + what);
     }
     std::string again() const { return "; run the search again: " + record_.command; }
-    static std::string recorded(const RecordedCall& call) {
-        return call.stage + " at " + std::to_string(call.columns) + " columns, attempt " +
-               std::to_string(call.attempt);
-    }
+    static std::string recorded(const RecordedCall& call) { return call_text(call.stage, call.columns, call.attempt); }
 
     const Subckt& cell_;
     std::string z3_;

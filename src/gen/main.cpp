@@ -69,11 +69,10 @@ int search(const Options& options, const std::string& command) {
     write_file(options.at("--record"), format_record(record));
 
     // what the build will refuse
-    const long long half = record.build_limit / 2;
     for (const RecordedCall& call : record.calls)
-        if (call.rlimit_count > half && failure.empty())
-            failure = cell.name + ": " + call.stage + " at " + std::to_string(call.columns) + " columns, attempt " +
-                      std::to_string(call.attempt) + " needs an rlimit count of " + std::to_string(call.rlimit_count) +
+        if (call.rlimit_count > replay_limit(record.build_limit) && failure.empty())
+            failure = cell.name + ": " + call_text(call.stage, call.columns, call.attempt) +
+                      " needs an rlimit count of " + std::to_string(call.rlimit_count) +
                       ", more than half of the build's limit of " + std::to_string(record.build_limit) +
                       ": the build will refuse it";
     std::cout << cell.name << ": search of " << record.calls.size() << " calls in " << seconds << " s, "

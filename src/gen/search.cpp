@@ -56,6 +56,12 @@ bool is_placements(const std::string& text) {
 
 }  // namespace
 
+std::string call_text(const std::string& stage, int columns, int attempt) {
+    return stage + " at " + std::to_string(columns) + " columns, attempt " + std::to_string(attempt);
+}
+
+long long replay_limit(long long build_limit) { return build_limit / 2; }
+
 std::string problem_hash(const std::string& text) {
     std::uint64_t hash = 14695981039346656037ull;
     for (unsigned char c : text) {
@@ -174,10 +180,11 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
                 if (words[2 + 2 * k] != keys[k])
                     throw fail("a call whose field " + std::to_string(k + 1) + " is not " + keys[k]);
             size_t at = 3;
-            call.columns = static_cast<int>(number(words[at]));
-            call.attempt = static_cast<int>(number(words[at + 2]));
-            if (call.columns <= 0 || call.attempt <= 0 || call.columns > 1000 || call.attempt > 1000)
+            const long long columns = number(words[at]), attempt = number(words[at + 2]);
+            if (columns <= 0 || attempt <= 0 || columns > 1000 || attempt > 1000)
                 throw fail("a call with a garbled width or attempt");
+            call.columns = static_cast<int>(columns);
+            call.attempt = static_cast<int>(attempt);
             at += 4;
             if (placement) {
                 call.excluded = words[at];

@@ -38,6 +38,12 @@ struct SearchRecord {
     std::string failure;            // why the search found no layout; empty where it did
 };
 
+// "routing at 3 columns, attempt 2", as messages name a call
+std::string call_text(const std::string& stage, int columns, int attempt);
+
+// The most a replayed call may use: half of the build's resource limit.
+long long replay_limit(long long build_limit);
+
 // FNV-1a (64 bits) of `text`, as 16 lower-case hex digits.
 std::string problem_hash(const std::string& text);
 

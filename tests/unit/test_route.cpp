@@ -25,42 +25,29 @@ namespace {
 // INV_PAIR in two gate columns: Y | A | VSS, VDD | B | Z, the outputs
 // outside. Routing columns 0 to 4.
 Placement pair_placement() {
-    Placement placement;
-    placement.columns = 2;
-    placement.column = {0, 0, 1, 1};
-    placement.flip = {true, true, false, false};
-    return placement;
+    return Placement{2, {0, 0, 1, 1}, {true, true, false, false}};
 }
 
 // SPLIT_GATES in two gate columns: NMOS (gate X) in the first, PMOS
-// (gate Y) in the second. Nets X 0, Y 1, A 2, B 3, VDD 4, VSS 5.
+// (gate Y) in the second.
 Placement split_placement() {
-    Placement placement;
-    placement.columns = 2;
-    placement.column = {0, 1};
-    placement.flip = {false, false};
-    return placement;
+    return Placement{2, {0, 1}, {false, false}};
 }
 
-// JU_INV_X1 as placed by its own build: VSS, VDD | A | Y. Nets A 0, Y 1.
+// JU_INV_X1 as placed by its own build: VSS, VDD | A | Y.
 Placement inverter_placement() {
-    Placement placement;
-    placement.columns = 1;
-    placement.column = {0, 0};
-    placement.flip = {false, false};
-    return placement;
+    return Placement{1, {0, 0}, {false, false}};
 }
 
 // BAND_EDGE in three gate columns: MA (0.19 um, Z | G1 | X) alone at the
 // gap edge, MB (0.49 um, VSS | G2 | Y) at the rail edge two columns on,
 // MP (VDD | G2 | Y) above MB. Routing columns 0 to 6.
 Placement band_placement() {
-    Placement placement;
-    placement.columns = 3;
-    placement.column = {0, 2, 2};
-    placement.flip = {false, false, false};
-    return placement;
+    return Placement{3, {0, 2, 2}, {false, false, false}};
 }
+
+// CLK_INV in two gate columns, the supply devices in the first
+Placement clocked_placement() { return Placement{2, {1, 0, 1, 0}, {false, false, false, false}}; }
 
 struct Case {
     Rules rules = rule_file();
@@ -185,13 +172,9 @@ TEST_CASE("routing: both gate-contact rows hold pads of two nets in one column",
 
 namespace {
 
-// SPLIT_GATES in one split column: A | X over Y | B. Nets X 0, Y 1, A 2, B 3.
+// SPLIT_GATES in one split column: A | X over Y | B.
 Placement one_split_column() {
-    Placement placement;
-    placement.columns = 1;
-    placement.column = {0, 0};
-    placement.flip = {true, true};
-    return placement;
+    return Placement{1, {0, 0}, {true, true}};
 }
 
 }  // namespace
@@ -245,17 +228,9 @@ TEST_CASE("pair table: every near pair of candidates that may both be drawn has 
         const char* cell;
         Placement placement;
     };
-    Placement tgate;
-    tgate.columns = 2;
-    tgate.column = {0, 0};
-    tgate.flip = {true, true};
-    Placement clocked;
-    clocked.columns = 2;
-    clocked.column = {1, 0, 1, 0};
-    clocked.flip = {false, false, false, false};
     const Frame_case cases[] = {{"cells/JU_INV_X1/JU_INV_X1.sp", "JU_INV_X1", inverter_placement()},
-                                {"tests/cases/gen/gates.sp", "CLK_INV", clocked},
-                                {"tests/cases/gen/gates.sp", "TGATE", tgate},
+                                {"tests/cases/gen/gates.sp", "CLK_INV", clocked_placement()},
+                                {"tests/cases/gen/gates.sp", "TGATE", Placement{2, {0, 0}, {true, true}}},
                                 {"tests/cases/gen/band.sp", "BAND_EDGE", band_placement()}};
     for (const Frame_case& frame_case : cases) {
         Case routed(frame_case.file, frame_case.cell, frame_case.placement);
@@ -374,11 +349,7 @@ TEST_CASE("device edges: a narrow device alone goes to the gap edge, one on a su
 TEST_CASE("device edges: two devices on one diffusion at opposite edges are refused", "[route]") {
     Rules rules = rule_file();
     Subckt cell = case_cell("gates.sp", "CLK_INV", rules);
-    Placement clocked;
-    clocked.columns = 2;
-    clocked.column = {1, 0, 1, 0};
-    clocked.flip = {false, false, false, false};
-    Frame frame = make_frame(cell, clocked, rules);
+    Frame frame = make_frame(cell, clocked_placement(), rules);
     REQUIRE(frame.at_gap[0] == 0);
     REQUIRE(frame.at_gap[1] == 0);
     CHECK_NOTHROW(check_edges(cell, frame));
@@ -394,23 +365,17 @@ TEST_CASE("poly routes: BAND_EDGE routes without extra clauses", "[route]") {
 
 namespace {
 
-// MARGIN_ROW, nets G 0, H 1, X 2, Y 3: gates G, H, G (X | VSS | Y | VSS)
+// MARGIN_ROW: gates G, H, G (X | VSS | Y | VSS)
 // or G, G, H (X | VSS | Y | VSS), in routing columns 1, 3 and 5.
 Placement margin_placement(bool gates_apart) {
-    Placement placement;
-    placement.columns = 3;
-    placement.column = gates_apart ? std::vector<int>{0, 1, 2} : std::vector<int>{0, 2, 1};
-    placement.flip = gates_apart ? std::vector<bool>{true, false, true} : std::vector<bool>{true, true, false};
-    return placement;
+    if (gates_apart)
+        return Placement{3, {0, 1, 2}, {true, false, true}};
+    return Placement{3, {0, 2, 1}, {true, true, false}};
 }
 
 // BAND_ROW and BAND_ROW_WIDE: X | Z1 | Z2 | W with gates G, H, G
 Placement band_row_placement() {
-    Placement placement;
-    placement.columns = 3;
-    placement.column = {0, 1, 2};
-    placement.flip = {true, true, true};
-    return placement;
+    return Placement{3, {0, 1, 2}, {true, true, true}};
 }
 
 // a GatPoly line of routing row r from gate column `from` to gate column
