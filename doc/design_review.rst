@@ -201,7 +201,8 @@ each is written into the specification, and the case stands in
 
 The first generator model drew JU_INV_X1, JU_TAP and JU_FILL1 and was then
 run on other netlists. The findings below are the placement, spacing,
-routing-room and recorded-search parts of that review. G5 is covered only
+routing-room and recorded-search parts of that review, and M11 from a
+mutation draw of the project's own checks. G5 is covered only
 when the flip-flop faults are built, and stands in ``signoff/pending``
 through them. The generator cases are built from their search records and
 read back by ``tests/test_gen_cases.py``, and a case that does not build
@@ -424,6 +425,39 @@ unit tests in ``tests/unit``.
        routing problem refuses a frame where they do not.
      - ``device edges: two devices on one diffusion at opposite edges are
        refused``.
+   * - M11
+     - A mutation draw of the project's own checks left changes that no
+       test caught. The read-back did not need to type-check its listing,
+       read GDS paths, accept a label on the left edge of its metal or
+       refuse PMOS Activ 0.15 um from the right side. The rule-file check
+       could let a wrong derived value and a bare number cancel in its
+       count, and could evaluate every comparison wrongly. A device too
+       wide for one finger was refused only after a placement call, and the
+       search's record then ended with a none line without a reason, which
+       the build called damaged.
+     - medium
+     - Listing fields checked by type with a named error; a GDS path read
+       as a shape; the rule-file check counts each failure; jutick-gen
+       refuses a device above ``devices.nmos_max`` or ``devices.pmos_max``
+       as the netlist is read, naming the device and the limit; the search
+       writes its record whatever ends it once the rule file is read, and
+       a record without a layout ends with the reason.
+     - Read-back: ``test_listing_field_of_the_wrong_type_fails``,
+       ``test_metal1_path_only_in_gds_fails``,
+       ``test_metal1_path_of_a_listed_box_passes``,
+       ``test_port_label_at_the_edge_of_its_metal`` (0.615 and 0.825 pass,
+       0.610 and 0.830 fail), ``test_pmos_activ_from_either_side`` (0.18
+       from a side passes, 0.175 and 0.15 fail). Rule-file check:
+       ``test_wrong_derived_value_and_bare_number_both_fail``,
+       ``test_comparison_in_a_formula``,
+       ``test_comparison_as_a_derived_value``. jutick-gen: ``netlist: a
+       device wider than one finger is refused as it is read`` (0.74 and
+       0.68 um pass, 0.745 and 0.685 um fail); ``search: a frame error ends
+       the record with its reason, which the build names``; ``search
+       record: a search that ended before its first call keeps its
+       reason``; ``test_search_of_a_device_too_wide_for_a_finger_stops_before_any_call``.
+       Each of these tests was run once outside CI against the mutant it
+       is named for, or against the unrepaired code, and failed there.
 
 4. Routing measurements of the master latch
 ===========================================

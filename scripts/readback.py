@@ -19,6 +19,7 @@ USES = ("SIGNAL", "POWER", "GROUND")
 CELL_LAYERS = ("Activ", "GatPoly", "Cont", "nSD", "Metal1", "Metal1_pin",
                "Metal1_text", "pSD", "NWell", "prBoundary")
 GDS_HEADER = b"\x00\x06\x00\x02"
+KIND_NAMES = {int: "an integer", str: "a string", list: "a list"}
 
 
 class InputError(Exception):
@@ -149,7 +150,7 @@ class Listing:
             self.fail(f"{where} has no {key}")
         item = record[key]
         if kind is int and not is_integer(item) or kind is not int and not isinstance(item, kind):
-            self.fail(f"{where}: {key} is not a {kind.__name__}")
+            self.fail(f"{where}: {key} is not {KIND_NAMES[kind]}")
         return item
 
     def parse(self, data, layers):

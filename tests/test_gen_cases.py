@@ -128,10 +128,10 @@ def test_every_case_has_its_record():
     assert [name for name in CASES if not (NETLISTS / f"{name}.search").is_file()] == []
 
 
-def search(record, rules=RULES):
-    """jutick-gen search of JU_INV_X1, from the project's root."""
+def search(record, rules=RULES, netlist="cells/JU_INV_X1/JU_INV_X1.sp", cell="JU_INV_X1"):
+    """jutick-gen search of one cell, JU_INV_X1 unless named, from the project's root."""
     return subprocess.run([str(GEN), "search", "--rules", str(rules), "--z3", str(Z3),
-                           "--netlist", "cells/JU_INV_X1/JU_INV_X1.sp", "--cell", "JU_INV_X1",
+                           "--netlist", netlist, "--cell", cell,
                            "--record", str(record), "--out", str(record.parent / "out")],
                           capture_output=True, text=True, cwd=ROOT)
 
@@ -172,3 +172,25 @@ def test_missing_pending_file_is_refused(tmp_path):
 
 def test_every_listed_miss_names_a_case():
     assert set(listed_misses()) <= set(CASES), "a row names no generator case"
+
+
+# devices.nmos_max is 0.74 um; WIDE_NMOS has a 0.745 um NMOS on line 10
+def test_search_of_a_device_too_wide_for_a_finger_stops_before_any_call(tmp_path):
+    netlist = "tests/cases/netlist/finger.spice"
+    record = tmp_path / "WIDE_NMOS.search"
+    found = search(record, netlist=netlist, cell="WIDE_NMOS")
+    reason = f"{netlist}:10: XMN1 is 0.745 um wide, wider than one finger allows (devices.nmos_max = 0.74 um)"
+    assert found.returncode == 1
+    assert reason in found.stderr
+    assert "placement at" not in found.stdout
+    assert not list((tmp_path / "out").rglob("*.smt2"))
+
+    lines = record.read_text(encoding="utf-8").splitlines()
+    assert [line for line in lines if line.startswith("call ")] == []
+    assert lines[-1] == f"none {reason}"
+
+    built = subprocess.run([str(GEN), "cell", "--rules", str(RULES), "--z3", str(Z3), "--netlist", netlist,
+                            "--cell", "WIDE_NMOS", "--search", str(record), "--out", str(tmp_path / "build")],
+                           capture_output=True, text=True, cwd=ROOT)
+    assert built.returncode == 1
+    assert reason in built.stderr and "damaged" not in built.stderr

@@ -355,6 +355,63 @@ def test_listing_only_shape_fails(tmp_path):
     assert_fails(result, "Cont in listing, not in GDS, at (1.005, 1.600)-(1.165, 1.760) um")
 
 
+def write_gds_with_path(listing, path, points, width, gds_listing=None, pins=()):
+    """GDS of a listing (or of gds_listing) with one Metal1 path and more Metal1_pin boxes."""
+    write_gds(gds_listing or listing, path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    wire = kdb.Path([kdb.Point(x, y) for x, y in points], width, 0, 0)
+    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(wire)
+    for rect in pins:
+        top.shapes(layout.layer(*LAYERS["Metal1_pin"])).insert(kdb.Box(*rect))
+    layout.write(str(path))
+
+
+def test_metal1_path_only_in_gds_fails(inputs):
+    write_gds_with_path(baseline("core"), inputs["gds"], [(200, 900), (200, 1400)], 100)
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]),
+                 "Metal1 in GDS, not in listing, at (0.150, 0.900)-(0.250, 1.400) um")
+
+
+# The output strap of Y drawn as a path in the GDS stands for its listed box.
+def test_metal1_path_of_a_listed_box_passes(inputs):
+    listing = baseline("core")
+    strap = [1005, 390, 1165, 2430]
+    drawn = json.loads(json.dumps(listing))
+    drawn["shapes"] = [shape for shape in drawn["shapes"] if shape["rect"] != strap]
+    assert len(drawn["shapes"]) == len(listing["shapes"]) - 1
+    write_gds_with_path(listing, inputs["gds"], [(1085, 390), (1085, 2430)], 160, drawn, pins=[strap])
+    assert_passes(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]), "JU_CASE_INV")
+
+
+# Metal1 of port A spans x from 0.615 to 0.825 um.
+@pytest.mark.parametrize("x, passes", [(615, True), (610, False), (825, True), (830, False)])
+def test_port_label_at_the_edge_of_its_metal(tmp_path, x, passes):
+    listing = baseline("core")
+    label = next(label for label in listing["labels"] if label["text"] == "A")
+    label["x"] = x
+    result = run_readback(tmp_path, listing)
+    if passes:
+        assert_passes(result, "JU_CASE_INV")
+    else:
+        assert_fails(result, f"label A at ({x / 1000:.3f}, 1.260) um is not on Metal1 of net A")
+
+
+# pmos_activ_side is 0.18 um; the cell is 1.44 um wide.
+@pytest.mark.parametrize("left, right, passes", [
+    (180, 1235, True), (175, 1235, False),
+    (285, 1260, True), (285, 1265, False), (285, 1290, False),
+])
+def test_pmos_activ_from_either_side(tmp_path, left, right, passes):
+    listing = move(baseline("core"), "Activ", [285, 1960, 1235, 2640], [left, 1960, right, 2640])
+    result = run_readback(tmp_path, listing)
+    if passes:
+        assert_passes(result, "JU_CASE_INV")
+    else:
+        assert_fails(result, "PMOS Activ outside its band")
+
+
 # Of several labels missing from the GDS the lowest is named, then the
 # leftmost, then the first by text.
 LABEL_ORDER = [
@@ -471,6 +528,24 @@ def test_listing_with_boolean_coordinate_fails(inputs):
     inputs["listing"].write_text(json.dumps(listing))
     assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]),
                  "shapes[0]: rect is not four integers")
+
+
+@pytest.mark.parametrize("edit, phrase", [
+    (lambda listing: listing.update(width_nm="1440"), "listing: width_nm is not an integer"),
+    (lambda listing: listing.update(height_nm=2940.0), "listing: height_nm is not an integer"),
+    (lambda listing: listing.update(cell=7), "listing: cell is not a string"),
+    (lambda listing: listing.update(shapes={}), "listing: shapes is not a list"),
+    (lambda listing: listing["labels"][0].update(x="720"), "labels[0]: x is not an integer"),
+    (lambda listing: listing["ports"][0].update(name=None), "ports[0]: name is not a string"),
+    (lambda listing: listing["shapes"][3].update(net=5), "shapes[3]: net is not a string"),
+])
+def test_listing_field_of_the_wrong_type_fails(inputs, edit, phrase):
+    listing = baseline("core")
+    edit(listing)
+    inputs["listing"].write_text(json.dumps(listing))
+    result = run_paths(inputs["listing"], inputs["gds"], inputs["lef"])
+    assert_fails(result, phrase)
+    assert "Traceback" not in result.stderr
 
 
 def test_missing_listing_fails(inputs):

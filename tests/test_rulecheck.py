@@ -60,6 +60,13 @@ def assert_passes(result):
     assert "FAIL" not in result.stdout
 
 
+def assert_judged(result, passes, key, phrase):
+    if passes:
+        assert_passes(result)
+    else:
+        assert_fails(result, key, phrase)
+
+
 # ===========================================================================
 # The real rule file
 # ===========================================================================
@@ -154,6 +161,16 @@ def test_bare_template_number_fails(tmp_path, key, old, new):
     assert f"{key}: bare number without formula or basis" in result.stdout
 
 
+# One failure of each kind, counted together.
+def test_wrong_derived_value_and_bare_number_both_fail(tmp_path):
+    path = copy_rules(tmp_path, "track_last        = 6", "track_last        = 6.0",
+                      extra=probe(("wrong", 'value = 0.185, formula = "Gat.b"')))
+    result = run(path)
+    assert_fails(result, "probe.wrong", "value differs from formula 'Gat.b' by 0.005")
+    assert "FAIL  template.track_last: bare number without formula or basis" in result.stdout
+    assert result.stdout.strip().splitlines()[-1] == f"rulecheck {path}: 2 failed"
+
+
 def test_bare_track_count_must_be_an_integer(tmp_path):
     path = copy_rules(tmp_path, "track_last        = 6", "track_last        = 6.0")
     result = run(path)
@@ -191,10 +208,7 @@ def test_at_least_bound(tmp_path, value, passes):
     old = "window_side      = { value = 0.40,"
     path = copy_rules(tmp_path, old, old.replace("0.40", value))
     result = run(path)
-    if passes:
-        assert_passes(result)
-    else:
-        assert_fails(result, "taps.window_side", "at_least 'pSD.a' = 0.31 broken")
+    assert_judged(result, passes, "taps.window_side", "at_least 'pSD.a' = 0.31 broken")
 
 
 # M1.a + M1.b is 0.33999999999999997 in binary.
@@ -202,20 +216,14 @@ def test_at_least_bound(tmp_path, value, passes):
 def test_at_least_bound_met_by_a_sum(tmp_path, value, passes):
     body = f'value = {value}, basis = "a chosen pitch", at_least = "M1.a + M1.b"'
     result = run(copy_rules(tmp_path, extra=probe(("pitch", body))))
-    if passes:
-        assert_passes(result)
-    else:
-        assert_fails(result, "probe.pitch", "at_least 'M1.a + M1.b' = 0.34 broken")
+    assert_judged(result, passes, "probe.pitch", "at_least 'M1.a + M1.b' = 0.34 broken")
 
 
 @pytest.mark.parametrize("value, passes", [("0.34", True), ("0.345", False)])
 def test_at_most_bound(tmp_path, value, passes):
     body = f'value = {value}, basis = "a chosen pitch", at_most = "M1.a + M1.b"'
     result = run(copy_rules(tmp_path, extra=probe(("pitch", body))))
-    if passes:
-        assert_passes(result)
-    else:
-        assert_fails(result, "probe.pitch", "at_most 'M1.a + M1.b' = 0.34 broken")
+    assert_judged(result, passes, "probe.pitch", "at_most 'M1.a + M1.b' = 0.34 broken")
 
 
 # ===========================================================================
@@ -234,10 +242,7 @@ def test_at_most_bound(tmp_path, value, passes):
 ])
 def test_min_and_max_pick(tmp_path, formula, value, passes):
     result = run(copy_rules(tmp_path, extra=probe(("picked", f'value = {value}, formula = "{formula}"'))))
-    if passes:
-        assert_passes(result)
-    else:
-        assert_fails(result, "probe.picked", "value differs from formula")
+    assert_judged(result, passes, "probe.picked", "value differs from formula")
 
 
 @pytest.mark.parametrize("formula, value", [
@@ -263,3 +268,29 @@ def test_rounding_functions(tmp_path, formula, value):
 def test_floor_to_wrong_step_fails(tmp_path, formula, value):
     result = run(copy_rules(tmp_path, extra=probe(("rounded", f'value = {value}, formula = "{formula}"'))))
     assert_fails(result, "probe.rounded", "value differs from formula")
+
+
+# ===========================================================================
+# Comparisons
+# ===========================================================================
+# Gat.d = 0.07, Gat.a = 0.13 and Gat.b = 0.18: each comparison in both
+# orders and at equal sides, and chains broken at either link. No formula
+# of the rule file compares yet.
+@pytest.mark.parametrize("formula, expected", [
+    ("Gat.a < Gat.b", True), ("Gat.b < Gat.a", False), ("Gat.a < Gat.a", False),
+    ("Gat.a <= Gat.b", True), ("Gat.b <= Gat.a", False), ("Gat.a <= Gat.a", True),
+    ("Gat.a > Gat.b", False), ("Gat.b > Gat.a", True), ("Gat.a > Gat.a", False),
+    ("Gat.a >= Gat.b", False), ("Gat.b >= Gat.a", True), ("Gat.a >= Gat.a", True),
+    ("Gat.a == Gat.b", False), ("Gat.b == Gat.a", False), ("Gat.a == Gat.a", True),
+    ("Gat.a != Gat.b", True), ("Gat.b != Gat.a", True), ("Gat.a != Gat.a", False),
+    ("Gat.d < Gat.a < Gat.b", True), ("Gat.d < Gat.b < Gat.a", False), ("Gat.a < Gat.d < Gat.b", False),
+])
+def test_comparison_in_a_formula(formula, expected):
+    assert rulecheck.Evaluator(REAL).evaluate(formula) is expected
+
+
+@pytest.mark.parametrize("value, passes", [("1", True), ("0", False)])
+def test_comparison_as_a_derived_value(tmp_path, value, passes):
+    body = f'value = {value}, formula = "Gat.a < Gat.b"'
+    result = run(copy_rules(tmp_path, extra=probe(("compared", body))))
+    assert_judged(result, passes, "probe.compared", "value differs from formula")

@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 #include "build.h"
 
+#include <algorithm>
 #include <filesystem>
 #include <iostream>
 #include <stdexcept>
@@ -74,12 +75,7 @@ public:
         : cell_(cell), z3_(z3), built_(built), record_(record),
           widths_(static_cast<int>(rules.integer("solver.widths_tried"))),
           placements_(static_cast<int>(rules.integer("solver.placements_tried"))) {
-        record_.cell = cell.name;
-        record_.build_limit = rules.integer("solver.rlimit");
-        record_.search_limit = rules.integer("solver.search_rlimit");
-        record_.calls.clear();
-        record_.layout_columns = 0;
-        record_.failure.clear();
+        start_record(record_, cell.name, rules);
     }
 
     bool more_widths(int columns) override { return columns < built_.bound + widths_; }
@@ -272,10 +268,31 @@ void place_and_route(const Subckt& cell, const Rules& rules, const fs::path& wor
 
 }  // namespace
 
+void start_record(SearchRecord& record, const std::string& cell, const Rules& rules) {
+    record.cell = cell;
+    record.build_limit = rules.integer("solver.rlimit");
+    record.search_limit = rules.integer("solver.search_rlimit");
+    record.calls.clear();
+    record.layout_columns = 0;
+    record.failure.clear();
+}
+
+void end_record(SearchRecord& record, const std::string& why) {
+    if (record.layout_columns > 0 || !record.failure.empty())
+        return;
+    record.failure = why.empty() ? "the search ended with no reason given" : why;
+    std::replace(record.failure.begin(), record.failure.end(), '\n', ' ');
+}
+
 void search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work,
                  BuiltCell& built, SearchRecord& record) {
     OpenSearch calls(cell, rules, z3, built, record);
-    place_and_route(cell, rules, work, built, calls);
+    try {
+        place_and_route(cell, rules, work, built, calls);
+    } catch (const std::exception& error) {
+        end_record(record, error.what());
+        throw;
+    }
 }
 
 BuiltCell search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work) {

@@ -37,6 +37,13 @@ struct BuiltCell {
     std::vector<Attempt> attempts;
 };
 
+// A record of `cell` with the rule file's limits and no calls yet.
+void start_record(SearchRecord& record, const std::string& cell, const Rules& rules);
+
+// Gives a record that has no layout the reason why the search ended, where
+// it has none yet; newlines become spaces, as the record is line-based.
+void end_record(SearchRecord& record, const std::string& why);
+
 // The open search, run while a cell is designed (make search). It tries
 // widths from the diffusion bound upward, solver.widths_tried of them; at
 // each width a placement whose routing answers unsat is excluded and
@@ -44,7 +51,8 @@ struct BuiltCell {
 // placement unsat steps the width. Every call runs with the search's own
 // limit, solver.search_rlimit, and goes into `record`, which also gets the
 // result. Any answer other than sat or unsat throws SolverError, and no
-// width routing throws; `built` and `record` hold the calls made before.
+// width routing throws; `built` and `record` hold the calls made before,
+// and the record's failure names what ended the search.
 void search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work,
                  BuiltCell& built, SearchRecord& record);
 

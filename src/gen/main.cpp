@@ -44,38 +44,40 @@ Subckt schematic(const Options& options, const Rules& rules) {
     return cell;
 }
 
-// The open search of one core cell: its record is written whatever the
-// end, and the exit is 1 where the build could not replay it.
+// The open search of one core cell. Once the rule file is read, its record
+// is written whatever the end, a bad netlist included, and the exit is 1
+// where the build could not replay it.
 int search(const Options& options, const std::string& command) {
     require(options, {"--rules", "--z3", "--netlist", "--cell", "--record", "--out"});
     Rules rules = Rules::load(options.at("--rules"));
-    Subckt cell = schematic(options, rules);
-    const fs::path work = fs::path(options.at("--out")) / "search" / cell.name;
+    const std::string name = options.at("--cell");
+    const fs::path work = fs::path(options.at("--out")) / "search" / name;
     fs::remove_all(work);
 
     BuiltCell built;
     SearchRecord record;
     record.command = command;
+    start_record(record, name, rules);
     std::string failure;
     const auto start = std::chrono::steady_clock::now();
     try {
+        Subckt cell = schematic(options, rules);
         search_cell(cell, rules, options.at("--z3"), work.string(), built, record);
     } catch (const std::exception& error) {
         failure = error.what();
+        end_record(record, failure);
     }
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    if (record.calls.empty())
-        throw std::runtime_error(failure.empty() ? cell.name + ": the search made no call" : failure);
     write_file(options.at("--record"), format_record(record));
 
     // what the build will refuse
     for (const RecordedCall& call : record.calls)
         if (call.rlimit_count > replay_limit(record.build_limit) && failure.empty())
-            failure = cell.name + ": " + call_text(call.stage, call.columns, call.attempt) +
+            failure = name + ": " + call_text(call.stage, call.columns, call.attempt) +
                       " needs an rlimit count of " + std::to_string(call.rlimit_count) +
                       ", more than half of the build's limit of " + std::to_string(record.build_limit) +
                       ": the build will refuse it";
-    std::cout << cell.name << ": search of " << record.calls.size() << " calls in " << seconds << " s, "
+    std::cout << name << ": search of " << record.calls.size() << " calls in " << seconds << " s, "
               << (record.layout_columns > 0 ? std::to_string(record.layout_columns) + " gate columns"
                                             : std::string("no layout"))
               << "; record " << options.at("--record") << "\n";

@@ -46,6 +46,13 @@ std::string strip_comment(const std::string& line)
     return line.substr(0, cut);
 }
 
+std::string decimal(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
 std::vector<std::string> split(const std::string& text)
 {
     std::istringstream stream(text);
@@ -202,6 +209,8 @@ Subckt parse_subckt(const std::string& text, const std::string& origin,
 {
     const std::string nmos = rules.text("devices.nmos");
     const std::string pmos = rules.text("devices.pmos");
+    const Coord nmos_max = rules.nm("devices.nmos_max");
+    const Coord pmos_max = rules.nm("devices.pmos_max");
 
     Subckt result;
     bool found = false;
@@ -269,6 +278,14 @@ Subckt parse_subckt(const std::string& text, const std::string& origin,
         Device device = read_device(statement, origin, nmos, pmos);
         if (!instances.insert(lower(device.name)).second)
             fail(origin, statement.line, "duplicate instance name " + device.name);
+
+        // one finger per device, so the widest is the Activ band of its row
+        const Coord widest = device.pmos ? pmos_max : nmos_max;
+        if (device.w_um * 1000.0 > static_cast<double>(widest) + 1e-6)
+            fail(origin, statement.line,
+                 device.name + " is " + decimal(device.w_um) + " um wide, wider than one finger allows (" +
+                     (device.pmos ? "devices.pmos_max" : "devices.nmos_max") + " = " +
+                     decimal(static_cast<double>(widest) / 1000.0) + " um)");
         result.devices.push_back(device);
     }
 

@@ -32,8 +32,9 @@ struct Subckt {
 };
 
 // Reads subcircuit `name` from `path`. Device models are checked against
-// the rule file's devices.nmos and devices.pmos; m and ng other than 1 are
-// refused. Every error names the file, the line and what was wrong.
+// the rule file's devices.nmos and devices.pmos; m and ng other than 1, and
+// a width above devices.nmos_max or devices.pmos_max, are refused. Every
+// error names the file, the line and what was wrong.
 Subckt read_subckt(const std::string& path, const std::string& name, const Rules& rules);
 
 // The same from text already in memory; `origin` stands for the file name.

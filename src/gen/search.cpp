@@ -226,8 +226,9 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
         throw RecordError(origin + ": the search record is empty: run the search again");
     if (!ended)
         throw fail("the record ends with no layout or none line (truncated?)");
-    if (record.calls.empty())
-        throw fail("a record without calls");
+    // a search that ended before its first call, on a bad netlist, says why
+    if (record.calls.empty() && record.layout_columns > 0)
+        throw fail("a layout in a record without calls");
     return record;
 }
 

@@ -144,6 +144,23 @@ TEST_CASE("netlist: ng=2 refused", "[netlist]")
                         ContainsSubstring(path + ":42: ng=2 of XMN1 is not supported, only 1"));
 }
 
+// devices.nmos_max is 0.74 um and devices.pmos_max 0.68 um
+TEST_CASE("netlist: a device wider than one finger is refused as it is read", "[netlist]")
+{
+    const std::string path = cases + "finger.spice";
+    const Subckt at_limit = read_subckt(path, "AT_LIMIT", rules());
+    CHECK_THAT(at_limit.devices[0].w_um, WithinAbs(0.74, 1e-12));
+    CHECK_THAT(at_limit.devices[1].w_um, WithinAbs(0.68, 1e-12));
+
+    REQUIRE_THROWS_AS(read_subckt(path, "WIDE_NMOS", rules()), NetlistError);
+    CHECK_THROWS_WITH(read_subckt(path, "WIDE_NMOS", rules()),
+                      ContainsSubstring(path + ":10: XMN1 is 0.745 um wide, wider than one finger allows "
+                                               "(devices.nmos_max = 0.74 um)"));
+    CHECK_THROWS_WITH(read_subckt(path, "WIDE_PMOS", rules()),
+                      ContainsSubstring(path + ":16: XMP1 is 0.685 um wide, wider than one finger allows "
+                                               "(devices.pmos_max = 0.68 um)"));
+}
+
 TEST_CASE("netlist: missing file fails", "[netlist]")
 {
     const std::string path = cases + "nokit.spice";

@@ -99,7 +99,11 @@ limit `solver.search_rlimit` (4e8) over up to `solver.widths_tried` widths
 its command, holds every call in order: the stage, the width, the attempt,
 the placements that the call excludes, a 64-bit FNV-1a hash of the problem
 text as the build writes it, the rlimit count and the answer, and last the
-width that routed. The build replays exactly those calls with the build's
+width that routed or the reason why none did. A search that stops on a bad
+netlist still writes its record, with that reason and no calls. A device
+wider than its row's Activ band (`devices.nmos_max` 0.74 um,
+`devices.pmos_max` 0.68 um) is refused as the netlist is read, since every
+device is drawn as one finger. The build replays exactly those calls with the build's
 limit `solver.rlimit` (2e7). It stops, naming the record, where a problem's
 hash differs (with the command that runs the search again), where an answer
 differs, where a call needs more than half of the build's limit (as
