@@ -91,7 +91,6 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
     const int gates = placement.columns;
     const Coord grid = rules.nm("units.grid_um");
 
-    const Coord row_max[2] = {rules.nm("devices.nmos_max"), rules.nm("devices.pmos_max")};
     const Coord narrow = rules.nm("pitch.narrow_width");
     const Coord cont = rules.nm("Cnt.a");
     const Coord cont_space = rules.nm("Cnt.b");
@@ -118,9 +117,8 @@ Frame make_frame(const Subckt& cell, const Placement& placement, const Rules& ru
     for (size_t i = 0; i < cell.devices.size(); ++i) {
         const Device& device = cell.devices[i];
         int row = device.pmos ? Pmos : Nmos;
+        // the netlist reader has refused a device wider than its row's band
         device_width[i] = grid_nm(device.w_um, grid, cell.name + ": width of " + device.name);
-        if (device_width[i] > row_max[row])
-            throw std::runtime_error(cell.name + ": " + device.name + " is wider than one finger allows");
         int column = placement.column[i];
         if (frame.device[row][column] != -1)
             throw std::runtime_error(cell.name + ": two devices in one column of a row");

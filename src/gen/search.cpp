@@ -208,15 +208,21 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
             if ((call.answer == "sat" || call.answer == "unsat") != (call.rlimit_count >= 0))
                 throw fail("a call whose rlimit count does not go with its answer");
             record.calls.push_back(call);
-        } else if (key == "layout") {
-            if (words.size() != 3 || words[2] != "columns" || number(words[1]) <= 0)
-                throw fail("a garbled layout line");
-            record.layout_columns = static_cast<int>(number(words[1]));
-            ended = true;
-        } else if (key == "none") {
-            if (words.size() < 2)
-                throw fail("a none line with no reason");
-            record.failure = line.substr(5);
+        } else if (key == "layout" || key == "none") {
+            if (record.build_limit == 0)
+                throw fail("a result line before the cell and limits lines");
+            if (key == "layout") {
+                if (words.size() != 3 || words[2] != "columns" || number(words[1]) <= 0)
+                    throw fail("a garbled layout line");
+                if (record.calls.empty())
+                    throw fail("a layout in a record without calls");
+                record.layout_columns = static_cast<int>(number(words[1]));
+            } else {
+                // a search that ended before its first call, on a bad netlist, still says why
+                if (words.size() < 2)
+                    throw fail("a none line with no reason");
+                record.failure = line.substr(5);
+            }
             ended = true;
         } else {
             throw fail("an unknown line '" + key + "'");
@@ -226,9 +232,6 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
         throw RecordError(origin + ": the search record is empty: run the search again");
     if (!ended)
         throw fail("the record ends with no layout or none line (truncated?)");
-    // a search that ended before its first call, on a bad netlist, says why
-    if (record.calls.empty() && record.layout_columns > 0)
-        throw fail("a layout in a record without calls");
     return record;
 }
 
