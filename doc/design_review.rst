@@ -365,8 +365,9 @@ unit tests in ``tests/unit``.
        renamed-port copy replays the original's record``; signoff's
        faults check of ``solver_unknown``, ``stale_search_record`` and
        ``edited_search_answer``; signoff's rebuilt check and ``make
-       rebuild-check`` in CI. AOI21, OAI21 and TGATE_N19 are listed misses
-       under this rule: their routing calls need 1.03e7 to 1.20e7.
+       rebuild-check`` in CI. AOI21, OAI21 and TGATE_N19, listed misses
+       under this rule until M6 and M7, build with every call under half
+       of the build's limit.
    * - G5
      - The PLTG width fault narrows a device to 0.19 um, which changes its
        contact and the column step, so the fault's copy would search again
@@ -458,6 +459,55 @@ unit tests in ``tests/unit``.
        reason``; ``test_search_of_a_device_too_wide_for_a_finger_stops_before_any_call``.
        Each of these tests was run once outside CI against the mutant it
        is named for, or against the unrepaired code, and failed there.
+   * - M6
+     - A gate contact existed only centred on its gate, its pad 0.26 um
+       across, so it came within M1.b of a line on either neighbouring
+       contact column. A three-input NAND needed 5 gate columns, where the
+       kit's sg13g2_nand3_1 fits 3.
+     - high
+     - Each gate contact is offered centred, or shifted left or right by
+       ``routes.gate_contact_shift`` (0.085 um from M1.b + M1.a - 0.51 / 2,
+       at most 0.115 um so that its GatPoly pad keeps Gat.b from the next
+       gate). The shifted pad is M1.a wide with end caps above and below
+       and joins the line of the contact column it moves toward; its
+       shapes enter the candidate list and the pair table like any other.
+       The three offers of one contact are exclusive. The pair table
+       writes no clause for two options of one choice, nor a bridge
+       between shapes of two fixed nets, and a bridge gets no clause
+       against a shape that is near one of its two ends, whose own clause
+       already holds; this took the NAND3's routing problem from 5.9 MB
+       and an rlimit count of 1.07e7 to 0.56 MB and 1.77e6 in the search
+       of the commit that adds the shift.
+     - ``gate contacts: a shifted pad joins the contact column's line and
+       keeps M1.b from the other``; ``pair table: a shifted pad 5 nm nearer
+       than M1.b to a contact-column line conflicts, at M1.b not``; ``pair
+       table: a shifted GatPoly pad at Gat.b from the next gate passes,
+       5 nm nearer conflicts``; ``routing: a NAND3 at 3 columns routes,
+       and not with its gate contacts centred``; ``pair table: every shape
+       near a bridge of another owner has a clause or is near one of its
+       ends``; rule-file check
+       ``test_gate_contact_shift_derived_from_metal1_and_the_pitch`` and
+       ``test_gate_contact_shift_kept_gat_b_from_the_next_gate``; the
+       NAND3 generator case (3 gate columns, 5 sites) and its scratch
+       sign-off run (drc, lvs, lef, abutment).
+   * - M7
+     - The placement split columns between two gate nets that then had to
+       cross in the gap, and the natural placement of the NAND3 was never
+       tried at 4 columns, where it routes.
+     - high
+     - At each width the first placement allows only the split columns
+       that the gate nets force (a net's gates beyond its count in the
+       other row pair up, one NMOS with one PMOS), and each unsat, of
+       placement or routing, raises that bound by one. A placement unsat
+       with no bound left steps the width. The record gives the bound of
+       each placement call, and the build replays it.
+     - ``split columns: a NAND3 at 3 columns gets none, and a split asked
+       for is refused``; ``split columns: a clocked inverter still gets
+       its forced split, and not one fewer``; ``split columns: the gate
+       nets force one for each pair of surplus gates`` (both orders of
+       surplus); ``width search: each placement unsat raises the split
+       bound at the same width``; ``replay: a record that does not follow
+       the search fails`` (an edited bound); the NAND3 generator case.
 
 4. Routing measurements of the master latch
 ===========================================

@@ -8,6 +8,7 @@ import sys
 
 CALL_KEYS = ("stage", "columns", "placement", "answer", "rlimit_count", "seconds", "bytes")
 PAIR_KEYS = ("candidates", "all_pairs", "near_pairs")
+PLACEMENT_KEYS = ("splits",)
 
 
 class ReportError(Exception):
@@ -28,7 +29,8 @@ def load(path):
     if not isinstance(calls, list):
         raise ReportError(f"{path}: no list of solver calls")
     for number, call in enumerate(calls, 1):
-        keys = CALL_KEYS + (PAIR_KEYS if isinstance(call, dict) and call.get("stage") == "routing" else ())
+        stage = call.get("stage") if isinstance(call, dict) else None
+        keys = CALL_KEYS + {"routing": PAIR_KEYS, "placement": PLACEMENT_KEYS}.get(stage, ())
         missing = [key for key in keys if not isinstance(call, dict) or key not in call]
         if missing:
             raise ReportError(f"{path}: call {number} lacks {', '.join(missing)}")
@@ -57,6 +59,8 @@ def lines(report):
         text = (f"  {call['stage']:<9} {call['columns']:>2} columns  attempt {call['placement']}  "
                 f"{call['answer']:<5}  rlimit {count:>10}  {seconds:>7} s  "
                 f"{call['bytes']:>9} bytes")
+        if call["stage"] == "placement":
+            text += f"  at most {call['splits']} split columns"
         if call["stage"] == "routing":
             text += (f"  {call['candidates']} shapes, {call['near_pairs']} near pairs"
                      f" of {call['all_pairs']}")

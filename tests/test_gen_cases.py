@@ -27,6 +27,7 @@ CASES = {
     "AOI21":     "gates.sp",
     "OAI21":     "gates.sp",
     "TGATE_N19": "gates.sp",
+    "NAND3":     "gates.sp",
     "STDFF_ML":  "latch.sp",
 }
 
@@ -150,12 +151,12 @@ def test_search_over_half_of_the_build_limit_writes_its_record_and_fails(tmp_pat
     text = RULES.read_text(encoding="utf-8")
     line = next(l for l in text.splitlines() if l.startswith("rlimit "))
     rules = tmp_path / "rules.toml"
-    rules.write_text(text.replace(line, "rlimit           = 2000000"), encoding="utf-8")
+    rules.write_text(text.replace(line, "rlimit           = 200000"), encoding="utf-8")
     found = search(tmp_path / "JU_INV_X1.search", rules)
     assert found.returncode == 1
     assert "routing at 1 columns, attempt 1 needs an rlimit count of" in found.stderr
-    assert "more than half of the build's limit of 2000000: the build will refuse it" in found.stderr
-    assert "limits search 400000000 build 2000000" in (tmp_path / "JU_INV_X1.search").read_text(encoding="utf-8")
+    assert "more than half of the build's limit of 200000: the build will refuse it" in found.stderr
+    assert "limits search 400000000 build 200000" in (tmp_path / "JU_INV_X1.search").read_text(encoding="utf-8")
 
 
 def test_pending_row_without_reason_is_refused(tmp_path):

@@ -99,6 +99,32 @@ def test_routes_limits_follow_their_rules(tmp_path):
     assert_fails(run(path), "routes.nmos_band_device_max", "value differs from formula")
 
 
+def test_gate_contact_shift_derived_from_metal1_and_the_pitch(tmp_path):
+    # M1.b + M1.a - contacted pitch / 2 = 0.18 + 0.16 - 0.255
+    assert abs(rulecheck.recompute(REAL, "routes.gate_contact_shift") - 0.085) <= 1e-9
+    old = "gate_contact_shift   = { value = 0.085,"
+    path = copy_rules(tmp_path, old, old.replace("0.085", "0.080"))
+    assert_fails(run(path), "routes.gate_contact_shift", "value differs from formula")
+
+
+# A wider M1.b moves the pad off the far line, toward the next gate: at
+# 0.21 the shift is 0.115, exactly Gat.b from that gate, and 5 nm more
+# breaks the bound. Other numbers follow M1.b too, so only this line counts.
+@pytest.mark.parametrize("space, shift, passes", [("0.21", "0.115", True), ("0.215", "0.12", False)])
+def test_gate_contact_shift_kept_gat_b_from_the_next_gate(tmp_path, space, shift, passes):
+    text = RULES.read_text()
+    text = text.replace('"M1.b"   = 0.18', f'"M1.b"   = {space}').replace(
+        "gate_contact_shift   = { value = 0.085,", f"gate_contact_shift   = {{ value = {shift},")
+    path = tmp_path / "jutick.toml"
+    path.write_text(text)
+    lines = [line for line in run(path).stdout.splitlines() if "routes.gate_contact_shift" in line]
+    assert len(lines) == 1
+    if passes:
+        assert lines[0].startswith("ok")
+    else:
+        assert lines[0].startswith("FAIL") and "at_most" in lines[0] and "broken" in lines[0]
+
+
 # ===========================================================================
 # Derived values and names
 # ===========================================================================

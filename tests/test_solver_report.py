@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import solver_report  # noqa: E402
 
 CALL = {"stage": "placement", "columns": 1, "placement": 1, "answer": "sat", "rlimit_count": 62,
-        "seconds": 0.03, "problem": "place-1-1.smt2", "bytes": 900}
-ROUTE = dict(CALL, stage="routing", rlimit_count=782340, candidates=600, all_pairs=60000, near_pairs=2500)
+        "seconds": 0.03, "problem": "place-1-1.smt2", "bytes": 900, "splits": 0}
+ROUTE = dict({key: value for key, value in CALL.items() if key != "splits"}, stage="routing", rlimit_count=782340,
+             candidates=600, all_pairs=60000, near_pairs=2500)
 GOOD = {"cell": "JU_INV_X1", "diffusion_bound": 1, "columns": 1, "sites": 3, "area_um2": 4.2336,
         "generation_seconds": 0.75, "solver": [CALL, ROUTE]}
 
@@ -27,6 +28,7 @@ def test_report_lists_every_call(tmp_path, capsys):
     assert solver_report.main([write(tmp_path, GOOD)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0] == "JU_INV_X1: 1 gate columns (bound 1), 3 sites, 4.234 um2, generated in 0.75 s"
+    assert out[1].endswith("at most 0 split columns")
     assert "rlimit     782340" in out[2] and "2500 near pairs of 60000" in out[2]
     assert len(out) == 3
 
@@ -45,6 +47,7 @@ def test_failed_build_reports_its_calls(tmp_path, capsys):
     "{not json",
     json.dumps({"solver": []}),
     json.dumps(dict(GOOD, solver=[CALL, {key: value for key, value in ROUTE.items() if key != "near_pairs"}])),
+    json.dumps(dict(GOOD, solver=[{key: value for key, value in CALL.items() if key != "splits"}, ROUTE])),
     json.dumps({k: v for k, v in GOOD.items() if k != "sites"}),
     json.dumps({k: v for k, v in GOOD.items() if k != "generation_seconds"}),
     json.dumps(dict(GOOD, generation_seconds="fast")),

@@ -73,13 +73,15 @@ public:
     OpenSearch(const Subckt& cell, const Rules& rules, const std::string& z3, BuiltCell& built,
                SearchRecord& record)
         : cell_(cell), z3_(z3), built_(built), record_(record),
-          widths_(static_cast<int>(rules.integer("solver.widths_tried"))),
-          placements_(static_cast<int>(rules.integer("solver.placements_tried"))) {
+          widths_(rules.numbers().solver.widths_tried), placements_(rules.numbers().solver.placements_tried) {
         start_record(record_, cell.name, rules);
     }
 
-    bool more_widths(int columns) override { return columns < built_.bound + widths_; }
-    bool more_attempts(int, int attempt) override { return attempt <= placements_; }
+    bool more_widths(int columns) override {
+        routed_ = 0;
+        return columns < built_.bound + widths_;
+    }
+    bool more_attempts(int, int) override { return routed_ < placements_; }
 
     SolverAnswer call(const Attempt& attempt, const std::string& excluded, const Problem& problem,
                       const fs::path& path) override {
@@ -87,9 +89,12 @@ public:
         call.stage = attempt.stage;
         call.columns = attempt.columns;
         call.attempt = attempt.placement;
+        call.splits = attempt.splits;
         call.excluded = excluded;
         call.hash = problem_hash(problem.text);
         const std::string text = with_limit(problem.text, record_.build_limit, record_.search_limit);
+        if (attempt.stage == "routing")
+            ++routed_;
         try {
             SolverAnswer answer = solve(cell_.name, path, text, problem.symbols, z3_, attempt, built_.attempts);
             call.answer = answer.sat ? "sat" : "unsat";
@@ -118,6 +123,7 @@ private:
     BuiltCell& built_;
     SearchRecord& record_;
     int widths_, placements_;
+    int routed_ = 0;   // routing calls at this width
 };
 
 class Replay : public Calls {
@@ -125,7 +131,7 @@ public:
     Replay(const Subckt& cell, const Rules& rules, const std::string& z3, BuiltCell& built,
            const SearchRecord& record, const std::string& path)
         : cell_(cell), z3_(z3), built_(built), record_(record), path_(path),
-          limit_(rules.integer("solver.rlimit")) {
+          limit_(rules.numbers().solver.rlimit) {
         if (record.cell != cell.name)
             throw fail("the record is of cell " + record.cell);
         if (record.build_limit != limit_)
@@ -165,6 +171,9 @@ public:
         if (call.stage != attempt.stage || call.columns != attempt.columns || call.attempt != attempt.placement)
             throw fail(where + "the record has " + recorded(call) + " here: it does not follow the search's order" +
                        again());
+        if (call.stage == "placement" && call.splits != attempt.splits)
+            throw fail(where + "the search allows " + std::to_string(attempt.splits) + " split columns and the record " +
+                       std::to_string(call.splits) + again());
         if (call.stage == "placement" && call.excluded != excluded)
             throw fail(where + "the search excludes " + excluded + " and the record " + call.excluded + again());
         const std::string hash = problem_hash(problem.text);
@@ -222,29 +231,38 @@ private:
     size_t next_ = 0;
 };
 
-Attempt attempt_at(const std::string& stage, int columns, int number) {
+Attempt attempt_at(const std::string& stage, int columns, int number, int splits = -1) {
     Attempt attempt;
     attempt.stage = stage;
     attempt.columns = columns;
     attempt.placement = number;
+    attempt.splits = splits;
     return attempt;
 }
 
-// Widths from the diffusion bound upward; at each width a placement whose
-// routing answers unsat is excluded and placement is solved again; a
-// placement unsat steps the width. `calls` says how far this goes.
+// Widths from the diffusion bound upward. At each width the split columns
+// start at the forced ones and every unsat raises the bound by one; a
+// placement whose routing answers unsat is excluded and placement is
+// solved again; a placement unsat with no bound left steps the width.
+// `calls` says how far this goes.
 void place_and_route(const Subckt& cell, const Rules& rules, const fs::path& work, BuiltCell& built, Calls& calls) {
     fs::create_directories(work);
     built.bound = diffusion_bound(cell);
     for (int columns = built.bound; calls.more_widths(columns); ++columns) {
         std::vector<Placement> excluded;
+        const int limit = split_limit(cell, columns);
+        int splits = std::min(forced_splits(cell), limit);
         for (int attempt = 1; calls.more_attempts(columns, attempt); ++attempt) {
             const std::string stem = std::to_string(columns) + "-" + std::to_string(attempt);
-            Problem place = placement_problem(cell, columns, rules, excluded);
-            SolverAnswer placed = calls.call(attempt_at("placement", columns, attempt), placements_text(excluded),
-                                             place, work / ("place-" + stem + ".smt2"));
-            if (!placed.sat)
-                break;
+            Problem place = placement_problem(cell, columns, rules, excluded, splits);
+            SolverAnswer placed = calls.call(attempt_at("placement", columns, attempt, splits),
+                                             placements_text(excluded), place, work / ("place-" + stem + ".smt2"));
+            if (!placed.sat) {
+                if (splits == limit)
+                    break;
+                ++splits;
+                continue;
+            }
             Placement placement = read_placement(cell, columns, placed);
             Frame frame = make_frame(cell, placement, rules);
             RoutingProblem route = routing_problem(cell, frame, rules);
@@ -255,6 +273,7 @@ void place_and_route(const Subckt& cell, const Rules& rules, const fs::path& wor
             SolverAnswer routed = calls.call(routing, "-", route.problem, work / ("route-" + stem + ".smt2"));
             if (!routed.sat) {
                 excluded.push_back(placement);
+                splits = std::min(splits + 1, limit);
                 continue;
             }
             built.layout = draw_cell(cell, frame, read_routing(cell, frame, route, routed), rules);
@@ -270,8 +289,8 @@ void place_and_route(const Subckt& cell, const Rules& rules, const fs::path& wor
 
 void start_record(SearchRecord& record, const std::string& cell, const Rules& rules) {
     record.cell = cell;
-    record.build_limit = rules.integer("solver.rlimit");
-    record.search_limit = rules.integer("solver.search_rlimit");
+    record.build_limit = rules.numbers().solver.rlimit;
+    record.search_limit = rules.numbers().solver.search_rlimit;
     record.calls.clear();
     record.layout_columns = 0;
     record.failure.clear();

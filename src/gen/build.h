@@ -19,6 +19,7 @@ struct Attempt {
     std::string stage;        // placement or routing
     int columns = 0;
     int placement = 0;        // attempt at this width, from 1
+    int splits = -1;          // placement only: the bound on split columns
     bool sat = false;
     std::string answer;       // sat, unsat, or what the solver failed with
     long long rlimit_count = -1;   // -1 where the answer gave none
@@ -45,10 +46,12 @@ void start_record(SearchRecord& record, const std::string& cell, const Rules& ru
 void end_record(SearchRecord& record, const std::string& why);
 
 // The open search, run while a cell is designed (make search). It tries
-// widths from the diffusion bound upward, solver.widths_tried of them; at
-// each width a placement whose routing answers unsat is excluded and
-// placement is solved again, up to solver.placements_tried times; a
-// placement unsat steps the width. Every call runs with the search's own
+// widths from the diffusion bound upward, solver.widths_tried of them. At
+// each width the first placement allows only the forced split columns,
+// and every unsat raises that bound by one. A placement whose routing
+// answers unsat is excluded and placement is solved again, until
+// solver.placements_tried placements have been routed; a placement unsat
+// with no bound left steps the width. Every call runs with the search's own
 // limit, solver.search_rlimit, and goes into `record`, which also gets the
 // result. Any answer other than sat or unsat throws SolverError, and no
 // width routing throws; `built` and `record` hold the calls made before,

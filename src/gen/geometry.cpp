@@ -7,6 +7,7 @@
 #include <functional>
 #include <map>
 #include <stdexcept>
+#include <tuple>
 
 #include "check.h"
 #include "rules.h"
@@ -77,9 +78,10 @@ struct Drawing {
 void draw_template(Drawing& d, const Rules& rules, bool band_whole) {
     CellLayout& cell = d.layout;
     const Coord w = cell.width, h = cell.height;
-    const Coord rail = rules.nm("template.rail_width") / 2;
-    const Coord well = rules.nm("template.well_edge");
-    const Coord overhang = rules.nm("template.nwell_overhang");
+    const RuleNumbers& n = rules.numbers();
+    const Coord rail = n.layout.rail_width / 2;
+    const Coord well = n.layout.well_edge;
+    const Coord overhang = n.layout.nwell_overhang;
     d.add("Metal1", {0, -rail, w, rail}, "VSS");
     d.add("Metal1", {0, h - rail, w, h + rail}, "VDD");
     d.add("NWell", {-overhang, well, w + overhang, h + overhang});
@@ -113,9 +115,11 @@ void finish(Drawing& d, const Rules& rules, const std::map<std::string, std::pai
                                  std::to_string(conflicts.size()) + " in all)");
 
     // least areas of the drawn layers
-    const std::pair<const char*, const char*> least[] = {{"Metal1", "M1.d"}, {"GatPoly", "Gat.e"}, {"Activ", "Act.d"}};
-    for (auto [layer, rule] : least) {
-        Coord area = static_cast<Coord>(rules.um(rule) * 1e6 + 0.5);
+    const RuleNumbers& n = rules.numbers();
+    const std::tuple<const char*, const char*, Coord> least[] = {{"Metal1", "M1.d", n.metal1.least_area},
+                                                                 {"GatPoly", "Gat.e", n.poly.least_area},
+                                                                 {"Activ", "Act.d", n.activ.least_area}};
+    for (auto [layer, rule, area] : least) {
         auto small = small_pieces(cell.shapes, layer, area);
         if (!small.empty()) {
             const Rect& r = small.front();
@@ -143,11 +147,10 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     const auto& ty = frame.track_y;
     const auto& nets = routing.nets;
 
-    const Coord half_line = rules.nm("M1.a") / 2;
-    const Coord half_poly = rules.nm("Gat.a") / 2;
-    const Coord cont = rules.nm("Cnt.a");
-    const Coord half_gate_pad = rules.nm("template.gate_pad") / 2;
-    const Coord half_contact_pad = rules.nm("pitch.contact_pad_long") / 2;
+    const RuleNumbers& n = rules.numbers();
+    const Coord half_line = n.metal1.width / 2;
+    const Coord half_poly = n.poly.width / 2;
+    const Coord cont = n.contact.size;
     const auto& row_y = frame.poly_y;
 
     draw_template(d, rules, true);
@@ -174,9 +177,9 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     }
 
     // GatPoly routes and gate contacts
-    for (const auto& [node, n] : routing.poly) {
+    for (const auto& [node, net] : routing.poly) {
         auto [j, r] = node;
-        d.add("GatPoly", {x[j] - half_poly, row_y[r] - half_poly, x[j] + half_poly, row_y[r] + half_poly}, nets[n]);
+        d.add("GatPoly", {x[j] - half_poly, row_y[r] - half_poly, x[j] + half_poly, row_y[r] + half_poly}, nets[net]);
     }
     for (auto [j, r] : routing.poly_across)
         d.add("GatPoly", {x[j] - half_poly, row_y[r] - half_poly, x[j + 1] + half_poly, row_y[r] + half_poly},
@@ -186,21 +189,19 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
               nets[routing.poly.at({j, 0})]);
     for (auto [j, r] : routing.poly_links)
         d.add("GatPoly", poly_link_rect(frame, rules, j, r), nets[routing.poly.at({j, r})]);
-    for (auto [j, r] : routing.contacts) {
-        const std::string& net = nets[routing.poly.at({j, r})];
-        d.add("GatPoly", {x[j] - half_gate_pad, row_y[r] - half_gate_pad, x[j] + half_gate_pad, row_y[r] + half_gate_pad},
-              net);
-        d.add("Cont", {x[j] - cont / 2, row_y[r] - cont / 2, x[j] + cont / 2, row_y[r] + cont / 2});
-        int t = contact_track(r);
-        d.add("Metal1", {x[j] - half_contact_pad, std::min(ty[t], row_y[r]) - half_line, x[j] + half_contact_pad,
-                         std::max(ty[t], row_y[r]) + half_line},
-              net);
+    for (const GateContact& contact : routing.contacts) {
+        const std::string& net = nets[routing.poly.at({contact.column, contact.row})];
+        GateContactShapes shapes = gate_contact_shapes(frame, rules, contact);
+        d.add("GatPoly", shapes.poly, net);
+        d.add("Cont", shapes.cont);
+        for (const Rect& rect : shapes.metal)
+            d.add("Metal1", rect, net);
     }
 
     // Metal1 routes
-    for (const auto& [node, n] : routing.metal) {
+    for (const auto& [node, net] : routing.metal) {
         auto [j, t] = node;
-        d.add("Metal1", {x[j] - half_line, ty[t] - half_line, x[j] + half_line, ty[t] + half_line}, nets[n]);
+        d.add("Metal1", {x[j] - half_line, ty[t] - half_line, x[j] + half_line, ty[t] + half_line}, nets[net]);
     }
     for (auto [j, t] : routing.metal_across)
         d.add("Metal1", {x[j] - half_line, ty[t] - half_line, x[j + 1] + half_line, ty[t] + half_line},
@@ -237,30 +238,31 @@ CellLayout draw_template_cell(const Subckt& cell, CellClass cls, const Rules& ru
     Drawing d;
     d.layout.name = cell.name;
     d.layout.cls = cls;
-    d.layout.height = rules.nm("site.height");
+    const RuleNumbers& n = rules.numbers();
+    d.layout.height = n.site.height;
     d.layout.ports = port_list(cell);
-    const Coord site = rules.nm("site.width");
+    const Coord site = n.site.width;
     const Coord h = d.layout.height;
 
     if (cls == CellClass::Spacer) {
         d.layout.width = site;
         draw_template(d, rules, true);
     } else {
-        const Coord w = rules.integer("taps.sites") * site;
+        const Coord w = n.taps.sites * site;
         d.layout.width = w;
         draw_template(d, rules, false);
-        const Coord well = rules.nm("template.well_edge");
-        const Coord side = rules.nm("taps.window_side");
-        const Coord top = rules.nm("taps.window_top");
-        const Coord inset = rules.nm("taps.substrate_inset");
-        const Coord tie = rules.nm("taps.tie_width");
-        const Coord tie_left = rules.nm("taps.tie_left");
-        const Coord cont = rules.nm("Cnt.a");
-        const Coord space = rules.nm("Cnt.b");
-        const Coord enclosure = rules.nm("Cnt.c");
-        const Coord endcap = rules.nm("M1.c1");
-        const Coord half_line = rules.nm("M1.a") / 2;
-        const Coord rail = rules.nm("template.rail_width") / 2;
+        const Coord well = n.layout.well_edge;
+        const Coord side = n.taps.window_side;
+        const Coord top = n.taps.window_top;
+        const Coord inset = n.taps.substrate_inset;
+        const Coord tie = n.taps.tie_width;
+        const Coord tie_left = n.taps.tie_left;
+        const Coord cont = n.contact.size;
+        const Coord space = n.contact.space;
+        const Coord enclosure = n.contact.activ_enclosure;
+        const Coord endcap = n.metal1.end_cap;
+        const Coord half_line = n.metal1.width / 2;
+        const Coord rail = n.layout.rail_width / 2;
 
         // pSD band around the N+ tie window
         d.add("pSD", {0, well, side, h});
@@ -268,11 +270,11 @@ CellLayout draw_template_cell(const Subckt& cell, CellClass cls, const Rules& ru
         d.add("pSD", {side, h - top, w - side, h});
 
         // pSD of the substrate tie
-        d.add("pSD", {inset, inset, w - inset, rules.nm("taps.substrate_top")});
+        d.add("pSD", {inset, inset, w - inset, n.taps.substrate_top});
 
         auto tie_column = [&](Coord y0, Coord y1, Coord contact_low, Coord contact_high, const std::string& net) {
             d.add("Activ", {tie_left, y0, tie_left + tie, y1});
-            std::vector<Coord> ys = contact_stack(contact_low, contact_high, cont, space, rules.nm("units.grid_um"));
+            std::vector<Coord> ys = contact_stack(contact_low, contact_high, cont, space, n.grid);
             draw_contacts(d, w / 2, ys, cont);
             Coord low = net == "VSS" ? -rail : ys.front() - endcap;
             Coord high = net == "VSS" ? ys.back() + cont + endcap : h + rail;
@@ -280,11 +282,11 @@ CellLayout draw_template_cell(const Subckt& cell, CellClass cls, const Rules& ru
         };
 
         // N+ NWell tie in the window, kept Cnt.g1 from the band above it
-        Coord n0 = rules.nm("taps.nwell_tie_bottom"), n1 = rules.nm("taps.nwell_tie_top");
-        tie_column(n0, n1, n0 + enclosure, std::min(n1 - enclosure, h - top - rules.nm("Cnt.g1")), "VDD");
+        Coord n0 = n.taps.nwell_tie_bottom, n1 = n.taps.nwell_tie_top;
+        tie_column(n0, n1, n0 + enclosure, std::min(n1 - enclosure, h - top - n.contact.psd_space), "VDD");
 
         // P+ substrate tie
-        Coord s0 = rules.nm("taps.substrate_tie_bottom"), s1 = rules.nm("taps.substrate_tie_top");
+        Coord s0 = n.taps.substrate_tie_bottom, s1 = n.taps.substrate_tie_top;
         tie_column(s0, s1, s0 + enclosure, s1 - enclosure, "VSS");
     }
 

@@ -137,7 +137,7 @@ int make_cell(const Options& options) {
         write_listing((work / "shapes.json").string(), layout);
         write_gds((out / "gds" / (name + ".gds")).string(), layout, rules);
         write_lef((out / "lef" / (name + ".lef")).string(), layout, rules);
-        const Coord site = rules.nm("site.width");
+        const Coord site = rules.numbers().site.width;
         report["class"] = class_name(layout.cls);
         report["sites"] = layout.width / site;
         report["width_um"] = layout.width / 1000.0;
@@ -163,6 +163,8 @@ int make_cell(const Options& options) {
             call["rlimit_count"] = attempt.rlimit_count;
         if (attempt.seconds >= 0)
             call["seconds"] = attempt.seconds;
+        if (attempt.stage == "placement")
+            call["splits"] = attempt.splits;
         if (attempt.stage == "routing") {
             call["candidates"] = attempt.candidates;
             call["all_pairs"] = attempt.all_pairs;

@@ -4,6 +4,7 @@
 #include "place.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <map>
 #include <set>
 #include <sstream>
@@ -20,6 +21,7 @@ std::string in_column(size_t index, int column) { return "p_" + std::to_string(i
 std::string device_flip(size_t index) { return "flip_" + std::to_string(index); }
 std::string up_to(size_t index, int column) { return "a_" + std::to_string(index) + "_" + std::to_string(column); }
 std::string crossing(size_t net, int boundary) { return "x_" + std::to_string(net) + "_" + std::to_string(boundary); }
+std::string split(int column) { return "s_" + std::to_string(column); }
 
 bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
 
@@ -123,9 +125,10 @@ std::vector<std::string> wall_nets(const Subckt& cell) {
 
 std::string problem_header(const Rules& rules, const std::string& title, const std::string& logic) {
     std::ostringstream out;
-    long seed = rules.integer("solver.seed");
+    const RuleNumbers::Solver& solver = rules.numbers().solver;
+    const long seed = solver.seed;
     out << "; " << title << "\n"
-        << "(set-option :rlimit " << rules.integer("solver.rlimit") << ")\n"
+        << "(set-option :rlimit " << solver.rlimit << ")\n"
         << "(set-option :smt.random_seed " << seed << ")\n"
         << "(set-option :sat.random_seed " << seed << ")\n"
         << "(set-logic " << logic << ")\n";
@@ -182,7 +185,37 @@ std::vector<std::pair<size_t, size_t>> stack_pairs(const Subckt& cell) {
     return pairs;
 }
 
-Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, const std::vector<Placement>& excluded) {
+int forced_splits(const Subckt& cell) {
+    std::map<std::string, int> surplus;   // NMOS gates minus PMOS gates
+    for (const Device& device : cell.devices)
+        surplus[device.gate] += device.pmos ? -1 : 1;
+    int nmos = 0, pmos = 0;
+    for (const auto& [net, count] : surplus)
+        (count > 0 ? nmos : pmos) += std::abs(count);
+    return std::min(nmos, pmos);
+}
+
+int split_limit(const Subckt& cell, int columns) {
+    int nmos = 0, pmos = 0;
+    for (const Device& device : cell.devices)
+        ++(device.pmos ? pmos : nmos);
+    return std::min({nmos, pmos, columns});
+}
+
+int split_columns(const Subckt& cell, const Placement& placement) {
+    std::map<int, std::string> gate[2];
+    for (size_t i = 0; i < cell.devices.size(); ++i)
+        gate[cell.devices[i].pmos][placement.column.at(i)] = cell.devices[i].gate;
+    int count = 0;
+    for (const auto& [column, net] : gate[0]) {
+        auto above = gate[1].find(column);
+        count += above != gate[1].end() && above->second != net;
+    }
+    return count;
+}
+
+Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, const std::vector<Placement>& excluded,
+                          int splits) {
     Problem problem;
     std::ostringstream out;
     out << problem_header(rules, "placement of " + cell.name + " in " + std::to_string(columns) + " columns", "ALL");
@@ -336,8 +369,30 @@ Problem placement_problem(const Subckt& cell, int columns, const Rules& rules, c
             if (2 * k > columns - 1)
                 out << "(assert (not " << in_column(0, k) << "))\n";
 
+    // split columns
+    if (splits >= 0 && splits < split_limit(cell, columns)) {
+        std::vector<std::string> split_terms;
+        for (int k = 0; k < columns; ++k) {
+            std::vector<std::string> pairs;
+            for (size_t i = 0; i < count; ++i)
+                for (size_t p = 0; p < count; ++p)
+                    if (!devices[i].pmos && devices[p].pmos && devices[i].gate != devices[p].gate)
+                        pairs.push_back("(and " + in_column(i, k) + " " + in_column(p, k) + ")");
+            if (pairs.empty())
+                continue;
+            out << "(define-fun " << split(k) << " () Bool " << disjunction(pairs) << ")\n";
+            split_terms.push_back(split(k));
+        }
+        if (static_cast<int>(split_terms.size()) > splits) {
+            out << "(assert ((_ at-most " << splits << ")";
+            for (const std::string& term : split_terms)
+                out << " " << term;
+            out << "))\n";
+        }
+    }
+
     // channel density at every boundary between gate columns
-    const long density = rules.integer("solver.channel_density");
+    const long density = rules.numbers().solver.channel_density;
     std::vector<std::string> nets;
     for (const Device& device : devices)
         for (const std::string& net : {device.drain, device.gate, device.source})

@@ -53,10 +53,24 @@ struct Problem {
     std::vector<std::string> symbols;    // every declared constant
 };
 
+// Split columns that the gate nets force: a net's gates beyond its count
+// in the other row find no partner of their own net, and a split column
+// pairs one such NMOS gate with one such PMOS gate.
+int forced_splits(const Subckt& cell);
+
+// The most split columns that a placement in `columns` can hold; a bound
+// at or above it bounds nothing.
+int split_limit(const Subckt& cell, int columns);
+
+// Columns of `placement` whose NMOS and PMOS have different gate nets.
+int split_columns(const Subckt& cell, const Placement& placement);
+
 // `excluded` holds placements whose routing answered unsat; each is
-// forbidden together with its class under the symmetry clauses.
+// forbidden together with its class under the symmetry clauses. At most
+// `splits` columns are split; a negative bound, or one at split_limit,
+// writes no clause.
 Problem placement_problem(const Subckt& cell, int columns, const Rules& rules,
-                          const std::vector<Placement>& excluded = {});
+                          const std::vector<Placement>& excluded = {}, int splits = -1);
 Placement read_placement(const Subckt& cell, int columns, const SolverAnswer& answer);
 
 // Nets other than the supplies with terminals on both sides of contact

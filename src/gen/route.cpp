@@ -60,9 +60,24 @@ void Builder::assert_one_of(const std::vector<std::string>& symbols) {
     for (const std::string& symbol : symbols)
         any += " " + symbol;
     assert_that(any + ")");
-    for (size_t i = 0; i < symbols.size(); ++i)
+    assert_at_most_one(symbols);
+}
+
+void Builder::assert_at_most_one(const std::vector<std::string>& symbols) {
+    const int id = static_cast<int>(group.size());
+    for (size_t i = 0; i < symbols.size(); ++i) {
+        if (!group.emplace(symbols[i], id).second)
+            throw std::logic_error("symbol " + symbols[i] + " is in two exclusive groups");
         for (size_t k = i + 1; k < symbols.size(); ++k)
             assert_that("(not (and " + symbols[i] + " " + symbols[k] + "))");
+    }
+}
+
+bool Builder::exclusive(const std::string& first, const std::string& second) const {
+    if (first == second)
+        return false;
+    auto a = group.find(first), c = group.find(second);
+    return a != group.end() && c != group.end() && a->second == c->second;
 }
 
 namespace {
@@ -73,44 +88,85 @@ Rect line_rect(Coord x0, Coord x1, Coord y, Coord half) { return {x0 - half, y -
 }  // namespace
 
 Rect Builder::node_rect(int j, int t) const {
-    return line_rect(frame.x[j], frame.x[j], frame.track_y[t], rules.nm("M1.a") / 2);
+    return line_rect(frame.x[j], frame.x[j], frame.track_y[t], numbers.metal1.width / 2);
 }
 
 Rect Builder::across_rect(int j, int t) const {
-    return line_rect(frame.x[j], frame.x[j + 1], frame.track_y[t], rules.nm("M1.a") / 2);
+    return line_rect(frame.x[j], frame.x[j + 1], frame.track_y[t], numbers.metal1.width / 2);
 }
 
 Rect Builder::up_rect(int j, int t) const {
-    const Coord half = rules.nm("M1.a") / 2;
+    const Coord half = numbers.metal1.width / 2;
     Coord y0 = t == 0 ? frame.track_y[0] : frame.track_y[t] - half;
     Coord y1 = t == 6 ? frame.track_y[7] : frame.track_y[t + 1] + half;
     return {frame.x[j] - half, y0, frame.x[j] + half, y1};
 }
 
-Rect Builder::contact_pad_rect(int j, int r) const {
-    const Coord half_line = rules.nm("M1.a") / 2;
-    const Coord half_pad = rules.nm("pitch.contact_pad_long") / 2;
-    const Coord row_y = r == 0 ? frame.lower_row : frame.upper_row;
-    const Coord track_y = frame.track_y[contact_track(r)];
-    return {frame.x[j] - half_pad, std::min(track_y, row_y) - half_line, frame.x[j] + half_pad,
-            std::max(track_y, row_y) + half_line};
+std::vector<GateContact> Builder::gate_contacts(int j, int r) const {
+    std::vector<GateContact> offered{{j, r, 0}};
+    if (j % 2 == 1)
+        for (int shift : {-1, 1})
+            offered.push_back({j, r, shift});
+    return offered;
+}
+
+std::string Builder::contact_symbol(const GateContact& contact) {
+    return contact.shift == 0 ? route_detail::contact(contact.column, contact.row)
+                              : shifted_contact(contact.column, contact.row, contact.shift);
 }
 
 Rect Builder::poly_link_rect(int j, int r) const { return jutick::poly_link_rect(frame, rules, j, r); }
 
 }  // namespace route_detail
 
+GateContactShapes gate_contact_shapes(const Frame& frame, const Rules& rules, const GateContact& contact) {
+    const RuleNumbers& n = rules.numbers();
+    const int j = contact.column;
+    if (contact.row < 0 || contact.row > 1 || contact.shift < -1 || contact.shift > 1 ||
+        (contact.shift != 0 && j % 2 == 0) || j + contact.shift < 0 || j + contact.shift >= static_cast<int>(frame.x.size()))
+        throw std::runtime_error("no gate contact at column " + std::to_string(j) + ", row " +
+                                 std::to_string(contact.row) + ", shift " + std::to_string(contact.shift));
+    const Coord half_line = n.metal1.width / 2;
+    const Coord half_cont = n.contact.size / 2;
+    const Coord half_pad = n.layout.gate_pad / 2;
+    const Coord xc = frame.x[j] + contact.shift * n.routes.gate_contact_shift;
+    const Coord row_y = contact.row == 0 ? frame.lower_row : frame.upper_row;
+    const Coord track_y = frame.track_y[contact_track(contact.row)];
+
+    GateContactShapes shapes;
+    shapes.poly = {xc - half_pad, row_y - half_pad, xc + half_pad, row_y + half_pad};
+    shapes.cont = {xc - half_cont, row_y - half_cont, xc + half_cont, row_y + half_cont};
+    shapes.metal_column = j + contact.shift;
+    if (contact.shift == 0) {
+        // end caps left and right, on to the track
+        const Coord half_long = n.pitch.contact_pad_long / 2;
+        shapes.metal.push_back({xc - half_long, std::min(track_y, row_y) - half_line, xc + half_long,
+                                std::max(track_y, row_y) + half_line});
+        return shapes;
+    }
+
+    // end caps above and below, and a joint along the track to the contact column
+    const Coord cap = half_cont + n.metal1.end_cap;
+    shapes.metal.push_back({xc - half_line, std::min(track_y - half_line, row_y - cap), xc + half_line,
+                            std::max(track_y + half_line, row_y + cap)});
+    const Coord line_x = frame.x[shapes.metal_column];
+    shapes.metal.push_back({std::min(xc, line_x) - half_line, track_y - half_line, std::max(xc, line_x) + half_line,
+                            track_y + half_line});
+    return shapes;
+}
+
 Rect landing_rect(const Frame& frame, const Rules& rules, int landing, int track, int column) {
-    const Coord half_line = rules.nm("M1.a") / 2;
-    const Coord half_long = rules.nm("pitch.landing_long") / 2;
-    const Coord half_short = rules.nm("pitch.landing_short") / 2;
+    const RuleNumbers& n = rules.numbers();
+    const Coord half_line = n.metal1.width / 2;
+    const Coord half_long = n.pitch.landing_long / 2;
+    const Coord half_short = n.pitch.landing_short / 2;
     const Coord lx = frame.landing_x.at(landing), xj = frame.x.at(column), y = frame.track_y.at(track);
     return {std::min(lx - half_long, xj - half_line), y - half_short, std::max(lx + half_long, xj + half_line),
             y + half_short};
 }
 
 Rect poly_link_rect(const Frame& frame, const Rules& rules, int j, int r) {
-    const Coord half_poly = rules.nm("Gat.a") / 2;
+    const Coord half_poly = rules.numbers().poly.width / 2;
     const int row = r <= 3 ? Nmos : Pmos;
     Rect gate = gate_rect(frame, rules, row, (j - 1) / 2);
     const Coord y = frame.poly_y[r];
@@ -122,15 +178,15 @@ Rect poly_link_rect(const Frame& frame, const Rules& rules, int j, int r) {
 namespace route_detail {
 
 Rect Builder::poly_rect(int j, int r) const {
-    return line_rect(frame.x[j], frame.x[j], frame.poly_y[r], rules.nm("Gat.a") / 2);
+    return line_rect(frame.x[j], frame.x[j], frame.poly_y[r], numbers.poly.width / 2);
 }
 
 Rect Builder::poly_across_rect(int j, int r) const {
-    return line_rect(frame.x[j], frame.x[j + 1], frame.poly_y[r], rules.nm("Gat.a") / 2);
+    return line_rect(frame.x[j], frame.x[j + 1], frame.poly_y[r], numbers.poly.width / 2);
 }
 
 bool Builder::clear_of_activ(const Rect& rect) const {
-    const Coord space = rules.nm("Gat.d");
+    const Coord space = numbers.poly.to_activ;
     return std::none_of(activ.begin(), activ.end(), [&](const Rect& a) { return rect_near(rect, a, space); });
 }
 
@@ -201,8 +257,16 @@ void write_grid(Builder& b) {
         for (int r = 0; r < kPolyRows; ++r)
             if (j + 1 < columns && b.open(j, r) && b.open(j + 1, r) && b.clear_of_activ(b.poly_across_rect(j, r)))
                 edge(poly_across(j, r), b.poly_node(j, r), b.poly_node(j + 1, r));
-        for (int r = 0; r < 2; ++r)
-            edge(contact(j, r), b.poly_node(j, r), b.metal_node(j, contact_track(r)));
+        for (int r = 0; r < 2; ++r) {
+            std::vector<std::string> offers;
+            for (const GateContact& offered : b.gate_contacts(j, r)) {
+                offers.push_back(Builder::contact_symbol(offered));
+                edge(offers.back(), b.poly_node(j, r), b.metal_node(j + offered.shift, contact_track(r)));
+            }
+            // their contacts overlap
+            if (offers.size() > 1)
+                b.assert_at_most_one(offers);
+        }
         // in a split column this would short the two gates
         edge(poly_up(j), b.poly_node(j, 0), b.poly_node(j, 1));
     }
@@ -285,11 +349,11 @@ void write_grid(Builder& b) {
 
 // ---- landings of signal pins ---------------------------------------------
 void write_landings(Builder& b) {
-    const Coord half_line = b.rules.nm("M1.a") / 2;
-    const Coord half_long = b.rules.nm("pitch.landing_long") / 2;
-    const Coord half_short = b.rules.nm("pitch.landing_short") / 2;
-    const int pin_first = static_cast<int>(b.rules.integer("template.pin_track_first"));
-    const int pin_last = static_cast<int>(b.rules.integer("template.pin_track_last"));
+    const Coord half_line = b.numbers.metal1.width / 2;
+    const Coord half_long = b.numbers.pitch.landing_long / 2;
+    const Coord half_short = b.numbers.pitch.landing_short / 2;
+    const int pin_first = b.numbers.layout.pin_track_first;
+    const int pin_last = b.numbers.layout.pin_track_last;
     const auto& x = b.frame.x;
     const auto& ty = b.frame.track_y;
 
@@ -331,10 +395,9 @@ void write_landings(Builder& b) {
 void collect_candidates(Builder& b) {
     const Rules& rules = b.rules;
     const Frame& frame = b.frame;
-    const Coord half_poly = rules.nm("Gat.a") / 2;
-    const Coord half_cont = rules.nm("Cnt.a") / 2;
-    const Coord half_gate_pad = rules.nm("template.gate_pad") / 2;
-    const Coord rail_half = rules.nm("template.rail_width") / 2;
+    const Coord half_poly = b.numbers.poly.width / 2;
+    const Coord half_cont = b.numbers.contact.size / 2;
+    const Coord rail_half = b.numbers.layout.rail_width / 2;
     const auto& row_y = frame.poly_y;
     const auto& x = frame.x;
     const int columns = b.columns;
@@ -366,13 +429,14 @@ void collect_candidates(Builder& b) {
                 items.push_back({"GatPoly", b.poly_across_rect(j, r), poly_across(j, r), owner});
             if (r >= 2)
                 continue;
-            items.push_back({"Metal1", b.contact_pad_rect(j, r), contact(j, r), metal_owner(j, contact_track(r))});
-            items.push_back({"GatPoly",
-                             {x[j] - half_gate_pad, row_y[r] - half_gate_pad, x[j] + half_gate_pad,
-                              row_y[r] + half_gate_pad},
-                             contact(j, r), owner});
-            items.push_back({"Cont", {x[j] - half_cont, row_y[r] - half_cont, x[j] + half_cont, row_y[r] + half_cont},
-                             contact(j, r), name("contact", {j, r})});
+            for (const GateContact& offered : b.gate_contacts(j, r)) {
+                const std::string symbol = Builder::contact_symbol(offered);
+                GateContactShapes shapes = gate_contact_shapes(frame, rules, offered);
+                for (const Rect& rect : shapes.metal)
+                    items.push_back({"Metal1", rect, symbol, metal_owner(shapes.metal_column, contact_track(r))});
+                items.push_back({"GatPoly", shapes.poly, symbol, owner});
+                items.push_back({"Cont", shapes.cont, symbol, "contact"});
+            }
         }
         items.push_back({"GatPoly", {x[j] - half_poly, row_y[0] - half_poly, x[j] + half_poly, row_y[1] + half_poly},
                          poly_up(j), poly_owner(j, 0)});
@@ -484,8 +548,8 @@ void check_joined(const Subckt& cell, const Frame& frame, const Routing& routing
         join(poly(j, r), poly(j + 1, r));
     for (int j : routing.poly_up)
         join(poly(j, 0), poly(j, 1));
-    for (auto [j, r] : routing.contacts)
-        join(poly(j, r), metal(j, contact_track(r)));
+    for (const GateContact& contact : routing.contacts)
+        join(poly(contact.column, contact.row), metal(contact.column + contact.shift, contact_track(contact.row)));
     for (auto [j, r] : routing.poly_links)
         join(poly(j, r <= 3 ? 0 : 1), poly(j, r));
 
@@ -555,8 +619,12 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
                 routing.poly[{j, r}] = n;
             if (j + 1 < columns && answer.model.count(poly_across(j, r)) && on(poly_across(j, r)))
                 routing.poly_across.push_back({j, r});
-            if (r < 2 && on(contact(j, r)))
-                routing.contacts.push_back({j, r});
+            if (r < 2)
+                for (int shift : {0, -1, 1}) {
+                    GateContact offered{j, r, shift};
+                    if ((shift == 0 || j % 2 == 1) && on(Builder::contact_symbol(offered)))
+                        routing.contacts.push_back(offered);
+                }
             if (r >= 2 && j % 2 == 1 && answer.model.count(poly_link(j, r)) && on(poly_link(j, r)))
                 routing.poly_links.push_back({j, r});
         }

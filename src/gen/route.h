@@ -48,6 +48,7 @@ struct Bridge {
     Rect rect;
     std::string symbol;     // true where both shapes are drawn
     std::string owner;      // net index or owner variable
+    size_t first = 0, second = 0;   // the two candidates it joins
 };
 
 // A shape that may be drawn: it is drawn when `active` holds ("true" for a
@@ -59,16 +60,18 @@ struct Candidate {
     std::string owner;
 };
 
-// Two candidates of one layer nearer than its space, and the clause kept
-// for them: "owner" (drawn together only for one net), "bridge" (one net,
-// joined by a bridge), "apart" (never drawn together) or "fixed" (both
-// fixed, of one net).
 // A contact option of a diffusion terminal, and the symbol that picks it.
 struct DiffusionChoice {
     std::string symbol;   // "true" where it is the only option
     int row = 0, column = 0, option = 0, net = -1;
 };
 
+// Two candidates nearer than their rule's space, and the clause kept for
+// them: "owner" (drawn together only for one net), "bridge" (one net,
+// joined by a bridge), "apart" (never drawn together), "fixed" (both fixed,
+// of one net) or "exclusive" (two options of one choice, such as the
+// landings of one pin, which no layout draws together, so no clause).
+// Pairs across layers name their rule after the clause.
 struct SpacingPair {
     size_t first = 0, second = 0;   // indices into RoutingProblem::candidates
     std::string clause;
@@ -91,6 +94,21 @@ struct RoutingProblem {
     ProblemSize size;
 };
 
+// A contact from GatPoly row `row` (0 or 1) of routing column `column` to
+// the Metal1 track above it: centred (shift 0), or on a gate column moved
+// by routes.gate_contact_shift toward contact column column + shift, whose
+// Metal1 line its pad joins.
+struct GateContact {
+    int column = 0, row = 0, shift = 0;
+};
+
+struct GateContactShapes {
+    Rect poly;                  // GatPoly pad
+    Rect cont;
+    std::vector<Rect> metal;    // the pad; where shifted, also its joint to the contact column's line
+    int metal_column = 0;       // routing column of the Metal1 node that the metal joins
+};
+
 struct Routing {
     std::vector<std::string> nets;
     std::map<std::pair<int, int>, int> metal;        // (column, track) -> net
@@ -100,7 +118,7 @@ struct Routing {
     std::vector<std::pair<int, int>> poly_across;    // (column, row): to column + 1
     std::vector<int> poly_up;                        // column: lower row to upper row
     std::vector<std::pair<int, int>> poly_links;     // (gate column, row 2 to 5): a gate's GatPoly to that row
-    std::vector<std::pair<int, int>> contacts;       // (column, row): GatPoly to Metal1
+    std::vector<GateContact> contacts;               // GatPoly to Metal1
     std::vector<Landing> landings;
     std::map<std::pair<int, int>, int> diffusion;    // (row, contact column) -> chosen contact option
     std::vector<std::pair<std::string, Rect>> fills;   // drawn bridges: layer and rectangle, with their net below
@@ -118,6 +136,8 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
 
 // Metal1 track of the pad over a gate contact in `row`
 int contact_track(int row);
+
+GateContactShapes gate_contact_shapes(const Frame& frame, const Rules& rules, const GateContact& contact);
 
 // Metal1 of a Via1 landing on Metal2 track `landing` and Metal1 track
 // `track`, joined to routing column `column`: the landing's pad and its

@@ -29,7 +29,7 @@ struct Attachment {
 // landings and straps. Each such piece below M1.d is forbidden. Bridges are
 // left out, so the bound errs on the large side.
 void write_least_area(Builder& b) {
-    const Coord least = static_cast<Coord>(b.rules.um("M1.d") * 1e6 + 0.5);
+    const Coord least = b.numbers.metal1.least_area;
     const int columns = b.columns;
 
     for (int j = 0; j < columns; ++j) {
@@ -51,9 +51,17 @@ void write_least_area(Builder& b) {
     };
     auto attachments = [&](int j, int t) {
         std::vector<Attachment> list;
-        for (int r = 0; r < 2; ++r)
-            if (contact_track(r) == t)
-                list.push_back({contact(j, r), {b.contact_pad_rect(j, r)}, false});
+        // gate contacts of this column and the shifted ones of the gate columns beside it
+        for (int r = 0; r < 2; ++r) {
+            if (contact_track(r) != t)
+                continue;
+            for (int from = std::max(0, j - 1); from <= std::min(columns - 1, j + 1); ++from)
+                for (const GateContact& offered : b.gate_contacts(from, r)) {
+                    GateContactShapes shapes = gate_contact_shapes(b.frame, b.rules, offered);
+                    if (shapes.metal_column == j)
+                        list.push_back({Builder::contact_symbol(offered), shapes.metal, false});
+                }
+        }
         for (const LandingChoice& choice : b.landings)
             if (choice.column == j && choice.track == t)
                 list.push_back({choice.symbol, choice.drawn, true});

@@ -12,10 +12,9 @@
 #include "frame.h"
 #include "netlist.h"
 #include "route.h"
+#include "rules.h"
 
 namespace jutick {
-
-class Rules;
 
 namespace route_detail {
 
@@ -29,6 +28,7 @@ inline std::string poly_across(int j, int r) { return name("eph", {j, r}); }
 inline std::string poly_up(int j) { return name("epv", {j}); }
 inline std::string poly_link(int j, int r) { return name("epg", {j, r}); }
 inline std::string contact(int j, int r) { return name("c", {j, r}); }
+inline std::string shifted_contact(int j, int r, int shift) { return name("cs", {j, r, shift > 0}); }
 inline std::string landing(int n, int m, int t, int j) { return name("l", {n, m, t, j}); }
 inline std::string metal_rank(int j, int t) { return name("rm", {j, t}); }
 inline std::string poly_rank(int j, int r) { return name("rp", {j, r}); }
@@ -78,6 +78,7 @@ struct Builder {
     const Subckt& cell;
     const Frame& frame;
     const Rules& rules;
+    const RuleNumbers& numbers;
     std::vector<std::string> nets;
     int columns = 0;
     int vss = -1, vdd = -1;
@@ -98,7 +99,7 @@ struct Builder {
     std::vector<Bridge> bridges;
     std::vector<SpacingPair> pairs;
 
-    Builder(const Subckt& c, const Frame& f, const Rules& r) : cell(c), frame(f), rules(r) {}
+    Builder(const Subckt& c, const Frame& f, const Rules& r) : cell(c), frame(f), rules(r), numbers(r.numbers()) {}
 
     int net(const std::string& text) const;
     void declare(const std::string& symbol, const char* sort);
@@ -108,13 +109,21 @@ struct Builder {
     Rect node_rect(int j, int t) const;
     Rect across_rect(int j, int t) const;
     Rect up_rect(int j, int t) const;
-    Rect contact_pad_rect(int j, int r) const;
+
+    // gate contacts that a routing column offers: centred, and shifted both
+    // ways on a gate column
+    std::vector<GateContact> gate_contacts(int j, int r) const;
+    static std::string contact_symbol(const GateContact& contact);
 
     // graph nodes
     int metal_node(int j, int t) const { return NodeIndex{columns}.metal(j, t); }
     int poly_node(int j, int r) const { return NodeIndex{columns}.poly(j, r); }
     int rail_node(int row) const { return NodeIndex{columns}.rail(row); }
     void assert_one_of(const std::vector<std::string>& symbols);   // exactly one holds
+    void assert_at_most_one(const std::vector<std::string>& symbols);
+    // two symbols of one such group are never both true
+    bool exclusive(const std::string& first, const std::string& second) const;
+    std::map<std::string, int> group;
     Rect poly_link_rect(int j, int r) const;   // a gate's GatPoly down or up to routing row r
     Rect poly_rect(int j, int r) const;        // GatPoly node (j, r)
     Rect poly_across_rect(int j, int r) const; // GatPoly from node (j, r) to (j + 1, r)

@@ -16,9 +16,14 @@ namespace {
 
 bool fixed(const Candidate& item) { return item.active == "true"; }
 
+// a net index, as opposed to an owner variable
+bool constant(const std::string& owner) {
+    return !owner.empty() && std::isdigit(static_cast<unsigned char>(owner[0]));
+}
+
 // the net name of a constant owner, for messages
 std::string owner_name(const Builder& b, const std::string& owner) {
-    if (owner.empty() || !std::isdigit(static_cast<unsigned char>(owner[0])))
+    if (!constant(owner))
         return owner;
     return b.nets.at(std::stoul(owner));
 }
@@ -38,11 +43,18 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
     }
 
     std::vector<Candidate> fills;
+    std::vector<std::pair<size_t, size_t>> ends;   // the two shapes each fill joins
     for (auto [first, second] : near_pairs(rects, space)) {
         size_t i = index[first], k = index[second];
         const Candidate& a = b.candidates[i];
         const Candidate& c = b.candidates[k];
         bool touching = rect_near(a.rect, c.rect, 1);
+
+        // options of one choice are never drawn together
+        if (b.exclusive(a.active, c.active)) {
+            b.pairs.push_back({i, k, "exclusive"});
+            continue;
+        }
 
         if (fixed(a) && fixed(c)) {
             if (!by_owner || a.owner != c.owner) {
@@ -56,7 +68,8 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
                 continue;
         }
 
-        if (!by_owner) {
+        // two fixed owners of two nets: the shapes are never drawn together
+        if (!by_owner || (constant(a.owner) && constant(c.owner) && a.owner != c.owner)) {
             b.assert_that("(not (and " + a.active + " " + c.active + "))");
             b.pairs.push_back({i, k, "apart"});
             continue;
@@ -89,21 +102,31 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
             b.assert_that("(= " + symbol + " (and " + a.active + " " + c.active + "))");
             b.pairs.push_back({i, k, "bridge"});
         }
-        b.bridges.push_back({layer, fill, symbol, a.owner});
+        b.bridges.push_back({layer, fill, symbol, a.owner, i, k});
         fills.push_back({layer, fill, symbol, a.owner});
+        ends.emplace_back(i, k);
     }
 
-    // bridges keep the space too
-    for (const Candidate& fill : fills)
+    // Bridges keep the space too. A shape near one of a bridge's two ends
+    // already has that end's clause, and the bridge is drawn only with
+    // both ends of its owner, so such pairs are left out.
+    auto near_end = [&](size_t fill, size_t item) {
+        for (size_t end : {ends[fill].first, ends[fill].second})
+            if (end == item || rect_near(b.candidates[end].rect, b.candidates[item].rect, space))
+                return true;
+        return false;
+    };
+    for (size_t f = 0; f < fills.size(); ++f)
         for (size_t i : index) {
             const Candidate& item = b.candidates[i];
-            if (fill.owner != item.owner && rect_near(fill.rect, item.rect, space))
-                b.assert_that("(=> (and " + fill.active + " " + item.active + ") (= " + fill.owner + " " + item.owner +
-                              "))");
+            if (fills[f].owner != item.owner && rect_near(fills[f].rect, item.rect, space) && !near_end(f, i))
+                b.assert_that("(=> (and " + fills[f].active + " " + item.active + ") (= " + fills[f].owner + " " +
+                              item.owner + "))");
         }
     for (size_t i = 0; i < fills.size(); ++i)
         for (size_t k = i + 1; k < fills.size(); ++k)
-            if (fills[i].owner != fills[k].owner && rect_near(fills[i].rect, fills[k].rect, space))
+            if (fills[i].owner != fills[k].owner && rect_near(fills[i].rect, fills[k].rect, space) &&
+                !near_end(i, ends[k].first) && !near_end(i, ends[k].second))
                 b.assert_that("(=> (and " + fills[i].active + " " + fills[k].active + ") (= " + fills[i].owner + " " +
                               fills[k].owner + "))");
 }
@@ -131,6 +154,10 @@ void exclude_across(Builder& b, const char* rule, First first, Second second, Co
             continue;
         if (fixed(*a) && fixed(*c))
             continue;
+        if (b.exclusive(a->active, c->active)) {
+            b.pairs.push_back({i, k, std::string("exclusive ") + rule});
+            continue;
+        }
         b.assert_that("(not (and " + a->active + " " + c->active + "))");
         b.pairs.push_back({i, k, std::string("apart ") + rule});
     }
@@ -139,16 +166,17 @@ void exclude_across(Builder& b, const char* rule, First first, Second second, Co
 }  // namespace
 
 void write_spacing(Builder& b) {
-    exclude(b, "Metal1", b.rules.nm("M1.b"), b.rules.nm("M1.a"), true);
-    exclude(b, "GatPoly", b.rules.nm("Gat.b"), b.rules.nm("Gat.a"), true);
-    exclude(b, "Cont", b.rules.nm("Cnt.b"), 0, false);
+    const RuleNumbers& n = b.numbers;
+    exclude(b, "Metal1", n.metal1.space, n.metal1.width, true);
+    exclude(b, "GatPoly", n.poly.space, n.poly.width, true);
+    exclude(b, "Cont", n.contact.space, 0, false);
 
     // across layers: poly off the diffusion, contacts off the other layer
     auto poly = [](const Candidate& item) { return item.layer == "GatPoly"; };
     auto activ = [](const Candidate& item) { return item.layer == "Activ"; };
-    exclude_across(b, "Gat.d", poly, activ, b.rules.nm("Gat.d"));
-    exclude_across(b, "Cnt.f", contact_on_activ, poly, b.rules.nm("Cnt.f"));
-    exclude_across(b, "Cnt.e", contact_on_poly, activ, b.rules.nm("Cnt.e"));
+    exclude_across(b, "Gat.d", poly, activ, n.poly.to_activ);
+    exclude_across(b, "Cnt.f", contact_on_activ, poly, n.contact.activ_to_poly);
+    exclude_across(b, "Cnt.e", contact_on_poly, activ, n.contact.poly_to_activ);
 }
 
 }  // namespace route_detail

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <mutex>
 #include <sstream>
 
 #include <toml++/toml.hpp>
@@ -14,6 +15,8 @@ namespace jutick {
 struct Rules::Impl {
     std::string path;
     toml::table root;
+    mutable std::once_flag read_once;
+    mutable RuleNumbers numbers;
 };
 
 namespace {
@@ -147,6 +150,13 @@ std::string Rules::text(const std::string& key) const
     if (auto value = node.value_exact<std::string>())
         return *value;
     wrong_type(impl_->path, key, node, "a string");
+}
+
+const RuleNumbers& Rules::numbers() const
+{
+    // a throw leaves the flag unset, so the next call reads again
+    std::call_once(impl_->read_once, [this] { impl_->numbers = RuleNumbers::read(*this); });
+    return impl_->numbers;
 }
 
 std::pair<int, int> Rules::layer(const std::string& name) const

@@ -9,6 +9,7 @@
 #include <utility>
 #include <vector>
 
+#include "numbers.h"
 #include "types.h"
 
 namespace jutick {
@@ -36,6 +37,9 @@ public:
 
     std::pair<int, int> layer(const std::string& name) const;   // GDS layer, datatype
     std::vector<std::string> layer_names() const;                // file order
+
+    // the stages' numbers, read at the first call and kept
+    const RuleNumbers& numbers() const;
 
 private:
     struct Impl;

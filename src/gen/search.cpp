@@ -111,7 +111,7 @@ std::string format_record(const SearchRecord& record) {
     for (const RecordedCall& call : record.calls) {
         out << "call " << call.stage << " columns " << call.columns << " attempt " << call.attempt;
         if (call.stage == "placement")
-            out << " excluded " << call.excluded;
+            out << " splits " << call.splits << " excluded " << call.excluded;
         out << " hash " << call.hash << " rlimit "
             << (call.rlimit_count < 0 ? std::string("-") : std::to_string(call.rlimit_count)) << " answer "
             << call.answer << "\n";
@@ -172,7 +172,7 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
             call.stage = words[1];
             const bool placement = call.stage == "placement";
             const std::vector<std::string> keys =
-                placement ? std::vector<std::string>{"columns", "attempt", "excluded", "hash", "rlimit", "answer"}
+                placement ? std::vector<std::string>{"columns", "attempt", "splits", "excluded", "hash", "rlimit", "answer"}
                           : std::vector<std::string>{"columns", "attempt", "hash", "rlimit", "answer"};
             if (words.size() < 2 + 2 * keys.size())
                 throw fail("a call with fields missing");
@@ -187,6 +187,11 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
             call.attempt = static_cast<int>(attempt);
             at += 4;
             if (placement) {
+                const long long splits = number(words[at]);
+                if (splits < 0 || splits > 1000)
+                    throw fail("a call with a garbled split bound");
+                call.splits = static_cast<int>(splits);
+                at += 2;
                 call.excluded = words[at];
                 if (!is_placements(call.excluded))
                     throw fail("a call with garbled exclusions");

@@ -22,6 +22,7 @@ struct RecordedCall {
     std::string stage;              // placement or routing
     int columns = 0;
     int attempt = 0;                // at this width, from 1
+    int splits = -1;                // placement only: the bound on split columns
     std::string excluded = "-";     // placement only: placements excluded by this problem
     std::string hash;               // problem_hash of the text as the build writes it
     long long rlimit_count = -1;    // -1 where the answer gave none

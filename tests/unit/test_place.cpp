@@ -42,8 +42,8 @@ namespace {
 
 // the placement problem with `extra` assertions, solved
 SolverAnswer solve_placement(const Subckt& cell, int columns, const Rules& rules, const std::string& folder,
-                             const std::string& extra = "") {
-    Problem problem = placement_problem(cell, columns, rules);
+                             const std::string& extra = "", int splits = -1) {
+    Problem problem = placement_problem(cell, columns, rules, {}, splits);
     problem.text.insert(problem.text.find("(check-sat)"), extra + "\n");
     Scratch scratch(folder);
     std::string path = scratch.file("place.smt2");
@@ -261,7 +261,80 @@ TEST_CASE("placement: the problem sets the rule file's resource limit and seeds"
     CHECK_THAT(problem.text, ContainsSubstring("(check-sat)\n(get-info :reason-unknown)"));
 }
 
+// ---- split columns ---------------------------------------------------------------
+
+TEST_CASE("split columns: the gate nets force one for each pair of surplus gates", "[place]") {
+    Rules rules = rule_file();
+    CHECK(forced_splits(case_cell("gates.sp", "NAND3", rules)) == 0);
+    CHECK(forced_splits(case_cell("gates.sp", "AOI21", rules)) == 0);
+    CHECK(forced_splits(case_cell("gates.sp", "CLK_INV", rules)) == 1);
+    CHECK(forced_splits(case_cell("gates.sp", "TGATE", rules)) == 1);
+    CHECK(forced_splits(case_cell("split_gates.sp", "CROSSED", rules)) == 0);
+    // two surplus gates in one row and one in the other, in both orders
+    CHECK(forced_splits(case_cell("split_gates.sp", "SURPLUS_N", rules)) == 1);
+    CHECK(forced_splits(case_cell("split_gates.sp", "SURPLUS_P", rules)) == 1);
+    // the latch's clock nets net49 and net21 drive as many NMOS as PMOS gates
+    CHECK(forced_splits(case_cell("latch.sp", "STDFF_ML", rules)) == 0);
+}
+
+TEST_CASE("split columns: the most a width can hold is its smaller row or its columns", "[place]") {
+    Rules rules = rule_file();
+    Subckt surplus = case_cell("split_gates.sp", "SURPLUS_N", rules);
+    CHECK(split_limit(surplus, 3) == 1);
+    CHECK(split_limit(case_cell("split_gates.sp", "SURPLUS_P", rules), 3) == 1);
+    Subckt nand = case_cell("gates.sp", "NAND3", rules);
+    CHECK(split_limit(nand, 2) == 2);
+    CHECK(split_limit(nand, 4) == 3);
+}
+
+TEST_CASE("split columns: a NAND3 at 3 columns gets none, and a split asked for is refused", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("gates.sp", "NAND3", rules);
+    SolverAnswer answer = solve_placement(cell, 3, rules, "nand3_natural", "", forced_splits(cell));
+    REQUIRE(answer.sat);
+    CHECK(split_columns(cell, read_placement(cell, 3, answer)) == 0);
+    // XN3 (gate C) under XP2 (gate B) at the left-hand end, as Y is a wall on the right: refused
+    // with the bound, found without it
+    const std::string crossed = "(assert (and p_2_0 p_4_0))";
+    CHECK_FALSE(solve_placement(cell, 3, rules, "nand3_bound", crossed, 0).sat);
+    CHECK(solve_placement(cell, 3, rules, "nand3_free", crossed).sat);
+}
+
+TEST_CASE("split columns: a clocked inverter still gets its forced split, and not one fewer", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("gates.sp", "CLK_INV", rules);
+    REQUIRE(forced_splits(cell) == 1);
+    SolverAnswer answer = solve_placement(cell, 2, rules, "clocked_forced", "", 1);
+    REQUIRE(answer.sat);
+    CHECK(split_columns(cell, read_placement(cell, 2, answer)) == 1);
+    CHECK_FALSE(solve_placement(cell, 2, rules, "clocked_fewer", "", 0).sat);
+}
+
+TEST_CASE("split columns: a bound at the limit writes no clause", "[place]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("split_gates.sp", "CROSSED", rules);
+    CHECK_THAT(placement_problem(cell, 2, rules, {}, 1).text, ContainsSubstring("(_ at-most 1) s_0 s_1"));
+    CHECK_THAT(placement_problem(cell, 2, rules, {}, 2).text, !ContainsSubstring("s_0"));
+    CHECK_THAT(placement_problem(cell, 2, rules, {}, -1).text, !ContainsSubstring("s_0"));
+}
+
 // ---- width search -------------------------------------------------------------
+
+TEST_CASE("width search: each placement unsat raises the split bound at the same width", "[place][build]") {
+    Rules rules = rule_file();
+    Subckt cell = case_cell("split_gates.sp", "CROSSED", rules);
+    Scratch scratch("crossed");
+    BuiltCell built = search_cell(cell, rules, pinned_z3(), scratch.path());
+    REQUIRE(built.attempts.size() >= 3);
+    for (int k = 0; k < 3; ++k) {
+        INFO("call " << k);
+        CHECK(built.attempts[k].stage == "placement");
+        CHECK(built.attempts[k].columns == 2);
+        CHECK(built.attempts[k].placement == k + 1);
+        CHECK(built.attempts[k].splits == k);
+        CHECK(built.attempts[k].sat == (k == 2));
+    }
+}
 
 TEST_CASE("width search: starts at the bound and steps up on unsat", "[place][build]") {
     Rules rules = rule_file();
@@ -290,6 +363,8 @@ TEST_CASE("width search: a routing unsat is followed by a new placement at the s
     CHECK(built.attempts[2].stage == "placement");
     CHECK(built.attempts[2].columns == built.attempts[1].columns);
     CHECK(built.attempts[2].placement == 2);
+    CHECK(built.attempts[0].splits == 0);
+    CHECK(built.attempts[2].splits == 1);
 }
 
 TEST_CASE("open search: an unknown answer stops the search instead of stepping", "[place][build]") {

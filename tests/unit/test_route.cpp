@@ -10,6 +10,7 @@
 #include <map>
 #include <set>
 
+#include "check.h"
 #include "frame.h"
 #include "gen_helpers.h"
 #include "geometry.h"
@@ -539,4 +540,144 @@ TEST_CASE("landings: a Via1 landing is drawn whole, as the spacing model sees it
                                     [&](const Candidate& candidate) { return candidate.rect == whole; });
         CHECK(modelled);
     }
+}
+
+// ---- gate contacts off their gates -----------------------------------------------
+
+namespace {
+
+// NAND3 in three gate columns with no split column (C, B, A from the left,
+// Y a wall on the right), as the search places it
+Placement nand3_placement(const Rules& rules) {
+    Subckt cell = case_cell("gates.sp", "NAND3", rules);
+    Problem problem = placement_problem(cell, 3, rules, {}, 0);
+    Scratch scratch("nand3_place");
+    const std::string path = scratch.file("place.smt2");
+    std::ofstream(path) << problem.text;
+    SolverAnswer answer = run_solver(SolverRun{cell.name, path, pinned_z3(), problem.symbols});
+    REQUIRE(answer.sat);
+    return read_placement(cell, 3, answer);
+}
+
+// whether the pair table holds a pair of candidates matching the two tests
+template <typename First, typename Second>
+bool in_table(const RoutingProblem& problem, First first, Second second) {
+    for (const SpacingPair& pair : problem.pairs) {
+        const Candidate& a = problem.candidates[pair.first];
+        const Candidate& b = problem.candidates[pair.second];
+        if ((first(a) && second(b)) || (first(b) && second(a)))
+            return true;
+    }
+    return false;
+}
+
+}  // namespace
+
+TEST_CASE("gate contacts: a shifted pad joins the contact column's line and keeps M1.b from the other", "[route]") {
+    Rules rules = rule_file();
+    REQUIRE(rules.nm("routes.gate_contact_shift") == 85);
+    Case nand(rules, "tests/cases/gen/gates.sp", "NAND3", nand3_placement(rules));
+    GateContactShapes right = gate_contact_shapes(nand.frame, rules, {3, 0, 1});
+    REQUIRE(right.metal.size() == 2);
+    CHECK(right.metal_column == 4);
+    CHECK(right.metal[0].width() == rules.nm("M1.a"));
+    CHECK(right.metal[0].height() == rules.nm("Cnt.a") + 2 * rules.nm("M1.c1"));
+    CHECK(right.metal[1].x1 == nand.frame.x[4] + rules.nm("M1.a") / 2);
+    // to the line on contact column 2: exactly M1.b
+    CHECK(right.metal[0].x0 - (nand.frame.x[2] + rules.nm("M1.a") / 2) == rules.nm("M1.b"));
+    // the GatPoly pad is centred on the contact
+    CHECK(right.poly.x0 + right.poly.x1 == 2 * (nand.frame.x[3] + 85));
+    CHECK_THROWS(gate_contact_shapes(nand.frame, rules, {2, 0, 1}));   // a contact column shifts no contact
+}
+
+TEST_CASE("pair table: a shifted pad 5 nm nearer than M1.b to a contact-column line conflicts, at M1.b not", "[route]") {
+    auto shifted_pad = [](const Candidate& c) { return c.layer == "Metal1" && c.active == "cs_3_0_1"; };
+    auto left_line = [](const Candidate& c) { return c.layer == "Metal1" && c.active == "(not (= om_2_3 -1))"; };
+    Rules rules = rule_file();
+    const Placement placement = nand3_placement(rules);
+    Case at_space(rules, "tests/cases/gen/gates.sp", "NAND3", placement);
+    CHECK_FALSE(in_table(at_space.problem, shifted_pad, left_line));
+    const std::string beside = "(assert cs_3_0_1)\n(assert (= om_2_3 " + at_space.net("Y") + "))";
+    CHECK(at_space.solve("shift_at_space", beside).sat);
+
+    Scratch scratch("shift_near");
+    Rules near = rules_with(scratch, "gate_contact_shift", "   = { value = 0.080 }");
+    Case closer(near, "tests/cases/gen/gates.sp", "NAND3", placement);
+    CHECK(in_table(closer.problem, shifted_pad, left_line));
+    // and the clause holds: C's pad beside a line of Y is refused
+    CHECK_FALSE(closer.solve("shift_near", beside).sat);
+}
+
+TEST_CASE("pair table: a shifted GatPoly pad at Gat.b from the next gate passes, 5 nm nearer conflicts", "[route]") {
+    // the gate of the device in gate column 2 (routing column 5), lower row
+    auto shifted_pad = [](const Candidate& c) { return c.layer == "GatPoly" && c.active == "cs_3_0_1"; };
+    Rules rules = rule_file();
+    const Placement placement = nand3_placement(rules);
+    Case nand(rules, "tests/cases/gen/gates.sp", "NAND3", placement);
+    const Rect next_gate = gate_rect(nand.frame, rules, Nmos, 2);
+    auto gate = [&](const Candidate& c) { return c.layer == "GatPoly" && c.active == "true" && c.rect == next_gate; };
+
+    // at_most of the rule file: pitch - Gat.a / 2 - Gat.b - gate_pad / 2
+    Scratch at("shift_at_gat_b");
+    Case at_space(rules_with(at, "gate_contact_shift", "   = { value = 0.115 }"), "tests/cases/gen/gates.sp", "NAND3",
+                  placement);
+    REQUIRE(next_gate.x0 - gate_contact_shapes(at_space.frame, at_space.rules, {3, 0, 1}).poly.x1 == rules.nm("Gat.b"));
+    CHECK_FALSE(in_table(at_space.problem, shifted_pad, gate));
+
+    Scratch under("shift_under_gat_b");
+    Case closer(rules_with(under, "gate_contact_shift", "   = { value = 0.120 }"), "tests/cases/gen/gates.sp", "NAND3",
+                placement);
+    CHECK(in_table(closer.problem, shifted_pad, gate));
+    CHECK_FALSE(closer.solve("shift_gat_b", "(assert cs_3_0_1)").sat);
+}
+
+TEST_CASE("routing: a NAND3 at 3 columns routes, and not with its gate contacts centred", "[route]") {
+    Rules rules = rule_file();
+    Case nand(rules, "tests/cases/gen/gates.sp", "NAND3", nand3_placement(rules));
+    SolverAnswer answer = nand.solve("nand3_free", "");
+    REQUIRE(answer.sat);
+    Routing routing = read_routing(nand.cell, nand.frame, nand.problem, answer);
+    CHECK(std::any_of(routing.contacts.begin(), routing.contacts.end(),
+                      [](const GateContact& contact) { return contact.shift != 0; }));
+    // the same problem with every shifted contact refused
+    std::string centred;
+    for (const std::string& symbol : nand.problem.problem.symbols)
+        if (symbol.rfind("cs_", 0) == 0)
+            centred += "(assert (not " + symbol + "))\n";
+    CHECK_FALSE(nand.solve("nand3_centred", centred).sat);
+}
+
+TEST_CASE("pair table: every shape near a bridge of another owner has a clause or is near one of its ends", "[route]") {
+    Rules rules = rule_file();
+    Case nand(rules, "tests/cases/gen/gates.sp", "NAND3", nand3_placement(rules));
+    const RoutingProblem& problem = nand.problem;
+    const std::string& text = problem.problem.text;
+    size_t direct = 0, by_end = 0;
+    for (const Bridge& bridge : problem.bridges) {
+        if (bridge.layer != "Metal1" || bridge.symbol == "true")
+            continue;
+        for (size_t i = 0; i < problem.candidates.size(); ++i) {
+            const Candidate& item = problem.candidates[i];
+            if (item.layer != "Metal1" || item.owner == bridge.owner ||
+                !rect_near(bridge.rect, item.rect, rules.nm("M1.b")))
+                continue;
+            const std::string clause = "(=> (and " + bridge.symbol + " " + item.active + ") (= " + bridge.owner + " " +
+                                       item.owner + "))";
+            if (text.find(clause) != std::string::npos) {
+                ++direct;
+                continue;
+            }
+            bool near_end = false;
+            for (size_t end : {bridge.first, bridge.second}) {
+                const Candidate& joined = problem.candidates[end];
+                near_end = near_end || end == i || rect_near(joined.rect, item.rect, rules.nm("M1.b"));
+            }
+            INFO(bridge.symbol << " and " << item.active);
+            CHECK(near_end);
+            by_end += near_end;
+        }
+    }
+    // on this frame every such shape is near an end, so no clause is written
+    CHECK(direct == 0);
+    CHECK(by_end > 0);
 }

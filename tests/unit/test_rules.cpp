@@ -5,6 +5,7 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include "gen_helpers.h"
 #include "rules.h"
 
 using namespace jutick;
@@ -122,4 +123,36 @@ TEST_CASE("rule file: missing file fails", "[rules]")
     const std::string path = cases + "nokit.toml";
     REQUIRE_THROWS_AS(Rules::load(path), RuleError);
     REQUIRE_THROWS_WITH(Rules::load(path), ContainsSubstring(path));
+}
+
+TEST_CASE("rule numbers: read once, in nm and nm2", "[rules]")
+{
+    const Rules rules = Rules::load(rule_file);
+    const RuleNumbers& numbers = rules.numbers();
+    CHECK(&numbers == &rules.numbers());
+    CHECK(numbers.metal1.width == 160);
+    CHECK(numbers.metal1.least_area == 90000);   // M1.d, 0.09 um2
+    CHECK(numbers.poly.space == 180);
+    CHECK(numbers.contact.poly_to_activ == 140);
+    CHECK(numbers.contact.activ_to_poly == 110);
+    CHECK(numbers.routes.gate_contact_shift == 85);
+    CHECK(numbers.layout.pin_track_first == 2);
+    CHECK(numbers.layout.pin_track_last == 5);
+    CHECK(numbers.solver.rlimit == 20000000);
+    CHECK(numbers.solver.placements_tried == 3);
+    // a copy of the rules shares what was read
+    const Rules copy = rules;
+    CHECK(&copy.numbers() == &numbers);
+}
+
+TEST_CASE("rule numbers: a missing key or a count out of range fails, naming it", "[rules]")
+{
+    const Rules small = Rules::load(cases + "small.toml");
+    CHECK_THROWS_AS(small.numbers(), RuleError);
+    CHECK_THROWS_WITH(small.numbers(), ContainsSubstring("missing key"));
+
+    // the real file with a negative count
+    jutick_test::Scratch scratch("negative_count");
+    const Rules negative = jutick_test::rules_with(scratch, "placements_tried = ", "-1");
+    CHECK_THROWS_WITH(negative.numbers(), ContainsSubstring("solver.placements_tried = -1 is out of range"));
 }

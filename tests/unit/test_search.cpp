@@ -85,9 +85,9 @@ const std::string good_record =
     "# comment\n"
     "cell X\n"
     "limits search 400000000 build 20000000\n"
-    "call placement columns 2 attempt 1 excluded - hash 0123456789abcdef rlimit 100 answer sat\n"
+    "call placement columns 2 attempt 1 splits 0 excluded - hash 0123456789abcdef rlimit 100 answer sat\n"
     "call routing columns 2 attempt 1 hash 0123456789abcdef rlimit 5000 answer unsat\n"
-    "call placement columns 2 attempt 2 excluded 0,1f;1f,0 hash fedcba9876543210 rlimit 120 answer sat\n"
+    "call placement columns 2 attempt 2 splits 1 excluded 0,1f;1f,0 hash fedcba9876543210 rlimit 120 answer sat\n"
     "call routing columns 2 attempt 2 hash 00000000000000ff rlimit 6000 answer sat\n"
     "layout 2 columns\n";
 
@@ -110,6 +110,8 @@ TEST_CASE("search record: written and read back unchanged", "[search]") {
     CHECK(record.build_limit == 20000000);
     REQUIRE(record.calls.size() == 4);
     CHECK(record.calls[2].excluded == "0,1f;1f,0");
+    CHECK(record.calls[0].splits == 0);
+    CHECK(record.calls[2].splits == 1);
     CHECK(record.calls[1].answer == "unsat");
     CHECK(record.calls[3].rlimit_count == 6000);
     CHECK(record.layout_columns == 2);
@@ -150,7 +152,10 @@ TEST_CASE("search record: a garbled or truncated record fails, naming its line",
         {"upper-case hash", edited(good_record, "hash 0123456789abcdef", "hash 0123456789ABCDEF"), ":5: a call with a garbled hash"},
         {"count garbled", edited(good_record, "rlimit 100 ", "rlimit 1x0 "), ":5: a call with a garbled rlimit count"},
         {"no answer", edited(good_record, " answer sat\n", "\n"), ":5: a call with fields missing"},
-        {"fields swapped", edited(good_record, "columns 2 attempt 1 excluded", "attempt 1 columns 2 excluded"), ":5: a call whose field 1"},
+        {"fields swapped", edited(good_record, "columns 2 attempt 1 splits", "attempt 1 columns 2 splits"), ":5: a call whose field 1"},
+        {"no split bound", edited(good_record, "attempt 1 splits 0 excluded", "attempt 1 excluded"), ":5: a call with fields missing"},
+        {"split bound garbled", edited(good_record, "splits 0", "splits -1"), ":5: a call with a garbled split bound"},
+        {"split bound just past 1000", edited(good_record, "splits 0", "splits 1001"), ":5: a call with a garbled split bound"},
         {"unknown stage", edited(good_record, "call routing", "call drawing"), ":6: a call of no known stage"},
         {"exclusions garbled", edited(good_record, "0,1f;1f,0", "0,f;1f,0"), ":7: a call with garbled exclusions"},
         {"undecided with a count", edited(good_record, "rlimit 6000 answer sat", "rlimit 6000 answer unknown"), ":8: a call whose rlimit count"},
@@ -304,8 +309,11 @@ TEST_CASE("replay: a record that does not follow the search fails", "[search][bu
     // the first call claimed at another width
     CHECK_THROWS_WITH(s.replay_edited("placement columns 1 ", "placement columns 2 "),
                       ContainsSubstring("the search goes on at 1 columns and the record at 2"));
+    // a split bound that the search does not set
+    CHECK_THROWS_WITH(s.replay_edited("splits 0", "splits 1"),
+                      ContainsSubstring("the search allows 0 split columns and the record 1"));
     // a call after the layout
-    const std::string extra = "call placement columns 1 attempt 2 excluded - hash 0123456789abcdef rlimit 1 answer sat\n";
+    const std::string extra = "call placement columns 1 attempt 2 splits 0 excluded - hash 0123456789abcdef rlimit 1 answer sat\n";
     CHECK_THROWS_WITH(s.replay_edited("layout", extra + "layout"), ContainsSubstring("the record has 1 calls after it"));
     // a record of another cell, or of another build limit
     CHECK_THROWS_WITH(s.replay_edited("cell JU_INV_X1", "cell JU_BUF_X2"),

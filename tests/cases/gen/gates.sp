@@ -55,3 +55,13 @@ XP3 Y B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XN1 Y C A VSS sg13_lv_nmos w=0.19u l=0.13u
 XP1 Y CB A VDD sg13_lv_pmos w=0.19u l=0.13u
 .ends
+
+* three-input NAND: Y-A-n1-B-n2-C-VSS under three PMOS on Y
+.subckt NAND3 A B C Y VDD VSS
+XN1 Y A n1 VSS sg13_lv_nmos w=0.60u l=0.13u
+XN2 n1 B n2 VSS sg13_lv_nmos w=0.60u l=0.13u
+XN3 n2 C VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XP1 Y A VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XP2 Y B VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XP3 Y C VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+.ends

@@ -76,9 +76,14 @@ of signal nets crossing any boundary between gate columns is bounded by
 drives no gate (an output) is the rightmost diffusion of both rows. A gate
 net whose NMOS and PMOS gates sit on a common signal diffusion (an
 inverter's input pair) takes one column, and the inner node of a series
-stack is shared. When a placement finds no route, it is excluded with its
-mirror image and placement is solved again at the same width, up to
-`solver.placements_tried` times, before the width steps up. A cell may be
+stack is shared. At each width the first placement allows only the split
+columns that the gate nets force: a net's gates beyond its count in the
+other row pair up, one NMOS with one PMOS, so a NAND3 gets none and a
+clocked inverter one. Each unsat, of placement or routing, raises that
+bound by one. When a placement finds no route, it is excluded with its
+mirror image and placement is solved again at the same width, until
+`solver.placements_tried` placements have been routed; a placement unsat
+with no bound left steps the width. A cell may be
 given placement partitions in signal-flow order with `--partitions FILE`
 (a name and its devices on each line, left to right); no device of one
 partition then lies right of a device of the next.
@@ -86,8 +91,12 @@ partition then lies right of a device of the next.
 Routing picks a contact option for every contacted diffusion: one contact
 on the track it reaches without blocking the other, or a stack. Pads take
 their end caps left and right, and supply diffusions are joined to their
-rail at the rail edge. A chain of narrow devices off the supplies sits at
-the gap edge of its band. Besides the two contact rows, GatPoly may run in
+rail at the rail edge. A gate contact is offered centred on its gate, with
+its pad's end caps left and right, or shifted left or right by
+`routes.gate_contact_shift` (0.085 um) with a pad M1.a wide, its end caps
+above and below, joined to the line of the contact column it moves toward.
+A chain of narrow devices off the supplies sits at the gap edge of its
+band. Besides the two contact rows, GatPoly may run in
 the rail-side margins and in band lines beside gap-edge devices, reached
 from a gate of its own net. Every drawn layout is checked for spacing on
 Metal1, GatPoly and Cont, for Gat.d, Cnt.e and Cnt.f across layers, and
@@ -97,7 +106,7 @@ The width search runs outside CI, by `make search`, with its own resource
 limit `solver.search_rlimit` (4e8) over up to `solver.widths_tried` widths
 (8). Its record, a generated file whose first line names the generator and
 its command, holds every call in order: the stage, the width, the attempt,
-the placements that the call excludes, a 64-bit FNV-1a hash of the problem
+the split bound and the placements that a placement call excludes, a 64-bit FNV-1a hash of the problem
 text as the build writes it, the rlimit count and the answer, and last the
 width that routed or the reason why none did. A search that stops on a bad
 netlist still writes its record, with that reason and no calls. A device
