@@ -625,3 +625,48 @@ call at 8 to 11 columns answered ``unsat`` (2.1e7 to 4.6e7), and the first
 at 12 columns reached the limit, which ends the search. The replaying build
 stops at the first routing call, whose recorded 2.1e7 is more than half of
 the build's limit.
+
+With gate contacts off their gates and the split bound (M6 and M7), the
+record was written again by ``make search CASE=STDFF_ML`` at commit
+c6c7e94, in 271 s. At 8 gate columns the placements with at most 0 and 1
+split columns were unsat, and the three placements that followed (2, 3
+and 4 allowed) answered ``unsat`` in routing at 4.5e6, 4.3e6 and 4.9e6.
+At 9 columns the first placement answered ``unsat`` in routing at 9.6e7,
+and the second reached the search's limit of 4e8, which ends the search.
+The replaying build stops at the 9-column call, whose recorded count is
+more than half of the build's limit, so the latch stays a listed miss.
+
+The widths past the search's stop were run in scratch copies of
+``jutick-gen`` that start the search at a given width, one width each, with
+the search's limit of 4e8 and up to three routed placements. Counts are
+rlimit counts of the routing calls, in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Gate columns
+     - Routing calls
+   * - 10
+     - undecided at 4e8
+   * - 11
+     - ``unsat`` 7.3e6, then ``sat`` 3.31e7
+   * - 12
+     - ``unsat`` 3.05e7, ``unsat`` 1.08e7, then undecided
+   * - 13
+     - undecided
+   * - 14
+     - ``unsat`` 7.6e6, then undecided
+   * - 15
+     - undecided
+
+At 11 columns the latch routes in Metal1 and GatPoly alone: 14 sites and
+19.76 um2, against 17 sites and 30.84 um2 for the kit's sg13g2_dlhq_1.
+Built from its record with a copy of the rule file whose build limit was
+8e7, that layout passed the read-back and signoff's drc, lvs, lef and
+abutment in a scratch configuration. It does not enter CI, because the
+search stops at 9 columns and the sat call needs more than half of the
+build's limit. The start width, the seeds and the build-limit rule of the
+Metal2 part are what bring it in. Undecided calls at 10, 13 and 15 columns
+between decided ones show again how heavy the tail of the solver's effort
+is (M12).

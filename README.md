@@ -48,7 +48,7 @@ that derives it. The cells built so far are listed below.
 | Cell | Function | Sites | Area (um2) | Kit counterpart | Kit area (um2) |
 |---|---|---|---|---|---|
 | JU_INV_X1 | Y = !A, NMOS 0.45 um, PMOS 0.68 um | 3 | 4.234 | sg13g2_inv_1 | 5.443 |
-| JU_DLY_TDC_X1 | X = A through two inverters: NMOS 0.30 and PMOS 0.45 um, then NMOS 0.45 and PMOS 0.68 um | 5 | 7.056 | sg13g2_buf_1; sg13g2_dlygate4sd1_1 | 7.258; 14.515 |
+| JU_DLY_TDC_X1 | X = A through two inverters: NMOS 0.30 and PMOS 0.45 um, then NMOS 0.45 and PMOS 0.68 um | 4 | 5.645 | sg13g2_buf_1; sg13g2_dlygate4sd1_1 | 7.258; 14.515 |
 | JU_TAP | NWell and substrate ties | 3 | 4.234 | none | |
 | JU_FILL1 | wells and implants only | 1 | 1.411 | sg13g2_fill_1 | 1.814 |
 
@@ -124,58 +124,57 @@ problem text as it was, such as a device width that keeps its contact and
 column step, replays the record and is drawn as the schematic says.
 
 The solver figures below come from the table of solver calls printed by
-`.ci/run` on a fresh clone of commit 862b17c, held to two cores with
+`.ci/run` on a fresh clone of commit c6c7e94, held to two cores with
 `taskset -c 0,1` and run with an empty HOME. Each call is one replayed from
 the cell's record; the rlimit count is the same on every run, and the wall
 times are only reported. JU_TAP and JU_FILL1 are drawn from the template
 and need no solver. The generation time is that of the whole `jutick-gen
 cell` command of the cell.
 
-| Cell | Stage | Gate columns | Attempt | Answer | z3 rlimit count | Wall time (s) |
-|---|---|---|---|---|---|---|
-| JU_INV_X1 | placement | 1 | 1 | sat | 74 | 0.02 |
-| JU_INV_X1 | routing | 1 | 1 | sat | 1,346,006 | 0.50 |
-| JU_DLY_TDC_X1 | placement | 2 | 1 | sat | 1,925 | 0.03 |
-| JU_DLY_TDC_X1 | routing | 2 | 1 | unsat | 3,113,343 | 1.23 |
-| JU_DLY_TDC_X1 | placement | 2 | 2 | unsat | 2,123 | 0.03 |
-| JU_DLY_TDC_X1 | placement | 3 | 1 | sat | 2,875 | 0.03 |
-| JU_DLY_TDC_X1 | routing | 3 | 1 | sat | 5,261,193 | 1.87 |
+| Cell | Stage | Gate columns | Attempt | Split columns allowed | Answer | z3 rlimit count | Wall time (s) |
+|---|---|---|---|---|---|---|---|
+| JU_INV_X1 | placement | 1 | 1 | 0 | sat | 74 | 0.02 |
+| JU_INV_X1 | routing | 1 | 1 | | sat | 227,115 | 0.11 |
+| JU_DLY_TDC_X1 | placement | 2 | 1 | 0 | sat | 2,222 | 0.02 |
+| JU_DLY_TDC_X1 | routing | 2 | 1 | | sat | 534,908 | 0.24 |
 
-JU_INV_X1 was generated in 0.55 s and JU_DLY_TDC_X1 in 3.26 s. Every call
+JU_INV_X1 was generated in 0.14 s and JU_DLY_TDC_X1 in 0.28 s. Every call
 stays within half of the build's limit of 2e7 (1.0e7); the largest,
-JU_DLY_TDC_X1's routing at 3 columns, uses 26% of the build's limit.
+JU_DLY_TDC_X1's routing, uses 2.7% of the build's limit. With gate contacts
+off their gates JU_DLY_TDC_X1 routes at 2 gate columns, 4 sites, where it
+took 3 columns and 5 sites before.
 
 The generator cases of `tests/cases/gen` are built from their records
 (`tests/cases/gen/NAME.search`) and read back in CI by
 `tests/test_gen_cases.py`. A case that does not build stands in
-`signoff/pending` as a listed miss. The four that build, with JU_INV_X1,
-JU_DLY_TDC_X1, JU_TAP and JU_FILL1, also passed signoff's drc (8 of 8),
-lvs (16 of 16), lef (24 of 24) and abutment checks in a scratch
-configuration that listed them with the library cells, on views
-byte-identical to those of that run. AOI21, OAI21 and TGATE_N19 route in their open search, but
-a routing call of each needs more than half of the build's limit, which
-the replaying build refuses.
+`signoff/pending` as a listed miss. NAND3, with JU_TAP, passed signoff's
+drc, lvs, lef and abutment in a scratch configuration that listed it, on
+the views of the generator case built at commit c6c7e94. Each case is set
+beside the kit cell of the same function where the kit has one: NAND3,
+AOI21 and OAI21 are as wide as sg13g2_nand3_1, sg13g2_a21oi_1 and
+sg13g2_o21ai_1 (5 sites), and the kit has no transmission gate.
 
 | Case | Devices | Gate columns (bound) | Sites | Area (um2) | Largest recorded call (rlimit count) | Result |
 |---|---|---|---|---|---|---|
-| CLK_INV, clocked inverter | 4 | 2 (2) | 4 | 5.645 | 4,030,163 | built |
-| TGATE, transmission gate | 2 | 2 (1) | 4 | 5.645 | 4,360,165 | built |
-| NAND2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | 3,165,401 | built |
-| NOR2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | 2,986,697 | built |
-| TGATE_N19, at the gap edge | 2 | 3 (1) in the search | | | 11,953,316 | listed miss |
-| AOI21 | 6 | 4 (3) in the search | | | 10,309,714 | listed miss |
-| OAI21 | 6 | 4 (3) in the search | | | 10,822,291 | listed miss |
-| STDFF_ML, master latch of STDFF | 14 | none at 8 to 11; the search's limit reached at 12 | | | 46,350,935 | listed miss |
+| CLK_INV, clocked inverter | 4 | 2 (2) | 4 | 5.645 | 823,102 | built |
+| TGATE, transmission gate | 2 | 2 (1) | 4 | 5.645 | 687,420 | built |
+| NAND2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | 532,426 | built |
+| NOR2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | 491,223 | built |
+| TGATE_N19, at the gap edge | 2 | 2 (1) | 4 | 5.645 | 694,736 | built |
+| AOI21 | 6 | 3 (3) | 5 | 7.056 | 1,112,999 | built |
+| OAI21 | 6 | 3 (3) | 5 | 7.056 | 1,767,872 | built |
+| NAND3 | 6 | 3 (3) | 5 | 7.056 | 1,767,001 | built |
+| STDFF_ML, master latch of STDFF | 14 | none at 8; 9 unsat, then the search's limit reached | | | 96,160,277 | listed miss |
 
 The stage times below come from the same run.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 13 |
-| build (`jutick-gen`, unit tests, four cells) | 74 |
-| unit tests | 59 |
-| Python tests, generator cases included | 55 |
+| install (Debian packages present, Python environment) | 11 |
+| build (`jutick-gen`, unit tests, four cells) | 71 |
+| unit tests | 28 |
+| Python tests, generator cases included | 46 |
 | rule file | 0 |
-| central cells (read-back, byte-for-byte rebuild) | 4 |
-| signoff run, with three faults | 159 |
-| total | 365 |
+| central cells (read-back, byte-for-byte rebuild) | 0 |
+| signoff run, with three faults | 144 |
+| total | 300 |
