@@ -102,14 +102,6 @@ Rect Builder::up_rect(int j, int t) const {
     return {frame.x[j] - half, y0, frame.x[j] + half, y1};
 }
 
-std::vector<GateContact> Builder::gate_contacts(int j, int r) const {
-    std::vector<GateContact> offered{{j, r, 0}};
-    if (j % 2 == 1)
-        for (int shift : {-1, 1})
-            offered.push_back({j, r, shift});
-    return offered;
-}
-
 std::string Builder::contact_symbol(const GateContact& contact) {
     return contact.shift == 0 ? route_detail::contact(contact.column, contact.row)
                               : shifted_contact(contact.column, contact.row, contact.shift);
@@ -119,11 +111,20 @@ Rect Builder::poly_link_rect(int j, int r) const { return jutick::poly_link_rect
 
 }  // namespace route_detail
 
+std::vector<GateContact> gate_contacts(int column, int row) {
+    std::vector<GateContact> offered{{column, row, 0}};
+    if (column % 2 == 1)
+        for (int shift : {-1, 1})
+            offered.push_back({column, row, shift});
+    return offered;
+}
+
 GateContactShapes gate_contact_shapes(const Frame& frame, const Rules& rules, const GateContact& contact) {
     const RuleNumbers& n = rules.numbers();
     const int j = contact.column;
-    if (contact.row < 0 || contact.row > 1 || contact.shift < -1 || contact.shift > 1 ||
-        (contact.shift != 0 && j % 2 == 0) || j + contact.shift < 0 || j + contact.shift >= static_cast<int>(frame.x.size()))
+    const std::vector<GateContact> offered = gate_contacts(j, contact.row);
+    if (contact.row < 0 || contact.row > 1 || j < 0 || j >= static_cast<int>(frame.x.size()) ||
+        std::none_of(offered.begin(), offered.end(), [&](const GateContact& o) { return o.shift == contact.shift; }))
         throw std::runtime_error("no gate contact at column " + std::to_string(j) + ", row " +
                                  std::to_string(contact.row) + ", shift " + std::to_string(contact.shift));
     const Coord half_line = n.metal1.width / 2;
@@ -259,7 +260,7 @@ void write_grid(Builder& b) {
                 edge(poly_across(j, r), b.poly_node(j, r), b.poly_node(j + 1, r));
         for (int r = 0; r < 2; ++r) {
             std::vector<std::string> offers;
-            for (const GateContact& offered : b.gate_contacts(j, r)) {
+            for (const GateContact& offered : gate_contacts(j, r)) {
                 offers.push_back(Builder::contact_symbol(offered));
                 edge(offers.back(), b.poly_node(j, r), b.metal_node(j + offered.shift, contact_track(r)));
             }
@@ -429,7 +430,7 @@ void collect_candidates(Builder& b) {
                 items.push_back({"GatPoly", b.poly_across_rect(j, r), poly_across(j, r), owner});
             if (r >= 2)
                 continue;
-            for (const GateContact& offered : b.gate_contacts(j, r)) {
+            for (const GateContact& offered : gate_contacts(j, r)) {
                 const std::string symbol = Builder::contact_symbol(offered);
                 GateContactShapes shapes = gate_contact_shapes(frame, rules, offered);
                 for (const Rect& rect : shapes.metal)
@@ -620,11 +621,9 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
             if (j + 1 < columns && answer.model.count(poly_across(j, r)) && on(poly_across(j, r)))
                 routing.poly_across.push_back({j, r});
             if (r < 2)
-                for (int shift : {0, -1, 1}) {
-                    GateContact offered{j, r, shift};
-                    if ((shift == 0 || j % 2 == 1) && on(Builder::contact_symbol(offered)))
+                for (const GateContact& offered : gate_contacts(j, r))
+                    if (on(Builder::contact_symbol(offered)))
                         routing.contacts.push_back(offered);
-                }
             if (r >= 2 && j % 2 == 1 && answer.model.count(poly_link(j, r)) && on(poly_link(j, r)))
                 routing.poly_links.push_back({j, r});
         }

@@ -137,6 +137,11 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
 // Metal1 track of the pad over a gate contact in `row`
 int contact_track(int row);
 
+// The contacts offered on `row` of routing column `column`: centred, and on
+// a gate column shifted either way
+std::vector<GateContact> gate_contacts(int column, int row);
+
+// Throws for a contact that gate_contacts does not offer.
 GateContactShapes gate_contact_shapes(const Frame& frame, const Rules& rules, const GateContact& contact);
 
 // Metal1 of a Via1 landing on Metal2 track `landing` and Metal1 track

@@ -56,7 +56,7 @@ void write_least_area(Builder& b) {
             if (contact_track(r) != t)
                 continue;
             for (int from = std::max(0, j - 1); from <= std::min(columns - 1, j + 1); ++from)
-                for (const GateContact& offered : b.gate_contacts(from, r)) {
+                for (const GateContact& offered : gate_contacts(from, r)) {
                     GateContactShapes shapes = gate_contact_shapes(b.frame, b.rules, offered);
                     if (shapes.metal_column == j)
                         list.push_back({Builder::contact_symbol(offered), shapes.metal, false});

@@ -110,9 +110,6 @@ struct Builder {
     Rect across_rect(int j, int t) const;
     Rect up_rect(int j, int t) const;
 
-    // gate contacts that a routing column offers: centred, and shifted both
-    // ways on a gate column
-    std::vector<GateContact> gate_contacts(int j, int r) const;
     static std::string contact_symbol(const GateContact& contact);
 
     // graph nodes

@@ -42,8 +42,7 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
         rects.push_back(b.candidates[i].rect);
     }
 
-    std::vector<Candidate> fills;
-    std::vector<std::pair<size_t, size_t>> ends;   // the two shapes each fill joins
+    const size_t first_bridge = b.bridges.size();
     for (auto [first, second] : near_pairs(rects, space)) {
         size_t i = index[first], k = index[second];
         const Candidate& a = b.candidates[i];
@@ -103,32 +102,35 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
             b.pairs.push_back({i, k, "bridge"});
         }
         b.bridges.push_back({layer, fill, symbol, a.owner, i, k});
-        fills.push_back({layer, fill, symbol, a.owner});
-        ends.emplace_back(i, k);
     }
 
     // Bridges keep the space too. A shape near one of a bridge's two ends
     // already has that end's clause, and the bridge is drawn only with
     // both ends of its owner, so such pairs are left out.
-    auto near_end = [&](size_t fill, size_t item) {
-        for (size_t end : {ends[fill].first, ends[fill].second})
+    auto near_end = [&](const Bridge& bridge, size_t item) {
+        for (size_t end : {bridge.first, bridge.second})
             if (end == item || rect_near(b.candidates[end].rect, b.candidates[item].rect, space))
                 return true;
         return false;
     };
-    for (size_t f = 0; f < fills.size(); ++f)
+    auto keep_apart = [&](const Bridge& bridge, const std::string& active, const std::string& owner) {
+        b.assert_that("(=> (and " + bridge.symbol + " " + active + ") (= " + bridge.owner + " " + owner + "))");
+    };
+    for (size_t f = first_bridge; f < b.bridges.size(); ++f)
         for (size_t i : index) {
             const Candidate& item = b.candidates[i];
-            if (fills[f].owner != item.owner && rect_near(fills[f].rect, item.rect, space) && !near_end(f, i))
-                b.assert_that("(=> (and " + fills[f].active + " " + item.active + ") (= " + fills[f].owner + " " +
-                              item.owner + "))");
+            const Bridge& fill = b.bridges[f];
+            if (fill.owner != item.owner && rect_near(fill.rect, item.rect, space) && !near_end(fill, i))
+                keep_apart(fill, item.active, item.owner);
         }
-    for (size_t i = 0; i < fills.size(); ++i)
-        for (size_t k = i + 1; k < fills.size(); ++k)
-            if (fills[i].owner != fills[k].owner && rect_near(fills[i].rect, fills[k].rect, space) &&
-                !near_end(i, ends[k].first) && !near_end(i, ends[k].second))
-                b.assert_that("(=> (and " + fills[i].active + " " + fills[k].active + ") (= " + fills[i].owner + " " +
-                              fills[k].owner + "))");
+    for (size_t f = first_bridge; f < b.bridges.size(); ++f)
+        for (size_t k = f + 1; k < b.bridges.size(); ++k) {
+            const Bridge& fill = b.bridges[f];
+            const Bridge& other = b.bridges[k];
+            if (fill.owner != other.owner && rect_near(fill.rect, other.rect, space) && !near_end(fill, other.first) &&
+                !near_end(fill, other.second))
+                keep_apart(fill, other.symbol, other.owner);
+        }
 }
 
 bool contact_on_poly(const Candidate& item) { return item.layer == "Cont" && item.owner != "diffusion"; }
