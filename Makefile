@@ -48,14 +48,17 @@ $(GEN): CMakeLists.txt $(wildcard src/gen/*.cpp src/gen/*.h tests/unit/*.cpp)
 # ---- cells ------------------------------------------------------------------
 cells: $(GDS) $(LEF) $(READBACK)
 
-# a core cell is built by replaying its search record
+# a core cell is built by replaying its search record, with the options
+# stated beside its schematic where it has them
 record_of = $(if $(filter $1,$(CORE_CELLS)),cells/$1/$1.search)
 search_option = $(if $(call record_of,$1),--search $(call record_of,$1))
+options_of = $(if $(filter $1,$(CORE_CELLS)),$(wildcard cells/$1/$1.options))
+options_option = $(if $(call options_of,$1),--options $(call options_of,$1))
 
 .SECONDEXPANSION:
-build/gds/%.gds build/lef/%.lef build/cells/%/shapes.json: cells/$$*/$$*.sp $$(call record_of,$$*) $(RULES) $(GEN) $(VENV)/.done
+build/gds/%.gds build/lef/%.lef build/cells/%/shapes.json: cells/$$*/$$*.sp $$(call record_of,$$*) $$(call options_of,$$*) $(RULES) $(GEN) $(VENV)/.done
 	$(GEN) cell --rules $(RULES) --z3 $(Z3) --netlist $< --cell $* --class $(call class_of,$*) \
-	    $(call search_option,$*) --out build
+	    $(call search_option,$*) $(call options_option,$*) --out build
 
 build/lef/jutick_site.lef: $(RULES) $(GEN)
 	$(GEN) site --rules $(RULES) --out $@
@@ -80,14 +83,19 @@ SEARCHES     := $(if $(CASE),$(SEARCH_CASES:%=search/case/%),$(addprefix search/
 
 search: $(SEARCHES)
 
+# Each search runs up to JOBS z3 processes at once, one for each seed of a
+# routing call.
 search/case/%: $(GEN) $(VENV)/.done
 	netlist=$$(grep -lie '^\.subckt $* ' tests/cases/gen/*.sp) || { echo "search: no file of tests/cases/gen holds case $*" >&2; exit 1; }; \
 	[ "$$(wc -w <<< "$$netlist")" = 1 ] || { echo "search: case $* is in more than one file: $$netlist" >&2; exit 1; }; \
-	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist $$netlist --cell $* --record tests/cases/gen/$*.search --out build
+	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist $$netlist --cell $* --jobs $(JOBS) \
+	    $(if $(wildcard tests/cases/gen/$*.options),--options tests/cases/gen/$*.options) \
+	    --record tests/cases/gen/$*.search --out build
 
 search/%: $(GEN) $(VENV)/.done
 	$(if $(filter $*,$(CORE_CELLS)),,$(error search: $* is not a core cell))
-	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist cells/$*/$*.sp --cell $* --record $(call record_of,$*) --out build
+	$(GEN) search --rules $(RULES) --z3 $(Z3) --netlist cells/$*/$*.sp --cell $* --jobs $(JOBS) \
+	    $(call options_option,$*) --record $(call record_of,$*) --out build
 
 # ---- tests ------------------------------------------------------------------
 unit: $(GEN) $(VENV)/.done
@@ -101,7 +109,7 @@ readback: $(READBACK)
 # every cell again from its schematic, byte for byte
 define rebuild_one
 	$(GEN) cell --rules $(RULES) --z3 $(Z3) --netlist cells/$1/$1.sp --cell $1 --class $(call class_of,$1) \
-	    $(call search_option,$1) --out build/rebuild > /dev/null
+	    $(call search_option,$1) $(call options_option,$1) --out build/rebuild > /dev/null
 	cmp build/gds/$1.gds build/rebuild/gds/$1.gds
 	cmp build/lef/$1.lef build/rebuild/lef/$1.lef
 

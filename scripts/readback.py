@@ -17,7 +17,7 @@ CLASSES = ("CORE", "CORE WELLTAP", "CORE SPACER")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
 CELL_LAYERS = ("Activ", "GatPoly", "Cont", "nSD", "Metal1", "Metal1_pin",
-               "Metal1_text", "pSD", "NWell", "prBoundary")
+               "Metal1_text", "Via1", "Metal2", "pSD", "NWell", "prBoundary")
 GDS_HEADER = b"\x00\x06\x00\x02"
 KIND_NAMES = {int: "an integer", str: "a string", list: "a list"}
 
@@ -51,12 +51,22 @@ class Template:
         "landing_long":      "pitch.landing_long",
         "landing_short":     "pitch.landing_short",
         "metal1_space":      "M1.b",
+        "metal2_width":      "routes.metal2_width",
+        "metal2_end_cap":    "routes.metal2_end_cap",
+        "metal2_keepout":    "routes.metal2_edge_keepout",
+        "metal2_space":      "M2.b",
+        "metal2_side":       "M2.c",
+        "metal2_end":        "M2.c1",
+        "via1_size":         "V1.a",
+        "via1_space":        "V1.b",
+        "via1_side":         "V1.c",
+        "via1_end":          "V1.c1",
         "window_side":       "taps.window_side",
         "window_top":        "taps.window_top",
         "substrate_inset":   "taps.substrate_inset",
         "substrate_top":     "taps.substrate_top",
     }
-    HALVED = ("rail_width", "landing_long", "landing_short")
+    HALVED = ("rail_width", "landing_long", "landing_short", "metal2_width", "via1_size")
     AREAS = {
         "metal1_area":       "M1.d",
     }
@@ -278,7 +288,7 @@ class Stream:
 
 
 def read_macro(path, cell):
-    """SIZE and CLASS of one MACRO of a LEF file, None for what is absent."""
+    """SIZE, CLASS, layers and OBS rectangles of one MACRO of a LEF file, None for what is absent."""
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
@@ -297,19 +307,56 @@ def read_macro(path, cell):
     if end is None:
         return {"error": f"MACRO {cell} has no END {cell}"}
 
-    macro = {"size": None, "class": None}
+    macro = {"size": None, "class": None, "layers": set(), "obstructions": [], "garbled": []}
+    header = True
+    obstruction = False
+    layer = None
     for line in lines[start + 1:end]:
         words = line.split()
-        if words[:1] in (["PIN"], ["OBS"]):
-            break
-        if words[:1] == ["SIZE"]:
+        if not words:
+            continue
+        if words[0] in ("PIN", "OBS"):
+            header = False
+        if words[0] == "LAYER" and len(words) > 1:
+            macro["layers"].add(words[1].rstrip(";"))
+
+        # header
+        if header and words[0] == "SIZE":
             match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line)
             try:
                 macro["size"] = (float(match.group(1)), float(match.group(2)))
             except (AttributeError, ValueError):
                 return {"error": f"garbled SIZE line '{line}'"}
-        if words[:1] == ["CLASS"]:
+        if header and words[0] == "CLASS":
             macro["class"] = " ".join(line.rstrip(";").split()[1:])
+
+        # obstructions
+        if words == ["OBS"]:
+            obstruction, layer = True, None
+            continue
+        if not obstruction:
+            continue
+        if words == ["END"]:
+            obstruction = False
+            continue
+        match = re.fullmatch(r"LAYER\s+(\S+)\s*;", line)
+        if match:
+            layer = match.group(1)
+            continue
+        match = re.fullmatch(r"RECT" + r"\s+(\S+)" * 4 + r"\s*;", line)
+        try:
+            corners = tuple(float(match.group(index)) for index in range(1, 5))
+        except (AttributeError, ValueError):
+            macro["garbled"].append(f"garbled OBS line '{line}'")
+            continue
+        if layer is None:
+            macro["garbled"].append(f"OBS line '{line}' comes before any LAYER")
+        elif corners[0] >= corners[2] or corners[1] >= corners[3]:
+            macro["garbled"].append(f"OBS rectangle '{line}' is empty or inverted")
+        else:
+            macro["obstructions"].append((layer, corners))
+    if obstruction:
+        macro["garbled"].append("OBS has no END")
     return macro
 
 
@@ -333,6 +380,11 @@ def distance(first, second):
 
 def inside(point, box):
     return box.left <= point[0] <= box.right and box.bottom <= point[1] <= box.top
+
+
+def by_position(polygons):
+    """Polygons from left to right, then from the bottom up."""
+    return sorted(polygons, key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
 
 
 # ===========================================================================
@@ -384,6 +436,10 @@ class Readback:
         self.check_layer_use()
         self.check_ties()
         self.check_metal1_area()
+        self.check_straps()
+        self.check_vias()
+        self.check_strap_clearance()
+        self.check_strap_obstructions()
         return self.failures
 
     # ---- 1 top cell ---------------------------------------------------------
@@ -645,19 +701,27 @@ class Readback:
             step += 1
         return columns
 
+    def pin_rows(self):
+        first, last = self.rules.pin_track_first, self.rules.pin_track_last
+        return [track * self.rules.track_pitch for track in range(first, last + 1)]
+
+    def landing_pads(self, x, y):
+        """The Metal1 pad of a Via1 landing at (x, y), long side across and along."""
+        long, short = self.rules.landing_long // 2, self.rules.landing_short // 2
+        pads = [kdb.Box(x - long, y - short, x + long, y + short)]
+        if long != short:
+            pads.append(kdb.Box(x - short, y - long, x + short, y + long))
+        return pads
+
     def find_landing(self, name, columns, rows):
         """Whether a pin holds a landing, and the first landing that was too close to other Metal1."""
         metal = self.listing.region("Metal1", name)
         others = [box for layer, box, net in self.listing.shapes if layer == "Metal1" and net != name]
-        sizes = [(self.rules.landing_long, self.rules.landing_short)]
-        if self.rules.landing_long != self.rules.landing_short:
-            sizes.append((self.rules.landing_short, self.rules.landing_long))
 
         blocked = None
         for x in columns:
             for y in rows:
-                for width, height in sizes:
-                    landing = kdb.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+                for landing in self.landing_pads(x, y):
                     if not (kdb.Region(landing) - metal).is_empty():
                         continue
                     near = [box for box in others if distance(landing, box) < self.rules.metal1_space]
@@ -668,7 +732,7 @@ class Readback:
 
     def check_landings(self):
         first, last = self.rules.pin_track_first, self.rules.pin_track_last
-        rows = [track * self.rules.track_pitch for track in range(first, last + 1)]
+        rows = self.pin_rows()
         columns = self.track_columns()
 
         for name, _, use in self.listing.ports:
@@ -725,6 +789,169 @@ class Readback:
                 where = self.rules.box(piece.bbox())
                 self.fail("area", f"Metal1 piece {where} has {self.rules.um2(area)} um2, "
                                   f"below M1.d {self.rules.um2(least)} um2")
+
+    # ---- 15 Metal2 straps ---------------------------------------------------
+    def metal2_pieces(self):
+        return by_position(self.gds["Metal2"].each_merged())
+
+    def via1_boxes(self):
+        return {polygon.bbox() for polygon in self.gds["Via1"].each_merged() if polygon.is_box()}
+
+    def track_of(self, y):
+        """The Metal1 track centred at y, or None off the tracks."""
+        return None if y % self.rules.track_pitch else y // self.rules.track_pitch
+
+    def check_straps(self):
+        rules = self.rules
+        columns = self.track_columns()
+        first, last = rules.pin_track_first, rules.pin_track_last
+        half_via = rules.via1_size // 2
+        overhang = half_via + rules.metal2_end_cap
+        keepout = rules.metal2_keepout
+        vias = self.via1_boxes()
+
+        for piece in self.metal2_pieces():
+            box = piece.bbox()
+            name = f"Metal2 strap {rules.box(box)}"
+
+            # edge keep-out
+            for edge, kept in (("bottom", box.bottom), ("top", self.height - box.top)):
+                if kept < keepout:
+                    self.fail("strap", f"{name} ends {rules.um(kept)} um from the {edge} edge, inside "
+                                       f"routes.metal2_edge_keepout {rules.um(keepout)} um")
+
+            if not piece.is_box():
+                self.fail("strap", f"Metal2 piece {rules.box(box)} is not one rectangle")
+                continue
+
+            # width and track
+            if box.width() != rules.metal2_width:
+                self.fail("strap", f"{name} is {rules.um(box.width())} um wide, "
+                                   f"routes.metal2_width is {rules.um(rules.metal2_width)} um")
+            centre, half_unit = divmod(box.left + box.right, 2)
+            if half_unit or centre not in columns:
+                where = f"{(centre + half_unit / 2) * rules.dbu:.4f}" if half_unit else rules.um(centre)
+                self.fail("strap", f"{name} is centred at x = {where} um, off the Metal2 tracks "
+                                   f"({rules.um(rules.metal2_offset)} + k * {rules.um(rules.metal2_pitch)} um)")
+
+            # ends on tracks, each with its Via1
+            tracks = []
+            for end, y in (("lower", box.bottom + overhang), ("upper", box.top - overhang)):
+                track = self.track_of(y)
+                if track is None:
+                    self.fail("strap", f"{name}: its {end} end is not V1.a / 2 + routes.metal2_end_cap "
+                                       f"({rules.um(overhang)} um) past a Metal1 track")
+                    continue
+                tracks.append(track)
+                if not first <= track <= last:
+                    self.fail("strap", f"{name} ends on track {track}, outside tracks {first} to {last}")
+                via = kdb.Box(centre - half_via, y - half_via, centre + half_via, y + half_via)
+                if not half_unit and via not in vias:
+                    self.fail("strap", f"{name} has no Via1 at its {end} end, {rules.point(centre, y)} um")
+            if len(tracks) == 2 and tracks[0] >= tracks[1]:
+                self.fail("strap", f"{name} spans no track step")
+
+    # ---- 16 Via1 ------------------------------------------------------------
+    def encloses(self, metal, box, side, end):
+        """Whether metal covers box by side on two opposite edges and end on the other two."""
+        for across, along in ((side, end), (end, side)):
+            pad = kdb.Box(box.left - across, box.bottom - along, box.right + across, box.top + along)
+            if (kdb.Region(pad) - metal).is_empty():
+                return True
+        return False
+
+    def check_vias(self):
+        rules = self.rules
+        size = rules.via1_size
+        first, last = rules.pin_track_first, rules.pin_track_last
+        for piece in by_position(self.gds["Via1"].each_merged()):
+            box = piece.bbox()
+            name = f"Via1 {rules.box(box)}"
+            if not piece.is_box() or box.width() != size or box.height() != size:
+                self.fail("via1", f"{name} is not a {rules.um(size)} um square (V1.a)")
+            middle = box.bottom + box.top
+            track = self.track_of(middle // 2) if middle % 2 == 0 else None
+            if track is None or not first <= track <= last:
+                self.fail("via1", f"{name} is not centred on a Metal1 track from {first} to {last}")
+            if not self.encloses(self.gds["Metal2"], box, rules.metal2_side, rules.metal2_end):
+                self.fail("via1", f"{name} lacks its Metal2 enclosure, M2.c {rules.um(rules.metal2_side)} um "
+                                  f"on two sides and M2.c1 {rules.um(rules.metal2_end)} um on the other two")
+            if not self.encloses(self.gds["Metal1"], box, rules.via1_side, rules.via1_end):
+                self.fail("via1", f"{name} lacks its Metal1 enclosure, V1.c {rules.um(rules.via1_side)} um "
+                                  f"on two sides and V1.c1 {rules.um(rules.via1_end)} um on the other two")
+
+    # ---- 17 straps against pin landings ------------------------------------
+    # Every landing of a signal pin counts, its own net's included, and also
+    # one that other Metal1 crowds, because the block router may still drop
+    # its smallest Via1 there and the strap is an obstruction to it.
+    def pin_landings(self):
+        columns = self.track_columns()
+        for name, _, use in self.listing.ports:
+            if use != "SIGNAL":
+                continue
+            metal = self.listing.region("Metal1", name)
+            for y in self.pin_rows():
+                for x in columns:
+                    if any((kdb.Region(pad) - metal).is_empty() for pad in self.landing_pads(x, y)):
+                        yield name, x, y
+
+    def check_strap_clearance(self):
+        rules = self.rules
+        half_via = rules.via1_size // 2
+        straps = [(piece.bbox(), [trapezoid.bbox() for trapezoid in piece.decompose_trapezoids()])
+                  for piece in self.metal2_pieces()]
+        vias = [piece.bbox() for piece in by_position(self.gds["Via1"].each_merged())]
+
+        for name, x, y in self.pin_landings():
+            landing = f"the landing of pin {name} at {rules.point(x, y)} um"
+            via = kdb.Box(x - half_via, y - half_via, x + half_via, y + half_via)
+            metal2 = via.enlarged(rules.metal2_side, rules.metal2_end)
+
+            for outline, parts in straps:
+                strap = f"Metal2 strap {rules.box(outline)}"
+                if any(part.overlaps(metal2) for part in parts):
+                    self.fail("strap", f"{strap} covers {landing}")
+                    continue
+                gap = min(distance(part, metal2) for part in parts)
+                if gap < rules.metal2_space:
+                    self.fail("strap", f"{strap} is {rules.um(gap)} um from the Metal2 of a router via on "
+                                       f"{landing}, below M2.b {rules.um(rules.metal2_space)} um")
+
+            for box in vias:
+                if box.overlaps(via):
+                    self.fail("via1", f"Via1 {rules.box(box)} sits on {landing}")
+                    continue
+                gap = distance(box, via)
+                if gap < rules.via1_space:
+                    self.fail("via1", f"Via1 {rules.box(box)} is {rules.um(gap)} um from a router Via1 on "
+                                      f"{landing}, below V1.b {rules.um(rules.via1_space)} um")
+
+    # ---- 18 strap obstructions in the LEF ----------------------------------
+    def check_strap_obstructions(self):
+        if self.macro is None or "error" in self.macro:
+            return
+        for layer in sorted(self.macro["layers"] - set(CELL_LAYERS)):
+            self.fail("lef", f"LEF LAYER {layer}, which a cell must not use")
+        for message in self.macro["garbled"]:
+            self.fail("lef", message)
+        if self.macro["garbled"]:
+            return
+
+        obstruction = kdb.Region()
+        for layer, corners in self.macro["obstructions"]:
+            if layer != "Metal2":
+                continue
+            scaled = [number / self.rules.dbu for number in corners]
+            if any(abs(number - round(number)) > 1e-6 for number in scaled):
+                self.fail("lef", "LEF OBS RECT {} {} {} {} on Metal2 is off the database unit".format(*corners))
+                continue
+            obstruction.insert(kdb.Box(*(round(number) for number in scaled)))
+
+        drawn = self.gds["Metal2"]
+        for piece in by_position((drawn - obstruction).each_merged()):
+            self.fail("lef", f"Metal2 at {self.rules.box(piece.bbox())} has no LEF OBS on Metal2")
+        for piece in by_position((obstruction - drawn).each_merged()):
+            self.fail("lef", f"LEF OBS on Metal2 at {self.rules.box(piece.bbox())} covers no drawn Metal2")
 
 
 # ===========================================================================

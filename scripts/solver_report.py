@@ -10,9 +10,28 @@ CALL_KEYS = ("stage", "columns", "placement", "answer", "rlimit_count", "seconds
 PAIR_KEYS = ("candidates", "all_pairs", "near_pairs")
 PLACEMENT_KEYS = ("splits",)
 
+# Fields that later reports carry and earlier ones lack
+COUNT = "a whole number of at least 0"
+FLAG = "true or false"
+CELL_FIELDS = {"start_columns": COUNT, "straps": COUNT, "via1": COUNT}
+CALL_FIELDS = {"seed": COUNT, "certificate": FLAG}
+
 
 class ReportError(Exception):
     pass
+
+
+def check_fields(record, fields, where):
+    for key, kind in fields.items():
+        if key not in record:
+            continue
+        value = record[key]
+        if kind is FLAG:
+            fits = isinstance(value, bool)
+        else:
+            fits = isinstance(value, int) and not isinstance(value, bool) and value >= 0
+        if not fits:
+            raise ReportError(f"{where}{key} is {json.dumps(value)}, expected {kind}")
 
 
 def load(path):
@@ -34,6 +53,8 @@ def load(path):
         missing = [key for key in keys if not isinstance(call, dict) or key not in call]
         if missing:
             raise ReportError(f"{path}: call {number} lacks {', '.join(missing)}")
+        check_fields(call, CALL_FIELDS, f"{path}: call {number}: ")
+    check_fields(report, CELL_FIELDS, f"{path}: ")
     if not isinstance(report.get("generation_seconds"), (int, float)):
         raise ReportError(f"{path}: no generation time")
     if "error" not in report:
@@ -48,17 +69,29 @@ def lines(report):
     took = f"generated in {report['generation_seconds']:.2f} s"
     if "error" in report:
         yield f"{name}: no layout after {report['generation_seconds']:.2f} s: {report['error']}"
-    elif report.get("columns"):
-        yield (f"{name}: {report['columns']} gate columns (bound {report['diffusion_bound']}), "
-               f"{report['sites']} sites, {report['area_um2']:.3f} um2, {took}")
     else:
-        yield f"{name}: {report['sites']} sites, {report['area_um2']:.3f} um2, drawn without the solver, {took}"
+        size = f"{report['sites']} sites, {report['area_um2']:.3f} um2"
+        if "straps" in report:
+            size += f", {report['straps']} Metal2 straps"
+        if "via1" in report:
+            size += f", {report['via1']} Via1"
+        if report.get("columns"):
+            yield (f"{name}: {report['columns']} gate columns (bound {report['diffusion_bound']}), "
+                   f"{size}, {took}")
+        else:
+            yield f"{name}: {size}, drawn without the solver, {took}"
+    if report.get("start_columns"):
+        yield f"  search started at {report['start_columns']} columns, narrower widths were not decided"
     for call in report["solver"]:
         count = "-" if call["rlimit_count"] is None else call["rlimit_count"]
         seconds = "-" if call["seconds"] is None else f"{call['seconds']:.2f}"
         text = (f"  {call['stage']:<9} {call['columns']:>2} columns  attempt {call['placement']}  "
                 f"{call['answer']:<5}  rlimit {count:>10}  {seconds:>7} s  "
                 f"{call['bytes']:>9} bytes")
+        if "seed" in call:
+            text += f"  seed {call['seed']:>2}"
+        if "certificate" in call:
+            text += f"  {'by certificate' if call['certificate'] else 'in full':<14}"
         if call["stage"] == "placement":
             text += f"  at most {call['splits']} split columns"
         if call["stage"] == "routing":

@@ -2,6 +2,7 @@
 # test_gen_cases.py : generator cases built from their search records and
 #                     read back, misses listed
 # ---------------------------------------------------------------------------
+import json
 import os
 import shutil
 import subprocess
@@ -29,6 +30,7 @@ CASES = {
     "TGATE_N19": "gates.sp",
     "NAND3":     "gates.sp",
     "STDFF_ML":  "latch.sp",
+    "DLY_M2":    "straps.sp",
 }
 
 
@@ -53,8 +55,11 @@ def build_case(name, out):
             return f"{tool} is missing"
     netlist = NETLISTS / CASES[name]
     record = NETLISTS / f"{name}.search"   # written by make search CASE=NAME
+    options = NETLISTS / f"{name}.options"
+    stated = ["--options", str(options)] if options.is_file() else []
     built = subprocess.run([str(GEN), "cell", "--rules", str(RULES), "--z3", str(Z3), "--netlist", str(netlist),
-                            "--cell", name, "--search", str(record), "--out", str(out)], capture_output=True, text=True)
+                            "--cell", name, "--search", str(record), *stated, "--out", str(out)],
+                           capture_output=True, text=True)
     if built.returncode != 0:
         return built.stderr.strip() or f"jutick-gen: exit {built.returncode}"
     read = subprocess.run([sys.executable, str(ROOT / "scripts" / "readback.py"), "--rules", str(RULES),
@@ -94,6 +99,23 @@ def test_case_builds_or_is_listed(results, name):
     passed, message = verdict(name, results[name], listed_misses())
     print(message)
     assert passed, message
+
+
+def test_strap_case_draws_a_strap_on_its_internal_net(results):
+    assert results["DLY_M2"] is None, results["DLY_M2"]
+    cell = ROOT / "build" / "cases" / "DLY_M2"
+    report = json.loads((cell / "cells" / "DLY_M2" / "report.json").read_text(encoding="utf-8"))
+    # counted again from the record: runs of Metal2 steps, and Via1 symbols
+    lines = (NETLISTS / "DLY_M2.search").read_text(encoding="utf-8").splitlines()
+    model = [line.split()[2:] for line in lines if line.startswith("model ")][-1]
+    steps = sorted(tuple(int(n) for n in symbol.split("_")[1:]) for symbol in model if symbol.startswith("esv_"))
+    runs = sum(1 for i, step in enumerate(steps) if i == 0 or steps[i - 1] != (step[0], step[1] - 1))
+    assert runs >= 1
+    assert report["straps"] == runs
+    assert report["via1"] == sum(1 for symbol in model if symbol.startswith("v_"))
+    shapes = json.loads((cell / "cells" / "DLY_M2" / "shapes.json").read_text(encoding="utf-8"))["shapes"]
+    assert {shape["net"] for shape in shapes if shape["layer"] == "Metal2"} == {"n1"}
+    assert "LAYER Metal2 ;" in (cell / "lef" / "DLY_M2.lef").read_text(encoding="utf-8")
 
 
 # ===========================================================================
@@ -147,16 +169,36 @@ def test_search_writes_the_committed_record(tmp_path):
     assert written[1:] == committed[1:]
 
 
-def test_search_over_half_of_the_build_limit_writes_its_record_and_fails(tmp_path):
+def routing_replay_count(record):
+    """The replayed count of the routing call of a one-call record."""
+    for line in Path(record).read_text(encoding="utf-8").splitlines():
+        words = line.split()
+        if words[:2] == ["call", "routing"]:
+            return int(words[words.index("replay") + 1])
+    raise ValueError(f"{record}: no routing call")
+
+
+def with_build_limit(tmp_path, limit):
     text = RULES.read_text(encoding="utf-8")
     line = next(l for l in text.splitlines() if l.startswith("rlimit "))
     rules = tmp_path / "rules.toml"
-    rules.write_text(text.replace(line, "rlimit           = 200000"), encoding="utf-8")
-    found = search(tmp_path / "JU_INV_X1.search", rules)
+    rules.write_text(text.replace(line, f"rlimit           = {limit}"), encoding="utf-8")
+    return rules
+
+
+def test_search_over_half_of_the_build_limit_writes_its_record_and_fails(tmp_path):
+    # the build replays the sat routing call by its model, so the limit
+    # that counts is twice the certificate's count
+    replayed = routing_replay_count(ROOT / "cells" / "JU_INV_X1" / "JU_INV_X1.search")
+    at = search(tmp_path / "at.search", with_build_limit(tmp_path, 2 * replayed))
+    assert at.returncode == 0, at.stderr
+
+    limit = 2 * replayed - 2
+    found = search(tmp_path / "JU_INV_X1.search", with_build_limit(tmp_path, limit))
     assert found.returncode == 1
     assert "routing at 1 columns, attempt 1 needs an rlimit count of" in found.stderr
-    assert "more than half of the build's limit of 200000: the build will refuse it" in found.stderr
-    assert "limits search 400000000 build 200000" in (tmp_path / "JU_INV_X1.search").read_text(encoding="utf-8")
+    assert f"more than half of the build's limit of {limit}: the build will refuse it" in found.stderr
+    assert f"limits search 400000000 build {limit}" in (tmp_path / "JU_INV_X1.search").read_text(encoding="utf-8")
 
 
 def test_pending_row_without_reason_is_refused(tmp_path):

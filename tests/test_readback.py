@@ -57,9 +57,28 @@ def write_gds(listing, path, extra=(), tops=()):
     layout.write(str(path))
 
 
-def write_lef(listing, path, size=None, cell_class=None):
+def obstruction_lines(obstructions):
+    """OBS section of (layer, rect in nm) pairs, or of raw lines."""
+    lines = []
+    layer = None
+    for item in obstructions:
+        if isinstance(item, str):
+            lines.append(f"    {item}\n")
+            continue
+        if item[0] != layer:
+            layer = item[0]
+            lines.append(f"    LAYER {layer} ;\n")
+        lines.append("      RECT {:.3f} {:.3f} {:.3f} {:.3f} ;\n".format(*(number / 1000 for number in item[1])))
+    return "  OBS\n" + "".join(lines) + "  END\n" if lines else ""
+
+
+# As the generator's LEF writer does, every Metal2 shape of the listing is
+# an obstruction unless obstructions are given.
+def write_lef(listing, path, size=None, cell_class=None, obstructions=None):
     width, height = size or (listing["width_nm"] / 1000, listing["height_nm"] / 1000)
     name = listing["cell"]
+    if obstructions is None:
+        obstructions = [("Metal2", shape["rect"]) for shape in listing["shapes"] if shape["layer"] == "Metal2"]
     path.write_text(
         "VERSION 5.8 ;\n"
         f"MACRO {name}\n"
@@ -68,18 +87,19 @@ def write_lef(listing, path, size=None, cell_class=None):
         f"  SIZE {width:.3f} BY {height:.3f} ;\n"
         "  SYMMETRY X Y ;\n"
         f"  SITE {RULE_DATA['site']['name']} ;\n"
+        + obstruction_lines(obstructions) +
         f"END {name}\n"
         "END LIBRARY\n")
 
 
-def run_readback(tmp_path, listing, gds_extra=(), lef_size=None, tops=()):
+def run_readback(tmp_path, listing, gds_extra=(), lef_size=None, tops=(), rules=RULES, obstructions=None):
     listing_path = tmp_path / "cell.json"
     gds_path = tmp_path / "cell.gds"
     lef_path = tmp_path / "cell.lef"
     listing_path.write_text(json.dumps(listing, indent=1))
     write_gds(listing, gds_path, gds_extra, tops)
-    write_lef(listing, lef_path, lef_size)
-    return run_paths(listing_path, gds_path, lef_path)
+    write_lef(listing, lef_path, lef_size, obstructions=obstructions)
+    return run_paths(listing_path, gds_path, lef_path, rules)
 
 
 def run_paths(listing_path, gds_path, lef_path, rules=RULES):
@@ -277,8 +297,8 @@ FAULTS = [
     ("label missing", "core", lambda listing: drop_label(listing, "Y"), "no Metal1 label for port Y"),
     ("off grid", "core", lambda listing: move(listing, "Metal1", [355, 0, 515, 650], [355, 0, 517, 650]),
      "GDS Metal1 point (0.517, 0.650) um is off the 0.005 um grid"),
-    ("shape on Metal2", "core", lambda listing: add(listing, "Metal2", [1095, 1535, 1305, 1825], "Y"),
-     "shapes on Metal2, which a cell must not use"),
+    ("Metal2 pad on a pin", "core", lambda listing: add(listing, "Metal2", [1095, 1535, 1305, 1825], "Y"),
+     "Metal2 strap (1.095, 1.535)-(1.305, 1.825) um is 0.210 um wide, routes.metal2_width is 0.200 um"),
     ("NMOS Activ above its band", "core",
      lambda listing: move(listing, "Activ", [285, 300, 1235, 740], [285, 300, 1235, 1045]),
      "NMOS Activ outside its band"),
@@ -338,10 +358,11 @@ def test_shape_only_in_gds_fails(tmp_path):
     assert_fails(result, "Metal1 in GDS, not in listing, at (0.100, 1.000)-(0.260, 1.100) um")
 
 
-def test_forbidden_layer_only_in_gds_fails(tmp_path):
+def test_metal2_only_in_gds_fails(tmp_path):
     extra = [{"layer": "Metal2", "rect": [1095, 1535, 1305, 1825], "net": ""}]
     result = run_readback(tmp_path, baseline("core"), gds_extra=extra)
-    assert_fails(result, "FAIL  layer use    shapes on Metal2, which a cell must not use")
+    assert_fails(result, "FAIL  xor          Metal2 in GDS, not in listing, at (1.095, 1.535)-(1.305, 1.825) um")
+    assert "FAIL  lef          Metal2 at (1.095, 1.535)-(1.305, 1.825) um has no LEF OBS on Metal2" in result.stdout
 
 
 def test_listing_only_shape_fails(tmp_path):
@@ -467,6 +488,376 @@ def test_metal1_piece_area(tmp_path, name, cell, left, rects, small):
     corners = [(offset + coordinate) / 1000 for offset, coordinate in zip([left, bottom] * 2, rect)]
     box = "({:.3f}, {:.3f})-({:.3f}, {:.3f}) um".format(*corners)
     assert_fails(result, f"FAIL  area         Metal1 piece {box} has {area} um2, below M1.d 0.09 um2\n")
+
+
+# ===========================================================================
+# Metal2 straps
+# ===========================================================================
+# The inverter case widened by two sites leaves the Metal2 track at 1.68 um
+# free from rail to rail. A node of net n1 sits under each Via1, 0.38 by
+# 0.24 um so that it meets M1.d alone, and nodes on neighbouring tracks
+# keep M1.b. A node 5 nm to the left still keeps M1.b from Y.
+STRAP_X = 1680
+NODE = (190, 120)
+STRAP = [1580, 690, 1780, 1830]
+LOWER_VIA = [1585, 745, 1775, 935]
+UPPER_VIA = [1585, 1585, 1775, 1775]
+
+
+def widened(listing, sites):
+    width = listing["width_nm"]
+    extra = sites * rule_nm("site", "width")
+    overhang = rule_nm("template", "nwell_overhang")
+    for shape in listing["shapes"]:
+        if shape["rect"][2] in (width, width + overhang):
+            shape["rect"][2] += extra
+    listing["width_nm"] = width + extra
+    return listing
+
+
+def strap_shapes(first, last, middle=(), x=STRAP_X):
+    """Metal2, Via1 and Metal1 nodes of a strap drawn as the generator draws it."""
+    pitch = rule_nm("site", "track_pitch")
+    half_via = rule_nm("rules", "V1.a") // 2
+    half_width = rule_nm("routes", "metal2_width") // 2
+    overhang = half_via + rule_nm("routes", "metal2_end_cap")
+    shapes = [("Metal2", [x - half_width, first * pitch - overhang, x + half_width, last * pitch + overhang])]
+    for track in sorted({first, last, *middle}):
+        y = track * pitch
+        shapes.append(("Via1", [x - half_via, y - half_via, x + half_via, y + half_via]))
+        shapes.append(("Metal1", node(track, x)))
+    return shapes
+
+
+def strap_cell(first=2, last=4, middle=(), net="n1"):
+    listing = widened(baseline("core"), 2)
+    for layer, rect in strap_shapes(first, last, middle):
+        add(listing, layer, rect, net)
+    return listing
+
+
+def node(track, x=STRAP_X):
+    y = track * rule_nm("site", "track_pitch")
+    return [x - NODE[0], y - NODE[1], x + NODE[0], y + NODE[1]]
+
+
+def shifted(listing, dx, net="n1"):
+    for shape in listing["shapes"]:
+        if shape["net"] == net:
+            left, bottom, right, top = shape["rect"]
+            shape["rect"] = [left + dx, bottom, right + dx, top]
+    return listing
+
+
+def drop(listing, layer, rect):
+    kept = [shape for shape in listing["shapes"] if not (shape["layer"] == layer and shape["rect"] == rect)]
+    assert len(kept) == len(listing["shapes"]) - 1
+    listing["shapes"] = kept
+    return listing
+
+
+def rule_file(tmp_path, *edits):
+    """Copy of the rule file with each (pattern, replacement) applied once."""
+    text = RULES.read_text()
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        assert count == 1, pattern
+    path = tmp_path / "rules.toml"
+    path.write_text(text)
+    return path
+
+
+def layout_rule(name, value):
+    return rf'^"{re.escape(name)}"(\s*)= [0-9.]+', rf'"{name}"\g<1>= {value}'
+
+
+def chosen_value(key, value):
+    return rf"^({key}\s*= \{{ value = )[0-9.]+", rf"\g<1>{value}"
+
+
+def failures(result):
+    return [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+
+
+def messages(result):
+    return [line[len("FAIL  ") + 13:] for line in failures(result)]
+
+
+def assert_fails_with(result, expected):
+    """Fails with exactly the expected messages, in order."""
+    assert_fails(result, "")
+    assert messages(result) == expected
+
+
+def add_to_gds(path, pair, rect):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    layout.top_cell().shapes(layout.layer(*pair)).insert(kdb.Box(*rect))
+    layout.write(str(path))
+
+
+def um_box(rect):
+    return "({:.3f}, {:.3f})-({:.3f}, {:.3f}) um".format(*(number / 1000 for number in rect))
+
+
+# ---- well-formed straps ---------------------------------------------------
+GOOD_STRAPS = [
+    ("tracks 2 to 4", dict(first=2, last=4)),
+    ("tracks 3 to 5", dict(first=3, last=5)),
+    ("tracks 2 to 5", dict(first=2, last=5)),
+    ("tracks 2 to 4 with a Via1 on track 3", dict(first=2, last=4, middle=(3,))),
+]
+
+
+@pytest.mark.parametrize("options", [case[1] for case in GOOD_STRAPS], ids=[case[0] for case in GOOD_STRAPS])
+def test_good_strap_passes(tmp_path, options):
+    assert_passes(run_readback(tmp_path, strap_cell(**options)), "JU_CASE_INV")
+
+
+# ---- track, width and ends ------------------------------------------------
+@pytest.mark.parametrize("dx", [5, -5, 240], ids=["5 nm right", "5 nm left", "half a pitch"])
+def test_strap_off_its_track_fails(tmp_path, dx):
+    result = run_readback(tmp_path, shifted(strap_cell(), dx))
+    moved = [STRAP[0] + dx, STRAP[1], STRAP[2] + dx, STRAP[3]]
+    assert_fails_with(result, [f"Metal2 strap {um_box(moved)} is centred at x = {(STRAP_X + dx) / 1000:.3f} um, "
+                               "off the Metal2 tracks (0.240 + k * 0.480 um)"])
+
+
+@pytest.mark.parametrize("left, right", [(1575, 1785), (1585, 1775), (1580, 1785)])
+def test_strap_of_the_wrong_width_fails(tmp_path, left, right):
+    rect = [left, STRAP[1], right, STRAP[3]]
+    result = run_readback(tmp_path, move(strap_cell(), "Metal2", STRAP, rect))
+    assert_fails(result, f"FAIL  strap        Metal2 strap {um_box(rect)} is {(right - left) / 1000:.3f} um wide, "
+                         "routes.metal2_width is 0.200 um\n")
+
+
+@pytest.mark.parametrize("rect, end", [
+    ([1580, 685, 1780, 1830], "lower"), ([1580, 695, 1780, 1830], "lower"),
+    ([1580, 690, 1780, 1825], "upper"), ([1580, 690, 1780, 1835], "upper"),
+])
+def test_strap_end_cap_off_by_5nm_fails(tmp_path, rect, end):
+    result = run_readback(tmp_path, move(strap_cell(), "Metal2", STRAP, rect))
+    assert_fails_with(result, [f"Metal2 strap {um_box(rect)}: its {end} end is not "
+                               "V1.a / 2 + routes.metal2_end_cap (0.150 um) past a Metal1 track"])
+
+
+@pytest.mark.parametrize("first, last, track, edge, rect", [
+    (1, 3, 1, "bottom", [1580, 270, 1780, 1410]),
+    (4, 6, 6, "top", [1580, 1530, 1780, 2670]),
+])
+def test_strap_ending_on_track_1_or_6_fails(tmp_path, first, last, track, edge, rect):
+    result = run_readback(tmp_path, strap_cell(first, last))
+    assert_fails(result, f"Metal2 strap {um_box(rect)} ends on track {track}, outside tracks 2 to 5")
+    assert f"ends 0.270 um from the {edge} edge, inside routes.metal2_edge_keepout 0.360 um" in result.stdout
+    assert "is not centred on a Metal1 track from 2 to 5" in result.stdout
+
+
+def test_strap_over_no_track_step_fails(tmp_path):
+    result = run_readback(tmp_path, strap_cell(3, 3))
+    assert_fails(result, "Metal2 strap (1.580, 1.110)-(1.780, 1.410) um spans no track step")
+
+
+def test_metal2_piece_not_a_rectangle_fails(tmp_path):
+    listing = add(strap_cell(), "Metal2", [1780, 1160, 2000, 1360], "n1")
+    assert_fails(run_readback(tmp_path, listing),
+                 "Metal2 piece (1.580, 0.690)-(2.000, 1.830) um is not one rectangle")
+
+
+# ---- edge keep-out --------------------------------------------------------
+# Strap ends on the tracks lie 0.69 um from the edges at the least, so the
+# project's keep-out of 0.36 um is met exactly only by a Metal2 end that
+# fails otherwise.
+@pytest.mark.parametrize("first, last, old, new, edge, kept", [
+    (2, 4, STRAP, [1580, 355, 1780, 1830], "bottom", 355),
+    (3, 5, [1580, 1110, 1780, 2250], [1580, 1110, 1780, 2585], "top", 355),
+    (2, 4, STRAP, [1580, 360, 1780, 1830], "bottom", None),
+    (3, 5, [1580, 1110, 1780, 2250], [1580, 1110, 1780, 2580], "top", None),
+])
+def test_strap_end_in_the_edge_keepout(tmp_path, first, last, old, new, edge, kept):
+    result = run_readback(tmp_path, move(strap_cell(first, last), "Metal2", old, new))
+    if kept is None:
+        assert_fails(result, "end is not V1.a / 2 + routes.metal2_end_cap")
+        assert "metal2_edge_keepout" not in result.stdout
+    else:
+        assert_fails(result, f"FAIL  strap        Metal2 strap {um_box(new)} ends {kept / 1000:.3f} um from the "
+                             f"{edge} edge, inside routes.metal2_edge_keepout 0.360 um\n")
+
+
+# A keep-out raised to the distance of a track 2 or track 5 strap end puts
+# a well-formed strap exactly at the limit and 5 nm inside it.
+@pytest.mark.parametrize("keepout, passes", [("0.69", True), ("0.695", False)])
+@pytest.mark.parametrize("first, last, edge, rect", [
+    (2, 4, "bottom", STRAP), (3, 5, "top", [1580, 1110, 1780, 2250]),
+])
+def test_strap_at_the_raised_keepout(tmp_path, keepout, passes, first, last, edge, rect):
+    rules = rule_file(tmp_path, chosen_value("metal2_edge_keepout", keepout))
+    result = run_readback(tmp_path, strap_cell(first, last), rules=rules)
+    if passes:
+        assert_passes(result, "JU_CASE_INV")
+    else:
+        assert_fails_with(result, [f"Metal2 strap {um_box(rect)} ends 0.690 um from the {edge} edge, "
+                                   "inside routes.metal2_edge_keepout 0.695 um"])
+
+
+# ---- Via1 -----------------------------------------------------------------
+@pytest.mark.parametrize("via, end, point", [(LOWER_VIA, "lower", "(1.680, 0.840)"),
+                                             (UPPER_VIA, "upper", "(1.680, 1.680)")])
+def test_strap_missing_its_via1_at_one_end_fails(tmp_path, via, end, point):
+    result = run_readback(tmp_path, drop(strap_cell(), "Via1", via))
+    assert_fails_with(result, [f"Metal2 strap {um_box(STRAP)} has no Via1 at its {end} end, {point} um"])
+
+
+@pytest.mark.parametrize("rect", [[1580, 740, 1780, 940], [1585, 745, 1780, 940], [1590, 750, 1770, 930]],
+                         ids=["large", "5 nm large", "small"])
+def test_via1_of_the_wrong_size_fails(tmp_path, rect):
+    result = run_readback(tmp_path, move(strap_cell(), "Via1", LOWER_VIA, rect))
+    assert_fails(result, f"FAIL  via1         Via1 {um_box(rect)} is not a 0.190 um square (V1.a)\n")
+    assert "has no Via1 at its lower end, (1.680, 0.840) um" in result.stdout
+
+
+def test_via1_off_the_tracks_fails(tmp_path):
+    rect = [1585, 955, 1775, 1145]
+    result = run_readback(tmp_path, add(strap_cell(), "Via1", rect, "n1"))
+    assert_fails(result, f"FAIL  via1         Via1 {um_box(rect)} is not centred on a Metal1 track from 2 to 5\n")
+
+
+def test_via1_shifted_off_its_strap_centre_fails(tmp_path):
+    rect = [1590, 745, 1780, 935]
+    result = run_readback(tmp_path, move(strap_cell(), "Via1", LOWER_VIA, rect))
+    assert_fails(result, f"FAIL  via1         Via1 {um_box(rect)} lacks its Metal2 enclosure, M2.c 0.005 um on "
+                         "two sides and M2.c1 0.050 um on the other two\n")
+
+
+def test_via1_without_metal2_fails(tmp_path):
+    listing = widened(baseline("core"), 2)
+    add(listing, "Via1", LOWER_VIA, "n1")
+    add(listing, "Metal1", node(2), "n1")
+    assert_fails(run_readback(tmp_path, listing), f"FAIL  via1         Via1 {um_box(LOWER_VIA)} lacks its "
+                                                  "Metal2 enclosure")
+
+
+def test_via1_without_metal1_fails(tmp_path):
+    result = run_readback(tmp_path, drop(strap_cell(), "Metal1", node(4)))
+    assert_fails_with(result, [f"Via1 {um_box(UPPER_VIA)} lacks its Metal1 enclosure, "
+                               "V1.c 0.010 um on two sides and V1.c1 0.050 um on the other two"])
+
+
+# The Metal1 node under the upper Via1 reaches exactly to the left end cap
+# of its pad, or stops 5 nm short of it.
+@pytest.mark.parametrize("left, passes", [(1535, True), (1540, False)])
+def test_via1_metal1_end_cap(tmp_path, left, passes):
+    listing = move(strap_cell(), "Metal1", node(4), [left, 1545, 1870, 1815])
+    result = run_readback(tmp_path, listing)
+    if passes:
+        assert_passes(result, "JU_CASE_INV")
+    else:
+        assert_fails(result, f"Via1 {um_box(UPPER_VIA)} lacks its Metal1 enclosure")
+
+
+# ---- pin landings ---------------------------------------------------------
+def test_strap_on_its_own_pins_landings_fails(tmp_path):
+    result = run_readback(tmp_path, strap_cell(net="Y"))
+    assert_fails(result, f"FAIL  strap        Metal2 strap {um_box(STRAP)} covers the landing of pin Y "
+                         "at (1.680, 0.840) um\n")
+    assert f"Metal2 strap {um_box(STRAP)} covers the landing of pin Y at (1.680, 1.680) um" in result.stdout
+    assert f"Via1 {um_box(LOWER_VIA)} sits on the landing of pin Y at (1.680, 0.840) um" in result.stdout
+
+
+def test_strap_near_a_landing_on_each_side_fails(tmp_path):
+    listing = strap_cell(3, 4)
+    add(listing, "Metal1", node(2), "A")
+    add(listing, "Metal1", node(5), "Y")
+    result = run_readback(tmp_path, listing)
+    strap = um_box([1580, 1110, 1780, 1830])
+    assert_fails_with(result, [f"Metal2 strap {strap} is 0.125 um from the Metal2 of a router via on the landing "
+                               f"of pin {name} at {point} um, below M2.b 0.210 um"
+                               for name, point in (("A", "(1.680, 0.840)"), ("Y", "(1.680, 2.100)"))])
+
+
+# A landing of Y on track 5 above a strap to track 4: Metal2 0.125 um and
+# Via1 0.23 um apart, each checked against a rule file set to that gap and
+# 5 nm above it.
+@pytest.mark.parametrize("metal2_space, via1_space, phrase", [
+    ("0.125", "0.22", None),
+    ("0.13", "0.22", f"Metal2 strap {um_box(STRAP)} is 0.125 um from the Metal2 of a router via on the landing of "
+                     "pin Y at (1.680, 2.100) um, below M2.b 0.130 um"),
+    ("0.125", "0.23", None),
+    ("0.125", "0.235", f"Via1 {um_box(UPPER_VIA)} is 0.230 um from a router Via1 on the landing of pin Y at "
+                       "(1.680, 2.100) um, below V1.b 0.235 um"),
+])
+def test_strap_space_to_a_landing(tmp_path, metal2_space, via1_space, phrase):
+    rules = rule_file(tmp_path, layout_rule("M2.b", metal2_space), layout_rule("V1.b", via1_space))
+    listing = add(strap_cell(), "Metal1", node(5), "Y")
+    result = run_readback(tmp_path, listing, rules=rules)
+    if phrase is None:
+        assert_passes(result, "JU_CASE_INV")
+    else:
+        assert_fails_with(result, [phrase])
+
+
+# ---- LEF obstructions -----------------------------------------------------
+@pytest.mark.parametrize("obstructions, expected", [
+    ([], [f"Metal2 at {um_box(STRAP)} has no LEF OBS on Metal2"]),
+    ([("Metal2", [1580, 690, 1780, 1825])],
+     ["Metal2 at (1.580, 1.825)-(1.780, 1.830) um has no LEF OBS on Metal2"]),
+    ([("Metal2", [1585, 690, 1785, 1830])],
+     ["Metal2 at (1.580, 0.690)-(1.585, 1.830) um has no LEF OBS on Metal2",
+      "LEF OBS on Metal2 at (1.780, 0.690)-(1.785, 1.830) um covers no drawn Metal2"]),
+    ([("Metal2", STRAP), ("Metal2", [240, 690, 440, 1830])],
+     ["LEF OBS on Metal2 at (0.240, 0.690)-(0.440, 1.830) um covers no drawn Metal2"]),
+    ([("Metal2", STRAP), ("Metal3", STRAP)], ["LEF LAYER Metal3, which a cell must not use"]),
+    (["LAYER Metal2 ;", "RECT 1.58 0.69 1.78 ;"], ["garbled OBS line 'RECT 1.58 0.69 1.78 ;'"]),
+    (["RECT 1.58 0.69 1.78 1.83 ;"], ["OBS line 'RECT 1.58 0.69 1.78 1.83 ;' comes before any LAYER"]),
+    (["LAYER Metal2 ;", "RECT 1.78 0.69 1.58 1.83 ;"],
+     ["OBS rectangle 'RECT 1.78 0.69 1.58 1.83 ;' is empty or inverted"]),
+    (["LAYER Metal2 ;", "RECT 1.5805 0.69 1.78 1.83 ;"],
+     ["LEF OBS RECT 1.5805 0.69 1.78 1.83 on Metal2 is off the database unit",
+      f"Metal2 at {um_box(STRAP)} has no LEF OBS on Metal2"]),
+], ids=["none", "5 nm short", "5 nm aside", "one more", "on Metal3", "three numbers", "no layer", "inverted",
+        "off the unit"])
+def test_strap_obstruction_in_the_lef(tmp_path, obstructions, expected):
+    assert_fails_with(run_readback(tmp_path, strap_cell(), obstructions=obstructions), expected)
+
+
+def test_lef_obstruction_without_end_fails(tmp_path):
+    run_readback(tmp_path, strap_cell())
+    lef = tmp_path / "cell.lef"
+    text = lef.read_text()
+    assert text.count("  END\n") == 1
+    lef.write_text(text.replace("  END\n", ""))
+    result = run_paths(tmp_path / "cell.json", tmp_path / "cell.gds", lef)
+    assert_fails(result, "FAIL  lef          OBS has no END\n")
+
+
+def test_metal2_obstruction_in_a_cell_without_metal2_fails(tmp_path):
+    result = run_readback(tmp_path, baseline("core"), obstructions=[("Metal2", [1100, 690, 1300, 1830])])
+    assert_fails(result, "LEF OBS on Metal2 at (1.100, 0.690)-(1.300, 1.830) um covers no drawn Metal2")
+
+
+# ---- nothing above Metal2 -------------------------------------------------
+def test_metal3_shape_in_gds_fails(tmp_path):
+    run_readback(tmp_path, strap_cell())
+    add_to_gds(tmp_path / "cell.gds", (30, 0), STRAP)
+    result = run_paths(tmp_path / "cell.json", tmp_path / "cell.gds", tmp_path / "cell.lef")
+    assert_fails(result, "FAIL  layers       GDS layer 30/0 is not in the rule file\n")
+
+
+def test_metal3_named_in_the_rule_file_fails(tmp_path):
+    rules = rule_file(tmp_path, (r"^(Metal2\s*= \[10, 0\])$", r"\1\nMetal3      = [30, 0]"))
+    run_readback(tmp_path, strap_cell())
+    add_to_gds(tmp_path / "cell.gds", (30, 0), STRAP)
+    listing = add(strap_cell(), "Metal3", STRAP, "n1")
+    (tmp_path / "cell.json").write_text(json.dumps(listing))
+    result = run_paths(tmp_path / "cell.json", tmp_path / "cell.gds", tmp_path / "cell.lef", rules)
+    assert_fails(result, "FAIL  layer use    shapes on Metal3, which a cell must not use\n")
+
+
+@pytest.mark.parametrize("key, line", [("routes.metal2_edge_keepout", r"^metal2_edge_keepout\s*=.*$"),
+                                       ("M2.b", r'^"M2\.b"\s*=.*$'), ("V1.b", r'^"V1\.b"\s*=.*$')])
+def test_rule_file_without_a_strap_number_fails(tmp_path, key, line):
+    rules = rule_file(tmp_path, (line, ""))
+    result = run_readback(tmp_path, strap_cell(), rules=rules)
+    assert_fails(result, f"readback: unknown name {key}")
 
 
 # ===========================================================================

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <filesystem>
 #include <iostream>
+#include <set>
 #include <stdexcept>
 
 #include "files.h"
@@ -48,9 +49,26 @@ SolverAnswer solve(const std::string& cell, const fs::path& path, const std::str
     attempt.rlimit_count = answer.rlimit_count;
     attempt.seconds = answer.seconds;
     attempts.push_back(attempt);
-    std::cout << cell << ": " << call_name(attempt) << ": " << attempt.answer << ", rlimit count "
-              << answer.rlimit_count << ", " << answer.seconds << " s\n";
+    std::cout << cell << ": " << call_name(attempt) << (attempt.certificate ? " (certificate)" : "") << ", seed "
+              << attempt.seed << ": " << attempt.answer << ", rlimit count " << answer.rlimit_count << ", "
+              << answer.seconds << " s\n";
     return answer;
+}
+
+// `path` with `tag` before its extension: route-3-1.smt2 -> route-3-1-seed7.smt2
+fs::path tagged(const fs::path& path, const std::string& tag) {
+    return path.parent_path() / (path.stem().string() + "-" + tag + path.extension().string());
+}
+
+// the declared Bools that the answer sets true, in declaration order
+std::vector<std::string> true_bools(const std::vector<std::string>& bools, const SolverAnswer& answer) {
+    std::vector<std::string> model;
+    for (const std::string& symbol : bools) {
+        auto value = answer.model.find(symbol);
+        if (value != answer.model.end() && value->second == "true")
+            model.push_back(symbol);
+    }
+    return model;
 }
 
 // Who decides which calls are made: the open search, or a record of it.
@@ -71,15 +89,19 @@ public:
 class OpenSearch : public Calls {
 public:
     OpenSearch(const Subckt& cell, const Rules& rules, const std::string& z3, BuiltCell& built,
-               SearchRecord& record)
+               SearchRecord& record, int jobs)
         : cell_(cell), z3_(z3), built_(built), record_(record),
-          widths_(rules.numbers().solver.widths_tried), placements_(rules.numbers().solver.placements_tried) {
+          widths_(rules.numbers().solver.widths_tried), placements_(rules.numbers().solver.placements_tried),
+          seeds_(rules.numbers().solver.seeds), jobs_(jobs) {
+        if (jobs < 1)
+            throw std::runtime_error(cell.name + ": the search needs at least 1 job, not " + std::to_string(jobs));
         start_record(record_, cell.name, rules);
+        record_.start_columns = cell.options.start_columns;
     }
 
     bool more_widths(int columns) override {
         routed_ = 0;
-        return columns < built_.bound + widths_;
+        return columns < built_.start + widths_;
     }
     bool more_attempts(int, int) override { return routed_ < placements_; }
 
@@ -91,28 +113,105 @@ public:
         call.attempt = attempt.placement;
         call.splits = attempt.splits;
         call.excluded = excluded;
-        call.hash = problem_hash(problem.text);
-        const std::string text = with_limit(problem.text, record_.build_limit, record_.search_limit);
-        if (attempt.stage == "routing")
+        const bool routing = attempt.stage == "routing";
+        if (routing)
             ++routed_;
-        try {
-            SolverAnswer answer = solve(cell_.name, path, text, problem.symbols, z3_, attempt, built_.attempts);
-            call.answer = answer.sat ? "sat" : "unsat";
-            call.rlimit_count = answer.rlimit_count;
+
+        // one run for each seed, side by side
+        const std::vector<long> seeds = routing ? seeds_ : std::vector<long>{seeds_.front()};
+        std::vector<SolverRun> runs;
+        std::vector<Attempt> tries;
+        for (long seed : seeds) {
+            const fs::path file = routing ? tagged(path, "seed" + std::to_string(seed)) : path;
+            const std::string text =
+                with_limit(with_seed(problem.text, seed), record_.build_limit, record_.search_limit);
+            write_file(file.string(), text);
+            runs.push_back(SolverRun{cell_.name, file.string(), z3_, problem.symbols});
+            Attempt tried = attempt;
+            tried.seed = seed;
+            tried.problem = file.string();
+            tried.bytes = text.size();
+            tries.push_back(tried);
+        }
+        const std::vector<SolverOutcome> outcomes = run_solvers(runs, jobs_);
+
+        size_t chosen = seeds.size();
+        for (size_t i = 0; i < seeds.size(); ++i) {
+            if (outcomes[i].canceled)
+                continue;
+            Attempt& tried = tries[i];
+            if (outcomes[i].answer) {
+                const SolverAnswer& answer = *outcomes[i].answer;
+                fs::path model = tried.problem;
+                write_file(model.replace_extension(".model").string(), answer.output);
+                tried.sat = answer.sat;
+                tried.answer = answer.sat ? "sat" : "unsat";
+                tried.rlimit_count = answer.rlimit_count;
+                tried.seconds = answer.seconds;
+                chosen = std::min(chosen, i);
+            } else {
+                tried.answer = outcomes[i].error->answer();
+            }
+            built_.attempts.push_back(tried);
+            std::cout << cell_.name << ": " << call_name(tried) << ", seed " << tried.seed << ": " << tried.answer;
+            if (tried.rlimit_count >= 0)
+                std::cout << ", rlimit count " << tried.rlimit_count << ", " << tried.seconds << " s";
+            std::cout << "\n";
+        }
+
+        // no seed decided: the first seed's answer ends the search
+        if (chosen == seeds.size()) {
+            call.seed = seeds.front();
+            call.hash = problem_hash(with_seed(problem.text, call.seed));
+            call.answer = outcomes.front().error->answer();
+            record_.calls.push_back(call);
+            record_.failure = call_name(attempt) + ": solver answered " + call.answer;
+            throw *outcomes.front().error;
+        }
+
+        const SolverAnswer& answer = *outcomes[chosen].answer;
+        call.seed = seeds[chosen];
+        const std::string text = with_seed(problem.text, call.seed);
+        call.hash = problem_hash(text);
+        call.rlimit_count = answer.rlimit_count;
+        call.answer = answer.sat ? "sat" : "unsat";
+        if (!answer.sat) {
+            call.replay_count = answer.rlimit_count;
             record_.calls.push_back(call);
             return answer;
-        } catch (const SolverError& error) {
-            call.answer = error.answer();
-            record_.calls.push_back(call);
-            record_.failure = call_name(attempt) + ": solver answered " + error.answer();
-            throw;
         }
+
+        // the certificate, as the build will replay it
+        const std::vector<std::string> bools = declared_bools(text);
+        call.model = true_bools(bools, answer);
+        Attempt certificate = tries[chosen];
+        certificate.certificate = true;
+        std::vector<Attempt> replayed;
+        std::string refused;
+        try {
+            const SolverAnswer check =
+                solve(cell_.name, tagged(tries[chosen].problem, "certificate"), with_model(text, bools, call.model),
+                      problem.symbols, z3_, certificate, replayed);
+            if (check.sat)
+                call.replay_count = check.rlimit_count;
+            else
+                refused = "unsat";
+        } catch (const SolverError& error) {
+            refused = error.answer();
+        }
+        record_.calls.push_back(call);
+        if (!refused.empty()) {
+            record_.failure = call_name(attempt) + ": the certificate of its model answered " + refused +
+                              " with the build's limit";
+            throw std::runtime_error(cell_.name + ": " + record_.failure);
+        }
+        return answer;
     }
 
     void routed(int columns) override { record_.layout_columns = columns; }
 
     void none() override {
-        record_.failure = "no layout in " + std::to_string(widths_) + " widths from " + std::to_string(built_.bound) +
+        record_.failure = "no layout in " + std::to_string(widths_) + " widths from " + std::to_string(built_.start) +
                           " gate columns";
         throw std::runtime_error(cell_.name + ": " + record_.failure);
     }
@@ -123,6 +222,8 @@ private:
     BuiltCell& built_;
     SearchRecord& record_;
     int widths_, placements_;
+    std::vector<long> seeds_;
+    int jobs_;
     int routed_ = 0;   // routing calls at this width
 };
 
@@ -131,12 +232,15 @@ public:
     Replay(const Subckt& cell, const Rules& rules, const std::string& z3, BuiltCell& built,
            const SearchRecord& record, const std::string& path)
         : cell_(cell), z3_(z3), built_(built), record_(record), path_(path),
-          limit_(rules.numbers().solver.rlimit) {
+          limit_(rules.numbers().solver.rlimit), seeds_(rules.numbers().solver.seeds) {
         if (record.cell != cell.name)
             throw fail("the record is of cell " + record.cell);
         if (record.build_limit != limit_)
             throw fail("the record was made for a build limit of " + std::to_string(record.build_limit) +
                        " and the rule file sets " + std::to_string(limit_) + again());
+        if (record.start_columns != cell.options.start_columns)
+            throw fail("the record starts at " + start_text(record.start_columns) + " and the cell's options at " +
+                       start_text(cell.options.start_columns) + again());
     }
 
     bool more_widths(int columns) override {
@@ -176,24 +280,54 @@ public:
                        std::to_string(call.splits) + again());
         if (call.stage == "placement" && call.excluded != excluded)
             throw fail(where + "the search excludes " + excluded + " and the record " + call.excluded + again());
-        const std::string hash = problem_hash(problem.text);
+        if (std::find(seeds_.begin(), seeds_.end(), call.seed) == seeds_.end())
+            throw fail(where + "the record's seed " + std::to_string(call.seed) + " is not in solver.seeds" + again());
+        if (call.stage == "placement" && call.seed != seeds_.front())
+            throw fail(where + "placement runs with seed " + std::to_string(seeds_.front()) + " and the record has " +
+                       std::to_string(call.seed) + again());
+        const std::string text = with_seed(problem.text, call.seed);
+        const std::string hash = problem_hash(text);
         if (hash != call.hash)
             throw fail(where + "the problem's hash " + hash + " differs from the recorded " + call.hash +
                        ": the schematic or the rule file changed since the search" + again());
         if (call.answer != "sat" && call.answer != "unsat")
             throw fail(where + "the search did not decide this call (" + call.answer + ")");
+        if (call.replay_count < 0)
+            throw fail(where + "the search could not replay the certificate of this call" + again());
         const long long half = replay_limit(limit_);
-        if (call.rlimit_count > half)
-            throw fail(where + "the recorded call needs an rlimit count of " + std::to_string(call.rlimit_count) +
-                       ", more than half of the build's limit of " + std::to_string(limit_));
-        SolverAnswer answer = solve(cell_.name, path, problem.text, problem.symbols, z3_, attempt, built_.attempts);
+        if (call.replay_count > half)
+            throw fail(where + "the recorded call needs an rlimit count of " + std::to_string(call.replay_count) +
+                       " as the build replays it, more than half of the build's limit of " + std::to_string(limit_));
+
+        Attempt replayed = attempt;
+        replayed.seed = call.seed;
+        SolverAnswer answer;
+        if (call.answer == "sat") {
+            // the recorded model as assumptions
+            const std::vector<std::string> bools = declared_bools(text);
+            const std::set<std::string> declared(bools.begin(), bools.end());
+            for (const std::string& symbol : call.model)
+                if (!declared.count(symbol))
+                    throw fail(where + "the record's model names " + symbol +
+                               ", which the problem does not declare as Bool" + again());
+            replayed.certificate = true;
+            try {
+                answer = solve(cell_.name, path, with_model(text, bools, call.model), problem.symbols, z3_, replayed,
+                               built_.attempts);
+            } catch (const SolverError& error) {
+                throw fail(where + "the solver answered " + error.answer() + " and the record says sat (" +
+                           path.string() + ")");
+            }
+        } else {
+            answer = solve(cell_.name, path, text, problem.symbols, z3_, replayed, built_.attempts);
+        }
         const std::string got = answer.sat ? "sat" : "unsat";
         if (got != call.answer)
             throw fail(where + "the solver answered " + got + " and the record says " + call.answer);
         if (answer.rlimit_count > half)
             throw fail(where + "the call needed an rlimit count of " + std::to_string(answer.rlimit_count) +
                        ", more than half of the build's limit of " + std::to_string(limit_) + " (recorded " +
-                       std::to_string(call.rlimit_count) + ")");
+                       std::to_string(call.replay_count) + ")");
         ++next_;
         return answer;
     }
@@ -221,6 +355,9 @@ private:
     }
     std::string again() const { return "; run the search again: " + record_.command; }
     static std::string recorded(const RecordedCall& call) { return call_text(call.stage, call.columns, call.attempt); }
+    static std::string start_text(int columns) {
+        return columns > 0 ? std::to_string(columns) + " columns" : "the diffusion bound";
+    }
 
     const Subckt& cell_;
     std::string z3_;
@@ -228,6 +365,7 @@ private:
     const SearchRecord& record_;
     std::string path_;
     long long limit_;
+    std::vector<long> seeds_;
     size_t next_ = 0;
 };
 
@@ -240,7 +378,7 @@ Attempt attempt_at(const std::string& stage, int columns, int number, int splits
     return attempt;
 }
 
-// Widths from the diffusion bound upward. At each width the split columns
+// Widths from the start width upward. At each width the split columns
 // start at the forced ones and every unsat raises the bound by one; a
 // placement whose routing answers unsat is excluded and placement is
 // solved again; a placement unsat with no bound left steps the width.
@@ -248,7 +386,13 @@ Attempt attempt_at(const std::string& stage, int columns, int number, int splits
 void place_and_route(const Subckt& cell, const Rules& rules, const fs::path& work, BuiltCell& built, Calls& calls) {
     fs::create_directories(work);
     built.bound = diffusion_bound(cell);
-    for (int columns = built.bound; calls.more_widths(columns); ++columns) {
+    const int start = cell.options.start_columns;
+    if (start > 0 && start < built.bound)
+        throw std::runtime_error(cell.name + ": the start width of " + std::to_string(start) +
+                                 " gate columns lies below the diffusion bound of " + std::to_string(built.bound) +
+                                 " gate columns");
+    built.start = std::max(start, built.bound);
+    for (int columns = built.start; calls.more_widths(columns); ++columns) {
         std::vector<Placement> excluded;
         const int limit = split_limit(cell, columns);
         int splits = std::min(forced_splits(cell), limit);
@@ -304,8 +448,8 @@ void end_record(SearchRecord& record, const std::string& why) {
 }
 
 void search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work,
-                 BuiltCell& built, SearchRecord& record) {
-    OpenSearch calls(cell, rules, z3, built, record);
+                 BuiltCell& built, SearchRecord& record, int jobs) {
+    OpenSearch calls(cell, rules, z3, built, record, jobs);
     try {
         place_and_route(cell, rules, work, built, calls);
     } catch (const std::exception& error) {
@@ -314,10 +458,11 @@ void search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, 
     }
 }
 
-BuiltCell search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work) {
+BuiltCell search_cell(const Subckt& cell, const Rules& rules, const std::string& z3, const std::string& work,
+                      int jobs) {
     BuiltCell built;
     SearchRecord record;
-    search_cell(cell, rules, z3, work, built, record);
+    search_cell(cell, rules, z3, work, built, record, jobs);
     return built;
 }
 
@@ -331,6 +476,39 @@ void build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std
         throw RecordError(cell.name + ": a core cell is built only from its search record");
     Replay calls(cell, rules, z3, built, *record, record_path);
     place_and_route(cell, rules, work, built, calls);
+}
+
+int connected_pieces(const CellLayout& layout, const std::string& layer) {
+    std::vector<Rect> rects;
+    for (const Shape& shape : layout.shapes)
+        if (shape.layer == layer)
+            rects.push_back(shape.rect);
+    std::vector<size_t> parent(rects.size());
+    for (size_t i = 0; i < parent.size(); ++i)
+        parent[i] = i;
+    auto root = [&](size_t i) {
+        while (parent[i] != i)
+            i = parent[i] = parent[parent[i]];
+        return i;
+    };
+    auto joined = [](const Rect& a, const Rect& b) {
+        const bool apart = a.x1 < b.x0 || b.x1 < a.x0 || a.y1 < b.y0 || b.y1 < a.y0;
+        const bool corner = (a.x1 == b.x0 || b.x1 == a.x0) && (a.y1 == b.y0 || b.y1 == a.y0);
+        return !apart && !corner;
+    };
+    int pieces = static_cast<int>(rects.size());
+    for (size_t i = 0; i < rects.size(); ++i)
+        for (size_t j = i + 1; j < rects.size(); ++j)
+            if (joined(rects[i], rects[j]) && root(i) != root(j)) {
+                parent[root(i)] = root(j);
+                --pieces;
+            }
+    return pieces;
+}
+
+int shape_count(const CellLayout& layout, const std::string& layer) {
+    return static_cast<int>(std::count_if(layout.shapes.begin(), layout.shapes.end(),
+                                          [&](const Shape& shape) { return shape.layer == layer; }));
 }
 
 }  // namespace jutick

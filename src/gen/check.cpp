@@ -72,7 +72,8 @@ std::vector<Conflict> spacing_conflicts(const std::vector<Shape>& shapes, const 
         const char* rule;
         bool by_net;
     };
-    const Layer layers[] = {{"Metal1", "M1.b", true}, {"GatPoly", "Gat.b", true}, {"Cont", "Cnt.b", false}};
+    const Layer layers[] = {{"Metal1", "M1.b", true}, {"GatPoly", "Gat.b", true}, {"Cont", "Cnt.b", false},
+                            {"Metal2", "M2.b", true}, {"Via1", "V1.b", false}};
 
     std::vector<Conflict> conflicts;
     for (const Layer& layer : layers) {

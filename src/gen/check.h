@@ -25,14 +25,14 @@ std::vector<std::pair<size_t, size_t>> near_pairs(const std::vector<Rect>& rects
 Coord union_area(const std::vector<Rect>& rects);
 
 struct Conflict {
-    std::string rule;          // "M1.b", "Gat.b", "Cnt.b", "Gat.d", "Cnt.e" or "Cnt.f"
+    std::string rule;          // "M1.b", "M2.b", "Gat.b", "Cnt.b", "V1.b", "Gat.d", "Cnt.e" or "Cnt.f"
     Shape first, second;
     Coord distance = 0;        // nm, Euclidean; 0 where they touch
 };
 
-// Shapes of two nets on Metal1 or GatPoly nearer than the layer's space,
-// and any two contacts nearer than Cnt.b. Shapes without a net are skipped
-// on Metal1 and GatPoly. Across layers: GatPoly nearer than Gat.d to an
+// Shapes of two nets on Metal1, Metal2 or GatPoly nearer than the layer's
+// space, and any two contacts or Via1 nearer than Cnt.b or V1.b. Shapes
+// without a net are skipped on the layers judged by net. Across layers: GatPoly nearer than Gat.d to an
 // Activ that it does not overlap, where the space between them is not all
 // Activ (an overlap is a gate, or a line across a diffusion that LVS
 // finds, and is not judged here), a contact on Activ nearer than Cnt.f to

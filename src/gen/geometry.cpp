@@ -117,6 +117,7 @@ void finish(Drawing& d, const Rules& rules, const std::map<std::string, std::pai
     // least areas of the drawn layers
     const RuleNumbers& n = rules.numbers();
     const std::tuple<const char*, const char*, Coord> least[] = {{"Metal1", "M1.d", n.metal1.least_area},
+                                                                 {"Metal2", "M2.d", n.metal2.least_area},
                                                                  {"GatPoly", "Gat.e", n.poly.least_area},
                                                                  {"Activ", "Act.d", n.activ.least_area}};
     for (auto [layer, rule, area] : least) {
@@ -211,6 +212,15 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
         Coord y1 = t == 6 ? ty[7] : ty[t + 1] + half_line;
         int owner = routing.metal.at({j, t == 0 ? 1 : t});
         d.add("Metal1", {x[j] - half_line, y0, x[j] + half_line, y1}, nets[owner]);
+    }
+
+    // Metal2 straps, each with its Via1 and their pads
+    for (const Strap& strap : straps(routing))
+        d.add("Metal2", strap_rect(frame, rules, strap.landing, strap.first, strap.last), nets[strap.net]);
+    for (const Via& via : routing.vias) {
+        const std::string& net = nets[routing.metal2.at({via.landing, via.track})];
+        d.add("Via1", via_rect(frame, rules, via.landing, via.track), net);
+        d.add("Metal1", landing_rect(frame, rules, via.landing, via.track, via.column), net);
     }
 
     // bridges between near pieces of one net

@@ -16,6 +16,7 @@ namespace jutick {
 namespace {
 
 constexpr const char* kPinLayer = "Metal1";
+constexpr const char* kStrapLayer = "Metal2";
 
 // UNITS is left out. Both files are read after the kit's technology LEF,
 // which sets the database units, and the kit's own standard-cell LEF
@@ -127,15 +128,24 @@ void write_lef(const std::string& path, const CellLayout& cell, const Rules& rul
     }
 
     // ---- obstruction -------------------------------------------------------
-    std::ostringstream blocked;
-    for (const Shape& shape : cell.shapes)
+    // every Metal1 shape of no port, and every Metal2 strap
+    std::ostringstream blocked, straps;
+    for (const Shape& shape : cell.shapes) {
         if (shape.layer == kPinLayer && !port_names.count(shape.net))
             blocked << "      " << rect_line(shape.rect) << "\n";
-    if (!blocked.str().empty())
-        out << "  OBS\n"
-            << "    LAYER " << kPinLayer << " ;\n"
-            << blocked.str()
-            << "  END\n";
+        if (shape.layer == kStrapLayer) {
+            check_rect(cell, shape, &shape - cell.shapes.data(), grid);
+            straps << "      " << rect_line(shape.rect) << "\n";
+        }
+    }
+    if (!blocked.str().empty() || !straps.str().empty()) {
+        out << "  OBS\n";
+        if (!blocked.str().empty())
+            out << "    LAYER " << kPinLayer << " ;\n" << blocked.str();
+        if (!straps.str().empty())
+            out << "    LAYER " << kStrapLayer << " ;\n" << straps.str();
+        out << "  END\n";
+    }
 
     out << "END " << cell.name << "\n"
         << "\n"

@@ -24,9 +24,9 @@ namespace {
 
 const char* usage =
     "usage: jutick-gen cell --rules FILE --z3 BINARY --netlist FILE --cell NAME [--partitions FILE]\n"
-    "                      --search RECORD [--class core|welltap|spacer] --out DIR\n"
+    "                      [--options FILE] --search RECORD [--class core|welltap|spacer] --out DIR\n"
     "       jutick-gen search --rules FILE --z3 BINARY --netlist FILE --cell NAME [--partitions FILE]\n"
-    "                      --record RECORD --out DIR\n"
+    "                      [--options FILE] [--jobs N] --record RECORD --out DIR\n"
     "       jutick-gen site --rules FILE --out FILE\n";
 
 using Options = std::map<std::string, std::string>;
@@ -41,7 +41,20 @@ Subckt schematic(const Options& options, const Rules& rules) {
     Subckt cell = read_subckt(options.at("--netlist"), options.at("--cell"), rules);
     if (options.count("--partitions"))
         read_partitions(options.at("--partitions"), cell);
+    if (options.count("--options"))
+        read_options(options.at("--options"), cell);
     return cell;
+}
+
+// z3 processes the search may run at once
+int job_count(const Options& options) {
+    if (!options.count("--jobs"))
+        return 1;
+    const std::string& text = options.at("--jobs");
+    if (text.empty() || text.size() > 4 || text.find_first_not_of("0123456789") != std::string::npos ||
+        std::stoi(text) < 1)
+        throw std::runtime_error("--jobs takes a whole number from 1, not '" + text + "'\n" + usage);
+    return std::stoi(text);
 }
 
 // The open search of one core cell. Once the rule file is read, its record
@@ -49,6 +62,7 @@ Subckt schematic(const Options& options, const Rules& rules) {
 // where the build could not replay it.
 int search(const Options& options, const std::string& command) {
     require(options, {"--rules", "--z3", "--netlist", "--cell", "--record", "--out"});
+    const int jobs = job_count(options);
     Rules rules = Rules::load(options.at("--rules"));
     const std::string name = options.at("--cell");
     const fs::path work = fs::path(options.at("--out")) / "search" / name;
@@ -62,7 +76,7 @@ int search(const Options& options, const std::string& command) {
     const auto start = std::chrono::steady_clock::now();
     try {
         Subckt cell = schematic(options, rules);
-        search_cell(cell, rules, options.at("--z3"), work.string(), built, record);
+        search_cell(cell, rules, options.at("--z3"), work.string(), built, record, jobs);
     } catch (const std::exception& error) {
         failure = error.what();
         end_record(record, failure);
@@ -72,11 +86,11 @@ int search(const Options& options, const std::string& command) {
 
     // what the build will refuse
     for (const RecordedCall& call : record.calls)
-        if (call.rlimit_count > replay_limit(record.build_limit) && failure.empty())
-            failure = name + ": " + call_text(call.stage, call.columns, call.attempt) +
-                      " needs an rlimit count of " + std::to_string(call.rlimit_count) +
-                      ", more than half of the build's limit of " + std::to_string(record.build_limit) +
-                      ": the build will refuse it";
+        if (call.replay_count > replay_limit(record.build_limit) && failure.empty())
+            failure = name + ": " + call_text(call.stage, call.columns, call.attempt) + " needs an rlimit count of " +
+                      std::to_string(call.replay_count) + " with seed " + std::to_string(call.seed) +
+                      " as the build replays it, more than half of the build's limit of " +
+                      std::to_string(record.build_limit) + ": the build will refuse it";
     std::cout << name << ": search of " << record.calls.size() << " calls in " << seconds << " s, "
               << (record.layout_columns > 0 ? std::to_string(record.layout_columns) + " gate columns"
                                             : std::string("no layout"))
@@ -132,6 +146,12 @@ int make_cell(const Options& options) {
         report["columns"] = built.columns;
         report["search_record"] = options.at("--search");
     }
+    report["start_columns"] = cell.options.start_columns;
+    if (cell.options.start_columns > 0)
+        report["start_note"] = "widths below " + std::to_string(cell.options.start_columns) +
+                               " gate columns were not decided: " + cell.options.start_basis;
+    report["straps"] = connected_pieces(built.layout, "Metal2");
+    report["via1"] = shape_count(built.layout, "Via1");
     const CellLayout& layout = built.layout;
     if (failure.empty()) {
         write_listing((work / "shapes.json").string(), layout);
@@ -154,6 +174,8 @@ int make_cell(const Options& options) {
         nlohmann::ordered_json call{{"stage", attempt.stage},
                                     {"columns", attempt.columns},
                                     {"placement", attempt.placement},
+                                    {"seed", attempt.seed},
+                                    {"certificate", attempt.certificate},
                                     {"answer", attempt.answer},
                                     {"rlimit_count", nullptr},
                                     {"seconds", nullptr},

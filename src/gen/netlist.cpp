@@ -10,6 +10,8 @@
 #include <set>
 #include <sstream>
 
+#include <toml++/toml.hpp>
+
 #include "rules.h"
 
 namespace jutick {
@@ -340,6 +342,67 @@ void read_partitions(const std::string& path, Subckt& cell)
     }
     if (file.bad())
         throw NetlistError(path + ": cannot read the partitions");
+}
+
+void read_options(const std::string& path, Subckt& cell)
+{
+    auto fail = [&](const std::string& key, const std::string& fault) {
+        return NetlistError(path + ": " + key + " " + fault);
+    };
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        const auto& begin = error.source().begin;
+        if (!begin)
+            throw NetlistError(path + ": cannot read the options (" + std::string(error.description()) + ")");
+        throw NetlistError(path + ":" + std::to_string(begin.line) + ": garbled options (" +
+                           std::string(error.description()) + ")");
+    }
+
+    auto basis = [&](const toml::table& table, const std::string& name) {
+        const std::string key = name + ".basis";
+        const toml::node* node = table.get("basis");
+        if (!node)
+            throw fail(key, "is missing");
+        const std::optional<std::string> text = node->value_exact<std::string>();
+        if (!text)
+            throw fail(key, "is not a string");
+        if (text->find_first_not_of(" \t") == std::string::npos)
+            throw fail(key, "is empty");
+        return *text;
+    };
+
+    CellOptions options;
+    for (const auto& [name, node] : root) {
+        const std::string table_name(name.str());
+        const toml::table* table = node.as_table();
+        if (table_name != "metal2" && table_name != "start")
+            throw fail(table_name, "is no option");
+        if (!table)
+            throw fail(table_name, "is not a table");
+        for (const auto& [key, value] : *table) {
+            const std::string key_name(key.str());
+            if (key_name != "basis" && (table_name != "start" || key_name != "columns"))
+                throw fail(table_name + "." + key_name, "is no option");
+        }
+        if (table_name == "metal2") {
+            options.metal2 = true;
+            options.metal2_basis = basis(*table, table_name);
+            continue;
+        }
+        const toml::node* columns = table->get("columns");
+        if (!columns)
+            throw fail("start.columns", "is missing");
+        const std::optional<int64_t> count = columns->value_exact<int64_t>();
+        if (!count)
+            throw fail("start.columns", "is not an integer");
+        if (*count < 1 || *count > 1000)
+            throw fail("start.columns", "= " + std::to_string(*count) + " is out of range (1 to 1000)");
+        options.start_columns = static_cast<int>(*count);
+        options.start_basis = basis(*table, table_name);
+    }
+    cell.options = options;
 }
 
 }  // namespace jutick

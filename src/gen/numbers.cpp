@@ -3,8 +3,13 @@
 // ---------------------------------------------------------------------------
 #include "numbers.h"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <limits>
+#include <optional>
+#include <string>
+#include <vector>
 
 #include "rules.h"
 
@@ -22,6 +27,21 @@ int count(const Rules& rules, const std::string& key) {
     return static_cast<int>(value);
 }
 
+std::vector<long> seed_list(const Rules& rules) {
+    const std::string key = "solver.seeds";
+    auto fail = [&](const std::string& what) { return RuleError(rules.path() + ": " + key + " " + what); };
+    const std::vector<long> seeds = rules.integers(key);
+    if (seeds.empty())
+        throw fail("is an empty list");
+    for (size_t i = 0; i < seeds.size(); ++i) {
+        if (seeds[i] < 0 || seeds[i] > static_cast<long>(std::numeric_limits<std::uint32_t>::max()))
+            throw fail("holds " + std::to_string(seeds[i]) + ", out of range");
+        if (std::find(seeds.begin(), seeds.begin() + i, seeds[i]) != seeds.begin() + i)
+            throw fail("holds " + std::to_string(seeds[i]) + " twice");
+    }
+    return seeds;
+}
+
 }  // namespace
 
 RuleNumbers RuleNumbers::read(const Rules& rules) {
@@ -35,6 +55,14 @@ RuleNumbers RuleNumbers::read(const Rules& rules) {
     n.metal1.space = rules.nm("M1.b");
     n.metal1.end_cap = rules.nm("M1.c1");
     n.metal1.least_area = area_nm2(rules, "M1.d");
+
+    n.metal2.width = rules.nm("routes.metal2_width");
+    n.metal2.space = rules.nm("M2.b");
+    n.metal2.end_cap = rules.nm("routes.metal2_end_cap");
+    n.metal2.least_area = area_nm2(rules, "M2.d");
+    n.metal2.edge_keepout = rules.nm("routes.metal2_edge_keepout");
+    n.via1.size = rules.nm("V1.a");
+    n.via1.space = rules.nm("V1.b");
 
     n.poly.width = rules.nm("Gat.a");
     n.poly.space = rules.nm("Gat.b");
@@ -76,7 +104,7 @@ RuleNumbers RuleNumbers::read(const Rules& rules) {
 
     n.solver.rlimit = rules.integer("solver.rlimit");
     n.solver.search_rlimit = rules.integer("solver.search_rlimit");
-    n.solver.seed = rules.integer("solver.seed");
+    n.solver.seeds = seed_list(rules);
     n.solver.widths_tried = count(rules, "solver.widths_tried");
     n.solver.placements_tried = count(rules, "solver.placements_tried");
     n.solver.channel_density = count(rules, "solver.channel_density");

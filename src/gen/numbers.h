@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <vector>
+
 #include "types.h"
 
 namespace jutick {
@@ -24,6 +26,19 @@ struct RuleNumbers {
         Coord end_cap = 0;                // M1.c1
         Coord least_area = 0;             // M1.d
     } metal1;
+
+    struct Metal2 {
+        Coord width = 0;                  // routes.metal2_width
+        Coord space = 0;                  // M2.b
+        Coord end_cap = 0;                // routes.metal2_end_cap
+        Coord least_area = 0;             // M2.d
+        Coord edge_keepout = 0;           // routes.metal2_edge_keepout
+    } metal2;
+
+    struct Via1 {
+        Coord size = 0;                   // V1.a
+        Coord space = 0;                  // V1.b
+    } via1;
 
     struct Poly {
         Coord width = 0;                  // Gat.a
@@ -81,7 +96,7 @@ struct RuleNumbers {
     struct Solver {
         long long rlimit = 0;             // solver.rlimit
         long long search_rlimit = 0;      // solver.search_rlimit
-        long seed = 0;                    // solver.seed
+        std::vector<long> seeds;          // solver.seeds; placement and the build's problems carry the first
         int widths_tried = 0;             // solver.widths_tried
         int placements_tried = 0;         // solver.placements_tried
         int channel_density = 0;          // solver.channel_density

@@ -126,7 +126,8 @@ std::vector<std::string> wall_nets(const Subckt& cell) {
 std::string problem_header(const Rules& rules, const std::string& title, const std::string& logic) {
     std::ostringstream out;
     const RuleNumbers::Solver& solver = rules.numbers().solver;
-    const long seed = solver.seed;
+    // the search's other seeds are written in by with_seed
+    const long seed = solver.seeds.front();
     out << "; " << title << "\n"
         << "(set-option :rlimit " << solver.rlimit << ")\n"
         << "(set-option :smt.random_seed " << seed << ")\n"

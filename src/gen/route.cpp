@@ -73,6 +73,14 @@ void Builder::assert_at_most_one(const std::vector<std::string>& symbols) {
     }
 }
 
+void Builder::edge(const std::string& symbol, int from, int to) {
+    declare(symbol, "Bool");
+    edges.push_back({symbol, from, to});
+    const std::string& a = nodes[from].owner;
+    const std::string& c = nodes[to].owner;
+    assert_that("(=> " + symbol + " (and " + used(a) + " (= " + a + " " + c + ")))");
+}
+
 bool Builder::exclusive(const std::string& first, const std::string& second) const {
     if (first == second)
         return false;
@@ -213,7 +221,7 @@ void write_grid(Builder& b) {
 
     // nodes; a closed GatPoly node has none
     b.activ = activ_rects(frame, b.rules);
-    b.nodes.assign(NodeIndex{columns}.count(), GraphNode{});
+    b.nodes.assign(b.index().count(), GraphNode{});
     for (int j = 0; j < columns; ++j) {
         for (int t = 1; t <= 6; ++t)
             b.nodes[b.metal_node(j, t)] = {metal_owner(j, t), metal_rank(j, t), false};
@@ -238,14 +246,7 @@ void write_grid(Builder& b) {
         }
     }
 
-    // edges: an edge joins two nodes of one net
-    auto edge = [&](const std::string& symbol, int from, int to) {
-        b.declare(symbol, "Bool");
-        b.edges.push_back({symbol, from, to});
-        const std::string& a = b.nodes[from].owner;
-        const std::string& c = b.nodes[to].owner;
-        b.assert_that("(=> " + symbol + " (and " + used(a) + " (= " + a + " " + c + ")))");
-    };
+    auto edge = [&](const std::string& symbol, int from, int to) { b.edge(symbol, from, to); };
     for (int j = 0; j < columns; ++j) {
         for (int t = 1; t <= 6; ++t) {
             if (j + 1 < columns)
@@ -378,7 +379,7 @@ void write_landings(Builder& b) {
                     Rect square{lx - half_long, ty[t] - half_short, lx + half_long, ty[t] + half_short};
                     Rect joint{std::min(lx, x[j] - half_line), ty[t] - half_line, std::max(lx, x[j] + half_line),
                                ty[t] + half_line};
-                    b.landings.push_back({symbol, n, j, t, pad, {square, joint}});
+                    b.landings.push_back({symbol, n, j, t, pad, {square, joint}, static_cast<int>(m)});
                 }
             }
         }
@@ -460,6 +461,31 @@ void collect_candidates(Builder& b) {
             items.push_back({"Cont", {xc - half_cont, y, xc + half_cont, y + 2 * half_cont}, choice.symbol, "diffusion"});
     }
 
+    // straps: Metal2 over each crossing and each step, Via1 with its pad,
+    // and the Metal2 that the block router drops on each pin landing
+    if (b.metal2_tracks > 0) {
+        for (int m = 0; m < b.metal2_tracks; ++m)
+            for (int t = 1; t <= 6; ++t) {
+                if (!strap_track(frame, rules, t))
+                    continue;
+                const std::string owner = metal2_owner(m, t);
+                items.push_back({"Metal2", strap_rect(frame, rules, m, t, t), used(owner), owner});
+                if (t < 6 && strap_track(frame, rules, t + 1)) {
+                    Rect step = strap_rect(frame, rules, m, t, t + 1);
+                    step.y0 = frame.track_y[t];
+                    step.y1 = frame.track_y[t + 1];
+                    items.push_back({"Metal2", step, metal2_up(m, t), owner});
+                }
+            }
+        for (const LandingChoice& choice : b.vias) {
+            items.push_back({"Via1", via_rect(frame, rules, choice.landing, choice.track), choice.symbol, "via"});
+            items.push_back({"Metal1", choice.pad, choice.symbol, metal_owner(choice.column, choice.track)});
+        }
+        for (const LandingChoice& choice : b.landings)
+            items.push_back({"Metal2", landing_metal2_rect(frame, rules, choice.landing, choice.track), choice.symbol,
+                             "pin"});
+    }
+
     // fixed shapes: Activ, gates and rails
     for (const Rect& rect : activ_rects(frame, rules))
         items.push_back({"Activ", rect, "true", "activ"});
@@ -487,6 +513,7 @@ RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rul
     b.nets = net_order(cell);
     b.columns = static_cast<int>(frame.x.size());
     const int net_count = static_cast<int>(b.nets.size());
+    b.metal2_tracks = cell.options.metal2 ? static_cast<int>(frame.landing_x.size()) : 0;
     b.vss = b.net("VSS");
     b.vdd = b.net("VDD");
     if (b.vss == net_count || b.vdd == net_count)
@@ -497,6 +524,8 @@ RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rul
     write_grid(b);
     b.out << "; landings\n";
     write_landings(b);
+    b.out << "; straps\n";
+    write_straps(b);
     collect_candidates(b);
     b.out << "; spacing\n";
     write_spacing(b);
@@ -531,8 +560,9 @@ namespace {
 // a landing or a rail. The flow form admits a closed loop of a net that
 // touches none, so a model with such a piece is refused here.
 void check_joined(const Subckt& cell, const Frame& frame, const Routing& routing) {
-    const NodeIndex index{static_cast<int>(frame.x.size())};
+    const NodeIndex index{static_cast<int>(frame.x.size()), cell.options.metal2 ? static_cast<int>(frame.landing_x.size()) : 0};
     auto metal = [&](int j, int t) { return index.metal(j, t); };
+    auto metal2 = [&](int m, int t) { return index.metal2(m, t); };
     auto poly = [&](int j, int r) { return index.poly(j, r); };
     const int rails = index.rail(Nmos);
     std::vector<int> parent(index.count());
@@ -553,6 +583,10 @@ void check_joined(const Subckt& cell, const Frame& frame, const Routing& routing
         join(poly(contact.column, contact.row), metal(contact.column + contact.shift, contact_track(contact.row)));
     for (auto [j, r] : routing.poly_links)
         join(poly(j, r <= 3 ? 0 : 1), poly(j, r));
+    for (auto [m, t] : routing.metal2_up)
+        join(metal2(m, t), metal2(m, t + 1));
+    for (const Via& via : routing.vias)
+        join(metal2(via.landing, via.track), metal(via.column, via.track));
 
     std::set<int> held = {find(rails), find(rails + 1)};
     for (int row : {Nmos, Pmos})
@@ -585,6 +619,9 @@ void check_joined(const Subckt& cell, const Frame& frame, const Routing& routing
     for (const auto& [node, n] : routing.poly)
         if (!roots.count(find(poly(node.first, node.second))))
             refuse(n, "GatPoly column " + std::to_string(node.first) + ", row " + std::to_string(node.second));
+    for (const auto& [node, n] : routing.metal2)
+        if (!roots.count(find(metal2(node.first, node.second))))
+            refuse(n, "Metal2 track " + std::to_string(node.first) + ", track " + std::to_string(node.second));
 }
 
 }  // namespace
@@ -629,6 +666,24 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
         }
         if (on(poly_up(j)))
             routing.poly_up.push_back(j);
+    }
+    for (int m = 0; cell.options.metal2 && m < static_cast<int>(frame.landing_x.size()); ++m)
+        for (int t = 1; t <= 6; ++t) {
+            if (!answer.model.count(metal2_owner(m, t)))
+                continue;   // a track no strap reaches
+            int n = owner(metal2_owner(m, t));
+            if (n >= 0)
+                routing.metal2[{m, t}] = n;
+            if (answer.model.count(metal2_up(m, t)) && on(metal2_up(m, t)))
+                routing.metal2_up.push_back({m, t});
+        }
+    for (const auto& [symbol, text] : answer.model) {
+        if (symbol.rfind("v_", 0) != 0 || text != "true")
+            continue;
+        Via via;
+        if (std::sscanf(symbol.c_str(), "v_%d_%d_%d", &via.landing, &via.track, &via.column) != 3)
+            throw std::runtime_error(cell.name + ": unreadable Via1 symbol " + symbol);
+        routing.vias.push_back(via);
     }
     for (const auto& [symbol, text] : answer.model) {
         if (symbol.rfind("l_", 0) != 0 || text != "true")

@@ -26,14 +26,25 @@ struct SolverAnswer;
 constexpr int kPolyRows = 6;
 
 // Node numbers of the routing graph: the Metal1 tracks and GatPoly rows of
-// each column, then the VSS and VDD rails.
+// each column, then the VSS and VDD rails, then the crossings of each
+// Metal2 track with Metal1 tracks 1 to 6 where the cell may use Metal2.
 struct NodeIndex {
     int columns = 0;
+    int metal2_tracks = 0;   // 0 without Metal2
     static constexpr int per_column = 6 + kPolyRows;
     int metal(int j, int t) const { return per_column * j + t - 1; }
     int poly(int j, int r) const { return per_column * j + 6 + r; }
     int rail(int row) const { return per_column * columns + row; }
-    int count() const { return per_column * columns + 2; }
+    int metal2(int m, int t) const { return per_column * columns + 2 + 6 * m + t - 1; }
+    int count() const { return per_column * columns + 2 + 6 * metal2_tracks; }
+};
+
+// A Via1 from Metal2 track `landing` to the Metal1 node (column, track),
+// with a pad like a pin's landing.
+struct Via {
+    int landing = 0;
+    int track = 0;
+    int column = 0;
 };
 struct Landing {
     int net = -1;
@@ -121,9 +132,38 @@ struct Routing {
     std::vector<GateContact> contacts;               // GatPoly to Metal1
     std::vector<Landing> landings;
     std::map<std::pair<int, int>, int> diffusion;    // (row, contact column) -> chosen contact option
+    std::map<std::pair<int, int>, int> metal2;       // (Metal2 track, Metal1 track) -> net
+    std::vector<std::pair<int, int>> metal2_up;      // (Metal2 track, track): strap on to track + 1
+    std::vector<Via> vias;
     std::vector<std::pair<std::string, Rect>> fills;   // drawn bridges: layer and rectangle, with their net below
     std::vector<int> fill_nets;
 };
+
+// One vertical Metal2 strap of a routing: its track, its first and last
+// Metal1 tracks, and its net.
+struct Strap {
+    int landing = 0;
+    int first = 0, last = 0;
+    int net = -1;
+};
+
+// The maximal runs of Metal2 in `routing`.
+std::vector<Strap> straps(const Routing& routing);
+
+// Whether a strap may reach Metal1 track t: its Metal2 keeps
+// routes.metal2_edge_keepout from the top and bottom edges.
+bool strap_track(const Frame& frame, const Rules& rules, int t);
+
+// Metal2 of a strap from track `first` to track `last` on Metal2 track
+// `landing`, with its end caps over the Via1 at each end
+Rect strap_rect(const Frame& frame, const Rules& rules, int landing, int first, int last);
+
+// Via1 on Metal2 track `landing` and Metal1 track `track`
+Rect via_rect(const Frame& frame, const Rules& rules, int landing, int track);
+
+// Metal2 that the block router drops with its smallest Via1 on a pin's
+// landing (the kit's Via1_XY pad: M2.a wide, the Via1 and its end caps high)
+Rect landing_metal2_rect(const Frame& frame, const Rules& rules, int landing, int track);
 
 // Nets numbered by their first use in the device list (drain, gate, source
 // of each device in file order), then any port that no device uses; a

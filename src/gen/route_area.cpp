@@ -65,6 +65,9 @@ void write_least_area(Builder& b) {
         for (const LandingChoice& choice : b.landings)
             if (choice.column == j && choice.track == t)
                 list.push_back({choice.symbol, choice.drawn, true});
+        for (const LandingChoice& choice : b.vias)
+            if (choice.column == j && choice.track == t)
+                list.push_back({choice.symbol, choice.drawn, false});
         for (const DiffusionChoice& choice : b.diffusion) {
             const ContactOption& option = b.option_of(choice);
             if (2 * choice.column != j || std::find(option.tracks.begin(), option.tracks.end(), t) == option.tracks.end())

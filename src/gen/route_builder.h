@@ -31,6 +31,10 @@ inline std::string contact(int j, int r) { return name("c", {j, r}); }
 inline std::string shifted_contact(int j, int r, int shift) { return name("cs", {j, r, shift > 0}); }
 inline std::string landing(int n, int m, int t, int j) { return name("l", {n, m, t, j}); }
 inline std::string metal_rank(int j, int t) { return name("rm", {j, t}); }
+inline std::string metal2_owner(int m, int t) { return name("os", {m, t}); }
+inline std::string metal2_up(int m, int t) { return name("esv", {m, t}); }
+inline std::string metal2_rank(int m, int t) { return name("rs", {m, t}); }
+inline std::string via(int m, int t, int j) { return name("v", {m, t, j}); }
 inline std::string poly_rank(int j, int r) { return name("rp", {j, r}); }
 inline std::string diffusion_choice(int row, int c, int option) { return name("d", {row, c, option}); }
 inline std::string used(const std::string& owner) { return "(not (= " + owner + " -1))"; }
@@ -72,6 +76,7 @@ struct LandingChoice {
     int column = 0, track = 0;
     Rect pad;                   // bounding box, for spacing
     std::vector<Rect> drawn;    // the landing and its joint to the column, for area
+    int landing = 0;            // Metal2 track, index into Frame::landing_x
 };
 
 struct Builder {
@@ -95,6 +100,7 @@ struct Builder {
     std::vector<DiffusionChoice> diffusion;
 
     std::vector<LandingChoice> landings;
+    std::vector<LandingChoice> vias;   // Via1 of straps; `net` is unused
     std::vector<Candidate> candidates;
     std::vector<Bridge> bridges;
     std::vector<SpacingPair> pairs;
@@ -113,9 +119,13 @@ struct Builder {
     static std::string contact_symbol(const GateContact& contact);
 
     // graph nodes
-    int metal_node(int j, int t) const { return NodeIndex{columns}.metal(j, t); }
-    int poly_node(int j, int r) const { return NodeIndex{columns}.poly(j, r); }
-    int rail_node(int row) const { return NodeIndex{columns}.rail(row); }
+    int metal2_tracks = 0;   // Metal2 tracks that may carry a strap; 0 without Metal2
+    NodeIndex index() const { return NodeIndex{columns, metal2_tracks}; }
+    int metal_node(int j, int t) const { return index().metal(j, t); }
+    int poly_node(int j, int r) const { return index().poly(j, r); }
+    int rail_node(int row) const { return index().rail(row); }
+    int metal2_node(int m, int t) const { return index().metal2(m, t); }
+    void edge(const std::string& symbol, int from, int to);   // joins two nodes of one net
     void assert_one_of(const std::vector<std::string>& symbols);   // exactly one holds
     void assert_at_most_one(const std::vector<std::string>& symbols);
     // two symbols of one such group are never both true
@@ -134,6 +144,7 @@ struct Builder {
 // clause families, in the order the problem is written
 void write_grid(Builder& b);           // variables, terminals and edges
 void write_landings(Builder& b);       // Via1 landings of signal pins
+void write_straps(Builder& b);         // Metal2 straps and their Via1, where the cell allows them
 void collect_candidates(Builder& b);   // every shape that may be drawn
 void write_spacing(Builder& b);        // pair table, exclusions and bridges
 void write_connectivity(Builder& b);   // ranks to a root, or one flow for each terminal

@@ -55,6 +55,15 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
             continue;
         }
 
+        // the block router's Metal2 on a pin landing is foreign to every strap
+        if (a.owner == "pin" || c.owner == "pin") {
+            if (a.owner == c.owner)
+                continue;
+            b.assert_that("(not (and " + a.active + " " + c.active + "))");
+            b.pairs.push_back({i, k, "apart"});
+            continue;
+        }
+
         if (fixed(a) && fixed(c)) {
             if (!by_owner || a.owner != c.owner) {
                 Shape first_shape{layer, a.rect, by_owner ? owner_name(b, a.owner) : ""};
@@ -114,7 +123,10 @@ void exclude(Builder& b, const std::string& layer, Coord space, Coord least_widt
         return false;
     };
     auto keep_apart = [&](const Bridge& bridge, const std::string& active, const std::string& owner) {
-        b.assert_that("(=> (and " + bridge.symbol + " " + active + ") (= " + bridge.owner + " " + owner + "))");
+        if (owner == "pin")
+            b.assert_that("(not (and " + bridge.symbol + " " + active + "))");
+        else
+            b.assert_that("(=> (and " + bridge.symbol + " " + active + ") (= " + bridge.owner + " " + owner + "))");
     };
     for (size_t f = first_bridge; f < b.bridges.size(); ++f)
         for (size_t i : index) {
@@ -172,6 +184,8 @@ void write_spacing(Builder& b) {
     exclude(b, "Metal1", n.metal1.space, n.metal1.width, true);
     exclude(b, "GatPoly", n.poly.space, n.poly.width, true);
     exclude(b, "Cont", n.contact.space, 0, false);
+    exclude(b, "Metal2", n.metal2.space, n.metal2.width, true);
+    exclude(b, "Via1", n.via1.space, 0, false);
 
     // across layers: poly off the diffusion, contacts off the other layer
     auto poly = [](const Candidate& item) { return item.layer == "GatPoly"; };

@@ -144,6 +144,22 @@ long Rules::integer(const std::string& key) const
     wrong_type(impl_->path, key, node, "an integer");
 }
 
+std::vector<long> Rules::integers(const std::string& key) const
+{
+    const toml::node& node = require(impl_->root, impl_->path, key);
+    const toml::array* list = node.as_array();
+    if (!list)
+        wrong_type(impl_->path, key, node, "a list of integers");
+    std::vector<long> values;
+    for (const toml::node& item : *list) {
+        auto value = item.value_exact<int64_t>();
+        if (!value)
+            throw RuleError(impl_->path + ": key " + key + " holds " + type_name(item) + ", not an integer");
+        values.push_back(static_cast<long>(*value));
+    }
+    return values;
+}
+
 std::string Rules::text(const std::string& key) const
 {
     const toml::node& node = require(impl_->root, impl_->path, key);

@@ -33,6 +33,7 @@ public:
     double um(const std::string& key) const;          // the value as written
     Coord nm(const std::string& key) const;           // um * 1000, must lie on the 5 nm grid
     long integer(const std::string& key) const;
+    std::vector<long> integers(const std::string& key) const;   // a list of integers
     std::string text(const std::string& key) const;
 
     std::pair<int, int> layer(const std::string& name) const;   // GDS layer, datatype

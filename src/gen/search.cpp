@@ -4,12 +4,15 @@
 // ---------------------------------------------------------------------------
 #include "search.h"
 
+#include <cctype>
 #include <cerrno>
 #include <cstdint>
 #include <cstdlib>
 #include <fstream>
 #include <iterator>
+#include <set>
 #include <sstream>
+#include <stdexcept>
 
 #include "place.h"
 
@@ -33,6 +36,33 @@ long long number(const std::string& text) {
 
 bool is_hash(const std::string& text) {
     return text.size() == 16 && text.find_first_not_of("0123456789abcdef") == std::string::npos;
+}
+
+// an SMT-LIB simple symbol
+bool is_symbol(const std::string& text) {
+    static const std::string others = "~!@$%^&*_-+=<>.?/";
+    if (text.empty() || std::isdigit(static_cast<unsigned char>(text[0])))
+        return false;
+    for (char c : text)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && others.find(c) == std::string::npos)
+            return false;
+    return true;
+}
+
+// `text` with the first line that starts with `head` set to `head` + `value` + ")"
+std::string with_line(const std::string& text, const std::string& head, const std::string& value) {
+    size_t at = text.rfind(head, 0) == 0 ? 0 : text.find("\n" + head);
+    if (at == std::string::npos)
+        throw std::runtime_error("problem text has no line " + head + "...)");
+    if (text[at] == '\n')
+        ++at;
+    const size_t end = text.find('\n', at);
+    const std::string old = text.substr(at + head.size(), end == std::string::npos ? std::string::npos : end - at - head.size());
+    if (old.size() < 2 || old.back() != ')' || number(old.substr(0, old.size() - 1)) < 0)
+        throw std::runtime_error("problem text has a garbled line " + head + old);
+    std::string out = text;
+    out.replace(at + head.size(), old.size(), value + ")");
+    return out;
 }
 
 bool is_placements(const std::string& text) {
@@ -101,20 +131,78 @@ std::string with_limit(const std::string& text, long long build_limit, long long
     return out;
 }
 
+std::string with_seed(const std::string& text, long seed) {
+    if (seed < 0)
+        throw std::runtime_error("a seed must not be negative");
+    const std::string value = std::to_string(seed);
+    return with_line(with_line(text, "(set-option :smt.random_seed ", value), "(set-option :sat.random_seed ", value);
+}
+
+std::vector<std::string> declared_bools(const std::string& text) {
+    static const std::string head = "(declare-const ";
+    static const std::string tail = " Bool)";
+    std::vector<std::string> bools;
+    size_t at = 0;
+    while (at < text.size()) {
+        size_t end = text.find('\n', at);
+        if (end == std::string::npos)
+            end = text.size();
+        if (text.compare(at, head.size(), head) == 0 && end - at > head.size() + tail.size() &&
+            text.compare(end - tail.size(), tail.size(), tail) == 0)
+            bools.push_back(text.substr(at + head.size(), end - at - head.size() - tail.size()));
+        at = end + 1;
+    }
+    return bools;
+}
+
+std::string with_model(const std::string& text, const std::vector<std::string>& bools,
+                       const std::vector<std::string>& model) {
+    static const std::string check = "(check-sat)\n";
+    size_t at = text.rfind("\n" + check);
+    if (at == std::string::npos)
+        throw std::runtime_error("problem text has no (check-sat) line");
+    ++at;
+
+    std::set<std::string> declared(bools.begin(), bools.end());
+    std::set<std::string> chosen;
+    for (const std::string& symbol : model) {
+        if (!declared.count(symbol))
+            throw std::runtime_error("the model names " + symbol + ", which the problem does not declare as Bool");
+        chosen.insert(symbol);
+    }
+    std::string assumptions = "(check-sat-assuming (";
+    for (size_t i = 0; i < bools.size(); ++i) {
+        if (i)
+            assumptions += " ";
+        assumptions += chosen.count(bools[i]) ? bools[i] : "(not " + bools[i] + ")";
+    }
+    assumptions += "))\n";
+    std::string out = text;
+    out.replace(at, check.size(), assumptions);
+    return out;
+}
+
 std::string format_record(const SearchRecord& record) {
     std::ostringstream out;
     out << first_words << ", with: " << record.command << "\n"
         << "# every solver call of the open search in order; the build replays them and fails where one differs.\n"
         << "# Do not edit: run the search again when the schematic or the rule file changes.\n"
         << "cell " << record.cell << "\n"
-        << "limits search " << record.search_limit << " build " << record.build_limit << "\n";
+        << "limits search " << record.search_limit << " build " << record.build_limit << "\n"
+        << "start " << record.start_columns << "\n";
+    auto count = [](long long value) { return value < 0 ? std::string("-") : std::to_string(value); };
     for (const RecordedCall& call : record.calls) {
         out << "call " << call.stage << " columns " << call.columns << " attempt " << call.attempt;
         if (call.stage == "placement")
             out << " splits " << call.splits << " excluded " << call.excluded;
-        out << " hash " << call.hash << " rlimit "
-            << (call.rlimit_count < 0 ? std::string("-") : std::to_string(call.rlimit_count)) << " answer "
-            << call.answer << "\n";
+        out << " seed " << call.seed << " hash " << call.hash << " rlimit " << count(call.rlimit_count) << " replay "
+            << count(call.replay_count) << " answer " << call.answer << "\n";
+        if (call.answer == "sat") {
+            out << "model " << call.model.size();
+            for (const std::string& symbol : call.model)
+                out << " " << symbol;
+            out << "\n";
+        }
     }
     if (record.layout_columns > 0)
         out << "layout " << record.layout_columns << " columns\n";
@@ -134,6 +222,8 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
     };
 
     bool ended = false;
+    bool started = false;
+    bool model_due = false;   // the last call answered sat and its model line comes next
     while (std::getline(in, line)) {
         ++number_of_line;
         if (ended)
@@ -153,6 +243,8 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
         if (words.empty())
             throw fail("an empty line");
         const std::string& key = words[0];
+        if (model_due && key != "model")
+            throw fail("a sat call without its model line");
         if (key == "cell") {
             if (!record.cell.empty() || words.size() != 2)
                 throw fail("a garbled cell line");
@@ -163,17 +255,24 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
                 throw fail("a garbled limits line");
             record.search_limit = number(words[2]);
             record.build_limit = number(words[4]);
+        } else if (key == "start") {
+            if (record.build_limit == 0 || started || words.size() != 2 || number(words[1]) < 0 ||
+                number(words[1]) > 1000)
+                throw fail("a garbled start line");
+            record.start_columns = static_cast<int>(number(words[1]));
+            started = true;
         } else if (key == "call") {
-            if (record.build_limit == 0)
-                throw fail("a call before the cell and limits lines");
+            if (!started)
+                throw fail("a call before the cell, limits and start lines");
             RecordedCall call;
             if (words.size() < 2 || (words[1] != "placement" && words[1] != "routing"))
                 throw fail("a call of no known stage");
             call.stage = words[1];
             const bool placement = call.stage == "placement";
             const std::vector<std::string> keys =
-                placement ? std::vector<std::string>{"columns", "attempt", "splits", "excluded", "hash", "rlimit", "answer"}
-                          : std::vector<std::string>{"columns", "attempt", "hash", "rlimit", "answer"};
+                placement ? std::vector<std::string>{"columns", "attempt", "splits", "excluded", "seed", "hash",
+                                                     "rlimit", "replay", "answer"}
+                          : std::vector<std::string>{"columns", "attempt", "seed", "hash", "rlimit", "replay", "answer"};
             if (words.size() < 2 + 2 * keys.size())
                 throw fail("a call with fields missing");
             for (size_t k = 0; k < keys.size(); ++k)
@@ -197,25 +296,55 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
                     throw fail("a call with garbled exclusions");
                 at += 2;
             }
+            const long long seed = number(words[at]);
+            if (seed < 0 || seed > 4294967295LL)
+                throw fail("a call with a garbled seed");
+            call.seed = static_cast<long>(seed);
+            at += 2;
             call.hash = words[at];
             if (!is_hash(call.hash))
                 throw fail("a call with a garbled hash");
             at += 2;
-            if (words[at] != "-") {
-                call.rlimit_count = number(words[at]);
-                if (call.rlimit_count < 0)
-                    throw fail("a call with a garbled rlimit count");
+            for (long long* count : {&call.rlimit_count, &call.replay_count}) {
+                if (words[at] != "-") {
+                    *count = number(words[at]);
+                    if (*count < 0)
+                        throw fail(std::string("a call with a garbled ") + words[at - 1] + " count");
+                }
+                at += 2;
             }
             const size_t answer = line.find(" answer ");
             call.answer = line.substr(answer + 8);
             if (call.answer.empty() || call.answer.find_first_not_of(' ') != 0)
                 throw fail("a call with no answer");
-            if ((call.answer == "sat" || call.answer == "unsat") != (call.rlimit_count >= 0))
+            const bool decided = call.answer == "sat" || call.answer == "unsat";
+            if (decided != (call.rlimit_count >= 0))
                 throw fail("a call whose rlimit count does not go with its answer");
+            // a sat whose certificate the search could not replay keeps "-"
+            if (call.answer == "unsat" ? call.replay_count != call.rlimit_count
+                                       : call.answer != "sat" && call.replay_count >= 0)
+                throw fail("a call whose replay count does not go with its answer");
+            model_due = call.answer == "sat";
             record.calls.push_back(call);
+        } else if (key == "model") {
+            if (!model_due)
+                throw fail("a model line after no sat call");
+            const long long count = words.size() < 2 ? -1 : number(words[1]);
+            if (count < 0 || count != static_cast<long long>(words.size() - 2))
+                throw fail("a model whose count differs from its " + std::to_string(words.size() < 2 ? 0 : words.size() - 2) +
+                           " names");
+            std::set<std::string> seen;
+            for (size_t i = 2; i < words.size(); ++i) {
+                if (!is_symbol(words[i]))
+                    throw fail("a model with a garbled name '" + words[i] + "'");
+                if (!seen.insert(words[i]).second)
+                    throw fail("a model that names " + words[i] + " twice");
+            }
+            record.calls.back().model.assign(words.begin() + 2, words.end());
+            model_due = false;
         } else if (key == "layout" || key == "none") {
-            if (record.build_limit == 0)
-                throw fail("a result line before the cell and limits lines");
+            if (!started)
+                throw fail("a result line before the cell, limits and start lines");
             if (key == "layout") {
                 if (words.size() != 3 || words[2] != "columns" || number(words[1]) <= 0)
                     throw fail("a garbled layout line");
@@ -235,6 +364,8 @@ SearchRecord parse_record(const std::string& text, const std::string& origin) {
     }
     if (number_of_line == 0)
         throw RecordError(origin + ": the search record is empty: run the search again");
+    if (model_due)
+        throw fail("a sat call without its model line");
     if (!ended)
         throw fail("the record ends with no layout or none line (truncated?)");
     return record;

@@ -7,8 +7,11 @@
 #include <chrono>
 #include <cstdlib>
 #include <cstring>
+#include <csignal>
 #include <fcntl.h>
 #include <fstream>
+#include <memory>
+#include <poll.h>
 #include <spawn.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
@@ -180,84 +183,218 @@ SolverAnswer read_answer(const SolverRun& run, const std::string& output, int ex
     return answer;
 }
 
+namespace {
+
+// One z3 process under way, its output read through a pipe.
+class Process {
+public:
+    Process(const SolverRun& run) : run_(run) { start(); }
+    ~Process() { stop(); }
+    Process(const Process&) = delete;
+    Process& operator=(const Process&) = delete;
+
+    int descriptor() const { return pipe_; }
+
+    // One read of what z3 wrote; false once its output has ended.
+    bool read_some()
+    {
+        char buffer[65536];
+        const ssize_t count = read(pipe_, buffer, sizeof buffer);
+        if (count > 0) {
+            output_.append(buffer, static_cast<std::size_t>(count));
+            return true;
+        }
+        if (count < 0 && errno == EINTR)
+            return true;
+        if (count < 0)
+            read_error_ = errno;
+        return false;
+    }
+
+    // Waits for the exit and reads the answer; throws SolverError.
+    SolverAnswer finish()
+    {
+        close_pipe();
+        int wait_status = 0;
+        while (waitpid(pid_, &wait_status, 0) < 0) {
+            if (errno != EINTR) {
+                pid_ = 0;
+                throw fail(std::string("nothing (waitpid: ") + std::strerror(errno) + ")");
+            }
+        }
+        pid_ = 0;
+        if (read_error_ != 0)
+            throw fail(std::string("nothing (read: ") + std::strerror(read_error_) + ")");
+        const double seconds =
+            std::chrono::duration<double>(std::chrono::steady_clock::now() - start_).count();
+
+        int exit_status = 0;
+        if (WIFEXITED(wait_status))
+            exit_status = WEXITSTATUS(wait_status);
+        else if (WIFSIGNALED(wait_status))
+            exit_status = -WTERMSIG(wait_status);
+        else
+            throw fail("nothing (z3 stopped in an unexpected way)");
+
+        SolverAnswer answer = read_answer(run_, output_, exit_status);
+        answer.seconds = seconds;
+        return answer;
+    }
+
+    // SIGTERM where z3 still runs, then its exit is collected.
+    void stop()
+    {
+        close_pipe();
+        if (pid_ <= 0)
+            return;
+        kill(pid_, SIGTERM);
+        int wait_status = 0;
+        while (waitpid(pid_, &wait_status, 0) < 0 && errno == EINTR) {
+        }
+        pid_ = 0;
+    }
+
+private:
+    SolverError fail(const std::string& answer) const { return SolverError(run_.cell, run_.problem, answer); }
+
+    void close_pipe()
+    {
+        if (pipe_ >= 0)
+            close(pipe_);
+        pipe_ = -1;
+    }
+
+    void start()
+    {
+        struct stat info {};
+        if (run_.z3.empty() || stat(run_.z3.c_str(), &info) != 0 || !S_ISREG(info.st_mode) ||
+            access(run_.z3.c_str(), X_OK) != 0)
+            throw fail("nothing (no executable z3 at '" + run_.z3 + "')");
+        if (!std::ifstream(run_.problem))
+            throw fail("nothing (the problem file cannot be read)");
+
+        int pipe_ends[2];
+        if (pipe2(pipe_ends, O_CLOEXEC) != 0)
+            throw fail(std::string("nothing (pipe: ") + std::strerror(errno) + ")");
+
+        // Standard error goes into the same capture, so that a message z3
+        // writes there ends up in the answer.
+        posix_spawn_file_actions_t actions;
+        posix_spawn_file_actions_init(&actions);
+        posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
+        posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], 1);
+        posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], 2);
+
+        std::vector<std::string> arguments = {run_.z3, "-smt2", "-model", "-st", run_.problem};
+        std::vector<char*> argv;
+        for (std::string& argument : arguments)
+            argv.push_back(argument.data());
+        argv.push_back(nullptr);
+
+        start_ = std::chrono::steady_clock::now();
+        pid_t pid = 0;
+        const int spawned = posix_spawn(&pid, run_.z3.c_str(), &actions, nullptr, argv.data(), environ);
+        posix_spawn_file_actions_destroy(&actions);
+        close(pipe_ends[1]);
+        if (spawned != 0) {
+            close(pipe_ends[0]);
+            throw fail(std::string("nothing (cannot start z3: ") + std::strerror(spawned) + ")");
+        }
+        pid_ = pid;
+        pipe_ = pipe_ends[0];
+    }
+
+    const SolverRun& run_;
+    pid_t pid_ = 0;
+    int pipe_ = -1;
+    std::string output_;
+    int read_error_ = 0;
+    std::chrono::steady_clock::time_point start_;
+};
+
+}  // namespace
+
 SolverAnswer run_solver(const SolverRun& run)
 {
-    auto fail = [&](const std::string& answer) -> SolverError {
-        return SolverError(run.cell, run.problem, answer);
+    Process process(run);
+    while (process.read_some()) {
+    }
+    return process.finish();
+}
+
+std::vector<SolverOutcome> run_solvers(const std::vector<SolverRun>& runs, int jobs)
+{
+    if (jobs < 1)
+        throw std::invalid_argument("run_solvers: jobs must be at least 1");
+    std::vector<SolverOutcome> outcomes(runs.size());
+    std::vector<std::unique_ptr<Process>> processes(runs.size());
+    size_t next = 0;
+    size_t running = 0;
+
+    // the first run in list order that has not ended undecided
+    auto settled = [&] {
+        for (size_t i = 0; i < runs.size(); ++i) {
+            if (outcomes[i].answer)
+                return true;
+            if (!outcomes[i].error)
+                return false;
+        }
+        return false;
     };
 
-    struct stat info {};
-    if (run.z3.empty() || stat(run.z3.c_str(), &info) != 0 || !S_ISREG(info.st_mode) ||
-        access(run.z3.c_str(), X_OK) != 0)
-        throw fail("nothing (no executable z3 at '" + run.z3 + "')");
-    if (!std::ifstream(run.problem))
-        throw fail("nothing (the problem file cannot be read)");
-
-    int pipe_ends[2];
-    if (pipe2(pipe_ends, O_CLOEXEC) != 0)
-        throw fail(std::string("nothing (pipe: ") + std::strerror(errno) + ")");
-
-    // Standard error goes into the same capture, so that a message z3
-    // writes there ends up in the answer.
-    posix_spawn_file_actions_t actions;
-    posix_spawn_file_actions_init(&actions);
-    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-    posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], 1);
-    posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], 2);
-
-    std::vector<std::string> arguments = {run.z3, "-smt2", "-model", "-st", run.problem};
-    std::vector<char*> argv;
-    for (std::string& argument : arguments)
-        argv.push_back(argument.data());
-    argv.push_back(nullptr);
-
-    const auto start = std::chrono::steady_clock::now();
-    pid_t pid = 0;
-    const int spawned = posix_spawn(&pid, run.z3.c_str(), &actions, nullptr, argv.data(), environ);
-    posix_spawn_file_actions_destroy(&actions);
-    close(pipe_ends[1]);
-    if (spawned != 0) {
-        close(pipe_ends[0]);
-        throw fail(std::string("nothing (cannot start z3: ") + std::strerror(spawned) + ")");
-    }
-
-    std::string output;
-    int read_error = 0;
-    char buffer[4096];
-    while (true) {
-        const ssize_t count = read(pipe_ends[0], buffer, sizeof buffer);
-        if (count > 0) {
-            output.append(buffer, static_cast<std::size_t>(count));
-        } else if (count == 0) {
+    while (!settled()) {
+        for (; running < static_cast<size_t>(jobs) && next < runs.size(); ++next) {
+            outcomes[next].started = true;
+            try {
+                processes[next] = std::make_unique<Process>(runs[next]);
+                ++running;
+            } catch (const SolverError& error) {
+                outcomes[next].error = error;
+            }
+        }
+        if (running == 0)
             break;
-        } else if (errno != EINTR) {
-            read_error = errno;
-            break;
+
+        std::vector<pollfd> watched;
+        std::vector<size_t> owners;
+        for (size_t i = 0; i < runs.size(); ++i) {
+            if (!processes[i])
+                continue;
+            watched.push_back({processes[i]->descriptor(), POLLIN, 0});
+            owners.push_back(i);
+        }
+        if (poll(watched.data(), watched.size(), -1) < 0) {
+            if (errno == EINTR)
+                continue;
+            throw std::runtime_error(std::string("run_solvers: poll: ") + std::strerror(errno));
+        }
+        for (size_t k = 0; k < watched.size(); ++k) {
+            if (watched[k].revents == 0)
+                continue;
+            const size_t i = owners[k];
+            if (processes[i]->read_some())
+                continue;
+            try {
+                outcomes[i].answer = processes[i]->finish();
+            } catch (const SolverError& error) {
+                outcomes[i].error = error;
+            }
+            processes[i].reset();
+            --running;
         }
     }
-    close(pipe_ends[0]);
 
-    int wait_status = 0;
-    while (waitpid(pid, &wait_status, 0) < 0) {
-        if (errno != EINTR)
-            throw fail(std::string("nothing (waitpid: ") + std::strerror(errno) + ")");
+    // runs that can no longer change the choice
+    for (size_t i = 0; i < runs.size(); ++i) {
+        if (processes[i]) {
+            processes[i]->stop();
+            processes[i].reset();
+            outcomes[i].canceled = true;
+        } else if (!outcomes[i].started) {
+            outcomes[i].canceled = true;
+        }
     }
-    if (read_error != 0)
-        throw fail(std::string("nothing (read: ") + std::strerror(read_error) + ")");
-    const double seconds =
-        std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-
-    int exit_status = 0;
-    if (WIFEXITED(wait_status))
-        exit_status = WEXITSTATUS(wait_status);
-    else if (WIFSIGNALED(wait_status))
-        exit_status = -WTERMSIG(wait_status);
-    else
-        throw fail("nothing (z3 stopped in an unexpected way)");
-
-    SolverAnswer answer = read_answer(run, output, exit_status);
-    answer.seconds = seconds;
-    return answer;
+    return outcomes;
 }
 
 }  // namespace jutick

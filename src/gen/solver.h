@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -42,6 +43,20 @@ struct SolverAnswer {
 // on unsat; throws SolverError on unknown, a missing symbol, garbled or
 // empty output, an error line, or a non-zero exit or signal.
 SolverAnswer run_solver(const SolverRun& run);
+
+// How one run of run_solvers ended.
+struct SolverOutcome {
+    bool started = false;
+    bool canceled = false;                  // stopped, or never started, once an earlier run decided
+    std::optional<SolverAnswer> answer;     // a sat or an unsat
+    std::optional<SolverError> error;       // anything else
+};
+
+// Runs z3 on each of `runs`, at most `jobs` processes at once, started in
+// list order. Once a run has decided and every run before it has ended
+// undecided, the runs still going are stopped with SIGTERM and the rest are
+// never started. Every failure of a run is kept in its outcome, not thrown.
+std::vector<SolverOutcome> run_solvers(const std::vector<SolverRun>& runs, int jobs);
 
 // The same decision on output already captured, for tests.
 SolverAnswer read_answer(const SolverRun& run, const std::string& output, int exit_status);

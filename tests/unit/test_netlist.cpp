@@ -5,6 +5,9 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <fstream>
+
+#include "gen_helpers.h"
 #include "netlist.h"
 #include "rules.h"
 
@@ -190,4 +193,95 @@ TEST_CASE("partitions: an unknown or repeated device, a bare name or a missing f
     CHECK_THROWS_WITH(read_partitions(cases + "inv_empty.partitions", cell),
                       ContainsSubstring("partition down names no device"));
     CHECK_THROWS_WITH(read_partitions(cases + "none.partitions", cell), ContainsSubstring("cannot read the partitions"));
+}
+
+// ===========================================================================
+// Cell options
+// ===========================================================================
+namespace {
+
+// the options of the inverter from `text`, written to `name` in `scratch`
+Subckt with_options(const jutick_test::Scratch& scratch, const std::string& name, const std::string& text)
+{
+    const std::string path = scratch.file(name);
+    std::ofstream(path) << text;
+    Subckt cell = read_subckt(cases + "inv.spice", "JU_INV_X1", rules());
+    read_options(path, cell);
+    return cell;
+}
+
+}  // namespace
+
+TEST_CASE("options: Metal2 and a start width, each with its basis", "[netlist]")
+{
+    jutick_test::Scratch scratch("options_good");
+    const Subckt cell = with_options(scratch, "good.options",
+                                     "# beside the schematic\n"
+                                     "[metal2]\n"
+                                     "basis = \"routing at 12 columns, attempt 1, seed 7: unsat at 5.78e8\"\n"
+                                     "\n"
+                                     "[start]\n"
+                                     "columns = 12\n"
+                                     "basis = \"routing at 11 columns, attempt 1, seed 7: unknown (canceled) at 2e9\"\n");
+    CHECK(cell.options.metal2);
+    CHECK(cell.options.metal2_basis == "routing at 12 columns, attempt 1, seed 7: unsat at 5.78e8");
+    CHECK(cell.options.start_columns == 12);
+    CHECK(cell.options.start_basis == "routing at 11 columns, attempt 1, seed 7: unknown (canceled) at 2e9");
+
+    const Subckt start_only = with_options(scratch, "start.options", "[start]\ncolumns = 1\nbasis = \"b\"\n");
+    CHECK_FALSE(start_only.options.metal2);
+    CHECK(start_only.options.start_columns == 1);
+
+    const Subckt metal2_only = with_options(scratch, "metal2.options", "[metal2]\nbasis = \"b\"\n");
+    CHECK(metal2_only.options.metal2);
+    CHECK(metal2_only.options.start_columns == 0);
+
+    const Subckt none = with_options(scratch, "empty.options", "# nothing stated\n");
+    CHECK_FALSE(none.options.metal2);
+    CHECK(none.options.start_columns == 0);
+}
+
+TEST_CASE("options: an unknown or garbled entry, or a missing file, fails naming the file and the key", "[netlist]")
+{
+    jutick_test::Scratch scratch("options_bad");
+    struct Case {
+        const char* what;
+        std::string text;
+        std::string says;
+    };
+    const std::vector<Case> bad = {
+        {"unknown table", "[route]\nbasis = \"b\"\n", "route is no option"},
+        {"key at the top", "columns = 3\n", "columns is no option"},
+        {"table as a key", "start = 3\n", "start is not a table"},
+        {"unknown key of start", "[start]\ncolumns = 3\nbasis = \"b\"\nwidth = 4\n", "start.width is no option"},
+        {"columns under metal2", "[metal2]\nbasis = \"b\"\ncolumns = 3\n", "metal2.columns is no option"},
+        {"metal2 without basis", "[metal2]\n", "metal2.basis is missing"},
+        {"metal2 basis empty", "[metal2]\nbasis = \"\"\n", "metal2.basis is empty"},
+        {"metal2 basis blank", "[metal2]\nbasis = \"  \"\n", "metal2.basis is empty"},
+        {"metal2 basis a number", "[metal2]\nbasis = 3\n", "metal2.basis is not a string"},
+        {"start without columns", "[start]\nbasis = \"b\"\n", "start.columns is missing"},
+        {"start without basis", "[start]\ncolumns = 3\n", "start.basis is missing"},
+        {"start basis empty", "[start]\ncolumns = 3\nbasis = \"\"\n", "start.basis is empty"},
+        {"columns a string", "[start]\ncolumns = \"12\"\nbasis = \"b\"\n", "start.columns is not an integer"},
+        {"columns a float", "[start]\ncolumns = 12.0\nbasis = \"b\"\n", "start.columns is not an integer"},
+        {"columns zero", "[start]\ncolumns = 0\nbasis = \"b\"\n", "start.columns = 0 is out of range"},
+        {"columns negative", "[start]\ncolumns = -3\nbasis = \"b\"\n", "start.columns = -3 is out of range"},
+        {"columns just past 1000", "[start]\ncolumns = 1001\nbasis = \"b\"\n", "start.columns = 1001 is out of range"},
+        {"garbled TOML", "[start\ncolumns = 3\n", ":1: garbled options"},
+    };
+    for (const Case& c : bad) {
+        INFO(c.what);
+        const std::string name = std::string(c.what) + ".options";
+        REQUIRE_THROWS_AS(with_options(scratch, name, c.text), NetlistError);
+        CHECK_THROWS_WITH(with_options(scratch, name, c.text),
+                          ContainsSubstring(scratch.file(name)) && ContainsSubstring(c.says));
+    }
+
+    // columns at the edges of its range
+    CHECK(with_options(scratch, "edge.options", "[start]\ncolumns = 1000\nbasis = \"b\"\n").options.start_columns == 1000);
+
+    Subckt cell = read_subckt(cases + "inv.spice", "JU_INV_X1", rules());
+    const std::string absent = scratch.file("absent.options");
+    REQUIRE_THROWS_AS(read_options(absent, cell), NetlistError);
+    CHECK_THROWS_WITH(read_options(absent, cell), ContainsSubstring(absent + ": cannot read the options"));
 }

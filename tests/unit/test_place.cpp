@@ -253,11 +253,13 @@ TEST_CASE("placement: an excluded placement and its mirror image are not found a
     CHECK_FALSE(next == mirror);
 }
 
-TEST_CASE("placement: the problem sets the rule file's resource limit and seeds", "[place]") {
+TEST_CASE("placement: the problem sets the rule file's resource limit and its first seed", "[place]") {
     Rules rules = rule_file();
     Problem problem = placement_problem(case_cell("nand2.sp", "NAND2", rules), 2, rules);
     CHECK_THAT(problem.text, ContainsSubstring("(set-option :rlimit " + std::to_string(rules.integer("solver.rlimit")) + ")"));
-    CHECK_THAT(problem.text, ContainsSubstring("(set-option :smt.random_seed " + std::to_string(rules.integer("solver.seed")) + ")"));
+    const std::string seed = std::to_string(rules.numbers().solver.seeds.front());
+    CHECK_THAT(problem.text, ContainsSubstring("(set-option :smt.random_seed " + seed + ")"));
+    CHECK_THAT(problem.text, ContainsSubstring("(set-option :sat.random_seed " + seed + ")"));
     CHECK_THAT(problem.text, ContainsSubstring("(check-sat)\n(get-info :reason-unknown)"));
 }
 

@@ -5,6 +5,9 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <fstream>
+#include <iterator>
+
 #include "gen_helpers.h"
 #include "rules.h"
 
@@ -96,8 +99,10 @@ TEST_CASE("rule file: wrong type names the key and the type", "[rules]")
                         ContainsSubstring("key devices.nmos is a string, not a number"));
     REQUIRE_THROWS_WITH(rules.integer("site.width"),
                         ContainsSubstring("key site.width is a float, not an integer"));
-    REQUIRE_THROWS_WITH(rules.text("solver.seed"),
-                        ContainsSubstring("key solver.seed is an integer, not a string"));
+    REQUIRE_THROWS_WITH(rules.text("solver.rlimit"),
+                        ContainsSubstring("key solver.rlimit is an integer, not a string"));
+    REQUIRE_THROWS_WITH(rules.integer("solver.seeds"),
+                        ContainsSubstring("key solver.seeds is an array, not an integer"));
     REQUIRE_THROWS_WITH(rules.um("template"), ContainsSubstring("key template is a table"));
 }
 
@@ -140,6 +145,7 @@ TEST_CASE("rule numbers: read once, in nm and nm2", "[rules]")
     CHECK(numbers.layout.pin_track_last == 5);
     CHECK(numbers.solver.rlimit == 20000000);
     CHECK(numbers.solver.placements_tried == 3);
+    CHECK(numbers.solver.seeds == std::vector<long>{7, 3, 4, 1});
     // a copy of the rules shares what was read
     const Rules copy = rules;
     CHECK(&copy.numbers() == &numbers);
@@ -155,4 +161,42 @@ TEST_CASE("rule numbers: a missing key or a count out of range fails, naming it"
     jutick_test::Scratch scratch("negative_count");
     const Rules negative = jutick_test::rules_with(scratch, "placements_tried = ", "-1");
     CHECK_THROWS_WITH(negative.numbers(), ContainsSubstring("solver.placements_tried = -1 is out of range"));
+}
+
+TEST_CASE("rule numbers: the seed list is non-empty, of distinct non-negative integers", "[rules]")
+{
+    jutick_test::Scratch scratch("seeds");
+    const std::string key = "seeds            = ";
+    CHECK(jutick_test::rules_with(scratch, key, "[0]").numbers().solver.seeds == std::vector<long>{0});
+    CHECK(jutick_test::rules_with(scratch, key, "[4294967295, 2]").numbers().solver.seeds ==
+          std::vector<long>{4294967295L, 2});
+    struct Case {
+        const char* value;
+        const char* says;
+    };
+    const std::vector<Case> bad = {
+        {"[]", "solver.seeds is an empty list"},
+        {"7", "key solver.seeds is an integer, not a list of integers"},
+        {"[7, 3, 7]", "solver.seeds holds 7 twice"},
+        {"[7, -1]", "solver.seeds holds -1, out of range"},
+        {"[7, 4294967296]", "solver.seeds holds 4294967296, out of range"},
+        {"[7, 1.5]", "key solver.seeds holds a float, not an integer"},
+        {"[7, \"3\"]", "key solver.seeds holds a string, not an integer"},
+    };
+    for (const Case& c : bad) {
+        INFO(c.value);
+        const Rules rules = jutick_test::rules_with(scratch, key, c.value);
+        CHECK_THROWS_AS(rules.numbers(), RuleError);
+        CHECK_THROWS_WITH(rules.numbers(), ContainsSubstring(scratch.file("rules.toml") + ": " + c.says));
+    }
+
+    // a rule file that has no seed list
+    std::ifstream in(rule_file);
+    std::string text(std::istreambuf_iterator<char>(in), {});
+    const size_t at = text.find("\n" + key);
+    REQUIRE(at != std::string::npos);
+    text.replace(at + 1, key.size(), "seed = 7 #");
+    const std::string path = scratch.file("no_seeds.toml");
+    std::ofstream(path) << text;
+    CHECK_THROWS_WITH(Rules::load(path).numbers(), ContainsSubstring(path + ": missing key solver.seeds"));
 }

@@ -4,9 +4,12 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
+#include <filesystem>
 #include <fstream>
 #include <iterator>
 #include <regex>
+#include <set>
 
 #include "build.h"
 #include "frame.h"
@@ -56,6 +59,55 @@ Searched search_inverter(const Rules& rules, const Scratch& scratch) {
     return {format_record(record), built.layout};
 }
 
+// A stand-in for z3 in `scratch`: a shell script whose `body` sees the
+// problem file as $problem and the pinned z3 as $z3.
+std::string fake_z3(const Scratch& scratch, const std::string& name, const std::string& body) {
+    const std::string path = scratch.file(name);
+    std::ofstream(path) << "#!/bin/sh\n"
+                        << "z3='" << pinned_z3() << "'\n"
+                        << "for problem; do :; done\n"
+                        << body;
+    std::filesystem::permissions(path, std::filesystem::perms::owner_all);
+    return path;
+}
+
+// answers unknown for a routing problem that sets the seed `seed`
+std::string undecided_with_seed(const Scratch& scratch, long seed) {
+    return fake_z3(scratch, "z3_undecided_" + std::to_string(seed),
+                   "if grep -q '^; routing of' \"$problem\" && "
+                   "grep -qx '(set-option :smt.random_seed " + std::to_string(seed) + ")' \"$problem\"; then\n"
+                   "  printf 'unknown\\n(:reason-unknown \"canceled\")\\n(:rlimit-count 5)\\n'\n"
+                   "  exit 0\n"
+                   "fi\n"
+                   "exec \"$z3\" \"$@\"\n");
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        FAIL("cannot read " << path);
+    return std::string(std::istreambuf_iterator<char>(in), {});
+}
+
+// the same shapes, in the same order
+void require_same_shapes(const CellLayout& built, const CellLayout& drawn) {
+    REQUIRE(built.shapes.size() == drawn.shapes.size());
+    for (size_t i = 0; i < drawn.shapes.size(); ++i) {
+        CHECK(built.shapes[i].layer == drawn.shapes[i].layer);
+        CHECK(built.shapes[i].rect == drawn.shapes[i].rect);
+        CHECK(built.shapes[i].net == drawn.shapes[i].net);
+    }
+}
+
+// the names of the first model line after a call line matching `call`
+std::vector<std::string> model_of(const std::string& text, const std::string& call) {
+    std::smatch found;
+    if (!std::regex_search(text, found, std::regex("\n" + call + "[^\n]*\nmodel [0-9]+ ([^\n]*)\n")))
+        FAIL("no model after a call matching " << call);
+    std::istringstream words(found[1].str());
+    return {std::istream_iterator<std::string>(words), std::istream_iterator<std::string>()};
+}
+
 // the build from record `text`, written to a file in `scratch`
 BuiltCell replay(const Subckt& cell, const Rules& rules, const Scratch& scratch, const std::string& text) {
     const std::string path = scratch.file("JU_INV_X1.search");
@@ -85,10 +137,14 @@ const std::string good_record =
     "# comment\n"
     "cell X\n"
     "limits search 400000000 build 20000000\n"
-    "call placement columns 2 attempt 1 splits 0 excluded - hash 0123456789abcdef rlimit 100 answer sat\n"
-    "call routing columns 2 attempt 1 hash 0123456789abcdef rlimit 5000 answer unsat\n"
-    "call placement columns 2 attempt 2 splits 1 excluded 0,1f;1f,0 hash fedcba9876543210 rlimit 120 answer sat\n"
-    "call routing columns 2 attempt 2 hash 00000000000000ff rlimit 6000 answer sat\n"
+    "start 0\n"
+    "call placement columns 2 attempt 1 splits 0 excluded - seed 7 hash 0123456789abcdef rlimit 100 replay 150 answer sat\n"
+    "model 2 p_0_0 p_1_1\n"
+    "call routing columns 2 attempt 1 seed 3 hash 0123456789abcdef rlimit 5000 replay 5000 answer unsat\n"
+    "call placement columns 2 attempt 2 splits 1 excluded 0,1f;1f,0 seed 7 hash fedcba9876543210 rlimit 120 replay 160 answer sat\n"
+    "model 3 p_0_1 p_1_0 flip_1\n"
+    "call routing columns 2 attempt 2 seed 4 hash 00000000000000ff rlimit 6000 replay 900 answer sat\n"
+    "model 1 l_0_0_2_0\n"
     "layout 2 columns\n";
 
 }  // namespace
@@ -108,19 +164,41 @@ TEST_CASE("search record: written and read back unchanged", "[search]") {
     CHECK(record.command == "jutick-gen search --cell X");
     CHECK(record.search_limit == 400000000);
     CHECK(record.build_limit == 20000000);
+    CHECK(record.start_columns == 0);
     REQUIRE(record.calls.size() == 4);
     CHECK(record.calls[2].excluded == "0,1f;1f,0");
     CHECK(record.calls[0].splits == 0);
     CHECK(record.calls[2].splits == 1);
     CHECK(record.calls[1].answer == "unsat");
     CHECK(record.calls[3].rlimit_count == 6000);
+    CHECK(record.calls[3].replay_count == 900);
+    CHECK(record.calls[1].replay_count == 5000);
+    CHECK(record.calls[0].seed == 7);
+    CHECK(record.calls[1].seed == 3);
+    CHECK(record.calls[3].seed == 4);
+    CHECK(record.calls[0].model == std::vector<std::string>{"p_0_0", "p_1_1"});
+    CHECK(record.calls[1].model.empty());
+    CHECK(record.calls[2].model == std::vector<std::string>{"p_0_1", "p_1_0", "flip_1"});
     CHECK(record.layout_columns == 2);
     SearchRecord again = parse_record(format_record(record), "again");
     CHECK(format_record(again) == format_record(record));
+    // the same lines, the generator's own comments apart
+    const std::string written = format_record(record);
+    CHECK(written.substr(written.find("\ncell X")) == good_record.substr(good_record.find("\ncell X")));
+
+    // a start width, and a sat whose certificate the search could not replay
+    record.start_columns = 12;
+    record.calls.back().replay_count = -1;
+    SearchRecord started = parse_record(format_record(record), "started");
+    CHECK(started.start_columns == 12);
+    CHECK(started.calls.back().replay_count == -1);
+    CHECK_THAT(format_record(record), ContainsSubstring("\nstart 12\n") &&
+                                          ContainsSubstring("rlimit 6000 replay - answer sat\nmodel 1 l_0_0_2_0\n"));
 
     // a search that stopped on an undecided call
     record.calls.back().answer = "unknown (canceled)";
     record.calls.back().rlimit_count = -1;
+    record.calls.back().model.clear();
     record.layout_columns = 0;
     record.failure = "routing at 2 columns, attempt 2: solver answered unknown (canceled)";
     SearchRecord none = parse_record(format_record(record), "none");
@@ -142,34 +220,63 @@ TEST_CASE("search record: a garbled or truncated record fails, naming its line",
         std::string text;
         const char* says;
     };
+    const std::string header = "# generated by jutick-gen, with: x\ncell X\nlimits search 4 build 2\n";
     const std::vector<Case> cases = {
         {"empty", "", "the search record is empty"},
         {"another generator", edited(good_record, "jutick-gen, with", "magic, with"), ":1: the first line"},
         {"no command", edited(good_record, ", with: [^\n]*", ""), ":1: the first line gives no command"},
         {"unknown line", edited(good_record, "\ncell X", "\ncel X"), ":3: an unknown line"},
         {"limits garbled", edited(good_record, "build 20000000", "build 2e7"), ":4: a garbled limits line"},
-        {"short hash", edited(good_record, "hash 0123456789abcdef", "hash 0123456789abcde"), ":5: a call with a garbled hash"},
-        {"upper-case hash", edited(good_record, "hash 0123456789abcdef", "hash 0123456789ABCDEF"), ":5: a call with a garbled hash"},
-        {"count garbled", edited(good_record, "rlimit 100 ", "rlimit 1x0 "), ":5: a call with a garbled rlimit count"},
-        {"no answer", edited(good_record, " answer sat\n", "\n"), ":5: a call with fields missing"},
-        {"fields swapped", edited(good_record, "columns 2 attempt 1 splits", "attempt 1 columns 2 splits"), ":5: a call whose field 1"},
-        {"no split bound", edited(good_record, "attempt 1 splits 0 excluded", "attempt 1 excluded"), ":5: a call with fields missing"},
-        {"split bound garbled", edited(good_record, "splits 0", "splits -1"), ":5: a call with a garbled split bound"},
-        {"split bound just past 1000", edited(good_record, "splits 0", "splits 1001"), ":5: a call with a garbled split bound"},
-        {"unknown stage", edited(good_record, "call routing", "call drawing"), ":6: a call of no known stage"},
-        {"exclusions garbled", edited(good_record, "0,1f;1f,0", "0,f;1f,0"), ":7: a call with garbled exclusions"},
-        {"undecided with a count", edited(good_record, "rlimit 6000 answer sat", "rlimit 6000 answer unknown"), ":8: a call whose rlimit count"},
-        {"decided without a count", edited(good_record, "rlimit 6000 answer sat", "rlimit - answer sat"), ":8: a call whose rlimit count"},
-        {"zero columns", edited(good_record, "columns 2 attempt 1 hash", "columns 0 attempt 1 hash"), ":6: a call with a garbled width"},
-        {"width past an int", edited(good_record, "columns 2 attempt 1 hash", "columns 4294967298 attempt 1 hash"), ":6: a call with a garbled width"},
-        {"width just past 1000", edited(good_record, "columns 2 attempt 1 hash", "columns 1001 attempt 1 hash"), ":6: a call with a garbled width"},
+        {"no start line", edited(good_record, "start 0\n", ""), ":5: a call before the cell, limits and start lines"},
+        {"start garbled", edited(good_record, "start 0", "start x"), ":5: a garbled start line"},
+        {"start negative", edited(good_record, "start 0", "start -2"), ":5: a garbled start line"},
+        {"start just past 1000", edited(good_record, "start 0", "start 1001"), ":5: a garbled start line"},
+        {"start twice", edited(good_record, "start 0\n", "start 0\nstart 0\n"), ":6: a garbled start line"},
+        {"start before limits", edited(good_record, "(limits[^\n]*)\n(start 0)", "$2\n$1"), ":4: a garbled start line"},
+        {"short hash", edited(good_record, "hash 0123456789abcdef", "hash 0123456789abcde"), ":6: a call with a garbled hash"},
+        {"upper-case hash", edited(good_record, "hash 0123456789abcdef", "hash 0123456789ABCDEF"), ":6: a call with a garbled hash"},
+        {"count garbled", edited(good_record, "rlimit 100 ", "rlimit 1x0 "), ":6: a call with a garbled rlimit count"},
+        {"replay count garbled", edited(good_record, "replay 150 ", "replay 1.5 "), ":6: a call with a garbled replay count"},
+        {"seed garbled", edited(good_record, "seed 7", "seed -7"), ":6: a call with a garbled seed"},
+        {"seed past 32 bits", edited(good_record, "seed 7", "seed 4294967296"), ":6: a call with a garbled seed"},
+        {"no seed", edited(good_record, "seed 7 ", ""), ":6: a call with fields missing"},
+        {"no replay count", edited(good_record, "replay 150 ", ""), ":6: a call with fields missing"},
+        {"no answer", edited(good_record, " answer sat\n", "\n"), ":6: a call with fields missing"},
+        {"fields swapped", edited(good_record, "columns 2 attempt 1 splits", "attempt 1 columns 2 splits"), ":6: a call whose field 1"},
+        {"seed after hash", edited(good_record, "seed 7 (hash [0-9a-f]+)", "$1 seed 7"), ":6: a call whose field 5 is not seed"},
+        {"no split bound", edited(good_record, "attempt 1 splits 0 excluded", "attempt 1 excluded"), ":6: a call with fields missing"},
+        {"split bound garbled", edited(good_record, "splits 0", "splits -1"), ":6: a call with a garbled split bound"},
+        {"split bound just past 1000", edited(good_record, "splits 0", "splits 1001"), ":6: a call with a garbled split bound"},
+        {"unknown stage", edited(good_record, "call routing", "call drawing"), ":8: a call of no known stage"},
+        {"exclusions garbled", edited(good_record, "0,1f;1f,0", "0,f;1f,0"), ":9: a call with garbled exclusions"},
+        {"undecided with a count", edited(good_record, "rlimit 6000 replay 900 answer sat", "rlimit 6000 replay 900 answer unknown"), ":11: a call whose rlimit count"},
+        {"decided without a count", edited(good_record, "rlimit 6000 replay 900 answer sat", "rlimit - replay 900 answer sat"), ":11: a call whose rlimit count"},
+        {"undecided with a replay count", edited(good_record, "rlimit 6000 replay 900 answer sat", "rlimit - replay 900 answer unknown"), ":11: a call whose replay count"},
+        {"unsat replayed with another count", edited(good_record, "rlimit 5000 replay 5000", "rlimit 5000 replay 4999"), ":8: a call whose replay count"},
+        {"unsat without a replay count", edited(good_record, "rlimit 5000 replay 5000", "rlimit 5000 replay -"), ":8: a call whose replay count"},
+        {"model count above its names", edited(good_record, "model 2 p_0_0 p_1_1", "model 3 p_0_0 p_1_1"), ":7: a model whose count differs from its 2 names"},
+        {"model count below its names", edited(good_record, "model 2 p_0_0 p_1_1", "model 1 p_0_0 p_1_1"), ":7: a model whose count differs from its 2 names"},
+        {"model name lost", edited(good_record, "model 2 p_0_0 p_1_1", "model 2 p_0_0"), ":7: a model whose count differs from its 1 names"},
+        {"model count garbled", edited(good_record, "model 2 p_0_0", "model x p_0_0"), ":7: a model whose count differs"},
+        {"model without a count", edited(good_record, "model 1 l_0_0_2_0", "model"), ":12: a model whose count differs from its 0 names"},
+        {"model name garbled", edited(good_record, "p_1_1\n", "1p\n"), ":7: a model with a garbled name '1p'"},
+        {"model name twice", edited(good_record, "p_1_1\n", "p_0_0\n"), ":7: a model that names p_0_0 twice"},
+        {"model line missing", edited(good_record, "model 2 p_0_0 p_1_1\n", ""), ":7: a sat call without its model line"},
+        {"last model line missing", edited(good_record, "model 1 l_0_0_2_0\n", ""), ":12: a sat call without its model line"},
+        {"model line cut off", good_record.substr(0, good_record.find("model 1 l_0_0")), "a sat call without its model line"},
+        {"model after unsat", edited(good_record, "(answer unsat\n)", "$1model 0\n"), ":9: a model line after no sat call"},
+        {"model after a model", edited(good_record, "(model 2 p_0_0 p_1_1\n)", "$1$1"), ":8: a model line after no sat call"},
+        {"zero columns", edited(good_record, "columns 2 attempt 1 seed", "columns 0 attempt 1 seed"), ":8: a call with a garbled width"},
+        {"width past an int", edited(good_record, "columns 2 attempt 1 seed", "columns 4294967298 attempt 1 seed"), ":8: a call with a garbled width"},
+        {"width just past 1000", edited(good_record, "columns 2 attempt 1 seed", "columns 1001 attempt 1 seed"), ":8: a call with a garbled width"},
         {"cut after a call", good_record.substr(0, good_record.find("layout")), "no layout or none line"},
-        {"cut in a line", good_record.substr(0, good_record.find("rlimit 6000")), ":8: a call with fields missing"},
-        {"line after the end", good_record + "layout 2 columns\n", ":10: a line after the result line"},
-        {"call before limits", edited(good_record, "limits search 400000000 build 20000000\n", ""), ":4: a call before"},
-        {"no calls", "# generated by jutick-gen, with: x\ncell X\nlimits search 4 build 2\nlayout 2 columns\n", ":4: a layout in a record without calls"},
-        {"none before limits", "# generated by jutick-gen, with: x\ncell X\nnone no subcircuit X\n", ":3: a result line before the cell and limits lines"},
-        {"layout alone", "# generated by jutick-gen, with: x\nlayout 2 columns\n", ":2: a result line before the cell and limits lines"},
+        {"cut in a line", good_record.substr(0, good_record.find("rlimit 6000")), ":11: a call with fields missing"},
+        {"line after the end", good_record + "layout 2 columns\n", ":14: a line after the result line"},
+        {"call before limits", edited(good_record, "limits search 400000000 build 20000000\nstart 0\n", ""), ":4: a call before"},
+        {"no calls", header + "start 0\nlayout 2 columns\n", ":5: a layout in a record without calls"},
+        {"none before limits", "# generated by jutick-gen, with: x\ncell X\nnone no subcircuit X\n", ":3: a result line before the cell, limits and start lines"},
+        {"none before start", header + "none no subcircuit X\n", ":4: a result line before the cell, limits and start lines"},
+        {"layout alone", "# generated by jutick-gen, with: x\nlayout 2 columns\n", ":2: a result line before the cell, limits and start lines"},
     };
     for (const Case& c : cases) {
         INFO(c.what);
@@ -189,6 +296,49 @@ TEST_CASE("search record: the search's limit replaces the build's on the second 
     CHECK(with_limit(text, 20000000, 400000000) == "; title\n(set-option :rlimit 400000000)\n(assert true)\n");
     CHECK_THROWS(with_limit(text, 30000000, 400000000));
     CHECK_THROWS(with_limit("(set-option :rlimit 20000000)\n", 20000000, 400000000));
+}
+
+TEST_CASE("search record: a seed replaces both seed lines, and a problem without them fails", "[search]") {
+    const std::string text = "; title\n(set-option :rlimit 20000000)\n(set-option :smt.random_seed 7)\n"
+                             "(set-option :sat.random_seed 7)\n(set-logic ALL)\n";
+    CHECK(with_seed(text, 3) == "; title\n(set-option :rlimit 20000000)\n(set-option :smt.random_seed 3)\n"
+                                "(set-option :sat.random_seed 3)\n(set-logic ALL)\n");
+    CHECK(with_seed(text, 7) == text);
+    CHECK_THROWS_WITH(with_seed(edited(text, "\\(set-option :smt[^\n]*\n", ""), 3),
+                      ContainsSubstring("no line (set-option :smt.random_seed"));
+    CHECK_THROWS_WITH(with_seed(edited(text, "\\(set-option :sat[^\n]*\n", ""), 3),
+                      ContainsSubstring("no line (set-option :sat.random_seed"));
+    CHECK_THROWS_WITH(with_seed(edited(text, "smt.random_seed 7", "smt.random_seed x"), 3),
+                      ContainsSubstring("garbled line (set-option :smt.random_seed x)"));
+    CHECK_THROWS(with_seed(text, -1));
+
+    // the problems carry the first seed of the rule file
+    const Rules rules = rule_file();
+    const std::vector<long>& seeds = rules.numbers().solver.seeds;
+    REQUIRE(seeds.size() > 1);
+    const std::string placement = placement_problem(inverter(rules), 1, rules).text;
+    CHECK(with_seed(placement, seeds.front()) == placement);
+    CHECK(with_seed(placement, seeds[1]) != placement);
+}
+
+TEST_CASE("certificate: the recorded model as assumptions in place of the final check-sat", "[search]") {
+    const std::string text = "; t\n(declare-const a Bool)\n(declare-const n Int)\n(declare-const b Bool)\n"
+                             "(define-fun c () Bool (and a b))\n(assert (or a b))\n(check-sat)\n"
+                             "(get-info :reason-unknown)\n";
+    const std::vector<std::string> bools = declared_bools(text);
+    CHECK(bools == std::vector<std::string>{"a", "b"});
+    CHECK(with_model(text, bools, {"b"}) ==
+          edited(text, "\\(check-sat\\)", "(check-sat-assuming ((not a) b))"));
+    CHECK(with_model(text, bools, {}) == edited(text, "\\(check-sat\\)", "(check-sat-assuming ((not a) (not b)))"));
+    CHECK_THROWS_WITH(with_model(text, bools, {"n"}), ContainsSubstring("names n, which the problem does not declare as Bool"));
+    CHECK_THROWS_WITH(with_model(text, bools, {"c"}), ContainsSubstring("names c, which"));
+    CHECK_THROWS_WITH(with_model(edited(text, "\\(check-sat\\)\n", ""), bools, {"a"}),
+                      ContainsSubstring("no (check-sat) line"));
+
+    // every declared constant of a placement problem is a Bool
+    const Rules rules = rule_file();
+    const Problem placement = placement_problem(inverter(rules), 2, rules);
+    CHECK(declared_bools(placement.text) == placement.symbols);
 }
 
 // ---- problem text and net numbers ---------------------------------------------
@@ -237,14 +387,89 @@ TEST_CASE("net numbers: a schematic whose ports are renamed or reordered gives t
 TEST_CASE("replay: the build from a record draws what the search drew", "[search][build]") {
     SearchedInverter s("replay_same");
     BuiltCell built = s.replay_text(s.searched.text);
-    const std::vector<Shape>& drawn = s.searched.layout.shapes;
-    REQUIRE(built.layout.shapes.size() == drawn.size());
-    for (size_t i = 0; i < drawn.size(); ++i) {
-        CHECK(built.layout.shapes[i].layer == drawn[i].layer);
-        CHECK(built.layout.shapes[i].rect == drawn[i].rect);
-        CHECK(built.layout.shapes[i].net == drawn[i].net);
+    require_same_shapes(built.layout, s.searched.layout);
+    // both sat calls replayed as certificates, with the first seed
+    REQUIRE(built.attempts.size() == 2);
+    for (const Attempt& attempt : built.attempts) {
+        CHECK(attempt.certificate);
+        CHECK(attempt.seed == s.rules.numbers().solver.seeds.front());
+        CHECK_THAT(read_text(attempt.problem), ContainsSubstring("\n(check-sat-assuming (") &&
+                                                   !ContainsSubstring("\n(check-sat)\n"));
     }
-    CHECK(built.attempts.size() == 2);
+    CHECK_THAT(s.searched.text, ContainsSubstring("\nstart 0\n"));
+}
+
+TEST_CASE("replay: a sat call's record holds its model, and the certificate's count is recorded", "[search][build]") {
+    SearchedInverter s("replay_model");
+    const SearchRecord record = parse_record(s.searched.text, "searched");
+    REQUIRE(record.calls.size() == 2);
+    for (const RecordedCall& call : record.calls) {
+        CHECK(call.answer == "sat");
+        CHECK_FALSE(call.model.empty());
+        CHECK(call.replay_count > 0);
+    }
+    // the placement's model: one column for each device
+    CHECK(record.calls[0].model.size() >= 2);
+    for (const std::string& symbol : record.calls[0].model)
+        CHECK(std::regex_match(symbol, std::regex("p_[01]_0|flip_[01]")));
+}
+
+TEST_CASE("replay: an edited model answers unsat and fails the build", "[search][build]") {
+    SearchedInverter s("replay_edited_model");
+    // the placement's p_0_0 swapped for a flip the search left false: device 0 then has no column
+    const std::vector<std::string> placed = model_of(s.searched.text, "call placement columns 1 attempt 1");
+    REQUIRE(std::find(placed.begin(), placed.end(), "p_0_0") != placed.end());
+    std::string flip = std::find(placed.begin(), placed.end(), "flip_0") == placed.end() ? "flip_0" : "flip_1";
+    REQUIRE(std::find(placed.begin(), placed.end(), flip) == placed.end());
+    CHECK_THROWS_WITH(s.replay_edited("(model [0-9]+ (?:[^\n]* )?)p_0_0\\b", "$1" + flip),
+                      ContainsSubstring("placement at 1 columns, attempt 1: the solver answered unsat and the record says sat"));
+
+    // the routing's last true symbol swapped for a second landing of a pin that already has one
+    const std::vector<std::string> routed = model_of(s.searched.text, "call routing columns 1 attempt 1");
+    std::smatch landing;
+    std::string joined;
+    for (const std::string& symbol : routed)
+        joined += symbol + " ";
+    REQUIRE(std::regex_search(joined, landing, std::regex("\\b(l_[0-9]+_[0-9]+)_([0-9]+)_([0-9]+) ")));
+    std::string second;
+    for (const std::string& symbol : declared_bools(read_text(s.scratch.file("search/route-1-1-seed7.smt2"))))
+        if (symbol.rfind(landing[1].str() + "_", 0) == 0 && joined.find(symbol + " ") == std::string::npos)
+            second = symbol;
+    REQUIRE_FALSE(second.empty());
+    REQUIRE(routed.back().rfind("l_", 0) != 0);
+    CHECK_THROWS_WITH(s.replay_edited("(model [0-9]+ (?:[^\n]* )?)" + routed.back() + "\n(layout)", "$1" + second + "\n$2"),
+                      ContainsSubstring("routing at 1 columns, attempt 1: the solver answered unsat and the record says sat"));
+}
+
+TEST_CASE("replay: a model that lost a name, or names a symbol the problem has no Bool for, fails", "[search][build]") {
+    SearchedInverter s("replay_bad_model");
+    // the count guards against a lost name
+    CHECK_THROWS_AS(s.replay_edited("(model [0-9]+ [^ \n]+) [^ \n]+\n(call routing)", "$1\n$2"), RecordError);
+    CHECK_THROWS_WITH(s.replay_edited("(model [0-9]+ [^ \n]+) [^ \n]+\n(call routing)", "$1\n$2"),
+                      ContainsSubstring("a model whose count differs from its"));
+    // a symbol not declared at all, and one declared as Int
+    CHECK_THROWS_AS(s.replay_edited("(model [0-9]+ [^ \n]+) p_1_0\n", "$1 p_9_0\n"), RecordError);
+    CHECK_THROWS_WITH(s.replay_edited("(model [0-9]+ [^ \n]+) p_1_0\n", "$1 p_9_0\n"),
+                      ContainsSubstring("placement at 1 columns, attempt 1: the record's model names p_9_0, which the "
+                                        "problem does not declare as Bool"));
+    CHECK_THROWS_WITH(s.replay_edited("(call routing [^\n]*\nmodel [0-9]+) [^ \n]+", "$1 om_0_2"),
+                      ContainsSubstring("routing at 1 columns, attempt 1: the record's model names om_0_2, which the "
+                                        "problem does not declare as Bool"));
+}
+
+TEST_CASE("replay: a seed outside the rule file's list, or another seed than the search's, fails", "[search][build]") {
+    SearchedInverter s("replay_seed");
+    CHECK_THROWS_WITH(s.replay_edited("(call routing [^\n]*) seed 7 ", "$1 seed 5 "),
+                      ContainsSubstring("routing at 1 columns, attempt 1: the record's seed 5 is not in solver.seeds"));
+    CHECK_THROWS_WITH(s.replay_edited("(call placement [^\n]*) seed 7 ", "$1 seed 3 "),
+                      ContainsSubstring("placement runs with seed 7 and the record has 3"));
+    // the hash covers the seed
+    CHECK_THROWS_WITH(s.replay_edited("(call routing [^\n]*) seed 7 ", "$1 seed 3 "),
+                      ContainsSubstring("routing at 1 columns, attempt 1: the problem's hash") &&
+                          ContainsSubstring("differs from the recorded"));
+    // a certificate that the search could not replay
+    CHECK_THROWS_WITH(s.replay_edited("(call routing [^\n]*) replay [0-9]+", "$1 replay -"),
+                      ContainsSubstring("the search could not replay the certificate of this call"));
 }
 
 TEST_CASE("replay: a renamed-port copy replays the original's record", "[search][build]") {
@@ -285,14 +510,15 @@ TEST_CASE("replay: a width that changes nothing the solver sees replays and is d
 
 TEST_CASE("replay: a record whose answer was edited fails", "[search][build]") {
     SearchedInverter s("replay_answer");
-    CHECK_THROWS_WITH(s.replay_edited("(call routing [^\n]*) answer sat", "$1 answer unsat"),
+    CHECK_THROWS_WITH(s.replay_edited("(call routing [^\n]*) rlimit ([0-9]+) replay [0-9]+ answer sat\nmodel [^\n]*\n",
+                                      "$1 rlimit $2 replay $2 answer unsat\n"),
                       ContainsSubstring("routing at 1 columns, attempt 1: the solver answered sat and the record says unsat"));
 }
 
 TEST_CASE("replay: a truncated or missing record fails", "[search][build]") {
     SearchedInverter s("replay_truncated");
     // the routing call dropped, the result line kept
-    CHECK_THROWS_WITH(s.replay_edited("call routing [^\n]*\n", ""),
+    CHECK_THROWS_WITH(s.replay_edited("call routing [^\n]*\nmodel [^\n]*\n", ""),
                       ContainsSubstring("the record ends before routing at 1 columns"));
     // cut after the last call
     CHECK_THROWS_WITH(s.replay_text(s.searched.text.substr(0, s.searched.text.find("layout"))),
@@ -313,7 +539,8 @@ TEST_CASE("replay: a record that does not follow the search fails", "[search][bu
     CHECK_THROWS_WITH(s.replay_edited("splits 0", "splits 1"),
                       ContainsSubstring("the search allows 0 split columns and the record 1"));
     // a call after the layout
-    const std::string extra = "call placement columns 1 attempt 2 splits 0 excluded - hash 0123456789abcdef rlimit 1 answer sat\n";
+    const std::string extra =
+        "call placement columns 1 attempt 2 splits 0 excluded - seed 7 hash 0123456789abcdef rlimit 1 replay 1 answer unsat\n";
     CHECK_THROWS_WITH(s.replay_edited("layout", extra + "layout"), ContainsSubstring("the record has 1 calls after it"));
     // a record of another cell, or of another build limit
     CHECK_THROWS_WITH(s.replay_edited("cell JU_INV_X1", "cell JU_BUF_X2"),
@@ -324,8 +551,8 @@ TEST_CASE("replay: a record that does not follow the search fails", "[search][bu
     CHECK_THROWS_WITH(s.replay_edited("layout 1 columns", "none no layout in 8 widths from 1 gate columns"),
                       ContainsSubstring("the layout routed at 1 columns and the record says none"));
     // a search that stopped on an undecided call
-    const std::string undecided = edited(edited(s.searched.text, "(call routing [^\n]*) rlimit [0-9]+ answer sat",
-                                                "$1 rlimit - answer unknown (canceled)"),
+    const std::string undecided = edited(edited(s.searched.text, "(call routing [^\n]*) rlimit [0-9]+ replay [0-9]+ answer sat\nmodel [^\n]*",
+                                                "$1 rlimit - replay - answer unknown (canceled)"),
                                          "layout 1 columns", "none routing at 1 columns, attempt 1: solver answered unknown (canceled)");
     CHECK_THROWS_WITH(s.replay_text(undecided),
                       ContainsSubstring("routing at 1 columns, attempt 1: the search did not decide this call (unknown (canceled))"));
@@ -377,16 +604,23 @@ TEST_CASE("search record: a search that ended before its first call keeps its re
 TEST_CASE("replay: a call over half of the build's limit fails, one at half passes", "[search][build]") {
     SearchedInverter s("replay_half");
     const long long half = s.rules.integer("solver.rlimit") / 2;
-    CHECK_THROWS_WITH(s.replay_edited("(call routing [^\n]*) rlimit [0-9]+", "$1 rlimit " + std::to_string(half + 1)),
+    CHECK_THROWS_WITH(s.replay_edited("(call routing [^\n]*) replay [0-9]+", "$1 replay " + std::to_string(half + 1)),
                       ContainsSubstring("the recorded call needs an rlimit count of " + std::to_string(half + 1) +
-                                        ", more than half of the build's limit of 20000000"));
-    CHECK_NOTHROW(s.replay_edited("(call routing [^\n]*) rlimit [0-9]+", "$1 rlimit " + std::to_string(half)));
+                                        " as the build replays it, more than half of the build's limit of 20000000"));
+    CHECK_NOTHROW(s.replay_edited("(call routing [^\n]*) replay [0-9]+", "$1 replay " + std::to_string(half)));
+    // an unsat call's own count is its replayed count
+    const std::string unsat = edited(s.searched.text, "(call placement [^\n]*) rlimit [0-9]+ replay [0-9]+ answer sat",
+                                     "$1 rlimit " + std::to_string(half + 1) + " replay " + std::to_string(half + 1) +
+                                         " answer unsat");
+    CHECK_THROWS_WITH(s.replay_text(edited(unsat, "\nmodel [^\n]*", "")),
+                      ContainsSubstring("placement at 1 columns, attempt 1: the recorded call needs an rlimit count of " +
+                                        std::to_string(half + 1)));
 }
 
 TEST_CASE("replay: a call that needs more than half of the limit as it runs fails", "[search][build]") {
     SearchedInverter s("replay_run_half");
     std::smatch count;
-    REQUIRE(std::regex_search(s.searched.text, count, std::regex("call routing [^\n]* rlimit ([0-9]+)")));
+    REQUIRE(std::regex_search(s.searched.text, count, std::regex("call routing [^\n]* replay ([0-9]+)")));
     const long long needed = std::stoll(count[1]);
     // a build limit whose half lies just under the inverter's routing count
     Rules tight = rules_with(s.scratch, "rlimit           = ", std::to_string(2 * needed - 2));
@@ -394,11 +628,230 @@ TEST_CASE("replay: a call that needs more than half of the limit as it runs fail
     SearchRecord record;
     record.command = "jutick-gen search (test)";
     search_cell(inverter(tight), tight, pinned_z3(), s.scratch.file("tight"), built, record);
-    REQUIRE(record.calls.back().rlimit_count == needed);
-    // the record claims exactly half, and the call then needs one more
-    const std::string claimed = edited(format_record(record), "(call routing [^\n]*) rlimit [0-9]+",
-                                       "$1 rlimit " + std::to_string(needed - 1));
+    REQUIRE(record.calls.back().replay_count == needed);
+    // the record claims exactly half, and the certificate then needs one more
+    const std::string claimed = edited(format_record(record), "(call routing [^\n]*) replay [0-9]+",
+                                       "$1 replay " + std::to_string(needed - 1));
     CHECK_THROWS_WITH(replay(inverter(tight), tight, s.scratch, claimed),
                       ContainsSubstring("the call needed an rlimit count of " + std::to_string(needed) +
                                         ", more than half of the build's limit of " + std::to_string(2 * needed - 2)));
+}
+
+// ---- start width ---------------------------------------------------------------
+
+TEST_CASE("start width: the search begins at the options' width, and the replay needs the same", "[search][build]") {
+    const Rules rules = rule_file();
+    Scratch scratch("start_width");
+    Subckt cell = inverter(rules);
+    REQUIRE(diffusion_bound(cell) == 1);
+    cell.options.start_columns = 2;
+    cell.options.start_basis = "routing at 1 columns, attempt 1, seed 7: unknown (canceled)";
+
+    BuiltCell built;
+    SearchRecord record;
+    record.command = "jutick-gen search (test)";
+    search_cell(cell, rules, pinned_z3(), scratch.file("search"), built, record);
+    CHECK(built.bound == 1);
+    CHECK(built.start == 2);
+    REQUIRE_FALSE(record.calls.empty());
+    CHECK(record.calls.front().columns == 2);
+    CHECK(record.start_columns == 2);
+    const std::string text = format_record(record);
+    CHECK_THAT(text, ContainsSubstring("\nstart 2\ncall placement columns 2 attempt 1 "));
+
+    // the same options replay; none, or another start width, do not
+    BuiltCell replayed = replay(cell, rules, scratch, text);
+    require_same_shapes(replayed.layout, built.layout);
+    CHECK_THROWS_WITH(replay(inverter(rules), rules, scratch, text),
+                      ContainsSubstring("the record starts at 2 columns and the cell's options at the diffusion bound") &&
+                          ContainsSubstring("run the search again"));
+    Subckt wider = cell;
+    wider.options.start_columns = 3;
+    CHECK_THROWS_WITH(replay(wider, rules, scratch, text),
+                      ContainsSubstring("the record starts at 2 columns and the cell's options at 3 columns"));
+    // a record without a start width, replayed for a cell that states one
+    CHECK_THROWS_WITH(replay(cell, rules, scratch, edited(text, "\nstart 2\n", "\nstart 0\n")),
+                      ContainsSubstring("the record starts at the diffusion bound and the cell's options at 2 columns"));
+}
+
+TEST_CASE("start width: below the diffusion bound fails, naming both", "[search][build]") {
+    const Rules rules = rule_file();
+    Scratch scratch("start_below");
+    Subckt cell = case_cell("gates.sp", "NAND3", rules);
+    const int bound = diffusion_bound(cell);
+    REQUIRE(bound >= 2);
+    cell.options.start_columns = bound - 1;
+    cell.options.start_basis = "a test";
+    const std::string reason = "NAND3: the start width of " + std::to_string(bound - 1) +
+                               " gate columns lies below the diffusion bound of " + std::to_string(bound) + " gate columns";
+    BuiltCell built;
+    SearchRecord record;
+    record.command = "jutick-gen search (test)";
+    CHECK_THROWS_WITH(search_cell(cell, rules, pinned_z3(), scratch.file("search"), built, record), reason);
+    CHECK(record.calls.empty());
+    CHECK(record.failure == reason);
+
+    // at the bound it is allowed
+    cell.options.start_columns = bound;
+    const Rules one_width = rules_with(scratch, "widths_tried     = ", "1");
+    BuiltCell at_bound;
+    SearchRecord at_bound_record;
+    try {
+        search_cell(cell, one_width, pinned_z3(), scratch.file("at_bound"), at_bound, at_bound_record);
+    } catch (const std::exception&) {
+        // no layout in one width is an answer too; the first call says where the search began
+    }
+    REQUIRE_FALSE(at_bound_record.calls.empty());
+    CHECK(at_bound_record.calls.front().columns == bound);
+}
+
+TEST_CASE("start width: solver.widths_tried counts from the start width", "[search][build]") {
+    Scratch scratch("start_widths");
+    const Rules rules = rules_with(scratch, "widths_tried     = ", "2");
+    Subckt cell = inverter(rules);
+    cell.options.start_columns = 2;
+    cell.options.start_basis = "a test";
+    // every routing answers unsat
+    const std::string z3 = fake_z3(scratch, "z3_no_route",
+                                   "if grep -q '^; routing of' \"$problem\"; then\n"
+                                   "  printf 'unsat\\n(:reason-unknown \"\")\\n(:rlimit-count 5)\\n'\n"
+                                   "  exit 0\n"
+                                   "fi\n"
+                                   "exec \"$z3\" \"$@\"\n");
+    BuiltCell built;
+    SearchRecord record;
+    record.command = "jutick-gen search (test)";
+    CHECK_THROWS_WITH(search_cell(cell, rules, z3, scratch.file("search"), built, record),
+                      "JU_INV_X1: no layout in 2 widths from 2 gate columns");
+    std::set<int> widths;
+    for (const RecordedCall& call : record.calls)
+        widths.insert(call.columns);
+    CHECK(widths == std::set<int>{2, 3});
+    CHECK(record.failure == "no layout in 2 widths from 2 gate columns");
+    // an unsat routing call keeps its own count as the replayed one, and no model
+    for (const RecordedCall& call : record.calls)
+        if (call.stage == "routing") {
+            CHECK(call.answer == "unsat");
+            CHECK(call.replay_count == 5);
+            CHECK(call.model.empty());
+        }
+}
+
+// ---- seeds -----------------------------------------------------------------------
+
+TEST_CASE("seeds: the first seed undecided, the second decides, and the build replays that seed", "[search][build]") {
+    const Rules rules = rule_file();
+    const std::vector<long>& seeds = rules.numbers().solver.seeds;
+    REQUIRE(seeds.size() >= 2);
+    REQUIRE(seeds.front() == 7);
+    Scratch scratch("seeds_second");
+    const std::string z3 = undecided_with_seed(scratch, 7);
+
+    for (int jobs : {1, 4}) {
+        INFO("jobs " << jobs);
+        BuiltCell built;
+        SearchRecord record;
+        record.command = "jutick-gen search (test)";
+        search_cell(inverter(rules), rules, z3, scratch.file("search" + std::to_string(jobs)), built, record, jobs);
+        REQUIRE(record.calls.size() == 2);
+        CHECK(record.calls[0].seed == 7);
+        const RecordedCall& routing = record.calls[1];
+        CHECK(routing.stage == "routing");
+        CHECK(routing.seed == seeds[1]);
+        CHECK(routing.answer == "sat");
+        CHECK(routing.replay_count > 0);
+
+        // the first seed's run is noted as undecided
+        bool undecided = false;
+        for (const Attempt& attempt : built.attempts)
+            undecided = undecided || (attempt.stage == "routing" && attempt.seed == 7 &&
+                                      attempt.answer == "unknown (canceled)");
+        CHECK(undecided);
+
+        // the hash is of the text with the chosen seed and the build's limit
+        const Subckt cell = inverter(rules);
+        BuiltCell replayed = replay(cell, rules, scratch, format_record(record));
+        require_same_shapes(replayed.layout, built.layout);
+        REQUIRE(replayed.attempts.size() == 2);
+        CHECK(replayed.attempts[1].seed == seeds[1]);
+        CHECK_THAT(read_text(replayed.attempts[1].problem),
+                   ContainsSubstring("(set-option :smt.random_seed " + std::to_string(seeds[1]) + ")\n") &&
+                       ContainsSubstring("(set-option :sat.random_seed " + std::to_string(seeds[1]) + ")\n") &&
+                       ContainsSubstring("(set-option :rlimit 20000000)\n"));
+    }
+}
+
+TEST_CASE("seeds: no seed decides, and the search fails with the first seed's answer", "[search][build]") {
+    const Rules rules = rule_file();
+    Scratch scratch("seeds_none");
+    const std::string z3 = fake_z3(scratch, "z3_undecided",
+                                   "if grep -q '^; routing of' \"$problem\"; then\n"
+                                   "  case \"$problem\" in\n"
+                                   "    *seed7*) printf 'unknown\\n(:reason-unknown \"canceled\")\\n(:rlimit-count 5)\\n' ;;\n"
+                                   "    *) printf 'unknown\\n(:reason-unknown \"incomplete\")\\n(:rlimit-count 5)\\n' ;;\n"
+                                   "  esac\n"
+                                   "  exit 0\n"
+                                   "fi\n"
+                                   "exec \"$z3\" \"$@\"\n");
+    BuiltCell built;
+    SearchRecord record;
+    record.command = "jutick-gen search (test)";
+    CHECK_THROWS_WITH(search_cell(inverter(rules), rules, z3, scratch.file("search"), built, record, 2),
+                      ContainsSubstring("route-1-1-seed7.smt2: solver answered unknown (canceled)"));
+    REQUIRE(record.calls.size() == 2);
+    CHECK(record.calls[1].seed == 7);
+    CHECK(record.calls[1].answer == "unknown (canceled)");
+    CHECK(record.failure == "routing at 1 columns, attempt 1: solver answered unknown (canceled)");
+    const SearchRecord read = parse_record(format_record(record), "rec");
+    CHECK(read.calls[1].replay_count == -1);
+}
+
+// ---- drawn Metal2 --------------------------------------------------------------------
+
+TEST_CASE("straps: connected Metal2 pieces and Via1 shapes are counted", "[search]") {
+    CellLayout layout;
+    auto add = [&](const std::string& layer, Rect rect) { layout.shapes.push_back({layer, rect, "n"}); };
+    CHECK(connected_pieces(layout, "Metal2") == 0);
+    CHECK(shape_count(layout, "Via1") == 0);
+    add("Metal2", {0, 0, 200, 1000});
+    add("Metal2", {0, 900, 200, 1500});      // overlaps the first
+    add("Metal2", {200, 1400, 400, 1600});   // shares an edge with the second
+    add("Metal2", {400, 1600, 600, 2000});   // meets the third at a corner only
+    add("Metal2", {1000, 0, 1200, 500});     // apart
+    add("Metal1", {0, 0, 1200, 2000});       // another layer joins nothing
+    add("Via1", {5, 5, 195, 195});
+    add("Via1", {1005, 5, 1195, 195});
+    CHECK(connected_pieces(layout, "Metal2") == 3);
+    CHECK(shape_count(layout, "Via1") == 2);
+    CHECK(shape_count(layout, "Metal2") == 5);
+    // the same shapes in the other order
+    std::reverse(layout.shapes.begin(), layout.shapes.end());
+    CHECK(connected_pieces(layout, "Metal2") == 3);
+}
+
+TEST_CASE("certificate: a search whose certificate is not decided ends, and the build refuses its record", "[search][build]") {
+    const Rules rules = rule_file();
+    Scratch scratch("certificate_undecided");
+    const std::string z3 = fake_z3(scratch, "z3_no_certificate",
+                                   "if grep -q '^; routing of' \"$problem\" && grep -q '^(check-sat-assuming' \"$problem\"; then\n"
+                                   "  printf 'unknown\\n(:reason-unknown \"canceled\")\\n(:rlimit-count 5)\\n'\n"
+                                   "  exit 0\n"
+                                   "fi\n"
+                                   "exec \"$z3\" \"$@\"\n");
+    BuiltCell built;
+    SearchRecord record;
+    record.command = "jutick-gen search (test)";
+    CHECK_THROWS_WITH(search_cell(inverter(rules), rules, z3, scratch.file("search"), built, record),
+                      "JU_INV_X1: routing at 1 columns, attempt 1: the certificate of its model answered unknown "
+                      "(canceled) with the build's limit");
+    REQUIRE(record.calls.size() == 2);
+    const RecordedCall& routing = record.calls.back();
+    CHECK(routing.answer == "sat");
+    CHECK(routing.replay_count == -1);
+    CHECK_FALSE(routing.model.empty());
+    const std::string text = format_record(record);
+    CHECK_THAT(text, ContainsSubstring(" replay - answer sat\nmodel "));
+    CHECK_THAT(text, ContainsSubstring("\nnone routing at 1 columns, attempt 1: the certificate of its model answered"));
+    CHECK_THROWS_WITH(replay(inverter(rules), rules, scratch, text),
+                      ContainsSubstring("routing at 1 columns, attempt 1: the search could not replay the certificate"));
 }

@@ -4,7 +4,11 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cerrno>
+#include <csignal>
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <unistd.h>
 
 #include "gen_helpers.h"
@@ -46,6 +50,21 @@ const std::string sat_output = "sat\n"
                                "(:reason-unknown \"\")\n"
                                "(:rlimit-count 68\n :total-time   0.03)\n"
                                "(\n  (define-fun x () Int\n    3)\n)\n";
+
+// A stand-in for z3 in `scratch` that runs `body` and then the pinned z3.
+std::string fake_z3(const Scratch& scratch, const std::string& name, const std::string& body)
+{
+    const std::string path = scratch.file(name);
+    std::ofstream(path) << "#!/bin/sh\n" << body << "exec '" << pinned_z3() << "' \"$@\"\n";
+    std::filesystem::permissions(path, std::filesystem::perms::owner_all);
+    return path;
+}
+
+// writes its pid where the test can find it, then sleeps until stopped
+std::string sleeper(const Scratch& scratch)
+{
+    return fake_z3(scratch, "sleeper", "echo $$ > '" + scratch.file("sleeper.pid") + "'\nexec sleep 600\n");
+}
 
 }  // namespace
 
@@ -140,4 +159,78 @@ TEST_CASE("solver: missing z3 binary throws", "[solver]")
     require_refused(run, "nothing (no executable z3 at");
     run.z3 = cases + "sat.smt2";
     require_refused(run, "nothing (no executable z3 at");
+}
+
+TEST_CASE("solver runs: the first run in list order decides, even when a later one ends first", "[solver]")
+{
+    Scratch scratch("runs_order");
+    SolverRun slow = make_run("sat.smt2", {"x"});
+    slow.z3 = fake_z3(scratch, "slow", "sleep 1\n");
+    const SolverRun fast = make_run("unsat.smt2", {"x"});
+    const std::vector<SolverOutcome> outcomes = run_solvers({slow, fast}, 2);
+    REQUIRE(outcomes.size() == 2);
+    REQUIRE(outcomes[0].answer);
+    CHECK(outcomes[0].answer->sat);
+    CHECK_FALSE(outcomes[0].canceled);
+    REQUIRE(outcomes[1].answer);
+    CHECK_FALSE(outcomes[1].answer->sat);
+}
+
+TEST_CASE("solver runs: once an earlier run decided, a later run is stopped or never started", "[solver]")
+{
+    Scratch scratch("runs_cancel");
+    const SolverRun undecided = make_run("rlimit.smt2", {"x", "y", "z"});
+    const SolverRun decided = make_run("sat.smt2", {"x"});
+    SolverRun later = make_run("sat.smt2", {"x"});
+    later.z3 = sleeper(scratch);
+
+    // all three at once: the sleeper is stopped
+    const std::vector<SolverOutcome> outcomes = run_solvers({undecided, decided, later}, 3);
+    REQUIRE(outcomes.size() == 3);
+    REQUIRE(outcomes[0].error);
+    CHECK(outcomes[0].error->answer() == "unknown (canceled)");
+    REQUIRE(outcomes[1].answer);
+    CHECK(outcomes[1].answer->sat);
+    CHECK(outcomes[2].started);
+    CHECK(outcomes[2].canceled);
+    CHECK_FALSE(outcomes[2].answer);
+    CHECK_FALSE(outcomes[2].error);
+    std::ifstream pid_file(scratch.file("sleeper.pid"));
+    pid_t pid = 0;
+    REQUIRE(pid_file >> pid);
+    CHECK(kill(pid, 0) != 0);
+    CHECK(errno == ESRCH);
+
+    // one at a time: the sleeper never starts
+    std::filesystem::remove(scratch.file("sleeper.pid"));
+    const std::vector<SolverOutcome> one = run_solvers({undecided, decided, later}, 1);
+    CHECK(one[0].error);
+    CHECK(one[1].answer);
+    CHECK_FALSE(one[2].started);
+    CHECK(one[2].canceled);
+    CHECK_FALSE(std::filesystem::exists(scratch.file("sleeper.pid")));
+}
+
+TEST_CASE("solver runs: every failure is kept, and none decided stops nothing", "[solver]")
+{
+    SolverRun missing = make_run("sat.smt2", {"x"});
+    missing.z3 = cases + "nokit-z3";
+    const SolverRun undecided = make_run("rlimit.smt2", {"x", "y", "z"});
+    const SolverRun decided = make_run("sat.smt2", {"x"});
+
+    const std::vector<SolverOutcome> outcomes = run_solvers({missing, undecided, decided}, 2);
+    REQUIRE(outcomes[0].error);
+    CHECK_THAT(outcomes[0].error->what(), ContainsSubstring("solver answered nothing (no executable z3 at"));
+    REQUIRE(outcomes[1].error);
+    CHECK(outcomes[1].error->answer() == "unknown (canceled)");
+    REQUIRE(outcomes[2].answer);
+
+    const std::vector<SolverOutcome> none = run_solvers({undecided, missing}, 2);
+    CHECK(none[0].error);
+    CHECK(none[1].error);
+    CHECK_FALSE(none[0].canceled);
+    CHECK_FALSE(none[1].canceled);
+
+    CHECK(run_solvers({}, 1).empty());
+    CHECK_THROWS(run_solvers({decided}, 0));
 }
