@@ -201,8 +201,10 @@ each is written into the specification, and the case stands in
 
 The first generator model drew JU_INV_X1, JU_TAP and JU_FILL1 and was then
 run on other netlists. The findings below are the placement, spacing,
-routing-room and recorded-search parts of that review, and M11 from a
-mutation draw of the project's own checks. G5 is covered only
+routing-room and recorded-search parts of that review, M11 from a
+mutation draw of the project's own checks, and W1 to W5 from the review
+of the revised routing plan (W4 stands in ``signoff/pending`` as
+plan:part:fault_records). G5 is covered only
 when the flip-flop faults are built, and stands in ``signoff/pending``
 through them. The generator cases are built from their search records and
 read back by ``tests/test_gen_cases.py``, and a case that does not build
@@ -509,6 +511,122 @@ unit tests in ``tests/unit``.
        bound at the same width``; ``replay: a record that does not follow
        the search fails`` (an edited bound); the NAND3 generator case.
 
+   * - M8
+     - Metal1 and GatPoly gave the master latch no crossing layer, and the
+       first plan for one put straps on any routing column and on tracks 1
+       and 6.
+     - high
+     - A cell whose options allow it (``[metal2]`` in ``NAME.options``,
+       with the search without Metal2 that found no route) may draw
+       vertical Metal2 straps on the block's Metal2 tracks, each reached
+       by Via1 from a Metal1 node with a pad like a pin's landing. The
+       rule file holds M2.a to M2.d and V1.a to V1.c1 by name and derives
+       ``routes.metal2_width``, ``routes.metal2_end_cap`` (0.055 um, so
+       that one track step meets M2.d) and ``routes.metal2_edge_keepout``.
+       Straps and Via1 are candidates of the pair table on their own
+       layers. A strap carries no port's net, because its Via1 pad would
+       be a landing of that pin under the strap's obstruction. Each strap
+       is a LEF OBS on Metal2. The Via1 count is not bounded in the
+       problem.
+     - ``straps: a strap of an internal net is drawn with Via1 at each
+       end, in the GDS shapes and as LEF OBS``; ``pair table: straps on
+       neighbouring Metal2 tracks pair only past M2.b, Via1 on
+       neighbouring tracks only past V1.b``; ``straps: one track step
+       meets M2.d with the derived end cap and not with 5 nm less``;
+       ``drawn check: Metal2 of two nets nearer than M2.b and Via1 nearer
+       than V1.b are conflicts``; read-back
+       ``test_strap_off_its_track_fails``,
+       ``test_metal2_only_in_gds_fails``,
+       ``test_strap_obstruction_in_the_lef`` and
+       ``test_strap_missing_its_via1_at_one_end_fails``; the DLY_M2
+       generator case and ``test_strap_case_draws_a_strap_on_its_internal_net``;
+       scratch sign-off runs (drc, lvs, lef, abutment) of DLY_M2 and of
+       the latch with Metal2 (section 4).
+   * - M10
+     - The search stopped at its first undecided call, so the latch never
+       reached a width that routes.
+     - medium
+     - ``[start]`` in a cell's options gives the start width and the
+       undecided call that set it. The search begins there, the record
+       names it (``start N``), the build refuses a record whose start
+       differs from the options, and the solver table says that narrower
+       widths were not decided.
+     - ``start width: the search begins at the options' width, and the
+       replay needs the same``; ``start width: below the diffusion bound
+       fails, naming both``; ``start width: solver.widths_tried counts
+       from the start width``; ``options: Metal2 and a start width, each
+       with its basis``; the latch's record (section 4).
+   * - M12
+     - The solver's effort on one routing problem is heavy-tailed in its
+       seed.
+     - high
+     - The search runs each routing call with every seed of
+       ``solver.seeds`` (7, 3, 4, 1) side by side and keeps the first in
+       list order that decides. The record gives each call's seed, the
+       problem text carries it, and the build replays with it. Placement
+       uses the first seed.
+     - ``seeds: the first seed undecided, the second decides, and the
+       build replays that seed``; ``seeds: no seed decides, and the
+       search fails with the first seed's answer``; ``replay: a seed
+       outside the rule file's list, or another seed than the search's,
+       fails``; ``solver runs: the first run in list order decides, even
+       when a later one ends first``; the latch's record, in whose first
+       full search seed 3 decided a 9-column call that seed 7 left
+       undecided.
+   * - W1
+     - A search that tries every width without Metal2 first would stop
+       on an undecided call before Metal2 could help, and a bound on Via1
+       made a routable placement undecided.
+     - high
+     - Metal2 is a cell option with its basis, and a cell with it searches
+       with Metal2 from the start. No Via1 bound; the Via1 and strap
+       counts of each cell are in the solver table.
+     - ``straps: a cell without the option has no Metal2 or Via1 in its
+       problem``; ``options: an unknown or garbled entry, or a missing
+       file, fails naming the file and the key``;
+       ``test_report_with_seeds_and_straps``; ``straps: connected Metal2
+       pieces and Via1 shapes are counted``.
+   * - W2
+     - A strap on its own pin's landing blocks the router's access to
+       that pin under the strap's obstruction.
+     - high
+     - The Metal2 that the block router drops on a landing (the kit's
+       Via1_XY pad) is a candidate foreign to every strap, and no strap
+       carries a port's net.
+     - ``straps: a strap keeps off every pin landing, and off the tracks
+       beside it``; ``straps: a strap never carries a port's net``;
+       read-back ``test_strap_on_its_own_pins_landings_fails`` and
+       ``test_strap_near_a_landing_on_each_side_fails``. The routed
+       block's DRC and LVS is not run yet.
+   * - W3
+     - Strap ends on tracks 1 and 6 meet the power grid's rail vias.
+     - high
+     - ``routes.metal2_edge_keepout`` = rail width / 2 + M2.b (0.36 um),
+       so a strap reaches tracks 2 to 5 only.
+     - ``straps: no strap reaches track 1 or 6; the keep-out passes
+       exactly at it and refuses 5 nm more``; read-back
+       ``test_strap_end_in_the_edge_keepout`` and
+       ``test_strap_at_the_raised_keepout``. The routed block under the
+       power grid's straps is not run yet.
+   * - W5
+     - Replaying every call in full would not fit CI once the flip-flops
+       are in.
+     - high
+     - A sat call's record holds its model (the true Booleans, with their
+       count), and the build replays it with every recorded Boolean true
+       and every other declared Boolean false in ``check-sat-assuming``.
+       Unsat calls are replayed in full. The search measures each
+       certificate and records its count, and ``solver.rlimit`` is raised
+       only to twice the largest replayed count, named in
+       ``solver.rlimit_basis``.
+     - ``replay: an edited model answers unsat and fails the build``;
+       ``replay: a model that lost a name, or names a symbol the problem
+       has no Bool for, fails``; ``certificate: a search whose
+       certificate is not decided ends, and the build refuses its
+       record``; ``test_build_limit_follows_the_committed_records`` and
+       its cases; signoff's fault ``edited_search_model``; the latch's
+       replay (section 4).
+
 4. Routing measurements of the master latch
 ===========================================
 
@@ -666,7 +784,57 @@ Built from its record with a copy of the rule file whose build limit was
 8e7, that layout passed the read-back and signoff's drc, lvs, lef and
 abutment in a scratch configuration. It does not enter CI, because the
 search stops at 9 columns and the sat call needs more than half of the
-build's limit. The start width, the seeds and the build-limit rule of the
-Metal2 part are what bring it in. Undecided calls at 10, 13 and 15 columns
-between decided ones show again how heavy the tail of the solver's effort
-is (M12).
+build's limit. Undecided calls at 10, 13 and 15 columns between decided
+ones show again how heavy the tail of the solver's effort is (M12).
+
+With the seed list (M12), a full search from the diffusion bound (four
+jobs, 397 s) decided every call at 8 and 9 columns: at 9 columns the
+second placement's routing, undecided at 4e8 with seed 7, answered
+``unsat`` at 4.9e6 with seed 3. It stopped at 10 columns, where the first
+routing call was undecided at 4e8 with all four seeds. Scratch runs of that
+call gave the figures below, one seed each, rlimit counts of the first
+placement's routing unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Run
+     - Limit
+     - Answer
+   * - Metal1 and GatPoly
+     - 4e8
+     - undecided with seeds 7, 3, 4 and 1
+   * - Metal1 and GatPoly
+     - 2e9
+     - ``unsat`` at 5.05e8 (seed 1), 7.23e8 (seed 7) and 8.22e8 (seed 4);
+       with seed 1 the second and third placements ``unsat`` at 2.50e7
+       and 2.21e7
+   * - Metal2 allowed
+     - 4e8
+     - undecided with seeds 7, 3, 4, 1 and 2
+   * - Metal2 allowed
+     - 1.2e9
+     - undecided with seeds 7, 3, 4 and 1
+   * - Metal2 allowed, 9 columns
+     - 4e8
+     - undecided with seeds 7 and 3
+
+So 10 columns has no route in its three placements without Metal2, and
+replaying a 5.05e8 unsat call would need a build limit of 1e9. The latch's
+options therefore state a start width of 11 (M10), and its record
+(``make search CASE=STDFF_ML`` at commit 2eafd2a, 19 s) holds four calls:
+at 11 columns the first placement's routing is ``unsat`` at 7.3e6 and the
+second's ``sat`` at 3.31e7, replayed by its certificate at 1.59e6. The
+largest replayed count of every record is the unsat call, so the build's
+limit stays at 2e7 (W5). The latch now builds in CI (README, section 4).
+
+With Metal2 allowed and the edge keep-out (W3), the latch routed at 11
+columns as well, after an ``unsat`` first placement at 2.5e7 (seed 3) and
+3.2e7 (seed 7), with 8 Via1 with seed 7 and 12 with seed 3. That is the
+width that the keep-out needs; the earlier probes had routed it at 12. Its
+layout, built by a scratch copy of the generator, passed signoff's drc,
+lvs, lef and abutment. Its routing problem at 11 columns is 3.0 MB, where
+the earlier probe's at 12 columns, with Metal2 on every routing column,
+was 57 MB. Metal2 gains the
+latch no width, so the latch has no ``[metal2]`` option (W1).

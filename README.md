@@ -8,8 +8,9 @@ time-to-digital converter and a phase-frequency detector in a detector
 read-out ASIC.
 
 Every cell is drawn by the project's own generator `jutick-gen`. It places
-the transistors and routes GatPoly and Metal1 by solving SMT-LIB2 problems
-with the z3 binary of the pinned z3-solver package, writes GDS and LEF with
+the transistors and routes GatPoly and Metal1, and vertical Metal2 straps
+where a cell's options allow them, by solving SMT-LIB2 problems with the z3
+binary of the pinned z3-solver package, writes GDS and LEF with
 its own writers, and a KLayout script reads each GDS back against the
 generator's shape listing and the template.
 
@@ -25,8 +26,9 @@ The two commands are:
 `make search CELL=NAME` runs the open search of a core cell while it is
 designed, and writes its record `cells/NAME/NAME.search` (section 4); `make
 search` does so for every core cell, and `make search CASE=NAME` for a
-generator case of `tests/cases/gen`. CI never runs the search: the build
-replays the records. `make views` copies the freshly built LEF into `lef/`,
+generator case of `tests/cases/gen`. Each search runs up to `JOBS` z3
+processes at once (`nproc` unless given), one for each seed of a routing
+call. CI never runs the search: the build replays the records. `make views` copies the freshly built LEF into `lef/`,
 where the committed abstracts are kept. `.ci/run` installs the Debian packages that the build
 uses and then runs `make` and `make check`, printing the elapsed time of
 each stage.
@@ -88,6 +90,27 @@ given placement partitions in signal-flow order with `--partitions FILE`
 (a name and its devices on each line, left to right); no device of one
 partition then lies right of a device of the next.
 
+A cell's options, stated beside its schematic in `NAME.options` (TOML),
+hold what its search needs beyond the netlist, each with its basis. The
+table `[start]` gives a start width in gate columns and the undecided call
+at a narrower width that set it, and `[metal2]` allows Metal2 straps,
+citing the search without Metal2 that found no route at the width wanted.
+A cell without options searches from its diffusion bound with Metal1 and
+GatPoly alone, and keeps the block's Metal2 tracks free.
+
+A Metal2 strap is vertical, `routes.metal2_width` (0.20 um) wide, centred
+on one of the block's Metal2 tracks (0.24 um plus a multiple of 0.48 um),
+and joins Metal1 tracks 2 to 5 through a Via1 at each end, on a Metal1 pad
+like a pin's landing. Its end cap of 0.055 um makes a strap over one track
+step meet M2.d, and `routes.metal2_edge_keepout` (0.36 um, half the rail
+plus M2.b) keeps it clear of the via stacks that the block's power grid
+drops on the rails, so no strap reaches track 1 or 6. The Metal2 that the
+block router drops on a pin's landing (the kit's Via1_XY pad) is foreign
+to every strap, and a strap carries no port's net, since its Via1 pad
+would otherwise be a landing under the strap's obstruction. Each strap is
+an OBS on Metal2 in the LEF. The number of Via1 is not bounded; the solver
+table gives each cell's straps and Via1.
+
 Routing picks a contact option for every contacted diffusion: one contact
 on the track it reaches without blocking the other, or a stack. Pads take
 their end caps left and right, and supply diffusions are joined to their
@@ -100,81 +123,122 @@ band. Besides the two contact rows, GatPoly may run in
 the rail-side margins and in band lines beside gap-edge devices, reached
 from a gate of its own net. Every drawn layout is checked for spacing on
 Metal1, GatPoly and Cont, for Gat.d, Cnt.e and Cnt.f across layers, and
-for the least Metal1 area before it is written.
+for the least Metal1 area before it is written, and where it has straps,
+for M2.b, V1.b and M2.d.
 
 The width search runs outside CI, by `make search`, with its own resource
 limit `solver.search_rlimit` (4e8) over up to `solver.widths_tried` widths
-(8). Its record, a generated file whose first line names the generator and
-its command, holds every call in order: the stage, the width, the attempt,
-the split bound and the placements that a placement call excludes, a 64-bit FNV-1a hash of the problem
-text as the build writes it, the rlimit count and the answer, and last the
-width that routed or the reason why none did. A search that stops on a bad
+(8) from the start width. Each routing call is run with every seed of
+`solver.seeds` (7, 3, 4, 1) side by side, and the first seed in list order
+that decides it is kept; placement uses the first seed. The record, a
+generated file whose first line names the generator and its command, holds
+the start width and every call in order: the stage, the width, the
+attempt, the split bound and the placements that a placement call
+excludes, the seed, a 64-bit FNV-1a hash of the problem text as the build
+writes it with that seed, the rlimit count, the count of the call as the
+build replays it, and the answer. A sat call is followed by its model, the
+declared Booleans that it sets true, with their count. Last comes the width
+that routed or the reason why none did. A search that stops on a bad
 netlist still writes its record, with that reason and no calls. A device
 wider than its row's Activ band (`devices.nmos_max` 0.74 um,
 `devices.pmos_max` 0.68 um) is refused as the netlist is read, since every
 device is drawn as one finger. The build replays exactly those calls with the build's
-limit `solver.rlimit` (2e7). It stops, naming the record, where a problem's
-hash differs (with the command that runs the search again), where an answer
-differs, where a call needs more than half of the build's limit (as
-recorded or as it runs), where the record does not follow the search's
-order, and where the record is missing or garbled. Nets are numbered by
+limit `solver.rlimit` (2e7). A sat call is replayed by its certificate: the
+problem text with every recorded Boolean assumed true and every other
+declared Boolean false in `check-sat-assuming`, so z3 checks the model
+against the whole problem and answers with a complete model in a fraction
+of the search's count. An unsat call is replayed in full. The build stops,
+naming the record, where a problem's hash differs (with the command that
+runs the search again), where an answer differs (an edited model answers
+unsat), where a model lost a name or names an undeclared symbol, where a
+call needs more than half of the build's limit (as recorded or as it
+runs), where the record's start width or a seed differs from the cell's
+options and the rule file, where the record does not follow the search's
+order, and where the record is missing or garbled. The build's limit is
+raised only to twice the largest replayed count of the committed records,
+named in `solver.rlimit_basis`; that call is now the latch's unsat routing
+call at 11 columns (7,336,476), so the limit stays at 2e7. Nets are numbered by
 their first use in the device list, so a schematic whose ports are only
 renamed or reordered replays the same record. A change that leaves the
 problem text as it was, such as a device width that keeps its contact and
 column step, replays the record and is drawn as the schematic says.
 
 The solver figures below come from the table of solver calls printed by
-`.ci/run` on a fresh clone of commit c6c7e94, held to two cores with
+`.ci/run` on a fresh clone of commit 2eafd2a, held to two cores with
 `taskset -c 0,1` and run with an empty HOME. Each call is one replayed from
-the cell's record; the rlimit count is the same on every run, and the wall
-times are only reported. JU_TAP and JU_FILL1 are drawn from the template
-and need no solver. The generation time is that of the whole `jutick-gen
-cell` command of the cell.
+the cell's record, a sat call by its certificate; the rlimit count is the
+same on every run, and the wall times are only reported. JU_TAP and
+JU_FILL1 are drawn from the template and need no solver. The generation
+time is that of the whole `jutick-gen cell` command of the cell.
 
-| Cell | Stage | Gate columns | Attempt | Split columns allowed | Answer | z3 rlimit count | Wall time (s) |
-|---|---|---|---|---|---|---|---|
-| JU_INV_X1 | placement | 1 | 1 | 0 | sat | 74 | 0.02 |
-| JU_INV_X1 | routing | 1 | 1 | | sat | 227,115 | 0.11 |
-| JU_DLY_TDC_X1 | placement | 2 | 1 | 0 | sat | 2,222 | 0.02 |
-| JU_DLY_TDC_X1 | routing | 2 | 1 | | sat | 534,908 | 0.24 |
+| Cell | Stage | Gate columns | Attempt | Split columns allowed | Seed | Answer | Replayed | z3 rlimit count (search) | z3 rlimit count (build) | Wall time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| JU_INV_X1 | placement | 1 | 1 | 0 | 7 | sat | by certificate | 74 | 171 | 0.01 |
+| JU_INV_X1 | routing | 1 | 1 | | 7 | sat | by certificate | 227,115 | 89,923 | 0.05 |
+| JU_DLY_TDC_X1 | placement | 2 | 1 | 0 | 7 | sat | by certificate | 2,222 | 1,040 | 0.01 |
+| JU_DLY_TDC_X1 | routing | 2 | 1 | | 7 | sat | by certificate | 534,908 | 190,632 | 0.11 |
 
-JU_INV_X1 was generated in 0.14 s and JU_DLY_TDC_X1 in 0.28 s. Every call
-stays within half of the build's limit of 2e7 (1.0e7); the largest,
-JU_DLY_TDC_X1's routing, uses 2.7% of the build's limit. With gate contacts
-off their gates JU_DLY_TDC_X1 routes at 2 gate columns, 4 sites, where it
-took 3 columns and 5 sites before.
+JU_INV_X1 was generated in 0.07 s and JU_DLY_TDC_X1 in 0.14 s. Neither
+cell has a Metal2 strap. Every call stays within half of the build's limit
+of 2e7 (1.0e7).
 
 The generator cases of `tests/cases/gen` are built from their records
-(`tests/cases/gen/NAME.search`) and read back in CI by
-`tests/test_gen_cases.py`. A case that does not build stands in
-`signoff/pending` as a listed miss. NAND3, with JU_TAP, passed signoff's
-drc, lvs, lef and abutment in a scratch configuration that listed it, on
-the views of the generator case built at commit c6c7e94. Each case is set
-beside the kit cell of the same function where the kit has one: NAND3,
-AOI21 and OAI21 are as wide as sg13g2_nand3_1, sg13g2_a21oi_1 and
-sg13g2_o21ai_1 (5 sites), and the kit has no transmission gate.
+(`tests/cases/gen/NAME.search`, with `NAME.options` where a case has
+options) and read back in CI by `tests/test_gen_cases.py`. A case that does
+not build stands in `signoff/pending` as a listed miss; none does now.
+Each case is set beside the kit cell of the same function where the kit
+has one: NAND3, AOI21 and OAI21 are as wide as sg13g2_nand3_1,
+sg13g2_a21oi_1 and sg13g2_o21ai_1 (5 sites), STDFF_ML is 3 sites narrower
+than the kit's latch sg13g2_dlhq_1 (17 sites, 30.84 um2), and the kit has
+no transmission gate. DLY_M2 is the netlist of JU_DLY_TDC_X1 with Metal2
+allowed, so that a drawn strap goes through the build, the LEF writer and
+the read-back in CI.
 
-| Case | Devices | Gate columns (bound) | Sites | Area (um2) | Largest recorded call (rlimit count) | Result |
-|---|---|---|---|---|---|---|
-| CLK_INV, clocked inverter | 4 | 2 (2) | 4 | 5.645 | 823,102 | built |
-| TGATE, transmission gate | 2 | 2 (1) | 4 | 5.645 | 687,420 | built |
-| NAND2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | 532,426 | built |
-| NOR2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | 491,223 | built |
-| TGATE_N19, at the gap edge | 2 | 2 (1) | 4 | 5.645 | 694,736 | built |
-| AOI21 | 6 | 3 (3) | 5 | 7.056 | 1,112,999 | built |
-| OAI21 | 6 | 3 (3) | 5 | 7.056 | 1,767,872 | built |
-| NAND3 | 6 | 3 (3) | 5 | 7.056 | 1,767,001 | built |
-| STDFF_ML, master latch of STDFF | 14 | none at 8; 9 unsat, then the search's limit reached | | | 96,160,277 | listed miss |
+| Case | Devices | Gate columns (bound) | Sites | Area (um2) | Straps, Via1 | Largest replayed call (rlimit count) | Result |
+|---|---|---|---|---|---|---|---|
+| CLK_INV, clocked inverter | 4 | 2 (2) | 4 | 5.645 | 0, 0 | 213,183 | built |
+| TGATE, transmission gate | 2 | 2 (1) | 4 | 5.645 | 0, 0 | 215,988 | built |
+| NAND2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | 0, 0 | 189,112 | built |
+| NOR2_N30, NMOS 0.30 um | 4 | 2 (2) | 4 | 5.645 | 0, 0 | 187,062 | built |
+| TGATE_N19, at the gap edge | 2 | 2 (1) | 4 | 5.645 | 0, 0 | 244,034 | built |
+| AOI21 | 6 | 3 (3) | 5 | 7.056 | 0, 0 | 350,277 | built |
+| OAI21 | 6 | 3 (3) | 5 | 7.056 | 0, 0 | 350,053 | built |
+| NAND3 | 6 | 3 (3) | 5 | 7.056 | 0, 0 | 394,870 | built |
+| DLY_M2, Metal2 allowed | 4 | 2 (2) | 4 | 5.645 | 1, 2 | 249,286 | built |
+| STDFF_ML, master latch of STDFF | 14 | 11 (8), started at 11 | 14 | 19.757 | 0, 0 | 7,336,476 | built |
+
+The master latch's record starts at 11 gate columns, where Metal1 and
+GatPoly route it, because the first routing call at 10 columns was
+undecided at the search's limit with every seed, with Metal2 and without
+(`tests/cases/gen/STDFF_ML.options` gives the measurements). Its calls, as
+searched (`make search CASE=STDFF_ML`, 19.0 s with four jobs) and as
+replayed in the `.ci/run` above:
+
+| Stage | Attempt | Seed | Answer | Search rlimit count | Search time (s) | Build rlimit count | Build time (s) |
+|---|---|---|---|---|---|---|---|
+| placement | 1 | 7 | sat | 345,868 | 0.21 | 78,224 | 0.11 |
+| routing | 1 | 7 | unsat | 7,336,476 | 2.29 | 7,336,476 | 1.87 |
+| placement | 2 | 7 | sat | 333,668 | 0.18 | 72,646 | 0.10 |
+| routing | 2 | 7 | sat | 33,110,078 | 14.27 | 1,589,397 | 0.68 |
+
+The latch was generated in 3.25 s in CI. Its sat routing call is replayed
+by its certificate in 1/21 of the search's count. With the same start
+width and Metal2 allowed, a scratch copy of the generator also routed it
+at 11 columns (8 Via1), after an unsat first placement at 2.5e7 to 3.2e7,
+so Metal2 gains the latch no width. That layout, and the DLY_M2 case and
+the latch as built from their records at commit 2eafd2a, each passed
+signoff's drc, lvs, lef and abutment in scratch configurations that
+listed them with JU_TAP.
 
 The stage times below come from the same run.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 11 |
-| build (`jutick-gen`, unit tests, four cells) | 71 |
-| unit tests | 28 |
-| Python tests, generator cases included | 46 |
+| install (Debian packages present, Python environment) | 8 |
+| build (`jutick-gen`, unit tests, four cells) | 48 |
+| unit tests | 19 |
+| Python tests, generator cases included | 45 |
 | rule file | 0 |
 | central cells (read-back, byte-for-byte rebuild) | 0 |
-| signoff run, with three faults | 144 |
-| total | 300 |
+| signoff run, with four faults | 115 |
+| total | 235 |
