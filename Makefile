@@ -81,10 +81,11 @@ GEN_CASES    := $(basename $(notdir $(wildcard tests/cases/gen/*.search)))
 SEARCH_CASES := $(if $(filter all,$(CASE)),$(GEN_CASES),$(CASE))
 SEARCHES     := $(if $(CASE),$(SEARCH_CASES:%=search/case/%),$(addprefix search/,$(or $(CELL),$(CORE_CELLS))))
 
-search: $(SEARCHES)
+# One search at a time: each runs up to JOBS z3 processes at once, one for
+# each seed of a routing call, so make -j would multiply them.
+search:
+	$(MAKE) --no-print-directory -j1 $(SEARCHES)
 
-# Each search runs up to JOBS z3 processes at once, one for each seed of a
-# routing call.
 search/case/%: $(GEN) $(VENV)/.done
 	netlist=$$(grep -lie '^\.subckt $* ' tests/cases/gen/*.sp) || { echo "search: no file of tests/cases/gen holds case $*" >&2; exit 1; }; \
 	[ "$$(wc -w <<< "$$netlist")" = 1 ] || { echo "search: case $* is in more than one file: $$netlist" >&2; exit 1; }; \

@@ -215,17 +215,27 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     }
 
     // Metal2 straps, each with its Via1 and their pads
-    for (const Strap& strap : straps(routing))
-        d.add("Metal2", strap_rect(frame, rules, strap.landing, strap.first, strap.last), nets[strap.net]);
+    std::vector<Rect> strap_rects;
+    for (const Strap& strap : straps(routing)) {
+        strap_rects.push_back(strap_rect(frame, rules, strap.landing, strap.first, strap.last));
+        d.add("Metal2", strap_rects.back(), nets[strap.net]);
+    }
     for (const Via& via : routing.vias) {
         const std::string& net = nets[routing.metal2.at({via.landing, via.track})];
         d.add("Via1", via_rect(frame, rules, via.landing, via.track), net);
         d.add("Metal1", landing_rect(frame, rules, via.landing, via.track, via.column), net);
     }
 
-    // bridges between near pieces of one net
+    // bridges between near pieces of one net; one inside a strap is left
+    // out, so that each strap is one rectangle and one LEF obstruction
+    auto inside_strap = [&](const std::string& layer, const Rect& fill) {
+        return layer == "Metal2" && std::any_of(strap_rects.begin(), strap_rects.end(), [&](const Rect& strap) {
+                   return strap.x0 <= fill.x0 && strap.y0 <= fill.y0 && fill.x1 <= strap.x1 && fill.y1 <= strap.y1;
+               });
+    };
     for (size_t i = 0; i < routing.fills.size(); ++i)
-        d.add(routing.fills[i].first, routing.fills[i].second, nets[routing.fill_nets[i]]);
+        if (!inside_strap(routing.fills[i].first, routing.fills[i].second))
+            d.add(routing.fills[i].first, routing.fills[i].second, nets[routing.fill_nets[i]]);
 
     // Via1 landings
     std::map<std::string, std::pair<Coord, Coord>> label_at;

@@ -144,6 +144,9 @@ TEST_CASE("straps: a strap of an internal net is drawn with Via1 at each end, in
         CHECK(union_area({rect}) >= std::llround(delay.rules.um("M2.d") * 1e6));
     }
 
+    // one rectangle for each strap, its bridges inside it left out
+    CHECK(metal2.size() == runs.size());
+
     Scratch scratch("strap_lef");
     const std::string path = scratch.file("delay.lef");
     write_lef(path, layout, delay.rules);

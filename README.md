@@ -26,9 +26,9 @@ The two commands are:
 `make search CELL=NAME` runs the open search of a core cell while it is
 designed, and writes its record `cells/NAME/NAME.search` (section 4); `make
 search` does so for every core cell, and `make search CASE=NAME` for a
-generator case of `tests/cases/gen`. Each search runs up to `JOBS` z3
-processes at once (`nproc` unless given), one for each seed of a routing
-call. CI never runs the search: the build replays the records. `make views` copies the freshly built LEF into `lef/`,
+generator case of `tests/cases/gen`. The searches run one at a time, and
+each runs up to `JOBS` z3 processes at once (`nproc` unless given), one for
+each seed of a routing call. CI never runs the search: the build replays the records. `make views` copies the freshly built LEF into `lef/`,
 where the committed abstracts are kept. `.ci/run` installs the Debian packages that the build
 uses and then runs `make` and `make check`, printing the elapsed time of
 each stage.
