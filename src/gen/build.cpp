@@ -478,37 +478,4 @@ void build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std
     place_and_route(cell, rules, work, built, calls);
 }
 
-int connected_pieces(const CellLayout& layout, const std::string& layer) {
-    std::vector<Rect> rects;
-    for (const Shape& shape : layout.shapes)
-        if (shape.layer == layer)
-            rects.push_back(shape.rect);
-    std::vector<size_t> parent(rects.size());
-    for (size_t i = 0; i < parent.size(); ++i)
-        parent[i] = i;
-    auto root = [&](size_t i) {
-        while (parent[i] != i)
-            i = parent[i] = parent[parent[i]];
-        return i;
-    };
-    auto joined = [](const Rect& a, const Rect& b) {
-        const bool apart = a.x1 < b.x0 || b.x1 < a.x0 || a.y1 < b.y0 || b.y1 < a.y0;
-        const bool corner = (a.x1 == b.x0 || b.x1 == a.x0) && (a.y1 == b.y0 || b.y1 == a.y0);
-        return !apart && !corner;
-    };
-    int pieces = static_cast<int>(rects.size());
-    for (size_t i = 0; i < rects.size(); ++i)
-        for (size_t j = i + 1; j < rects.size(); ++j)
-            if (joined(rects[i], rects[j]) && root(i) != root(j)) {
-                parent[root(i)] = root(j);
-                --pieces;
-            }
-    return pieces;
-}
-
-int shape_count(const CellLayout& layout, const std::string& layer) {
-    return static_cast<int>(std::count_if(layout.shapes.begin(), layout.shapes.end(),
-                                          [&](const Shape& shape) { return shape.layer == layer; }));
-}
-
 }  // namespace jutick

@@ -86,11 +86,4 @@ BuiltCell search_cell(const Subckt& cell, const Rules& rules, const std::string&
 void build_cell(const Subckt& cell, CellClass cls, const Rules& rules, const std::string& z3, const std::string& work,
                 const SearchRecord* record, const std::string& record_path, BuiltCell& built);
 
-// Connected pieces of the layer's shapes; shapes that overlap or share an
-// edge are one piece, shapes that meet at a corner are not.
-int connected_pieces(const CellLayout& layout, const std::string& layer);
-
-// Shapes of the layer.
-int shape_count(const CellLayout& layout, const std::string& layer);
-
 }  // namespace jutick

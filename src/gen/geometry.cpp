@@ -31,13 +31,13 @@ std::vector<Port> port_list(const Subckt& cell) {
     return ports;
 }
 
-std::vector<Rect> small_pieces(const std::vector<Shape>& shapes, const std::string& layer, Coord least) {
+std::vector<std::vector<Rect>> pieces(const std::vector<Shape>& shapes, const std::string& layer) {
     std::vector<Rect> rects;
     for (const Shape& shape : shapes)
         if (shape.layer == layer)
             rects.push_back(shape.rect);
 
-    // pieces: rectangles that overlap or touch
+    // rectangles that overlap or share an edge
     std::vector<int> parent(rects.size());
     for (size_t i = 0; i < rects.size(); ++i)
         parent[i] = static_cast<int>(i);
@@ -50,12 +50,18 @@ std::vector<Rect> small_pieces(const std::vector<Shape>& shapes, const std::stri
                 (std::min(a.x1, c.x1) > std::max(a.x0, c.x0) || std::min(a.y1, c.y1) > std::max(a.y0, c.y0)))
                 parent[find(static_cast<int>(i))] = find(static_cast<int>(k));
         }
-    std::map<int, std::vector<Rect>> pieces;
+    std::map<int, std::vector<Rect>> grouped;
     for (size_t i = 0; i < rects.size(); ++i)
-        pieces[find(static_cast<int>(i))].push_back(rects[i]);
+        grouped[find(static_cast<int>(i))].push_back(rects[i]);
+    std::vector<std::vector<Rect>> result;
+    for (auto& [root, piece] : grouped)
+        result.push_back(std::move(piece));
+    return result;
+}
 
+std::vector<Rect> small_pieces(const std::vector<Shape>& shapes, const std::string& layer, Coord least) {
     std::vector<Rect> small;
-    for (const auto& [root, piece] : pieces) {
+    for (const std::vector<Rect>& piece : pieces(shapes, layer)) {
         Rect box = piece.front();
         for (const Rect& r : piece)
             box = Rect{std::min(box.x0, r.x0), std::min(box.y0, r.y0), std::max(box.x1, r.x1), std::max(box.y1, r.y1)};

@@ -24,6 +24,10 @@ CellLayout draw_template_cell(const Subckt& cell, CellClass cls, const Rules& ru
 // is an output, one on gates only an input; VDD and VSS are supplies.
 std::vector<Port> port_list(const Subckt& cell);
 
+// The connected pieces of one layer's shapes: shapes that overlap or share
+// an edge are one piece, shapes that meet at a corner are not.
+std::vector<std::vector<Rect>> pieces(const std::vector<Shape>& shapes, const std::string& layer);
+
 // Merged area of each connected piece of one layer's shapes that are below
 // `least` (nm2): an empty result means every piece is large enough.
 std::vector<Rect> small_pieces(const std::vector<Shape>& shapes, const std::string& layer, Coord least);

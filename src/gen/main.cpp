@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // main.cpp : jutick-gen command line
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
@@ -12,6 +13,7 @@
 #include "build.h"
 #include "files.h"
 #include "gds.h"
+#include "geometry.h"
 #include "lef.h"
 #include "listing.h"
 #include "netlist.h"
@@ -150,8 +152,9 @@ int make_cell(const Options& options) {
     if (cell.options.start_columns > 0)
         report["start_note"] = "widths below " + std::to_string(cell.options.start_columns) +
                                " gate columns were not decided: " + cell.options.start_basis;
-    report["straps"] = connected_pieces(built.layout, "Metal2");
-    report["via1"] = shape_count(built.layout, "Via1");
+    report["straps"] = pieces(built.layout.shapes, "Metal2").size();
+    report["via1"] = std::count_if(built.layout.shapes.begin(), built.layout.shapes.end(),
+                                   [](const Shape& shape) { return shape.layer == "Via1"; });
     const CellLayout& layout = built.layout;
     if (failure.empty()) {
         write_listing((work / "shapes.json").string(), layout);

@@ -18,6 +18,10 @@ namespace jutick {
 
 int contact_track(int row) { return row == 0 ? 3 : 4; }
 
+int metal2_tracks(const Subckt& cell, const Frame& frame) {
+    return cell.options.metal2 ? static_cast<int>(frame.landing_x.size()) : 0;
+}
+
 std::vector<std::string> net_order(const Subckt& cell) {
     std::vector<std::string> nets;
     auto add = [&](const std::string& net) {
@@ -71,6 +75,22 @@ void Builder::assert_at_most_one(const std::vector<std::string>& symbols) {
         for (size_t k = i + 1; k < symbols.size(); ++k)
             assert_that("(not (and " + symbols[i] + " " + symbols[k] + "))");
     }
+}
+
+bool Builder::reaches(int landing, int column) const {
+    const Coord reach = numbers.pitch.landing_long / 2 + numbers.metal1.width / 2;
+    return std::llabs(frame.x.at(column) - frame.landing_x.at(landing)) <= reach;
+}
+
+// the pad as the spacing model sees it, and its square and joint for area
+LandingChoice Builder::landing_choice(const std::string& symbol, int net, int landing, int track, int column) const {
+    const Coord half_line = numbers.metal1.width / 2;
+    const Coord half_long = numbers.pitch.landing_long / 2;
+    const Coord half_short = numbers.pitch.landing_short / 2;
+    const Coord lx = frame.landing_x.at(landing), xj = frame.x.at(column), y = frame.track_y.at(track);
+    Rect square{lx - half_long, y - half_short, lx + half_long, y + half_short};
+    Rect joint{std::min(lx, xj - half_line), y - half_line, std::max(lx, xj + half_line), y + half_line};
+    return {symbol, net, column, track, landing_rect(frame, rules, landing, track, column), {square, joint}, landing};
 }
 
 void Builder::edge(const std::string& symbol, int from, int to) {
@@ -351,13 +371,8 @@ void write_grid(Builder& b) {
 
 // ---- landings of signal pins ---------------------------------------------
 void write_landings(Builder& b) {
-    const Coord half_line = b.numbers.metal1.width / 2;
-    const Coord half_long = b.numbers.pitch.landing_long / 2;
-    const Coord half_short = b.numbers.pitch.landing_short / 2;
     const int pin_first = b.numbers.layout.pin_track_first;
     const int pin_last = b.numbers.layout.pin_track_last;
-    const auto& x = b.frame.x;
-    const auto& ty = b.frame.track_y;
 
     for (int n = 0; n < static_cast<int>(b.nets.size()); ++n) {
         const std::string& net_name = b.nets[n];
@@ -365,21 +380,16 @@ void write_landings(Builder& b) {
         if (!port || n == b.vss || n == b.vdd)
             continue;
         std::vector<std::string> choices;
-        for (size_t m = 0; m < b.frame.landing_x.size(); ++m) {
-            Coord lx = b.frame.landing_x[m];
+        for (int m = 0; m < static_cast<int>(b.frame.landing_x.size()); ++m) {
             for (int t = pin_first; t <= pin_last; ++t) {
                 for (int j = 0; j < b.columns; ++j) {
-                    if (std::llabs(x[j] - lx) > half_long + half_line)
+                    if (!b.reaches(m, j))
                         continue;
-                    std::string symbol = landing(n, static_cast<int>(m), t, j);
+                    std::string symbol = landing(n, m, t, j);
                     b.declare(symbol, "Bool");
                     choices.push_back(symbol);
                     b.assert_that("(=> " + symbol + " (= " + metal_owner(j, t) + " " + std::to_string(n) + "))");
-                    Rect pad = landing_rect(b.frame, b.rules, static_cast<int>(m), t, j);
-                    Rect square{lx - half_long, ty[t] - half_short, lx + half_long, ty[t] + half_short};
-                    Rect joint{std::min(lx, x[j] - half_line), ty[t] - half_line, std::max(lx, x[j] + half_line),
-                               ty[t] + half_line};
-                    b.landings.push_back({symbol, n, j, t, pad, {square, joint}, static_cast<int>(m)});
+                    b.landings.push_back(b.landing_choice(symbol, n, m, t, j));
                 }
             }
         }
@@ -513,7 +523,7 @@ RoutingProblem routing_problem(const Subckt& cell, const Frame& frame, const Rul
     b.nets = net_order(cell);
     b.columns = static_cast<int>(frame.x.size());
     const int net_count = static_cast<int>(b.nets.size());
-    b.metal2_tracks = cell.options.metal2 ? static_cast<int>(frame.landing_x.size()) : 0;
+    b.metal2_tracks = metal2_tracks(cell, frame);
     b.vss = b.net("VSS");
     b.vdd = b.net("VDD");
     if (b.vss == net_count || b.vdd == net_count)
@@ -560,7 +570,7 @@ namespace {
 // a landing or a rail. The flow form admits a closed loop of a net that
 // touches none, so a model with such a piece is refused here.
 void check_joined(const Subckt& cell, const Frame& frame, const Routing& routing) {
-    const NodeIndex index{static_cast<int>(frame.x.size()), cell.options.metal2 ? static_cast<int>(frame.landing_x.size()) : 0};
+    const NodeIndex index{static_cast<int>(frame.x.size()), metal2_tracks(cell, frame)};
     auto metal = [&](int j, int t) { return index.metal(j, t); };
     auto metal2 = [&](int m, int t) { return index.metal2(m, t); };
     auto poly = [&](int j, int r) { return index.poly(j, r); };
@@ -667,7 +677,7 @@ Routing read_routing(const Subckt& cell, const Frame& frame, const RoutingProble
         if (on(poly_up(j)))
             routing.poly_up.push_back(j);
     }
-    for (int m = 0; cell.options.metal2 && m < static_cast<int>(frame.landing_x.size()); ++m)
+    for (int m = 0; m < metal2_tracks(cell, frame); ++m)
         for (int t = 1; t <= 6; ++t) {
             if (!answer.model.count(metal2_owner(m, t)))
                 continue;   // a track no strap reaches

@@ -150,6 +150,10 @@ struct Strap {
 // The maximal runs of Metal2 in `routing`.
 std::vector<Strap> straps(const Routing& routing);
 
+// Metal2 tracks that may carry a strap: every one in the cell where its
+// options allow Metal2, else none.
+int metal2_tracks(const Subckt& cell, const Frame& frame);
+
 // Whether a strap may reach Metal1 track t: its Metal2 keeps
 // routes.metal2_edge_keepout from the top and bottom edges.
 bool strap_track(const Frame& frame, const Rules& rules, int t);

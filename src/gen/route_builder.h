@@ -126,6 +126,9 @@ struct Builder {
     int rail_node(int row) const { return index().rail(row); }
     int metal2_node(int m, int t) const { return index().metal2(m, t); }
     void edge(const std::string& symbol, int from, int to);   // joins two nodes of one net
+    // a Via1 pad on Metal2 track `landing` reaches the Metal1 line of `column`
+    bool reaches(int landing, int column) const;
+    LandingChoice landing_choice(const std::string& symbol, int net, int landing, int track, int column) const;
     void assert_one_of(const std::vector<std::string>& symbols);   // exactly one holds
     void assert_at_most_one(const std::vector<std::string>& symbols);
     // two symbols of one such group are never both true

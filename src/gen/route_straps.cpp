@@ -68,18 +68,8 @@ namespace route_detail {
 void write_straps(Builder& b) {
     if (b.metal2_tracks == 0)
         return;
-    const Frame& frame = b.frame;
     const int net_count = static_cast<int>(b.nets.size());
-    const Coord reach = b.numbers.pitch.landing_long / 2 + b.numbers.metal1.width / 2;
-    const Coord half_line = b.numbers.metal1.width / 2;
-    const Coord half_long = b.numbers.pitch.landing_long / 2;
-    const Coord half_short = b.numbers.pitch.landing_short / 2;
-    auto open = [&](int t) { return strap_track(frame, b.rules, t); };
-
-    std::string foreign;
-    for (int k = 0; k < net_count; ++k)
-        if (std::find(b.cell.ports.begin(), b.cell.ports.end(), b.nets[k]) != b.cell.ports.end())
-            foreign += " (not (= OWNER " + std::to_string(k) + "))";
+    auto open = [&](int t) { return strap_track(b.frame, b.rules, t); };
 
     for (int m = 0; m < b.metal2_tracks; ++m)
         for (int t = 1; t <= 6; ++t) {
@@ -89,14 +79,13 @@ void write_straps(Builder& b) {
             b.nodes[b.metal2_node(m, t)] = {owner, metal2_rank(m, t), false};
             b.declare(owner, "Int");
             std::string range = "(and (<= -1 " + owner + ") (< " + owner + " " + std::to_string(net_count) + ")";
-            std::string text = foreign;
-            for (size_t at = text.find("OWNER"); at != std::string::npos; at = text.find("OWNER"))
-                text.replace(at, 5, owner);
-            b.assert_that(range + text + ")");
+            for (int k = 0; k < net_count; ++k)
+                if (std::find(b.cell.ports.begin(), b.cell.ports.end(), b.nets[k]) != b.cell.ports.end())
+                    range += " (not (= " + owner + " " + std::to_string(k) + "))";
+            b.assert_that(range + ")");
         }
 
     for (int m = 0; m < b.metal2_tracks; ++m) {
-        const Coord lx = frame.landing_x[m];
         for (int t = 1; t <= 6; ++t) {
             if (!open(t))
                 continue;
@@ -105,16 +94,12 @@ void write_straps(Builder& b) {
 
             std::vector<std::string> here;
             for (int j = 0; j < b.columns; ++j) {
-                if (std::llabs(frame.x[j] - lx) > reach)
+                if (!b.reaches(m, j))
                     continue;
                 const std::string symbol = via(m, t, j);
                 b.edge(symbol, b.metal2_node(m, t), b.metal_node(j, t));
                 here.push_back(symbol);
-                const Coord y = frame.track_y[t];
-                Rect square{lx - half_long, y - half_short, lx + half_long, y + half_short};
-                Rect joint{std::min(lx, frame.x[j] - half_line), y - half_line, std::max(lx, frame.x[j] + half_line),
-                           y + half_line};
-                b.vias.push_back({symbol, -1, j, t, landing_rect(frame, b.rules, m, t, j), {square, joint}, m});
+                b.vias.push_back(b.landing_choice(symbol, -1, m, t, j));
             }
             // one Via1 a crossing: two would join two columns through the pad alone
             if (here.size() > 1)

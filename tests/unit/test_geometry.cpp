@@ -128,3 +128,23 @@ TEST_CASE("template cells: a tap or spacer with devices is refused", "[geometry]
     CHECK_THROWS(draw_template_cell(cell, CellClass::WellTap, rules));
     CHECK_THROWS(draw_template_cell(cell, CellClass::Spacer, rules));
 }
+
+TEST_CASE("pieces: shapes that overlap or share an edge are one piece, a corner joins nothing", "[geometry]") {
+    std::vector<Shape> shapes;
+    auto add = [&](const std::string& layer, Rect rect) { shapes.push_back({layer, rect, "n"}); };
+    CHECK(pieces(shapes, "Metal2").empty());
+    add("Metal2", {0, 0, 200, 1000});
+    add("Metal2", {0, 900, 200, 1500});      // overlaps the first
+    add("Metal2", {200, 1400, 400, 1600});   // shares an edge with the second
+    add("Metal2", {400, 1600, 600, 2000});   // meets the third at a corner only
+    add("Metal2", {1000, 0, 1200, 500});     // apart
+    add("Metal1", {0, 0, 1200, 2000});       // another layer joins nothing
+    CHECK(pieces(shapes, "Metal2").size() == 3);
+    // the same shapes in the other order
+    std::reverse(shapes.begin(), shapes.end());
+    std::vector<size_t> sizes;
+    for (const auto& piece : pieces(shapes, "Metal2"))
+        sizes.push_back(piece.size());
+    std::sort(sizes.begin(), sizes.end());
+    CHECK(sizes == std::vector<size_t>{1, 1, 3});
+}

@@ -71,15 +71,23 @@ std::string fake_z3(const Scratch& scratch, const std::string& name, const std::
     return path;
 }
 
-// answers unknown for a routing problem that sets the seed `seed`
-std::string undecided_with_seed(const Scratch& scratch, long seed) {
-    return fake_z3(scratch, "z3_undecided_" + std::to_string(seed),
-                   "if grep -q '^; routing of' \"$problem\" && "
-                   "grep -qx '(set-option :smt.random_seed " + std::to_string(seed) + ")' \"$problem\"; then\n"
-                   "  printf 'unknown\\n(:reason-unknown \"canceled\")\\n(:rlimit-count 5)\\n'\n"
+// A z3 that prints `answer` for a routing problem that also meets the
+// shell test `also` ("true" for every one) and runs the pinned z3 otherwise.
+std::string routing_answers(const Scratch& scratch, const std::string& name, const std::string& also,
+                            const std::string& answer) {
+    return fake_z3(scratch, name,
+                   "if grep -q '^; routing of' \"$problem\" && " + also + "; then\n"
+                   "  printf '" + answer + "\\n(:reason-unknown \"canceled\")\\n(:rlimit-count 5)\\n'\n"
                    "  exit 0\n"
                    "fi\n"
                    "exec \"$z3\" \"$@\"\n");
+}
+
+// answers unknown for a routing problem that sets the seed `seed`
+std::string undecided_with_seed(const Scratch& scratch, long seed) {
+    return routing_answers(scratch, "z3_undecided_" + std::to_string(seed),
+                           "grep -qx '(set-option :smt.random_seed " + std::to_string(seed) + ")' \"$problem\"",
+                           "unknown");
 }
 
 std::string read_text(const std::string& path) {
@@ -712,12 +720,7 @@ TEST_CASE("start width: solver.widths_tried counts from the start width", "[sear
     cell.options.start_columns = 2;
     cell.options.start_basis = "a test";
     // every routing answers unsat
-    const std::string z3 = fake_z3(scratch, "z3_no_route",
-                                   "if grep -q '^; routing of' \"$problem\"; then\n"
-                                   "  printf 'unsat\\n(:reason-unknown \"\")\\n(:rlimit-count 5)\\n'\n"
-                                   "  exit 0\n"
-                                   "fi\n"
-                                   "exec \"$z3\" \"$@\"\n");
+    const std::string z3 = routing_answers(scratch, "z3_no_route", "true", "unsat");
     BuiltCell built;
     SearchRecord record;
     record.command = "jutick-gen search (test)";
@@ -806,38 +809,11 @@ TEST_CASE("seeds: no seed decides, and the search fails with the first seed's an
     CHECK(read.calls[1].replay_count == -1);
 }
 
-// ---- drawn Metal2 --------------------------------------------------------------------
-
-TEST_CASE("straps: connected Metal2 pieces and Via1 shapes are counted", "[search]") {
-    CellLayout layout;
-    auto add = [&](const std::string& layer, Rect rect) { layout.shapes.push_back({layer, rect, "n"}); };
-    CHECK(connected_pieces(layout, "Metal2") == 0);
-    CHECK(shape_count(layout, "Via1") == 0);
-    add("Metal2", {0, 0, 200, 1000});
-    add("Metal2", {0, 900, 200, 1500});      // overlaps the first
-    add("Metal2", {200, 1400, 400, 1600});   // shares an edge with the second
-    add("Metal2", {400, 1600, 600, 2000});   // meets the third at a corner only
-    add("Metal2", {1000, 0, 1200, 500});     // apart
-    add("Metal1", {0, 0, 1200, 2000});       // another layer joins nothing
-    add("Via1", {5, 5, 195, 195});
-    add("Via1", {1005, 5, 1195, 195});
-    CHECK(connected_pieces(layout, "Metal2") == 3);
-    CHECK(shape_count(layout, "Via1") == 2);
-    CHECK(shape_count(layout, "Metal2") == 5);
-    // the same shapes in the other order
-    std::reverse(layout.shapes.begin(), layout.shapes.end());
-    CHECK(connected_pieces(layout, "Metal2") == 3);
-}
-
 TEST_CASE("certificate: a search whose certificate is not decided ends, and the build refuses its record", "[search][build]") {
     const Rules rules = rule_file();
     Scratch scratch("certificate_undecided");
-    const std::string z3 = fake_z3(scratch, "z3_no_certificate",
-                                   "if grep -q '^; routing of' \"$problem\" && grep -q '^(check-sat-assuming' \"$problem\"; then\n"
-                                   "  printf 'unknown\\n(:reason-unknown \"canceled\")\\n(:rlimit-count 5)\\n'\n"
-                                   "  exit 0\n"
-                                   "fi\n"
-                                   "exec \"$z3\" \"$@\"\n");
+    const std::string z3 =
+        routing_answers(scratch, "z3_no_certificate", "grep -q '^(check-sat-assuming' \"$problem\"", "unknown");
     BuiltCell built;
     SearchRecord record;
     record.command = "jutick-gen search (test)";
