@@ -921,6 +921,18 @@ def test_listing_with_boolean_coordinate_fails(inputs):
                  "shapes[0]: rect is not four integers")
 
 
+# An empty rectangle is refused in either direction alone, not only where
+# both are empty.
+@pytest.mark.parametrize("rect", [[0, 0, 0, 100], [0, 0, 100, 0], [100, 0, 0, 100], [0, 100, 100, 0]],
+                         ids=["no width", "no height", "inverted in x", "inverted in y"])
+def test_listing_rect_empty_in_one_direction_fails(inputs, rect):
+    listing = add(baseline("core"), "Metal1", rect, "VSS")
+    inputs["listing"].write_text(json.dumps(listing))
+    index = len(listing["shapes"]) - 1
+    assert_fails(run_paths(inputs["listing"], inputs["gds"], inputs["lef"]),
+                 f"shapes[{index}]: rect {rect} is empty or inverted")
+
+
 @pytest.mark.parametrize("edit, phrase", [
     (lambda listing: listing.update(width_nm="1440"), "listing: width_nm is not an integer"),
     (lambda listing: listing.update(height_nm=2940.0), "listing: height_nm is not an integer"),

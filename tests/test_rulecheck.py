@@ -296,6 +296,18 @@ def test_floor_to_wrong_step_fails(tmp_path, formula, value):
     assert_fails(result, "probe.rounded", "value differs from formula")
 
 
+@pytest.mark.parametrize("formula, count", [
+    ("floor_to(0.96, site.width, 0.1)", 3),
+    ("floor_to(0.96)", 1),
+    ("ceil_to(0.96, site.width, 0.1)", 3),
+    ("ceil(1.5, 2)", 2),
+])
+def test_rounding_function_with_wrong_arity_fails(tmp_path, formula, count):
+    function = formula.split("(")[0]
+    result = run(copy_rules(tmp_path, extra=probe(("rounded", f'value = 0.96, formula = "{formula}"'))))
+    assert_fails(result, "probe.rounded", f"calls {function} with {count} arguments")
+
+
 # ===========================================================================
 # Comparisons
 # ===========================================================================
