@@ -13,8 +13,9 @@ PLACEMENT_KEYS = ("splits",)
 # Fields that later reports carry and earlier ones lack
 COUNT = "a whole number of at least 0"
 FLAG = "true or false"
-CELL_FIELDS = {"start_columns": COUNT, "straps": COUNT, "via1": COUNT}
-CALL_FIELDS = {"seed": COUNT, "certificate": FLAG}
+TEXT = "a written reason"
+CELL_FIELDS = {"start_columns": COUNT, "straps": COUNT, "via1": COUNT, "notch_fills": COUNT}
+CALL_FIELDS = {"seed": COUNT, "certificate": FLAG, "refused": TEXT}
 
 
 class ReportError(Exception):
@@ -28,6 +29,8 @@ def check_fields(record, fields, where):
         value = record[key]
         if kind is FLAG:
             fits = isinstance(value, bool)
+        elif kind is TEXT:
+            fits = isinstance(value, str) and value.strip() != ""
         else:
             fits = isinstance(value, int) and not isinstance(value, bool) and value >= 0
         if not fits:
@@ -75,6 +78,8 @@ def lines(report):
             size += f", {report['straps']} Metal2 straps"
         if "via1" in report:
             size += f", {report['via1']} Via1"
+        if "notch_fills" in report:
+            size += f", {report['notch_fills']} notch fills"
         if report.get("columns"):
             yield (f"{name}: {report['columns']} gate columns (bound {report['diffusion_bound']}), "
                    f"{size}, {took}")
@@ -98,6 +103,8 @@ def lines(report):
             text += (f"  {call['candidates']} shapes, {call['near_pairs']} near pairs"
                      f" of {call['all_pairs']}")
         yield text
+        if "refused" in call:
+            yield f"    drawing refused, placement excluded: {call['refused']}"
 
 
 def main(argv=None):

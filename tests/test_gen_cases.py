@@ -29,6 +29,7 @@ CASES = {
     "OAI21":     "gates.sp",
     "TGATE_N19": "gates.sp",
     "NAND3":     "gates.sp",
+    "NOR3":      "gates.sp",
     "STDFF_ML":  "latch.sp",
     "DLY_M2":    "straps.sp",
 }
@@ -116,6 +117,18 @@ def test_strap_case_draws_a_strap_on_its_internal_net(results):
     shapes = json.loads((cell / "cells" / "DLY_M2" / "shapes.json").read_text(encoding="utf-8"))["shapes"]
     assert {shape["net"] for shape in shapes if shape["layer"] == "Metal2"} == {"n1"}
     assert "LAYER Metal2 ;" in (cell / "lef" / "DLY_M2.lef").read_text(encoding="utf-8")
+
+
+def test_notch_case_is_drawn_with_one_fill_of_its_own_net(results):
+    assert results["NOR3"] is None, results["NOR3"]
+    cell = ROOT / "build" / "cases" / "NOR3" / "cells" / "NOR3"
+    report = json.loads((cell / "report.json").read_text(encoding="utf-8"))
+    assert report["notch_fills"] == 1
+    assert not any(call.get("refused") for call in report["solver"])
+    checked = subprocess.run([str(GEN), "check", "--rules", str(RULES), "--listing", str(cell / "shapes.json")],
+                             capture_output=True, text=True)
+    assert checked.returncode == 0, checked.stderr
+    assert checked.stdout.strip() == "NOR3: drawn check passes"
 
 
 # ===========================================================================

@@ -128,6 +128,29 @@ def test_new_field_of_the_wrong_type_fails(tmp_path, capsys, edit, phrase):
     assert captured.out == ""
 
 
+def test_report_with_notch_fills_and_a_refused_drawing(tmp_path, capsys):
+    refused = "NOR3: drawn shapes too near, M1.e: Metal1 of VSS 190 nm from a wide line of Y over 1200 nm"
+    report = dict(GOOD, notch_fills=2, solver=[CALL, dict(ROUTE, refused=refused), dict(CALL, placement=2), ROUTE])
+    assert solver_report.main([write(tmp_path, report)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "JU_INV_X1: 1 gate columns (bound 1), 3 sites, 4.234 um2, 2 notch fills, generated in 0.75 s"
+    assert out[3] == "    drawing refused, placement excluded: " + refused
+    assert len(out) == 6
+
+
+@pytest.mark.parametrize("edit, phrase", [
+    (lambda report: report.update(notch_fills=-1), "notch_fills is -1, expected a whole number"),
+    (lambda report: report.update(notch_fills="1"), 'notch_fills is "1", expected a whole number'),
+    (lambda report: report["solver"][1].update(refused=""), 'call 2: refused is "", expected a written reason'),
+    (lambda report: report["solver"][1].update(refused=7), "call 2: refused is 7, expected a written reason"),
+])
+def test_notch_fill_field_of_the_wrong_type_fails(tmp_path, capsys, edit, phrase):
+    report = json.loads(json.dumps(GOOD))
+    edit(report)
+    assert solver_report.main([write(tmp_path, report)]) == 1
+    assert phrase in capsys.readouterr().err
+
+
 def test_missing_report_fails(tmp_path, capsys):
     assert solver_report.main([str(tmp_path / "absent.json")]) == 1
     assert "absent.json" in capsys.readouterr().err

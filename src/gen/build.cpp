@@ -420,7 +420,20 @@ void place_and_route(const Subckt& cell, const Rules& rules, const fs::path& wor
                 splits = std::min(splits + 1, limit);
                 continue;
             }
-            built.layout = draw_cell(cell, frame, read_routing(cell, frame, route, routed), rules);
+            try {
+                built.layout = draw_cell(cell, frame, read_routing(cell, frame, route, routed), rules);
+            } catch (const DrawingRefused& refused) {
+                for (auto it = built.attempts.rbegin(); it != built.attempts.rend(); ++it) {
+                    if (it->stage != "routing" || it->columns != columns || it->placement != attempt)
+                        break;
+                    if (it->sat)
+                        it->refused = refused.what();
+                }
+                std::cout << refused.what() << " (" << call_name(routing) << ": drawing refused, placement excluded)\n";
+                excluded.push_back(placement);
+                splits = std::min(splits + 1, limit);
+                continue;
+            }
             built.columns = columns;
             calls.routed(columns);
             return;

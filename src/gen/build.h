@@ -31,6 +31,7 @@ struct Attempt {
     size_t candidates = 0;    // routing only: shapes that may be drawn
     size_t all_pairs = 0;     // routing only: same-layer pairs of them
     size_t near_pairs = 0;    // routing only: pairs in the spacing table
+    std::string refused;      // routing only: why its drawing was refused; empty where it was drawn
 };
 
 struct BuiltCell {
@@ -55,7 +56,9 @@ void end_record(SearchRecord& record, const std::string& why);
 // allows only the forced split columns, and every unsat raises that bound
 // by one. A placement whose routing answers unsat is excluded and placement
 // is solved again, until solver.placements_tried placements have been
-// routed; a placement unsat with no bound left steps the width. Every call
+// routed; a placement unsat with no bound left steps the width. A routing
+// whose drawing is refused (DrawingRefused) counts as one that found no
+// route, and its placement is excluded in the same way. Every call
 // runs with the search's own limit, solver.search_rlimit. Placement runs
 // with the first seed of solver.seeds; routing runs with every seed, at
 // most `jobs` z3 processes at once, and keeps the first seed in list order

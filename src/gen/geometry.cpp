@@ -96,7 +96,8 @@ void draw_template(Drawing& d, const Rules& rules, bool band_whole) {
     d.add("prBoundary", {0, 0, w, h});
 }
 
-void finish(Drawing& d, const Rules& rules, const std::map<std::string, std::pair<Coord, Coord>>& label_at) {
+void finish(Drawing& d, const Rules& rules, const std::map<std::string, std::pair<Coord, Coord>>& label_at,
+            bool refusable) {
     CellLayout& cell = d.layout;
     for (const Port& port : cell.ports) {
         auto it = label_at.find(port.name);
@@ -114,26 +115,33 @@ void finish(Drawing& d, const Rules& rules, const std::map<std::string, std::pai
                     pins.push_back({"Metal1_pin", shape.rect, shape.net});
     cell.shapes.insert(cell.shapes.end(), pins.begin(), pins.end());
 
-    // spacing of the drawn shapes
-    std::vector<Conflict> conflicts = spacing_conflicts(cell.shapes, rules);
-    if (!conflicts.empty())
-        throw std::runtime_error(cell.name + ": drawn shapes too near, " + describe(conflicts.front()) + " (" +
-                                 std::to_string(conflicts.size()) + " in all)");
+    check_drawn(cell, rules, refusable);
+}
 
-    // least areas of the drawn layers
-    const RuleNumbers& n = rules.numbers();
-    const std::tuple<const char*, const char*, Coord> least[] = {{"Metal1", "M1.d", n.metal1.least_area},
-                                                                 {"Metal2", "M2.d", n.metal2.least_area},
-                                                                 {"GatPoly", "Gat.e", n.poly.least_area},
-                                                                 {"Activ", "Act.d", n.activ.least_area}};
-    for (auto [layer, rule, area] : least) {
-        auto small = small_pieces(cell.shapes, layer, area);
-        if (!small.empty()) {
-            const Rect& r = small.front();
-            throw std::runtime_error(cell.name + ": " + layer + " piece at (" + std::to_string(r.x0) + ", " +
-                                     std::to_string(r.y0) + ") nm is below " + rule);
-        }
+std::string at_text(const Rect& r) { return "(" + std::to_string(r.x0) + ", " + std::to_string(r.y0) + ") nm"; }
+
+// Between two facing edges: across, the space between them; along, their
+// common run, or the gap between their ends and half a width past each.
+// At least `width` along, so that the fill is never narrower than a line.
+Rect fill_between(const Edge& a, const Edge& b, Coord width, Coord grid) {
+    const Edge& below = a.outward > 0 ? a : b;
+    const Edge& above = a.outward > 0 ? b : a;
+    Coord low = std::max(a.low, b.low), high = std::min(a.high, b.high);
+    if (high <= low) {
+        low = std::min(a.high, b.high) - width / 2;
+        high = std::max(a.low, b.low) + width / 2;
     }
+    if (high - low < width) {
+        const Coord grow = (width - (high - low) + 2 * grid - 1) / (2 * grid) * grid;
+        low -= grow;
+        high += grow;
+    }
+    Coord near = below.at, far = above.at;
+    if (far == near) {
+        near -= width / 2;
+        far += width / 2;
+    }
+    return a.horizontal ? Rect{low, near, high, far} : Rect{near, low, far, high};
 }
 
 void draw_contacts(Drawing& d, Coord x, const std::vector<Coord>& ys, Coord size) {
@@ -253,8 +261,22 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
         d.add("Metal1", landing_rect(frame, rules, landing.landing, landing.track, landing.column), net);
         label_at[net] = {frame.landing_x[landing.landing], ty[landing.track]};
     }
+    const size_t before_fills = d.layout.shapes.size();
 
-    finish(d, rules, label_at);
+    // nothing of two nets too near before the fills, which assume it
+    std::vector<Conflict> between = net_spacing_conflicts(d.layout.shapes, rules);
+    if (!between.empty())
+        throw std::runtime_error(cell.name + ": drawn shapes too near, " + describe(between.front()) + " (" +
+                                 std::to_string(between.size()) + " in all)");
+    try {
+        for (const Shape& fill : notch_fills(d.layout.shapes, rules))
+            d.add(fill.layer, fill.rect, fill.net);
+    } catch (const DrawingRefused& refused) {
+        throw DrawingRefused(cell.name + ": " + refused.what());
+    }
+    d.layout.notch_fills = d.layout.shapes.size() - before_fills;
+
+    finish(d, rules, label_at, true);
     return d.layout;
 }
 
@@ -319,8 +341,115 @@ CellLayout draw_template_cell(const Subckt& cell, CellClass cls, const Rules& ru
     std::map<std::string, std::pair<Coord, Coord>> label_at;
     label_at["VSS"] = {d.layout.width / 2, 0};
     label_at["VDD"] = {d.layout.width / 2, h};
-    finish(d, rules, label_at);
+    finish(d, rules, label_at, false);
     return d.layout;
+}
+
+std::vector<Shape> notch_fills(const std::vector<Shape>& shapes, const Rules& rules) {
+    const RuleNumbers& n = rules.numbers();
+    constexpr int rounds = 4;
+    struct Layer {
+        const char* name;
+        const char* rule;
+        Coord space, width;
+    };
+    const Layer layers[] = {{"GatPoly", "Gat.b", n.poly.space, n.poly.width},
+                            {"Metal1", "M1.b", n.metal1.space, n.metal1.width},
+                            {"Metal2", "M2.b", n.metal2.space, n.metal2.width}};
+
+    // what a GatPoly fill keeps away from: Activ, and contacts on it
+    std::vector<Rect> activ, activ_contacts;
+    for (const Shape& shape : shapes)
+        if (shape.layer == "Activ")
+            activ.push_back(shape.rect);
+    for (const Shape& shape : shapes)
+        if (shape.layer == "Cont" && std::any_of(activ.begin(), activ.end(), [&](const Rect& a) {
+                return std::min(a.x1, shape.rect.x1) > std::max(a.x0, shape.rect.x0) &&
+                       std::min(a.y1, shape.rect.y1) > std::max(a.y0, shape.rect.y0);
+            }))
+            activ_contacts.push_back(shape.rect);
+
+    std::vector<Shape> fills;
+    for (const Layer& layer : layers) {
+        std::map<std::string, std::vector<Rect>> by_net;
+        std::vector<const Shape*> on_layer;
+        for (const Shape& shape : shapes)
+            if (shape.layer == layer.name && !shape.net.empty()) {
+                by_net[shape.net].push_back(shape.rect);
+                on_layer.push_back(&shape);
+            }
+        for (int round = 0;; ++round) {
+            bool found = false;
+            for (auto& [net, rects] : by_net) {
+                const std::vector<Edge> edges = boundary(rects);
+                std::vector<Rect> added;
+                for (const FacingEdges& pair : facing_edges(edges, edges, layer.space, -1, true)) {
+                    found = true;
+                    const Rect gap = edges[pair.first].rect();
+                    const std::string what = std::string("a notch or gap of ") + std::to_string(pair.distance) +
+                                             " nm within " + layer.name + " of " + net + " at " + at_text(gap);
+                    if (std::string(layer.name) == "Metal2")
+                        throw DrawingRefused(what + ", and a strap is never filled");
+                    if (round == rounds)
+                        throw DrawingRefused(what + " is left after " + std::to_string(rounds) + " rounds of fills");
+                    const Rect fill = fill_between(edges[pair.first], edges[pair.second], layer.width, n.grid);
+                    for (const Shape* other : on_layer)
+                        if (other->net != net && rect_near(fill, other->rect, layer.space))
+                            throw DrawingRefused("the fill of " + what + " would come within " + layer.rule +
+                                                 " of " + other->net + " at " + at_text(other->rect));
+                    if (std::string(layer.name) == "GatPoly") {
+                        for (const Rect& a : activ)
+                            if (rect_near(fill, a, n.poly.to_activ))
+                                throw DrawingRefused("the fill of " + what + " would come within Gat.d of Activ at " +
+                                                     at_text(a));
+                        for (const Rect& c : activ_contacts)
+                            if (rect_near(fill, c, n.contact.activ_to_poly))
+                                throw DrawingRefused("the fill of " + what +
+                                                     " would come within Cnt.f of a contact at " + at_text(c));
+                    }
+                    if (std::find(added.begin(), added.end(), fill) == added.end())
+                        added.push_back(fill);
+                }
+                for (const Rect& fill : added) {
+                    rects.push_back(fill);
+                    fills.push_back({layer.name, fill, net});
+                }
+            }
+            if (!found)
+                break;
+        }
+    }
+    return fills;
+}
+
+void check_drawn(const CellLayout& cell, const Rules& rules, bool refusable) {
+    // spacing of the drawn shapes
+    std::vector<Conflict> conflicts = spacing_conflicts(cell.shapes, rules);
+    if (!conflicts.empty()) {
+        const std::string what = cell.name + ": drawn shapes too near, " + describe(conflicts.front()) + " (" +
+                                 std::to_string(conflicts.size()) + " in all)";
+        bool refused = refusable && std::all_of(conflicts.begin(), conflicts.end(), [](const Conflict& conflict) {
+                           return conflict.notch || conflict.rule == "M1.e";
+                       });
+        if (refused)
+            throw DrawingRefused(what);
+        throw std::runtime_error(what);
+    }
+
+    // least areas of the drawn layers
+    const RuleNumbers& n = rules.numbers();
+    const std::tuple<const char*, const char*, Coord> least[] = {{"Metal1", "M1.d", n.metal1.least_area},
+                                                                 {"Metal2", "M2.d", n.metal2.least_area},
+                                                                 {"GatPoly", "Gat.e", n.poly.least_area},
+                                                                 {"Activ", "Act.d", n.activ.least_area}};
+    for (auto [layer, rule, area] : least) {
+        auto small = small_pieces(cell.shapes, layer, area);
+        if (!small.empty()) {
+            const Rect& r = small.front();
+            throw std::runtime_error(cell.name + ": " + layer + " piece at (" + std::to_string(r.x0) + ", " +
+                                     std::to_string(r.y0) + ") nm is below " + rule);
+        }
+    }
 }
 
 }  // namespace jutick

@@ -29,7 +29,8 @@ const char* usage =
     "                      [--options FILE] --search RECORD [--class core|welltap|spacer] --out DIR\n"
     "       jutick-gen search --rules FILE --z3 BINARY --netlist FILE --cell NAME [--partitions FILE]\n"
     "                      [--options FILE] [--jobs N] --record RECORD --out DIR\n"
-    "       jutick-gen site --rules FILE --out FILE\n";
+    "       jutick-gen site --rules FILE --out FILE\n"
+    "       jutick-gen check --rules FILE --listing FILE\n";
 
 using Options = std::map<std::string, std::string>;
 
@@ -153,6 +154,7 @@ int make_cell(const Options& options) {
         report["start_note"] = "widths below " + std::to_string(cell.options.start_columns) +
                                " gate columns were not decided: " + cell.options.start_basis;
     report["straps"] = pieces(built.layout.shapes, "Metal2").size();
+    report["notch_fills"] = built.layout.notch_fills;
     report["via1"] = std::count_if(built.layout.shapes.begin(), built.layout.shapes.end(),
                                    [](const Shape& shape) { return shape.layer == "Via1"; });
     const CellLayout& layout = built.layout;
@@ -194,6 +196,8 @@ int make_cell(const Options& options) {
             call["candidates"] = attempt.candidates;
             call["all_pairs"] = attempt.all_pairs;
             call["near_pairs"] = attempt.near_pairs;
+            if (!attempt.refused.empty())
+                call["refused"] = attempt.refused;
         }
         report["solver"].push_back(call);
     }
@@ -201,6 +205,16 @@ int make_cell(const Options& options) {
     if (!failure.empty())
         throw std::runtime_error(failure);
     std::cout << name << ": " << report["sites"] << " sites, " << report["area_um2"] << " um2\n";
+    return 0;
+}
+
+// the generator's own check of a drawn cell, on its shape listing
+int check_listing(const Options& options) {
+    require(options, {"--rules", "--listing"});
+    Rules rules = Rules::load(options.at("--rules"));
+    CellLayout cell = read_listing(options.at("--listing"), rules.layer_names());
+    check_drawn(cell, rules, false);
+    std::cout << cell.name << ": drawn check passes\n";
     return 0;
 }
 
@@ -241,6 +255,8 @@ int main(int argc, char** argv) {
             return search(options, command);
         if (verb == "site")
             return make_site(options);
+        if (verb == "check")
+            return check_listing(options);
         std::cerr << usage;
         return 2;
     } catch (const std::exception& error) {

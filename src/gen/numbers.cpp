@@ -55,10 +55,15 @@ RuleNumbers RuleNumbers::read(const Rules& rules) {
     n.metal1.space = rules.nm("M1.b");
     n.metal1.end_cap = rules.nm("M1.c1");
     n.metal1.least_area = area_nm2(rules, "M1.d");
+    n.metal1.wide_space = rules.nm("M1.e");
+    n.metal1.wide_width = rules.nm("M1.e_width");
+    n.metal1.wide_run = rules.nm("M1.e_run");
 
+    n.metal2.least_width = rules.nm("M2.a");
     n.metal2.width = rules.nm("routes.metal2_width");
     n.metal2.space = rules.nm("M2.b");
     n.metal2.end_cap = rules.nm("routes.metal2_end_cap");
+    n.metal2.via_end_cap = rules.nm("M2.c1");
     n.metal2.least_area = area_nm2(rules, "M2.d");
     n.metal2.edge_keepout = rules.nm("routes.metal2_edge_keepout");
     n.via1.size = rules.nm("V1.a");

@@ -25,12 +25,17 @@ struct RuleNumbers {
         Coord space = 0;                  // M1.b
         Coord end_cap = 0;                // M1.c1
         Coord least_area = 0;             // M1.d
+        Coord wide_space = 0;             // M1.e
+        Coord wide_width = 0;             // M1.e_width
+        Coord wide_run = 0;               // M1.e_run
     } metal1;
 
     struct Metal2 {
+        Coord least_width = 0;            // M2.a
         Coord width = 0;                  // routes.metal2_width
         Coord space = 0;                  // M2.b
         Coord end_cap = 0;                // routes.metal2_end_cap
+        Coord via_end_cap = 0;            // M2.c1
         Coord least_area = 0;             // M2.d
         Coord edge_keepout = 0;           // routes.metal2_edge_keepout
     } metal2;

@@ -39,8 +39,8 @@ Rect via_rect(const Frame& frame, const Rules& rules, int landing, int track) {
 
 Rect landing_metal2_rect(const Frame& frame, const Rules& rules, int landing, int track) {
     const RuleNumbers& n = rules.numbers();
-    const Coord half_width = rules.nm("M2.a") / 2;
-    const Coord half_height = n.via1.size / 2 + rules.nm("M2.c1");
+    const Coord half_width = n.metal2.least_width / 2;
+    const Coord half_height = n.via1.size / 2 + n.metal2.via_end_cap;
     const Coord x = frame.landing_x.at(landing), y = frame.track_y.at(track);
     return {x - half_width, y - half_height, x + half_width, y + half_height};
 }

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <cstddef>
 #include <cstdint>
 #include <string>
 #include <vector>
@@ -49,6 +50,7 @@ struct CellLayout {
     std::vector<Port> ports;          // schematic order
     std::vector<Shape> shapes;        // in the order the GDS writer emits them
     std::vector<Label> labels;
+    size_t notch_fills = 0;           // shapes that close a notch or gap within one net
 };
 
 }  // namespace jutick

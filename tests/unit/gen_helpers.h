@@ -11,6 +11,8 @@
 #include <iterator>
 #include <string>
 #include <system_error>
+#include <utility>
+#include <vector>
 #include <unistd.h>
 
 #include "netlist.h"
@@ -18,7 +20,9 @@
 
 namespace jutick_test {
 
-inline const std::string root = JUTICK_ROOT;
+// ctest runs the tests from the project's root. The path is not compiled
+// in, so that a copy of the project in another folder hits the compiler cache.
+inline const std::string root = std::filesystem::current_path().string();
 
 inline jutick::Rules rule_file() { return jutick::Rules::load(root + "/rules/jutick.toml"); }
 
@@ -57,19 +61,26 @@ struct Scratch {
     std::string file(const std::string& name) const { return (folder / name).string(); }
 };
 
-// The rule file with one line changed: the line starting with `key`
-// (spacing included) gets `value`, and the copy lives in `scratch`.
-inline jutick::Rules rules_with(const Scratch& scratch, const std::string& key, const std::string& value) {
+// The rule file with lines changed: the line starting with each key
+// (spacing included) gets its value, and the copy lives in `scratch`.
+inline jutick::Rules rules_with(const Scratch& scratch,
+                                const std::vector<std::pair<std::string, std::string>>& changes) {
     std::ifstream in(root + "/rules/jutick.toml");
     std::string text(std::istreambuf_iterator<char>(in), {});
-    auto at = text.find("\n" + key);
-    if (at == std::string::npos)
-        FAIL("rule file has no line " << key);
-    at += 1;
-    text.replace(at, text.find('\n', at) - at, key + value);
+    for (const auto& [key, value] : changes) {
+        auto at = text.find("\n" + key);
+        if (at == std::string::npos)
+            FAIL("rule file has no line " << key);
+        at += 1;
+        text.replace(at, text.find('\n', at) - at, key + value);
+    }
     std::string path = scratch.file("rules.toml");
     std::ofstream(path) << text;
     return jutick::Rules::load(path);
+}
+
+inline jutick::Rules rules_with(const Scratch& scratch, const std::string& key, const std::string& value) {
+    return rules_with(scratch, {{key, value}});
 }
 
 }  // namespace jutick_test

@@ -80,10 +80,15 @@ TEST_CASE("spacing: Metal1 of two nets exactly M1.b apart passes, 5 nm closer fa
     CHECK_THAT(describe(conflicts[0]), ContainsSubstring("M1.b: Metal1 of B and A 175 nm apart"));
 }
 
-TEST_CASE("spacing: one net may come near itself, two nets may not touch", "[check]") {
+TEST_CASE("spacing: two pieces of one net nearer than M1.b are a gap, two nets may not touch", "[check]") {
     Rules rules = rule_file();
     Shape a{"Metal1", {0, 0, 160, 160}, "A"};
-    CHECK(spacing_conflicts({a, Shape{"Metal1", {200, 0, 360, 160}, "A"}}, rules).empty());
+    auto gap = spacing_conflicts({a, Shape{"Metal1", {200, 0, 360, 160}, "A"}}, rules);
+    REQUIRE(gap.size() == 1);
+    CHECK(gap[0].notch);
+    CHECK(gap[0].distance == 40);
+    CHECK(spacing_conflicts({a, Shape{"Metal1", {340, 0, 500, 160}, "A"}}, rules).empty());
+    CHECK(spacing_conflicts({a, Shape{"Metal1", {160, 0, 320, 160}, "A"}}, rules).empty());
     auto touching = spacing_conflicts({a, Shape{"Metal1", {160, 0, 320, 160}, "B"}}, rules);
     REQUIRE(touching.size() == 1);
     CHECK(touching[0].distance == 0);

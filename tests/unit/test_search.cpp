@@ -740,6 +740,41 @@ TEST_CASE("start width: solver.widths_tried counts from the start width", "[sear
         }
 }
 
+TEST_CASE("refused drawing: counts as no route, excludes its placement, and the build replays it", "[search][build]") {
+    Scratch scratch("refused");
+    // M1.e, which the routing problem does not hold, made to catch every line
+    const Rules rules = rules_with(scratch, {{"widths_tried     = ", "1"},
+                                             {"\"M1.e\"   = ", "0.50"},
+                                             {"\"M1.e_width\" = ", "0.15"},
+                                             {"\"M1.e_run\" = ", "0.10"}});
+    BuiltCell built;
+    SearchRecord record;
+    record.command = "jutick-gen search (test)";
+    CHECK_THROWS_WITH(search_cell(inverter(rules), rules, pinned_z3(), scratch.file("search"), built, record),
+                      "JU_INV_X1: no layout in 1 widths from 1 gate columns");
+
+    // the routing answered sat and was refused; the next placement excludes it
+    REQUIRE(record.calls.size() >= 3);
+    CHECK(record.calls[1].stage == "routing");
+    CHECK(record.calls[1].answer == "sat");
+    CHECK(record.calls[2].stage == "placement");
+    CHECK(record.calls[2].excluded != "-");
+    auto refused = std::find_if(built.attempts.begin(), built.attempts.end(),
+                                [](const Attempt& attempt) { return !attempt.refused.empty(); });
+    REQUIRE(refused != built.attempts.end());
+    CHECK(refused->stage == "routing");
+    CHECK_THAT(refused->refused, ContainsSubstring("M1.e"));
+
+    // the build follows the record through the refusal to its end
+    const std::string path = scratch.file("JU_INV_X1.search");
+    std::ofstream(path) << format_record(record);
+    const SearchRecord read = read_record(path);
+    BuiltCell replayed;
+    CHECK_THROWS_WITH(build_cell(inverter(rules), CellClass::Core, rules, pinned_z3(), scratch.file("build"), &read,
+                                 path, replayed),
+                      ContainsSubstring("the recorded search found no layout: no layout in 1 widths"));
+}
+
 // ---- seeds -----------------------------------------------------------------------
 
 TEST_CASE("seeds: the first seed undecided, the second decides, and the build replays that seed", "[search][build]") {

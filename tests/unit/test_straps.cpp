@@ -280,7 +280,11 @@ TEST_CASE("drawn check: Metal2 of two nets nearer than M2.b and Via1 nearer than
     auto near = spacing_conflicts({metal2(0, "a"), metal2(200 + m2b - 5, "b")}, rules);
     REQUIRE(near.size() == 1);
     CHECK(near.front().rule == "M2.b");
-    CHECK(spacing_conflicts({metal2(0, "a"), metal2(200 + m2b - 5, "a")}, rules).empty());
+    auto gap = spacing_conflicts({metal2(0, "a"), metal2(200 + m2b - 5, "a")}, rules);
+    REQUIRE(gap.size() == 1);
+    CHECK(gap.front().rule == "M2.b");
+    CHECK(gap.front().notch);
+    CHECK(spacing_conflicts({metal2(0, "a"), metal2(200 + m2b, "a")}, rules).empty());
 
     auto via = [](Coord y) { return Shape{"Via1", {0, y, 190, y + 190}, "a"}; };
     CHECK(spacing_conflicts({via(0), via(190 + v1b)}, rules).empty());

@@ -65,3 +65,14 @@ XP1 Y A VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 XP2 Y B VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 XP3 Y C VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 .ends
+
+* three-input NOR: three NMOS on Y over Y-A-p1-B-p2-C-VDD; its first drawing
+* left a 175 nm notch within C's Metal1, which a fill of C now closes
+.subckt NOR3 A B C Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XN2 Y B VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XN3 Y C VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XP1 Y A p1 VDD sg13_lv_pmos w=0.60u l=0.13u
+XP2 p1 B p2 VDD sg13_lv_pmos w=0.60u l=0.13u
+XP3 p2 C VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+.ends
