@@ -14,6 +14,14 @@ Z3           := $(VENV)/bin/z3
 GEN          := build/gen/jutick-gen
 RULES        := rules/jutick.toml
 
+# Compiled objects are cached outside build/, which a copy of the project
+# rebuilds from nothing, and paths under the project's root are hashed as
+# relative ones, so that a copy in another folder compiles only what
+# differs.
+CCACHE_DIR   ?= $(HOME)/.cache/jutick-ccache
+export CCACHE_DIR
+export CCACHE_BASEDIR := $(CURDIR)
+
 # ---- cells ------------------------------------------------------------------
 CORE_CELLS   := JU_INV_X1 JU_DLY_TDC_X1
 TAP_CELLS    := JU_TAP
@@ -42,7 +50,8 @@ gen: $(GEN)
 
 $(GEN): CMakeLists.txt $(wildcard src/gen/*.cpp src/gen/*.h tests/unit/*.cpp)
 	if [ -f build/gen/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/gen/CMakeCache.txt; then rm -rf build/gen; fi
-	cmake -S . -B build/gen -DCMAKE_BUILD_TYPE=Release --log-level=WARNING
+	command -v ccache > /dev/null || { echo "ccache is missing (.ci/run installs it)" >&2; exit 1; }
+	cmake -S . -B build/gen -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache --log-level=WARNING
 	cmake --build build/gen -j $(JOBS)
 
 # ---- cells ------------------------------------------------------------------
@@ -130,7 +139,9 @@ check: all
 	@scripts/stage "rule file" $(PY) scripts/rulecheck.py $(RULES)
 	@scripts/stage "central cells" $(MAKE) --no-print-directory readback rebuild-check
 	@echo "---- signoff/pending ----"; grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
+	@ccache --zero-stats > /dev/null
 	@scripts/stage "signoff run" $(MAKE) --no-print-directory signoff
+	@echo "---- compiler cache during the signoff run (fault copies) ----"; ccache --show-stats
 
 clean:
 	rm -rf build

@@ -17,11 +17,11 @@ using Catch::Matchers::WithinAbs;
 
 namespace {
 
-const std::string cases = JUTICK_ROOT "/tests/cases/netlist/";
+const std::string cases = jutick_test::root + "/tests/cases/netlist/";
 
 const Rules& rules()
 {
-    static const Rules loaded = Rules::load(JUTICK_ROOT "/rules/jutick.toml");
+    static const Rules loaded = Rules::load(jutick_test::root + "/rules/jutick.toml");
     return loaded;
 }
 

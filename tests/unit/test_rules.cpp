@@ -17,8 +17,8 @@ using Catch::Matchers::WithinAbs;
 
 namespace {
 
-const std::string rule_file = JUTICK_ROOT "/rules/jutick.toml";
-const std::string cases = JUTICK_ROOT "/tests/cases/rules/";
+const std::string rule_file = jutick_test::root + "/rules/jutick.toml";
+const std::string cases = jutick_test::root + "/tests/cases/rules/";
 
 }  // namespace
 

@@ -20,7 +20,7 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const std::string cases = JUTICK_ROOT "/tests/cases/solver/";
+const std::string cases = jutick_test::root + "/tests/cases/solver/";
 
 SolverRun make_run(const std::string& problem, const std::vector<std::string>& symbols)
 {
