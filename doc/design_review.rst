@@ -627,6 +627,91 @@ unit tests in ``tests/unit``.
        its cases; signoff's fault ``edited_search_model``; the latch's
        replay (section 4).
 
+   * - N1
+     - A three-input NOR routed at 3 gate columns passed the read-back
+       and sign-off lvs and lef, and failed sign-off drc on M1.b: a gate
+       contact pad of net C steps 50 nm out of C's vertical line
+       (top edge at y = 1.820 um, x = 0.560 to 0.610) under C's bridge to
+       its pin landing (lower edge at 1.995 um), a notch of 175 nm. The
+       generator's own check judged spacing between nets and across
+       layers only.
+     - high
+     - Notches are closed in the geometry stage. After a cell is drawn,
+       the edges of the union of each net's GatPoly and Metal1 are found,
+       and every two of them that face each other across the outside
+       nearer than Gat.b or M1.b are joined by a fill of the net's own
+       layer, at least the layer's width across. A fill must keep the
+       layer's space from every other net, and a GatPoly fill also Gat.d
+       from Activ and Cnt.f from a contact on Activ. Metal2 is never
+       filled, because a strap stays one rectangle and one LEF
+       obstruction. Where a fill cannot be drawn, where notches remain
+       after four rounds of fills, or where the drawn check finds M1.e
+       (which the routing problem does not hold), the drawing is refused:
+       the search and the build count that routing as one that found no
+       route, exclude its placement and go on, so a record replays the
+       refusal. The geometry was chosen over clauses in the routing
+       problem for three reasons. A notch belongs to the union of a net's
+       shapes, which the pair table sees two at a time (this one lay
+       between a bridge and a pad touching one of the bridge's ends, a
+       pair for which the table writes no clause). A fill leaves the
+       routing problem's text as it was, so every committed record
+       replays without a new search. Every fill is judged afterwards by
+       the same check as any drawn shape. The drawn check now also judges
+       notches and gaps within one net on GatPoly, Metal1 and Metal2 from
+       those edges, and M1.e against the parts of Metal1 wider than
+       ``M1.e_width`` (shrunk by half that width and grown back, as the
+       kit's deck finds them) where the two run side by side for more than
+       ``M1.e_run`` (1.0 um). ``jutick-gen check`` runs the check on a
+       shape listing.
+     - ``drawn check: the NOR3 notch of 175 nm within net C fails, 180 nm
+       passes``; ``drawn check: notches of GatPoly and Metal2 within one
+       net``; ``drawn check: a block over 0.30 um wide 190 nm under VDD
+       breaks M1.e`` (300 nm tall, a run of 1000 nm and a space of 220 nm
+       pass; 305 nm, 1005 nm and 215 nm fail); ``notch fill: the NOR3
+       notch is filled with C's own metal and the check passes``;
+       ``notch fill: staggered pieces are joined at least M1.a wide``;
+       ``notch fill: refused where the fill would come within M1.b of
+       another net`` (180 nm kept, 176 nm refused); ``notch fill: GatPoly
+       is never filled onto Activ, Metal2 never at all``; ``refused
+       drawing: counts as no route, excludes its placement, and the build
+       replays it``; ``listing: a missing, garbled or ill-typed listing
+       fails``; ``tests/test_drawn_check.py`` on the listings of
+       ``tests/cases/check``; the NOR3 generator case with
+       ``test_notch_case_is_drawn_with_one_fill_of_its_own_net``. In a
+       scratch sign-off run, NOR3 as drawn by main at 70dded6 from the
+       same record failed drc (M1.b at (0.564, 1.907) um) and abutment,
+       and as drawn with its fill passed drc, lvs, lef and abutment
+       (section 5).
+   * - N2
+     - signoff's fault check builds each fault in a fresh copy of the
+       project, where the Makefile removes ``build/gen`` (its CMake cache
+       names another folder), so a fault that patches a source compiled
+       jutick-gen and its unit tests from nothing on one job.
+     - medium
+     - ``ccache`` compiles every C++ source. Its cache lies outside
+       ``build/`` (``$HOME/.cache/jutick-ccache`` unless ``CCACHE_DIR``
+       is set), and its base folder is the project's root, so paths under
+       the root are hashed as relative ones. The unit tests read the
+       project's root from their working folder (ctest runs them there)
+       instead of having it compiled in, since a compiled-in path differs
+       in each copy. No fault was changed.
+     - The fault stage before and after, and the cache's hits in the
+       copies (section 5). ``make check`` prints the cache's figures of
+       the signoff run.
+   * - N4
+     - A mutation draw of the project's own checks (seed 20261222) left
+       two mutants alive: the read-back accepted a listing rectangle that
+       is empty in one direction only, and the rule-file check accepted
+       ``floor_to`` with three arguments.
+     - low
+     - A test for each.
+     - Read-back ``test_listing_rect_empty_in_one_direction_fails``
+       (no width, no height, inverted in x, inverted in y); rule-file
+       check ``test_rounding_function_with_wrong_arity_fails`` (floor_to
+       and ceil_to with three arguments, floor_to with one, ceil with
+       two). Both were run once outside CI against their mutants and
+       failed there.
+
 4. Routing measurements of the master latch
 ===========================================
 
@@ -838,3 +923,51 @@ lvs, lef and abutment. Its routing problem at 11 columns is 3.0 MB, where
 the earlier probe's at 12 columns, with Metal2 on every routing column,
 was 57 MB. Metal2 gains the
 latch no width, so the latch has no ``[metal2]`` option (W1).
+
+5. Notch fills and the fault stage
+==================================
+
+The NOR3 case (``tests/cases/gen/gates.sp``) was searched with ``make
+search CASE=NOR3``: one placement call and one routing call at 3 gate
+columns, the routing call sat with seed 7 at an rlimit count of
+1,206,901 (389,479 as its certificate replays). The fill left the routing problem's text unchanged,
+so its record is the one that a scratch search made with main at 70dded6,
+and every other committed record replays as it was; none of them draws a
+fill or has a drawing refused. The NOR3 layout drawn from that record was
+put through a scratch sign-off configuration with JU_TAP, once as main at
+70dded6 draws it and once with its fill.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Drawing
+     - Fills
+     - Sign-off (drc, lvs, lef, abutment)
+   * - NOR3 at 70dded6
+     - none
+     - drc and abutment fail on M1.b at (0.564, 1.907) um, the notch of
+       finding N1; lvs and lef pass
+   * - NOR3 with its fill
+     - 1 (0.16 by 0.175 um of C)
+     - all four pass
+
+Four further gates were searched and drawn in scratch runs with the fill
+in place, to see whether the drawn check and the kit's deck disagree:
+NOR3 with its PMOS stack reversed (3 gate columns, 5 sites), AOI22 (6
+columns, 8 sites), NAND4 (4 columns, 6 sites) and a buffer with a drive-2
+output stage (4 columns, 6 sites). None drew a fill or had a drawing
+refused, and all four passed sign-off drc, lvs, lef, logic and abutment in
+one scratch configuration with JU_TAP. OAI22 and an XOR2 of two stacks
+found no route up to the widths that the scratch search reached, as
+finding N3 expects of complex gates.
+
+The fault stage was timed on one machine, held to two cores with
+``taskset -c 0,1``, with ``signoff run signoff/jutick.toml --only faults``
+after ``make all`` in a fresh clone and an empty HOME. Before the cache
+(main at 70dded6) the four faults took 117 s; the copy of
+``solver_unknown``, whose patch changes ``src/gen/solver.cpp``, compiled
+jutick-gen and its unit tests from nothing on one job. With the cache
+(commit a0d0b14) the same faults took 5 s: in the copies 33 of the 34
+compiler calls were hits, and the one miss was the patched
+``solver.cpp``. A second run of the fault stage hit all 34.

@@ -33,6 +33,13 @@ where the committed abstracts are kept. `.ci/run` installs the Debian packages t
 uses and then runs `make` and `make check`, printing the elapsed time of
 each stage.
 
+C++ sources are compiled through `ccache`, whose cache lies outside
+`build/` (`$HOME/.cache/jutick-ccache` unless `CCACHE_DIR` is set) and
+whose base folder is the project's root. signoff's fault check builds each
+fault in a fresh copy of the project, and such a copy then compiles only
+the sources that its patch changes. `make check` prints the cache's
+figures of the signoff run.
+
 The project needs these tools on the machine: `signoff` (the sign-off
 command), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE`, and OpenROAD, Magic, Netgen and ngspice for signoff's checks.
@@ -126,6 +133,22 @@ Metal1, GatPoly and Cont, for Gat.d, Cnt.e and Cnt.f across layers, and
 for the least Metal1 area before it is written, and where it has straps,
 for M2.b, V1.b and M2.d.
 
+A notch or gap within one net (two edges of the union of its shapes that
+face each other across the outside nearer than Gat.b, M1.b or M2.b) is
+filled in the geometry stage with the net's own GatPoly or Metal1, at
+least the layer's width across, where the fill keeps the layer's space
+from every other net and, on GatPoly, Gat.d from Activ and Cnt.f from
+contacts on Activ. Metal2 is never filled, so a strap stays one
+rectangle. The drawn check then judges notches within one net and M1.e
+(Metal1 nearer than 0.22 um to a part wider than 0.30 um, over a run of
+more than 1.0 um) besides the spacing above. A drawing with a notch that
+no fill closes, or with M1.e, which the routing problem does not hold, is
+refused: the search and the build count that routing as one that found no
+route, exclude its placement and go on, so a record replays the refusal.
+The solver table gives each cell's fills and each refused drawing.
+`jutick-gen check --rules FILE --listing FILE` runs the drawn check on a
+shape listing.
+
 The width search runs outside CI, by `make search`, with its own resource
 limit `solver.search_rlimit` (4e8) over up to `solver.widths_tried` widths
 (8) from the start width. Each routing call is run with every seed of
@@ -187,12 +210,14 @@ The generator cases of `tests/cases/gen` are built from their records
 options) and read back in CI by `tests/test_gen_cases.py`. A case that does
 not build stands in `signoff/pending` as a listed miss; none does now.
 Each case is set beside the kit cell of the same function where the kit
-has one: NAND3, AOI21 and OAI21 are as wide as sg13g2_nand3_1,
-sg13g2_a21oi_1 and sg13g2_o21ai_1 (5 sites), STDFF_ML is 3 sites narrower
+has one: NAND3, NOR3, AOI21 and OAI21 are as wide as sg13g2_nand3_1,
+sg13g2_nor3_1, sg13g2_a21oi_1 and sg13g2_o21ai_1 (5 sites), STDFF_ML is 3 sites narrower
 than the kit's latch sg13g2_dlhq_1 (17 sites, 30.84 um2), and the kit has
 no transmission gate. DLY_M2 is the netlist of JU_DLY_TDC_X1 with Metal2
 allowed, so that a drawn strap goes through the build, the LEF writer and
-the read-back in CI.
+the read-back in CI. NOR3 is the three-input NOR whose first drawing left
+a 175 nm notch within one net's Metal1, which only the kit's deck refused;
+it is now drawn with one fill of that net.
 
 | Case | Devices | Gate columns (bound) | Sites | Area (um2) | Straps, Via1 | Largest replayed call (rlimit count) | Result |
 |---|---|---|---|---|---|---|---|
@@ -204,6 +229,7 @@ the read-back in CI.
 | AOI21 | 6 | 3 (3) | 5 | 7.056 | 0, 0 | 350,277 | built |
 | OAI21 | 6 | 3 (3) | 5 | 7.056 | 0, 0 | 350,053 | built |
 | NAND3 | 6 | 3 (3) | 5 | 7.056 | 0, 0 | 394,870 | built |
+| NOR3, with one notch fill | 6 | 3 (3) | 5 | 7.056 | 0, 0 | 389,479 | built |
 | DLY_M2, Metal2 allowed | 4 | 2 (2) | 4 | 5.645 | 1, 2 | 249,286 | built |
 | STDFF_ML, master latch of STDFF | 14 | 11 (8), started at 11 | 14 | 19.757 | 0, 0 | 7,336,476 | built |
 
