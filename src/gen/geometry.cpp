@@ -372,12 +372,9 @@ std::vector<Shape> notch_fills(const std::vector<Shape>& shapes, const Rules& ru
     std::vector<Shape> fills;
     for (const Layer& layer : layers) {
         std::map<std::string, std::vector<Rect>> by_net;
-        std::vector<const Shape*> on_layer;
         for (const Shape& shape : shapes)
-            if (shape.layer == layer.name && !shape.net.empty()) {
+            if (shape.layer == layer.name && !shape.net.empty())
                 by_net[shape.net].push_back(shape.rect);
-                on_layer.push_back(&shape);
-            }
         for (int round = 0;; ++round) {
             bool found = false;
             for (auto& [net, rects] : by_net) {
@@ -393,10 +390,15 @@ std::vector<Shape> notch_fills(const std::vector<Shape>& shapes, const Rules& ru
                     if (round == rounds)
                         throw DrawingRefused(what + " is left after " + std::to_string(rounds) + " rounds of fills");
                     const Rect fill = fill_between(edges[pair.first], edges[pair.second], layer.width, n.grid);
-                    for (const Shape* other : on_layer)
-                        if (other->net != net && rect_near(fill, other->rect, layer.space))
-                            throw DrawingRefused("the fill of " + what + " would come within " + layer.rule +
-                                                 " of " + other->net + " at " + at_text(other->rect));
+                    // other nets' shapes, and their fills so far
+                    auto keep_space = [&](const Shape& other) {
+                        if (other.layer == layer.name && !other.net.empty() && other.net != net &&
+                            rect_near(fill, other.rect, layer.space))
+                            throw DrawingRefused("the fill of " + what + " would come within " + layer.rule + " of " +
+                                                 other.net + " at " + at_text(other.rect));
+                    };
+                    std::for_each(shapes.begin(), shapes.end(), keep_space);
+                    std::for_each(fills.begin(), fills.end(), keep_space);
                     if (std::string(layer.name) == "GatPoly") {
                         for (const Rect& a : activ)
                             if (rect_near(fill, a, n.poly.to_activ))

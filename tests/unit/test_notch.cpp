@@ -216,6 +216,25 @@ TEST_CASE("notch fill: refused where the fill would come within M1.b of another 
     CHECK_THROWS_WITH(notch_fills(near, rules), ContainsSubstring("would come within M1.b of X"));
 }
 
+TEST_CASE("notch fill: the fills of two nets keep M1.b from each other", "[notch]") {
+    Rules rules = rule_file();
+    // two U shapes side by side whose arms are 180 nm apart; each notch
+    // is closed within its own net, so their fills keep that space
+    auto u = [](Coord x, const char* net) {
+        return std::vector<Shape>{{"Metal1", {x, 0, x + 160, 1000}, net},
+                                  {"Metal1", {x + 335, 0, x + 495, 1000}, net},
+                                  {"Metal1", {x, 0, x + 495, 160}, net}};
+    };
+    std::vector<Shape> shapes = u(0, "A");
+    for (const Shape& shape : u(675, "B"))
+        shapes.push_back(shape);
+    REQUIRE(net_spacing_conflicts(shapes, rules).empty());
+    auto fills = notch_fills(shapes, rules);
+    REQUIRE(fills.size() == 2);
+    shapes.insert(shapes.end(), fills.begin(), fills.end());
+    CHECK(spacing_conflicts(shapes, rules).empty());
+}
+
 TEST_CASE("notch fill: GatPoly is never filled onto Activ, Metal2 never at all", "[notch]") {
     Rules rules = rule_file();
     std::vector<Shape> poly{{"GatPoly", {0, 0, 130, 1000}, "A"},
@@ -265,18 +284,19 @@ TEST_CASE("listing: a missing, garbled or ill-typed listing fails", "[notch]") {
         REQUIRE(at != std::string::npos);
         return written(body.replace(at, from.size(), to));
     };
-    CHECK_THROWS_WITH(read_listing(edited("[610, 1600, 770, 2180]", "[610, 1600, 610, 2180]"), rules.layer_names()),
-                      ContainsSubstring("is empty or inverted"));
-    CHECK_THROWS_WITH(read_listing(edited("[610, 1600, 770, 2180]", "[610, 1600, 770, 1600]"), rules.layer_names()),
-                      ContainsSubstring("is empty or inverted"));
-    CHECK_THROWS_WITH(read_listing(edited("[610, 1600, 770, 2180]", "[610, 1600, 770]"), rules.layer_names()),
-                      ContainsSubstring("rect is not four integers"));
-    CHECK_THROWS_WITH(read_listing(edited("[610, 1600, 770, 2180]", "[610, false, 770, 2180]"), rules.layer_names()),
-                      ContainsSubstring("rect is not four integers"));
-    CHECK_THROWS_WITH(read_listing(edited("\"layer\": \"Metal1\"", "\"layer\": \"Metal9\""), rules.layer_names()),
-                      ContainsSubstring("layer Metal9 is not in the rule file"));
-    CHECK_THROWS_WITH(read_listing(edited("\"width_nm\": 2400", "\"width_nm\": \"2400\""), rules.layer_names()),
-                      ContainsSubstring("width_nm is not an integer"));
-    CHECK_THROWS_WITH(read_listing(edited("\"net\": \"C\"", "\"net\": 3"), rules.layer_names()),
-                      ContainsSubstring("net is not a string"));
+    const struct {
+        const char *from, *to, *phrase;
+    } edits[] = {
+        {"[610, 1600, 770, 2180]", "[610, 1600, 610, 2180]", "is empty or inverted"},
+        {"[610, 1600, 770, 2180]", "[610, 1600, 770, 1600]", "is empty or inverted"},
+        {"[610, 1600, 770, 2180]", "[610, 1600, 770]", "rect is not four integers"},
+        {"[610, 1600, 770, 2180]", "[610, false, 770, 2180]", "rect is not four integers"},
+        {"\"layer\": \"Metal1\"", "\"layer\": \"Metal9\"", "layer Metal9 is not in the rule file"},
+        {"\"width_nm\": 2400", "\"width_nm\": \"2400\"", "width_nm is not an integer"},
+        {"\"net\": \"C\"", "\"net\": 3", "net is not a string"},
+    };
+    for (const auto& edit : edits) {
+        INFO(edit.to);
+        CHECK_THROWS_WITH(read_listing(edited(edit.from, edit.to), rules.layer_names()), ContainsSubstring(edit.phrase));
+    }
 }
