@@ -187,7 +187,7 @@ problem text as it was, such as a device width that keeps its contact and
 column step, replays the record and is drawn as the schematic says.
 
 The solver figures below come from the table of solver calls printed by
-`.ci/run` on a fresh clone of commit 2eafd2a, held to two cores with
+`.ci/run` on a fresh clone of commit 6139005, held to two cores with
 `taskset -c 0,1` and run with an empty HOME. Each call is one replayed from
 the cell's record, a sat call by its certificate; the rlimit count is the
 same on every run, and the wall times are only reported. JU_TAP and
@@ -199,10 +199,10 @@ time is that of the whole `jutick-gen cell` command of the cell.
 | JU_INV_X1 | placement | 1 | 1 | 0 | 7 | sat | by certificate | 74 | 171 | 0.01 |
 | JU_INV_X1 | routing | 1 | 1 | | 7 | sat | by certificate | 227,115 | 89,923 | 0.05 |
 | JU_DLY_TDC_X1 | placement | 2 | 1 | 0 | 7 | sat | by certificate | 2,222 | 1,040 | 0.01 |
-| JU_DLY_TDC_X1 | routing | 2 | 1 | | 7 | sat | by certificate | 534,908 | 190,632 | 0.11 |
+| JU_DLY_TDC_X1 | routing | 2 | 1 | | 7 | sat | by certificate | 534,908 | 190,632 | 0.09 |
 
-JU_INV_X1 was generated in 0.07 s and JU_DLY_TDC_X1 in 0.14 s. Neither
-cell has a Metal2 strap. Every call stays within half of the build's limit
+JU_INV_X1 was generated in 0.07 s and JU_DLY_TDC_X1 in 0.12 s. Neither
+cell has a Metal2 strap or a notch fill. Every call stays within half of the build's limit
 of 2e7 (1.0e7).
 
 The generator cases of `tests/cases/gen` are built from their records
@@ -242,12 +242,12 @@ replayed in the `.ci/run` above:
 
 | Stage | Attempt | Seed | Answer | Search rlimit count | Search time (s) | Build rlimit count | Build time (s) |
 |---|---|---|---|---|---|---|---|
-| placement | 1 | 7 | sat | 345,868 | 0.21 | 78,224 | 0.11 |
-| routing | 1 | 7 | unsat | 7,336,476 | 2.29 | 7,336,476 | 1.87 |
-| placement | 2 | 7 | sat | 333,668 | 0.18 | 72,646 | 0.10 |
-| routing | 2 | 7 | sat | 33,110,078 | 14.27 | 1,589,397 | 0.68 |
+| placement | 1 | 7 | sat | 345,868 | 0.21 | 78,224 | 0.16 |
+| routing | 1 | 7 | unsat | 7,336,476 | 2.29 | 7,336,476 | 2.49 |
+| placement | 2 | 7 | sat | 333,668 | 0.18 | 72,646 | 0.11 |
+| routing | 2 | 7 | sat | 33,110,078 | 14.27 | 1,589,397 | 0.87 |
 
-The latch was generated in 3.25 s in CI. Its sat routing call is replayed
+The latch was generated in 4.20 s in CI. Its sat routing call is replayed
 by its certificate in 1/21 of the search's count. With the same start
 width and Metal2 allowed, a scratch copy of the generator also routed it
 at 11 columns (8 Via1), after an unsat first placement at 2.5e7 to 3.2e7,
@@ -260,11 +260,18 @@ The stage times below come from the same run.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 8 |
-| build (`jutick-gen`, unit tests, four cells) | 48 |
-| unit tests | 19 |
-| Python tests, generator cases included | 45 |
+| install (Debian packages present, Python environment) | 10 |
+| build (`jutick-gen`, unit tests, four cells) | 62 |
+| unit tests (200) | 23 |
+| Python tests (375), generator cases included | 60 |
 | rule file | 0 |
 | central cells (read-back, byte-for-byte rebuild) | 0 |
-| signoff run, with four faults | 115 |
-| total | 235 |
+| signoff run, with four faults | 27 |
+| total | 182 |
+
+The signoff run took 27 s, against 115 s in the run at 2eafd2a, and its
+fault check 6 s, because the fault copies compiled from the cache:
+33 of the 34 compiler calls in the copies were hits, and the one miss was
+the source that the fault `solver_unknown` patches. The fault stage alone
+was also timed before and after the cache on one machine (design review,
+section 5): 117 s at 70dded6 and 5 s at a0d0b14.
