@@ -958,9 +958,12 @@ NOR3 with its PMOS stack reversed (3 gate columns, 5 sites), AOI22 (6
 columns, 8 sites), NAND4 (4 columns, 6 sites) and a buffer with a drive-2
 output stage (4 columns, 6 sites). None drew a fill or had a drawing
 refused, and all four passed sign-off drc, lvs, lef, logic and abutment in
-one scratch configuration with JU_TAP. OAI22 and an XOR2 of two stacks
-found no route up to the widths that the scratch search reached, as
-finding N3 expects of complex gates.
+one scratch configuration with JU_TAP. OAI22 (8 devices) and an XOR2 of
+two inverters and two stacks (12 devices) found no route: every routing
+call of OAI22 was unsat from 4 to 8 gate columns, and of the XOR2 from 7
+to 10, until the search stopped on a call that no seed decided at 4e8
+(OAI22 at 8 columns, the XOR2 at 10). No drawing was refused in either
+search. This is the capacity limit of finding N3, not a notch.
 
 The fault stage was timed on one machine, held to two cores with
 ``taskset -c 0,1``, with ``signoff run signoff/jutick.toml --only faults``
