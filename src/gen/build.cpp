@@ -415,21 +415,23 @@ void place_and_route(const Subckt& cell, const Rules& rules, const fs::path& wor
             routing.all_pairs = route.size.all_pairs;
             routing.near_pairs = route.size.near_pairs;
             SolverAnswer routed = calls.call(routing, "-", route.problem, work / ("route-" + stem + ".smt2"));
-            if (!routed.sat) {
-                excluded.push_back(placement);
-                splits = std::min(splits + 1, limit);
-                continue;
-            }
-            try {
-                built.layout = draw_cell(cell, frame, read_routing(cell, frame, route, routed), rules);
-            } catch (const DrawingRefused& refused) {
-                for (auto it = built.attempts.rbegin(); it != built.attempts.rend(); ++it) {
-                    if (it->stage != "routing" || it->columns != columns || it->placement != attempt)
-                        break;
-                    if (it->sat)
-                        it->refused = refused.what();
+            bool drawn = routed.sat;
+            if (drawn) {
+                try {
+                    built.layout = draw_cell(cell, frame, read_routing(cell, frame, route, routed), rules);
+                } catch (const DrawingRefused& refused) {
+                    drawn = false;
+                    for (auto it = built.attempts.rbegin(); it != built.attempts.rend(); ++it) {
+                        if (it->stage != "routing" || it->columns != columns || it->placement != attempt)
+                            break;
+                        if (it->sat)
+                            it->refused = refused.what();
+                    }
+                    std::cout << refused.what() << " (" << call_name(routing)
+                              << ": drawing refused, placement excluded)\n";
                 }
-                std::cout << refused.what() << " (" << call_name(routing) << ": drawing refused, placement excluded)\n";
+            }
+            if (!drawn) {
                 excluded.push_back(placement);
                 splits = std::min(splits + 1, limit);
                 continue;

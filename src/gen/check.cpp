@@ -21,6 +21,10 @@ bool rect_near(const Rect& a, const Rect& b, Coord space) {
     return dx * dx + dy * dy < space * space;
 }
 
+bool rect_overlap(const Rect& a, const Rect& b) {
+    return std::min(a.x1, b.x1) > std::max(a.x0, b.x0) && std::min(a.y1, b.y1) > std::max(a.y0, b.y0);
+}
+
 std::vector<std::pair<size_t, size_t>> near_pairs(const std::vector<Rect>& rects, Coord space) {
     std::vector<size_t> order(rects.size());
     std::iota(order.begin(), order.end(), 0);
@@ -280,9 +284,6 @@ std::vector<Conflict> net_spacing_conflicts(const std::vector<Shape>& shapes, co
     // that do not overlap, with Activ-free space between, are held to
     // Gat.d; a GatPoly line across a diffusion is left to LVS), a contact on Activ off
     // GatPoly, a contact on GatPoly off Activ
-    auto overlap = [](const Rect& a, const Rect& b) {
-        return std::min(a.x1, b.x1) > std::max(a.x0, b.x0) && std::min(a.y1, b.y1) > std::max(a.y0, b.y0);
-    };
     std::vector<const Shape*> activ, poly, on_activ, on_poly;
     for (const Shape& shape : shapes) {
         if (shape.layer == "Activ")
@@ -293,7 +294,7 @@ std::vector<Conflict> net_spacing_conflicts(const std::vector<Shape>& shapes, co
     for (const Shape& shape : shapes) {
         if (shape.layer != "Cont")
             continue;
-        bool in_activ = std::any_of(activ.begin(), activ.end(), [&](const Shape* a) { return overlap(a->rect, shape.rect); });
+        bool in_activ = std::any_of(activ.begin(), activ.end(), [&](const Shape* a) { return rect_overlap(a->rect, shape.rect); });
         (in_activ ? on_activ : on_poly).push_back(&shape);
     }
     // the gap between two rectangles that do not overlap; Activ that fills
@@ -313,7 +314,7 @@ std::vector<Conflict> net_spacing_conflicts(const std::vector<Shape>& shapes, co
         Rect gap{x0, y0, x1, y1};
         std::vector<Rect> inside;
         for (const Shape* shape : activ)
-            if (overlap(shape->rect, gap))
+            if (rect_overlap(shape->rect, gap))
                 inside.push_back({std::max(gap.x0, shape->rect.x0), std::max(gap.y0, shape->rect.y0),
                                   std::min(gap.x1, shape->rect.x1), std::min(gap.y1, shape->rect.y1)});
         return union_area(inside) == gap.width() * gap.height();
@@ -330,7 +331,7 @@ std::vector<Conflict> net_spacing_conflicts(const std::vector<Shape>& shapes, co
                 continue;
             const Shape& a = *first[std::min(i, k)];
             const Shape& b = *second[std::max(i, k) - first.size()];
-            if (skip_overlap && (overlap(a.rect, b.rect) || gap_filled(a.rect, b.rect)))
+            if (skip_overlap && (rect_overlap(a.rect, b.rect) || gap_filled(a.rect, b.rect)))
                 continue;
             conflicts.push_back({rule, a, b, distance(a.rect, b.rect)});
         }

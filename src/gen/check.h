@@ -17,6 +17,9 @@ class Rules;
 // overlapping rectangles are near).
 bool rect_near(const Rect& a, const Rect& b, Coord space);
 
+// Whether two rectangles share some area (touching is not enough).
+bool rect_overlap(const Rect& a, const Rect& b);
+
 // Pairs (i < k) of rectangles nearer than `space`, found by a sweep over
 // the rectangles bloated by `space`; sorted.
 std::vector<std::pair<size_t, size_t>> near_pairs(const std::vector<Rect>& rects, Coord space);

@@ -118,6 +118,11 @@ void finish(Drawing& d, const Rules& rules, const std::map<std::string, std::pai
     check_drawn(cell, rules, refusable);
 }
 
+std::string too_near(const std::string& cell, const std::vector<Conflict>& conflicts) {
+    return cell + ": drawn shapes too near, " + describe(conflicts.front()) + " (" +
+           std::to_string(conflicts.size()) + " in all)";
+}
+
 std::string at_text(const Rect& r) { return "(" + std::to_string(r.x0) + ", " + std::to_string(r.y0) + ") nm"; }
 
 // Between two facing edges: across, the space between them; along, their
@@ -266,8 +271,7 @@ CellLayout draw_cell(const Subckt& cell, const Frame& frame, const Routing& rout
     // nothing of two nets too near before the fills, which assume it
     std::vector<Conflict> between = net_spacing_conflicts(d.layout.shapes, rules);
     if (!between.empty())
-        throw std::runtime_error(cell.name + ": drawn shapes too near, " + describe(between.front()) + " (" +
-                                 std::to_string(between.size()) + " in all)");
+        throw std::runtime_error(too_near(cell.name, between));
     try {
         for (const Shape& fill : notch_fills(d.layout.shapes, rules))
             d.add(fill.layer, fill.rect, fill.net);
@@ -363,10 +367,8 @@ std::vector<Shape> notch_fills(const std::vector<Shape>& shapes, const Rules& ru
         if (shape.layer == "Activ")
             activ.push_back(shape.rect);
     for (const Shape& shape : shapes)
-        if (shape.layer == "Cont" && std::any_of(activ.begin(), activ.end(), [&](const Rect& a) {
-                return std::min(a.x1, shape.rect.x1) > std::max(a.x0, shape.rect.x0) &&
-                       std::min(a.y1, shape.rect.y1) > std::max(a.y0, shape.rect.y0);
-            }))
+        if (shape.layer == "Cont" &&
+            std::any_of(activ.begin(), activ.end(), [&](const Rect& a) { return rect_overlap(a, shape.rect); }))
             activ_contacts.push_back(shape.rect);
 
     std::vector<Shape> fills;
@@ -428,8 +430,7 @@ void check_drawn(const CellLayout& cell, const Rules& rules, bool refusable) {
     // spacing of the drawn shapes
     std::vector<Conflict> conflicts = spacing_conflicts(cell.shapes, rules);
     if (!conflicts.empty()) {
-        const std::string what = cell.name + ": drawn shapes too near, " + describe(conflicts.front()) + " (" +
-                                 std::to_string(conflicts.size()) + " in all)";
+        const std::string what = too_near(cell.name, conflicts);
         bool refused = refusable && std::all_of(conflicts.begin(), conflicts.end(), [](const Conflict& conflict) {
                            return conflict.notch || conflict.rule == "M1.e";
                        });
