@@ -12,6 +12,7 @@ VENV         := .venv
 PY           := $(VENV)/bin/python
 Z3           := $(VENV)/bin/z3
 GEN          := build/gen/jutick-gen
+CHAR         := build/gen/jutick-char
 RULES        := rules/jutick.toml
 
 # Compiled objects are cached outside build/, which a copy of the project
@@ -34,7 +35,15 @@ GDS          := $(CELLS:%=build/gds/%.gds)
 LEF          := $(CELLS:%=build/lef/%.lef) build/lef/jutick_site.lef
 READBACK     := $(CELLS:%=build/cells/%/readback.ok)
 
-.PHONY: all venv gen cells views search unit pytest readback rebuild-check signoff check clean
+# ---- characterisation ---------------------------------------------------------
+CORNERS      := typ_1p20V_25C slow_1p08V_125C
+KIT_CELLS    := sg13g2_inv_1 sg13g2_buf_1
+LIB          := $(CORNERS:%=build/lib/jutick_%.lib)
+KIT_LIB      := $(CORNERS:%=build/kitref/kitref_%.lib)
+VERILOG      := $(CORE_CELLS:%=build/verilog/%.v)
+TYPICAL_LIB  := build/lib/jutick_typ_1p20V_25C.lib
+
+.PHONY: all venv gen cells views search unit pytest readback rebuild-check unit-char char char-check kitref kitref-signoff signoff check clean
 
 all: cells
 
@@ -46,9 +55,9 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-gen: $(GEN)
+gen: $(GEN) $(CHAR)
 
-$(GEN): CMakeLists.txt $(wildcard src/gen/*.cpp src/gen/*.h tests/unit/*.cpp)
+$(GEN) $(CHAR) &: CMakeLists.txt $(wildcard src/gen/*.cpp src/gen/*.h src/char/*.cpp src/char/*.h tests/unit/*.cpp tests/unit/*.h)
 	if [ -f build/gen/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/gen/CMakeCache.txt; then rm -rf build/gen; fi
 	command -v ccache > /dev/null || { echo "ccache is missing (.ci/run installs it)" >&2; exit 1; }
 	cmake -S . -B build/gen -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache --log-level=WARNING
@@ -77,9 +86,63 @@ build/cells/%/readback.ok: build/gds/%.gds build/cells/%/shapes.json build/lef/%
 	    --listing build/cells/$*/shapes.json --lef build/lef/$*.lef
 	touch $@
 
-# committed abstracts, copied from a fresh build
-views: $(LEF)
+# committed abstracts, Liberty and Verilog, copied from a fresh build
+views: $(LEF) $(LIB) $(VERILOG)
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
+
+# ---- characterisation, once in CI and never in cells or rebuild-check ----------
+# build/char/LIBRARY/CORNER/CELL holds one deck, run as one ngspice process
+char: $(LIB) $(VERILOG)
+
+kitref: $(KIT_LIB)
+	@for corner in $(CORNERS); do \
+	    echo "$$corner:"; \
+	    $(CHAR) figures --lib build/lib/jutick_$$corner.lib --cell JU_INV_X1 \
+	        --lib build/kitref/kitref_$$corner.lib --cell sg13g2_inv_1 \
+	        --lib build/lib/jutick_$$corner.lib --cell JU_DLY_TDC_X1 \
+	        --lib build/kitref/kitref_$$corner.lib --cell sg13g2_buf_1; \
+	done
+
+# energy, leakage and FO4 of one cell at each corner against a second simulation
+SECOND_CASES := JU_INV_X1:typ_1p20V_25C JU_DLY_TDC_X1:slow_1p08V_125C
+SECOND_AT    := 10,0
+
+char-check: $(LIB) $(VENV)/.done
+	@for case in $(SECOND_CASES); do \
+	    cell=$${case%%:*}; corner=$${case##*:}; \
+	    $(PY) scripts/char_second.py --setup char/jutick.toml --corner $$corner --cell $$cell \
+	        --lib build/lib/jutick_$$corner.lib --netlist build/extracted/$$cell.spice --char $(CHAR) \
+	        --at $(SECOND_AT) --out build/char/second/$$cell || exit 1; \
+	done
+
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/kitref.toml sg13g2_$*
+
+build/extracted/%.spice: build/gds/%.gds build/lef/%.lef
+	signoff extract signoff/jutick.toml $*
+
+char_library = $(word 1,$(subst /, ,$1))
+char_corner  = $(word 2,$(subst /, ,$1))
+char_cell    = $(word 3,$(subst /, ,$1))
+
+CHAR_SOURCES := $(wildcard src/char/*.cpp src/char/*.h)
+
+# the characteriser's sources, not its binary, so that a unit test edit
+# leaves the decks alone
+build/char/%/result.json: build/extracted/$$(call char_cell,$$*).spice char/$$(call char_library,$$*).toml $(CHAR_SOURCES) | $(CHAR)
+	$(CHAR) run --config char/$(call char_library,$*).toml --corner $(call char_corner,$*) \
+	    --cell $(call char_cell,$*) --out build/char/$*
+
+build/lib/jutick_%.lib: $$(foreach cell,$(CORE_CELLS),build/char/jutick/$$*/$$(cell)/result.json) $(LEF) char/jutick.toml
+	$(CHAR) liberty --config char/jutick.toml --corner $* --results build/char/jutick/$* --out $@
+
+build/kitref/kitref_%.lib: $$(foreach cell,$(KIT_CELLS),build/char/kitref/$$*/$$(cell)/result.json) char/kitref.toml
+	$(CHAR) liberty --config char/kitref.toml --corner $* --results build/char/kitref/$* --out $@
+
+build/verilog/%.v: cells/$$*/$$*.v $(TYPICAL_LIB) char/jutick.toml
+	$(CHAR) verilog --config char/jutick.toml --lib $(TYPICAL_LIB) --cell $* --body $< --out $@
 
 # ---- open search, run while a cell is designed, never by CI -------------------
 # make search                 every core cell
@@ -111,6 +174,10 @@ search/%: $(GEN) $(VENV)/.done
 unit: $(GEN) $(VENV)/.done
 	cd build/gen && JUTICK_Z3=$(abspath $(Z3)) PYTHON_EXE=$(PYTHON_EXE) ctest --output-on-failure -j $(JOBS)
 
+# the characteriser's own tests, which a fault copy runs without characterising
+unit-char: $(GEN) $(CHAR)
+	build/gen/unit_tests "[char]"
+
 pytest: $(GEN) $(VENV)/.done
 	JUTICK_Z3=$(abspath $(Z3)) $(PY) -m pytest -q -p no:cacheprovider tests
 
@@ -132,12 +199,18 @@ rebuild-check: $(GDS) $(LEF)
 signoff: cells
 	signoff run signoff/jutick.toml
 
+kitref-signoff: kitref
+	signoff run signoff/kitref.toml
+
 check: all
 	@scripts/stage "unit tests" $(MAKE) --no-print-directory unit
 	@scripts/stage "python tests" $(MAKE) --no-print-directory pytest
 	@echo "---- solver calls ----"; $(PY) scripts/solver_report.py build/cells/*/report.json build/cases/*/cells/*/report.json
 	@scripts/stage "rule file" $(PY) scripts/rulecheck.py $(RULES)
 	@scripts/stage "central cells" $(MAKE) --no-print-directory readback rebuild-check
+	@scripts/stage "characterisation" $(MAKE) --no-print-directory -j $(JOBS) char
+	@scripts/stage "characterisation, second answers" $(MAKE) --no-print-directory char-check
+	@scripts/stage "kit reference" $(MAKE) --no-print-directory -j $(JOBS) kitref-signoff
 	@echo "---- signoff/pending ----"; grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 	@ccache --zero-stats > /dev/null
 	@scripts/stage "signoff run" $(MAKE) --no-print-directory signoff
