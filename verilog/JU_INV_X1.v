@@ -11,7 +11,7 @@ module JU_INV_X1 (A, Y);
   not (Y, A);
 
   specify
-    (A => Y) = (0.0982, 0.0906);
+    (A => Y) = (0.0982, 0.0907);
   endspecify
 endmodule
 `endcelldefine

@@ -184,10 +184,11 @@ CharConfig CharConfig::load(const std::string& path) {
     w.settle_ns_per_pf = number(path, window->get("settle_ns_per_pf"), "window.settle_ns_per_pf");
     w.settle_tolerance = number(path, window->get("settle_tolerance"), "window.settle_tolerance");
     w.step_fraction = number(path, window->get("step_fraction"), "window.step_fraction");
+    w.step_ps_per_pf = number(path, window->get("step_ps_per_pf"), "window.step_ps_per_pf");
     w.step_min_ps = number(path, window->get("step_min_ps"), "window.step_min_ps");
     w.step_max_ps = number(path, window->get("step_max_ps"), "window.step_max_ps");
     if (!(w.start_ns > 0 && w.settle_ns > 0 && w.settle_ns_per_pf >= 0 && w.step_fraction >= 1 &&
-          w.step_min_ps > 0 && w.step_max_ps >= w.step_min_ps))
+          w.step_ps_per_pf >= 0 && w.step_min_ps > 0 && w.step_max_ps >= w.step_min_ps))
         fail(path, "[window] needs positive times and a step range from step_min_ps up");
     if (!(w.settle_tolerance > 0 && w.settle_tolerance < 0.5))
         fail(path, "window.settle_tolerance must lie between 0 and 0.5 of vdd");

@@ -39,8 +39,9 @@ struct Window {
     double settle_ns = 1.0;                 // after the ramp, with no load
     double settle_ns_per_pf = 20.0;         // more for each pF of load
     double settle_tolerance = 0.01;         // of vdd, at the end of each window
-    double step_fraction = 15;              // time step is the ramp over this
-    double step_min_ps = 1;
+    double step_fraction = 15;              // time step is the ramp over this,
+    double step_ps_per_pf = 100;            // at most step_min_ps plus this for each pF of load,
+    double step_min_ps = 1;                 // and within this range
     double step_max_ps = 20;
 };
 

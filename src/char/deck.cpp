@@ -99,7 +99,9 @@ PointTiming point_timing(const Window& window, double slew_ns, double load_pf) {
     timing.start = window.start_ns * 1e-9;
     timing.ramp = slew_ns / 0.6 * 1e-9;
     timing.window = timing.ramp + (window.settle_ns + window.settle_ns_per_pf * load_pf) * 1e-9;
-    const double step = timing.ramp / window.step_fraction;
+    // a small load gives a fast output edge even from a slow input
+    const double step = std::min(timing.ramp / window.step_fraction,
+                                 (window.step_min_ps + window.step_ps_per_pf * load_pf) * 1e-12);
     timing.step = std::clamp(step, window.step_min_ps * 1e-12, window.step_max_ps * 1e-12);
     timing.stop = timing.start + 2 * timing.window + 10 * timing.step;
     return timing;

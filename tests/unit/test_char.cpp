@@ -416,14 +416,31 @@ TEST_CASE("char timing: the step clamps at both ends of its range", "[char]")
 {
     Window window;
     window.step_fraction = 15;
+    window.step_ps_per_pf = 100;
     window.step_min_ps = 1;
     window.step_max_ps = 20;
 
-    // ramp over 15 meets 1 ps at a 9 ps slew and 20 ps at a 180 ps slew
-    CHECK_THAT(point_timing(window, 0.0089, 0).step, WithinRel(1e-12, 1e-12));
-    CHECK_THAT(point_timing(window, 0.0091, 0).step, WithinRel(0.0091 / 0.6 / 15 * 1e-9, 1e-12));
-    CHECK_THAT(point_timing(window, 0.179, 0).step, WithinRel(0.179 / 0.6 / 15 * 1e-9, 1e-12));
-    CHECK_THAT(point_timing(window, 0.181, 0).step, WithinRel(20e-12, 1e-12));
+    // ramp over 15 meets 1 ps at a 9 ps slew and 20 ps at a 180 ps slew; a
+    // 1 pF load lets the ramp decide
+    CHECK_THAT(point_timing(window, 0.0089, 1).step, WithinRel(1e-12, 1e-12));
+    CHECK_THAT(point_timing(window, 0.0091, 1).step, WithinRel(0.0091 / 0.6 / 15 * 1e-9, 1e-12));
+    CHECK_THAT(point_timing(window, 0.179, 1).step, WithinRel(0.179 / 0.6 / 15 * 1e-9, 1e-12));
+    CHECK_THAT(point_timing(window, 0.181, 1).step, WithinRel(20e-12, 1e-12));
+}
+
+TEST_CASE("char timing: a small load bounds the step", "[char]")
+{
+    Window window;
+    window.step_fraction = 15;
+    window.step_ps_per_pf = 100;
+    window.step_min_ps = 1;
+    window.step_max_ps = 20;
+
+    // at a 179 ps slew the ramp gives 19.89 ps, which 1 ps plus 100 ps/pF meets at 0.1889 pF
+    CHECK_THAT(point_timing(window, 0.179, 0.188).step, WithinRel(19.8e-12, 1e-12));
+    CHECK_THAT(point_timing(window, 0.179, 0.190).step, WithinRel(0.179 / 0.6 / 15 * 1e-9, 1e-12));
+    CHECK_THAT(point_timing(window, 2.5, 0.001).step, WithinRel(1.1e-12, 1e-12));
+    CHECK_THAT(point_timing(window, 2.5, 0).step, WithinRel(1e-12, 1e-12));
 }
 
 // ---- decks -------------------------------------------------------------------

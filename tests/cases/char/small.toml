@@ -38,6 +38,7 @@ settle_ns        = 0.5
 settle_ns_per_pf = 40.0
 settle_tolerance = 0.01
 step_fraction    = 15
+step_ps_per_pf   = 100
 step_min_ps      = 1
 step_max_ps      = 20
 

@@ -63,11 +63,11 @@ library (jutick_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00218919;
-      rise_capacitance : 0.00219388;
-      rise_capacitance_range (0.00218243, 0.00220788);
-      fall_capacitance : 0.00218451;
-      fall_capacitance_range (0.00218133, 0.00220403);
+      capacitance : 0.00219272;
+      rise_capacitance : 0.00219395;
+      rise_capacitance_range (0.00219146, 0.00219434);
+      fall_capacitance : 0.00219148;
+      fall_capacitance_range (0.00218436, 0.00219469);
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -84,76 +84,76 @@ library (jutick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0229582, 0.0370411, 0.0644327, 0.0915766, 0.124962, 0.19524, 0.311386, 0.505808, 0.829809, 1.36979", \
-            "0.0299616, 0.0439569, 0.0714071, 0.0986067, 0.132032, 0.20236, 0.318541, 0.512987, 0.837003, 1.37699", \
-            "0.0354432, 0.0504017, 0.0778356, 0.105068, 0.138523, 0.208889, 0.325095, 0.519557, 0.843584, 1.38358", \
-            "0.0476466, 0.0692998, 0.0981509, 0.125372, 0.158824, 0.229233, 0.345479, 0.539986, 0.864043, 1.40406", \
-            "0.0612879, 0.0918515, 0.130848, 0.159327, 0.192756, 0.263215, 0.379459, 0.573975, 0.898056, 1.43809", \
-            "0.0707548, 0.108737, 0.157124, 0.191683, 0.226417, 0.296743, 0.413024, 0.607558, 0.931645, 1.47169", \
-            "0.0790434, 0.123049, 0.18007, 0.22081, 0.260781, 0.331937, 0.448125, 0.642631, 0.96673, 1.50679", \
-            "0.0900433, 0.143423, 0.213425, 0.263844, 0.313223, 0.394038, 0.51038, 0.70483, 1.0289, 1.56894", \
-            "0.100494, 0.162815, 0.246104, 0.30669, 0.366162, 0.463259, 0.58598, 0.780462, 1.10445, 1.64445", \
-            "0.112204, 0.185893, 0.28586, 0.359631, 0.432315, 0.551294, 0.698096, 0.895326, 1.21925, 1.75915", \
-            "0.124091, 0.210572, 0.329537, 0.418493, 0.506987, 0.652612, 0.832288, 1.05601, 1.38017, 1.91992", \
-            "0.135985, 0.237783, 0.379483, 0.486665, 0.594489, 0.773513, 0.995597, 1.27167, 1.61821, 2.158", \
-            "0.145756, 0.263892, 0.429856, 0.556561, 0.685103, 0.900755, 1.17075, 1.50741, 1.92262, 2.47175" \
+            "0.0229673, 0.0370523, 0.0644324, 0.0915766, 0.124962, 0.19524, 0.311386, 0.505808, 0.829809, 1.36979", \
+            "0.0299754, 0.0439654, 0.071431, 0.0986278, 0.132047, 0.20236, 0.318541, 0.512987, 0.837003, 1.37699", \
+            "0.0354939, 0.050429, 0.0778882, 0.105114, 0.138568, 0.208904, 0.325095, 0.519557, 0.843584, 1.38358", \
+            "0.0478986, 0.0694341, 0.0981886, 0.12542, 0.158903, 0.229314, 0.345542, 0.539986, 0.864043, 1.40406", \
+            "0.0616349, 0.0922808, 0.131071, 0.159437, 0.192909, 0.263333, 0.379612, 0.574109, 0.898054, 1.43809", \
+            "0.0713358, 0.109135, 0.157363, 0.19186, 0.226429, 0.296846, 0.413122, 0.607651, 0.931664, 1.47169", \
+            "0.0793481, 0.123412, 0.180267, 0.220958, 0.260872, 0.331926, 0.448191, 0.642715, 0.96674, 1.50679", \
+            "0.0904373, 0.143671, 0.213623, 0.263994, 0.313339, 0.394061, 0.510386, 0.704867, 1.02889, 1.56894", \
+            "0.10072, 0.163048, 0.246305, 0.306856, 0.366295, 0.463336, 0.585992, 0.780483, 1.10448, 1.64445", \
+            "0.112443, 0.186066, 0.285999, 0.359673, 0.432427, 0.551377, 0.69812, 0.895326, 1.21926, 1.75915", \
+            "0.124255, 0.21072, 0.329662, 0.418535, 0.507085, 0.652672, 0.832326, 1.05601, 1.38017, 1.91992", \
+            "0.136098, 0.237899, 0.379584, 0.486723, 0.594549, 0.773555, 0.995636, 1.27168, 1.6182, 2.158", \
+            "0.145829, 0.263946, 0.429934, 0.55661, 0.685151, 0.900768, 1.17079, 1.50743, 1.92261, 2.47175" \
           );
         }
         rise_transition (delay_13x10) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0158424, 0.0353059, 0.0743029, 0.113309, 0.161413, 0.262835, 0.430575, 0.711437, 1.17954, 1.95972", \
-            "0.0182201, 0.0354434, 0.0743286, 0.113308, 0.161431, 0.262848, 0.430575, 0.71144, 1.17954, 1.95972", \
-            "0.0219666, 0.0369776, 0.0743788, 0.113359, 0.16145, 0.262859, 0.430586, 0.711445, 1.17955, 1.95972", \
-            "0.0341136, 0.0469855, 0.0775348, 0.113823, 0.161562, 0.262919, 0.430596, 0.711452, 1.17956, 1.95972", \
-            "0.05102, 0.0681999, 0.0927129, 0.123339, 0.165319, 0.263145, 0.430751, 0.71154, 1.17959, 1.95975", \
-            "0.061664, 0.0837081, 0.112218, 0.13759, 0.175123, 0.265864, 0.430612, 0.711533, 1.1796, 1.95976", \
-            "0.07208, 0.099087, 0.132378, 0.157089, 0.190976, 0.274116, 0.431432, 0.711512, 1.1796, 1.95973", \
-            "0.0888174, 0.12165, 0.163497, 0.193421, 0.22431, 0.297101, 0.440853, 0.711563, 1.17956, 1.95975", \
-            "0.106956, 0.146631, 0.196747, 0.232656, 0.268418, 0.334329, 0.463982, 0.716978, 1.17961, 1.95974", \
-            "0.131473, 0.179448, 0.241768, 0.285592, 0.328799, 0.400859, 0.513812, 0.743142, 1.18118, 1.95975", \
-            "0.162588, 0.22034, 0.295986, 0.350486, 0.403337, 0.4899, 0.601132, 0.803189, 1.2056, 1.95976", \
-            "0.204582, 0.273701, 0.36618, 0.433738, 0.499491, 0.606372, 0.739053, 0.921779, 1.27916, 1.97759", \
-            "0.255247, 0.336784, 0.447398, 0.529148, 0.609839, 0.740782, 0.901299, 1.10443, 1.41813, 2.0521" \
+            "0.0157992, 0.035295, 0.0743005, 0.113309, 0.161413, 0.262835, 0.430575, 0.711437, 1.17954, 1.95972", \
+            "0.0180461, 0.0353432, 0.0742993, 0.113305, 0.161419, 0.262848, 0.430575, 0.71144, 1.17954, 1.95972", \
+            "0.021649, 0.0367683, 0.0742998, 0.113311, 0.161417, 0.262848, 0.430586, 0.711445, 1.17955, 1.95972", \
+            "0.0328697, 0.0461936, 0.0772127, 0.11359, 0.161426, 0.262854, 0.430594, 0.711452, 1.17956, 1.95972", \
+            "0.0474762, 0.0656441, 0.0917081, 0.122134, 0.16455, 0.26285, 0.430598, 0.711471, 1.1796, 1.95975", \
+            "0.0593775, 0.0819828, 0.111095, 0.13706, 0.174774, 0.265457, 0.430597, 0.71147, 1.17956, 1.95976", \
+            "0.0702913, 0.0971129, 0.13094, 0.156345, 0.189973, 0.273599, 0.43108, 0.711442, 1.1796, 1.95973", \
+            "0.0873229, 0.120642, 0.162394, 0.192553, 0.223496, 0.296634, 0.440562, 0.71148, 1.1796, 1.95975", \
+            "0.105628, 0.145571, 0.196111, 0.232028, 0.267774, 0.333795, 0.463614, 0.716863, 1.17957, 1.95974", \
+            "0.130477, 0.178756, 0.240992, 0.285113, 0.32828, 0.400324, 0.513491, 0.743101, 1.18116, 1.95975", \
+            "0.161787, 0.219628, 0.295634, 0.350082, 0.403012, 0.489584, 0.600912, 0.803167, 1.20556, 1.95976", \
+            "0.20386, 0.273155, 0.365893, 0.433394, 0.499339, 0.606146, 0.738804, 0.92163, 1.2792, 1.97759", \
+            "0.25492, 0.33633, 0.44713, 0.528892, 0.609595, 0.740666, 0.901159, 1.10437, 1.41813, 2.0521" \
           );
         }
         cell_fall (delay_13x10) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0211621, 0.0327902, 0.0553732, 0.0777693, 0.105325, 0.163349, 0.259255, 0.419804, 0.687364, 1.13328", \
-            "0.028342, 0.0400443, 0.0626878, 0.085129, 0.112717, 0.170776, 0.266706, 0.427269, 0.694839, 1.14076", \
-            "0.0337828, 0.0467899, 0.0694427, 0.0918992, 0.119504, 0.177576, 0.273525, 0.4341, 0.701678, 1.14761", \
-            "0.0463802, 0.0657816, 0.0906267, 0.113078, 0.14066, 0.198778, 0.294746, 0.455342, 0.722933, 1.16887", \
-            "0.061247, 0.0886015, 0.123473, 0.14851, 0.176077, 0.234115, 0.33006, 0.490678, 0.758266, 1.20421", \
-            "0.0721687, 0.10664, 0.149884, 0.180906, 0.211133, 0.269149, 0.365022, 0.525587, 0.793168, 1.2391", \
-            "0.0820059, 0.122193, 0.173519, 0.209824, 0.245419, 0.305736, 0.401551, 0.562066, 0.829634, 1.27556", \
-            "0.0963108, 0.145086, 0.208358, 0.25363, 0.297858, 0.3697, 0.466408, 0.626768, 0.894238, 1.34011", \
-            "0.110091, 0.167836, 0.243636, 0.298281, 0.351533, 0.438256, 0.545363, 0.705489, 0.972801, 1.41857", \
-            "0.127331, 0.196231, 0.287868, 0.354648, 0.420241, 0.526726, 0.657691, 0.825273, 1.09222, 1.53775", \
-            "0.146815, 0.228361, 0.338552, 0.419642, 0.499813, 0.630727, 0.791463, 0.990825, 1.25982, 1.70491", \
-            "0.1701, 0.266815, 0.399134, 0.4978, 0.596174, 0.758079, 0.957509, 1.20418, 1.50839, 1.95269", \
-            "0.194492, 0.307603, 0.464016, 0.581712, 0.699944, 0.896242, 1.13987, 1.44161, 1.8121, 2.27985" \
+            "0.0211682, 0.0328014, 0.0553755, 0.0777693, 0.105325, 0.163349, 0.259255, 0.419804, 0.687364, 1.13328", \
+            "0.0283755, 0.040061, 0.0627197, 0.0851541, 0.112733, 0.170776, 0.266706, 0.427269, 0.694839, 1.14076", \
+            "0.0338369, 0.0468133, 0.0694779, 0.0919398, 0.119542, 0.177596, 0.273525, 0.4341, 0.701678, 1.14761", \
+            "0.0466951, 0.0659237, 0.0906797, 0.113134, 0.140762, 0.198867, 0.294809, 0.455342, 0.722933, 1.16887", \
+            "0.0617218, 0.0892648, 0.123894, 0.148655, 0.176217, 0.234295, 0.330259, 0.490819, 0.758274, 1.20421", \
+            "0.0729021, 0.107089, 0.150292, 0.181049, 0.211232, 0.26921, 0.365131, 0.52569, 0.793186, 1.2391", \
+            "0.0825321, 0.122629, 0.17373, 0.210095, 0.245661, 0.305806, 0.401635, 0.562147, 0.829647, 1.27556", \
+            "0.0965477, 0.14543, 0.208661, 0.25384, 0.297939, 0.369856, 0.466441, 0.626812, 0.894234, 1.34011", \
+            "0.110418, 0.168134, 0.243872, 0.298401, 0.351679, 0.438336, 0.54539, 0.705528, 0.972806, 1.41857", \
+            "0.127593, 0.196398, 0.288054, 0.354794, 0.42029, 0.526838, 0.657737, 0.825276, 1.09222, 1.53775", \
+            "0.147026, 0.228545, 0.338611, 0.419714, 0.499881, 0.630822, 0.791533, 0.990862, 1.25983, 1.70491", \
+            "0.170106, 0.2669, 0.39925, 0.497901, 0.596258, 0.758156, 0.957571, 1.20421, 1.5084, 1.95269", \
+            "0.194589, 0.307703, 0.464076, 0.581745, 0.699968, 0.89629, 1.13989, 1.44162, 1.81212, 2.27985" \
           );
         }
         fall_transition (delay_13x10) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0123988, 0.0275418, 0.0579389, 0.0883421, 0.12585, 0.204913, 0.335674, 0.554624, 0.919542, 1.52774", \
-            "0.0150189, 0.0278526, 0.0579744, 0.0883705, 0.125864, 0.204921, 0.335677, 0.554624, 0.919543, 1.52774", \
-            "0.0188018, 0.0296987, 0.0580216, 0.0883971, 0.125866, 0.20493, 0.33569, 0.554631, 0.919542, 1.52774", \
-            "0.0302756, 0.0396872, 0.0625192, 0.0894849, 0.126044, 0.204947, 0.335739, 0.55466, 0.919563, 1.52775", \
-            "0.0454141, 0.0589598, 0.0779331, 0.0999507, 0.131363, 0.205329, 0.335895, 0.554691, 0.919612, 1.52779", \
-            "0.0555667, 0.0741944, 0.0980527, 0.115918, 0.142698, 0.210223, 0.335933, 0.554772, 0.919584, 1.52776", \
-            "0.0667623, 0.0887069, 0.116182, 0.135621, 0.158972, 0.219722, 0.337983, 0.554687, 0.919627, 1.52779", \
-            "0.0832189, 0.110701, 0.145112, 0.169136, 0.193495, 0.244332, 0.350559, 0.555413, 0.919603, 1.52778", \
-            "0.100638, 0.134959, 0.176623, 0.205915, 0.234443, 0.28339, 0.376291, 0.565152, 0.919626, 1.52779", \
-            "0.125248, 0.167027, 0.219141, 0.255727, 0.290867, 0.348618, 0.429219, 0.596276, 0.925485, 1.52778", \
-            "0.156268, 0.207629, 0.27221, 0.317455, 0.361115, 0.431374, 0.519371, 0.661197, 0.957906, 1.52887", \
-            "0.198604, 0.260938, 0.341239, 0.398046, 0.452883, 0.540563, 0.647852, 0.78555, 1.04004, 1.56009", \
-            "0.249702, 0.324003, 0.421527, 0.491616, 0.559515, 0.668193, 0.799278, 0.962697, 1.18741, 1.64782" \
+            "0.0123372, 0.0275338, 0.0579412, 0.0883421, 0.12585, 0.204913, 0.335674, 0.554624, 0.919542, 1.52774", \
+            "0.0148159, 0.0277622, 0.0579377, 0.0883527, 0.125855, 0.204921, 0.335677, 0.554624, 0.919543, 1.52774", \
+            "0.0184813, 0.0294235, 0.0579416, 0.0883536, 0.125862, 0.204924, 0.33569, 0.554631, 0.919542, 1.52774", \
+            "0.0286872, 0.0392648, 0.0617558, 0.0891587, 0.125857, 0.204933, 0.3357, 0.55466, 0.919563, 1.52775", \
+            "0.0425111, 0.0573705, 0.0770911, 0.0989956, 0.13056, 0.205052, 0.335695, 0.554672, 0.919615, 1.52779", \
+            "0.053987, 0.0726771, 0.0961402, 0.114765, 0.141923, 0.209534, 0.335688, 0.554656, 0.919597, 1.52776", \
+            "0.0646437, 0.0870208, 0.114542, 0.13464, 0.158036, 0.219128, 0.337659, 0.554672, 0.919607, 1.52779", \
+            "0.0814407, 0.109604, 0.143951, 0.168313, 0.192696, 0.244041, 0.350216, 0.555264, 0.919625, 1.52778", \
+            "0.0996247, 0.133854, 0.175825, 0.205138, 0.233931, 0.283032, 0.37598, 0.564955, 0.919586, 1.52779", \
+            "0.124435, 0.166491, 0.218785, 0.255151, 0.290322, 0.348182, 0.428928, 0.596073, 0.925419, 1.52778", \
+            "0.155796, 0.207036, 0.271809, 0.317151, 0.360712, 0.431062, 0.519216, 0.661096, 0.957887, 1.52887", \
+            "0.197991, 0.260466, 0.340827, 0.397777, 0.452629, 0.540342, 0.647655, 0.785388, 1.0401, 1.56009", \
+            "0.249194, 0.323775, 0.421366, 0.491367, 0.559291, 0.667991, 0.79919, 0.962565, 1.18742, 1.64782" \
           );
         }
       }
@@ -163,38 +163,38 @@ library (jutick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00287447, 0.00297815, 0.00305313, 0.00307041, 0.0030926, 0.00309859, 0.00310745, 0.00312109, 0.00311623, 0.00311853", \
-            "0.00282177, 0.00291995, 0.00300525, 0.0030416, 0.00306512, 0.00308851, 0.00310336, 0.00311389, 0.00311983, 0.00312333", \
-            "0.00280184, 0.00288515, 0.00297189, 0.00301448, 0.00304352, 0.00307375, 0.00309412, 0.00310789, 0.00311623, 0.00312093", \
-            "0.00283471, 0.00283732, 0.00290565, 0.00295892, 0.00298508, 0.00303918, 0.00305872, 0.00308029, 0.00310543, 0.00311493", \
-            "0.00293253, 0.00288356, 0.00288788, 0.00291728, 0.00295651, 0.00299946, 0.0030286, 0.00305988, 0.00309102, 0.00309573", \
-            "0.00303663, 0.00296543, 0.00292748, 0.00293107, 0.00294703, 0.00297858, 0.00301479, 0.00304788, 0.00307302, 0.00309092", \
-            "0.00313954, 0.00305562, 0.00299252, 0.00297571, 0.00296874, 0.00298361, 0.00301131, 0.00304668, 0.00307422, 0.00308732", \
-            "0.00341878, 0.00326637, 0.00313999, 0.0030843, 0.00305046, 0.00302909, 0.00303158, 0.00304907, 0.00306941, 0.00308971", \
-            "0.00375514, 0.00354417, 0.00335238, 0.00325314, 0.00318485, 0.00311632, 0.00308018, 0.00307186, 0.0030802, 0.0030897", \
-            "0.00430819, 0.00401533, 0.00372641, 0.00357256, 0.00345112, 0.00331179, 0.00321024, 0.00314865, 0.00312099, 0.00311369", \
-            "0.00512439, 0.0047274, 0.00432135, 0.00408771, 0.00390002, 0.00366397, 0.00346655, 0.00332143, 0.00322777, 0.00317847", \
-            "0.00637258, 0.00585499, 0.00528805, 0.00495084, 0.00466968, 0.00429526, 0.00395588, 0.00367421, 0.00346535, 0.00332605", \
-            "0.00806385, 0.00741899, 0.00666849, 0.00620385, 0.00580568, 0.00526075, 0.00473921, 0.00427057, 0.00389011, 0.00361162" \
+            "0.00287859, 0.00298026, 0.00305253, 0.00307041, 0.0030926, 0.00309859, 0.00310745, 0.00312109, 0.00311623, 0.00311853", \
+            "0.00282676, 0.00292057, 0.00300477, 0.00304124, 0.00306464, 0.00308851, 0.00310336, 0.00311389, 0.00311983, 0.00312333", \
+            "0.00280934, 0.00288577, 0.00297213, 0.00301424, 0.0030434, 0.00307327, 0.00309412, 0.00310789, 0.00311623, 0.00312093", \
+            "0.0028202, 0.00285084, 0.00291369, 0.00295856, 0.00299144, 0.00303186, 0.00305884, 0.00308029, 0.00310543, 0.00311493", \
+            "0.00290558, 0.0028847, 0.00290012, 0.00292568, 0.00295579, 0.0029985, 0.00303388, 0.00306228, 0.00309102, 0.00309573", \
+            "0.0030186, 0.00295858, 0.00293288, 0.00293719, 0.00295171, 0.00298314, 0.00301863, 0.00305028, 0.00307302, 0.00309092", \
+            "0.00315277, 0.0030569, 0.00299252, 0.00297547, 0.0029727, 0.00298709, 0.00301407, 0.00304548, 0.00307302, 0.00308732", \
+            "0.00341422, 0.00326188, 0.00313639, 0.00308178, 0.0030495, 0.00302837, 0.0030311, 0.00304787, 0.00307061, 0.00308971", \
+            "0.00375717, 0.00354345, 0.00335046, 0.00325374, 0.00318569, 0.00311764, 0.0030815, 0.00307186, 0.0030814, 0.0030897", \
+            "0.00430986, 0.00401381, 0.00372677, 0.00357136, 0.0034516, 0.00331251, 0.00321072, 0.00314985, 0.00312099, 0.00311369", \
+            "0.00512272, 0.00472728, 0.00432051, 0.00408783, 0.00390026, 0.00366421, 0.00346691, 0.00332143, 0.00322777, 0.00317847", \
+            "0.00637167, 0.005855, 0.00528817, 0.00495096, 0.00466896, 0.00429538, 0.003956, 0.00367421, 0.00346535, 0.00332605", \
+            "0.00806382, 0.00741909, 0.00666873, 0.00620409, 0.0058058, 0.00526087, 0.00473885, 0.00427057, 0.00389011, 0.00361162" \
           );
         }
         fall_power (energy_13x10) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000363115, -0.000260753, -0.000202025, -0.000181787, -0.000169925, -0.000158879, -0.000151924, -0.000147608, -0.000144959, -0.000143367", \
-            "-0.000431723, -0.000324269, -0.000243754, -0.000211963, -0.000192277, -0.000173317, -0.000161029, -0.000153227, -0.000148418, -0.00014549", \
-            "-0.000455405, -0.000361508, -0.000273777, -0.000235192, -0.00021017, -0.000185225, -0.000168683, -0.000158002, -0.000151335, -0.000147248", \
-            "-0.000444883, -0.000409627, -0.000331593, -0.00028622, -0.000252647, -0.000215719, -0.000189134, -0.00017116, -0.000159593, -0.000152344", \
-            "-0.000368652, -0.00038132, -0.000356964, -0.000321154, -0.000288989, -0.000247264, -0.000212909, -0.000187487, -0.000170207, -0.000159027", \
-            "-0.00025509, -0.000318043, -0.000331695, -0.000318867, -0.000296651, -0.000260848, -0.000226203, -0.000197915, -0.000177482, -0.000163783", \
-            "-0.000147502, -0.000230486, -0.000279718, -0.000289875, -0.000282878, -0.000259713, -0.000230499, -0.000203209, -0.000181924, -0.000166998", \
-            "0.000117566, -3.34096e-05, -0.000150428, -0.000194888, -0.000218585, -0.000227091, -0.000217247, -0.000199456, -0.000181825, -0.000167898", \
-            "0.000451778, 0.000239348, 5.16121e-05, -3.6498e-05, -9.47286e-05, -0.000148199, -0.00017178, -0.000175195, -0.000169278, -0.000161376", \
-            "0.00100336, 0.000700703, 0.00041435, 0.000264658, 0.000153409, 2.98755e-05, -5.47772e-05, -0.000103442, -0.000126807, -0.000136493", \
-            "0.00181266, 0.00140743, 0.000993481, 0.000763315, 0.000581525, 0.000359735, 0.000181805, 5.46359e-05, -2.61659e-05, -7.41166e-05", \
-            "0.00306091, 0.0025299, 0.00194719, 0.00160572, 0.00132521, 0.000962276, 0.000642364, 0.000383872, 0.00019627, 7.02596e-05", \
-            "0.00475271, 0.00409077, 0.00331635, 0.00283965, 0.00243633, 0.00189497, 0.0013891, 0.000947386, 0.000597274, 0.000341973" \
+            "-0.000362284, -0.000260229, -0.000202018, -0.000181787, -0.000169925, -0.000158879, -0.000151924, -0.000147608, -0.000144959, -0.000143367", \
+            "-0.000428279, -0.000323817, -0.000243639, -0.000211608, -0.000192044, -0.000173317, -0.000161029, -0.000153227, -0.000148418, -0.00014549", \
+            "-0.000453531, -0.000360644, -0.00027371, -0.000235171, -0.000210362, -0.000185068, -0.000168683, -0.000158002, -0.000151335, -0.000147248", \
+            "-0.000456768, -0.000408713, -0.000332019, -0.000286719, -0.000253107, -0.000216039, -0.000188344, -0.00017116, -0.000159593, -0.000152344", \
+            "-0.000381762, -0.000390235, -0.000357318, -0.000322815, -0.000290727, -0.000248517, -0.000213693, -0.000187895, -0.000170225, -0.000159027", \
+            "-0.000274316, -0.000325404, -0.000335218, -0.000320066, -0.000298239, -0.000262143, -0.000227057, -0.000198382, -0.000177511, -0.000163783", \
+            "-0.000144334, -0.00023384, -0.000284307, -0.000290997, -0.000283934, -0.000260769, -0.000231287, -0.000203308, -0.000181966, -0.000166998", \
+            "0.000112132, -3.76558e-05, -0.000152928, -0.000197562, -0.000219678, -0.000228068, -0.00021798, -0.000199849, -0.000181876, -0.000167898", \
+            "0.000451608, 0.000236496, 4.98929e-05, -3.81297e-05, -9.63481e-05, -0.000149093, -0.000172442, -0.000175287, -0.000169296, -0.000161376", \
+            "0.00100142, 0.000699107, 0.000412955, 0.000263413, 0.000152243, 2.89316e-05, -5.53179e-05, -0.000103794, -0.000126852, -0.000136493", \
+            "0.00181221, 0.00140625, 0.000992436, 0.000762342, 0.000580628, 0.000358945, 0.000181273, 5.43383e-05, -2.62026e-05, -7.41166e-05", \
+            "0.00306012, 0.00252903, 0.00194643, 0.00160501, 0.00132452, 0.000961675, 0.000641884, 0.000383605, 0.00019624, 7.02596e-05", \
+            "0.00475234, 0.00409023, 0.00331583, 0.00283912, 0.00243581, 0.0018945, 0.00138872, 0.000947144, 0.000597249, 0.000341973" \
           );
         }
       }
@@ -224,11 +224,11 @@ library (jutick_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00171062;
-      rise_capacitance : 0.00171454;
-      rise_capacitance_range (0.00170753, 0.00172543);
-      fall_capacitance : 0.00170671;
-      fall_capacitance_range (0.00170656, 0.00172101);
+      capacitance : 0.00171455;
+      rise_capacitance : 0.00171556;
+      rise_capacitance_range (0.00170754, 0.00172085);
+      fall_capacitance : 0.00171355;
+      fall_capacitance_range (0.00170656, 0.00171808);
       max_transition : 2.5074;
     }
     pin (X) {
@@ -245,76 +245,76 @@ library (jutick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0545513, 0.0698453, 0.0977123, 0.12498, 0.158422, 0.22874, 0.344901, 0.539328, 0.863331, 1.40331", \
-            "0.0616534, 0.0768684, 0.104734, 0.132032, 0.165506, 0.23585, 0.352028, 0.546464, 0.870471, 1.41045", \
-            "0.0683697, 0.0834586, 0.111332, 0.138653, 0.172144, 0.242523, 0.358719, 0.553166, 0.87718, 1.41717", \
-            "0.0879504, 0.103224, 0.130922, 0.158239, 0.191736, 0.262165, 0.378393, 0.572871, 0.896903, 1.4369", \
-            "0.113439, 0.130099, 0.157696, 0.185058, 0.218437, 0.288718, 0.404942, 0.599418, 0.923474, 1.46347", \
-            "0.132706, 0.150414, 0.178307, 0.205455, 0.238861, 0.309208, 0.42534, 0.619754, 0.94379, 1.48378", \
-            "0.149192, 0.167872, 0.196317, 0.223632, 0.256962, 0.327259, 0.443317, 0.637747, 0.961732, 1.50172", \
-            "0.173648, 0.193921, 0.223496, 0.25058, 0.283869, 0.354152, 0.470238, 0.664475, 0.988405, 1.52834", \
-            "0.19822, 0.220247, 0.250786, 0.277961, 0.311194, 0.381321, 0.497425, 0.691659, 1.01544, 1.5553", \
-            "0.227713, 0.252524, 0.285488, 0.313069, 0.346164, 0.416004, 0.531936, 0.72627, 1.0499, 1.5896", \
-            "0.261417, 0.289314, 0.325376, 0.353925, 0.387206, 0.456777, 0.57249, 0.766595, 1.0904, 1.62987", \
-            "0.300958, 0.332991, 0.373451, 0.40394, 0.437895, 0.50753, 0.623094, 0.816962, 1.14053, 1.68011", \
-            "0.343004, 0.378812, 0.424625, 0.458144, 0.493651, 0.563957, 0.679696, 0.873715, 1.1971, 1.73655" \
+            "0.0545508, 0.0698523, 0.097714, 0.12498, 0.158422, 0.22874, 0.344901, 0.539328, 0.863331, 1.40331", \
+            "0.0616303, 0.0768586, 0.104742, 0.132039, 0.165508, 0.23585, 0.352028, 0.546464, 0.870471, 1.41045", \
+            "0.0682297, 0.0834084, 0.111306, 0.138635, 0.172135, 0.242518, 0.358719, 0.553166, 0.87718, 1.41717", \
+            "0.0879259, 0.103042, 0.130899, 0.158257, 0.191792, 0.26223, 0.378494, 0.572871, 0.896903, 1.4369", \
+            "0.113327, 0.129246, 0.157225, 0.184479, 0.217975, 0.288407, 0.404697, 0.599259, 0.923309, 1.46347", \
+            "0.132715, 0.149543, 0.17765, 0.205025, 0.238501, 0.308824, 0.425065, 0.619606, 0.943786, 1.48378", \
+            "0.149544, 0.167426, 0.195759, 0.223051, 0.25659, 0.326941, 0.443076, 0.637563, 0.961715, 1.50172", \
+            "0.174043, 0.193819, 0.222842, 0.250048, 0.283454, 0.35385, 0.469984, 0.664331, 0.988375, 1.52834", \
+            "0.198206, 0.220124, 0.250333, 0.277551, 0.310823, 0.381029, 0.497235, 0.691512, 1.01542, 1.5553", \
+            "0.227988, 0.252744, 0.285137, 0.312641, 0.345796, 0.415752, 0.531727, 0.726142, 1.04988, 1.5896", \
+            "0.261533, 0.289573, 0.325248, 0.353632, 0.386857, 0.456588, 0.572314, 0.766477, 1.09039, 1.62987", \
+            "0.301193, 0.333088, 0.373426, 0.403771, 0.437603, 0.507338, 0.62293, 0.816855, 1.14052, 1.68011", \
+            "0.343045, 0.378883, 0.42468, 0.458084, 0.493462, 0.56377, 0.679586, 0.873626, 1.19709, 1.73655" \
           );
         }
         rise_transition (delay_13x10) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019056, 0.0374132, 0.0758169, 0.114688, 0.162753, 0.26414, 0.431856, 0.712707, 1.18081, 1.96098", \
-            "0.0192847, 0.0374821, 0.0758203, 0.114709, 0.162765, 0.264147, 0.43186, 0.712707, 1.18081, 1.96098", \
-            "0.0194749, 0.03755, 0.0758716, 0.114736, 0.162782, 0.264157, 0.431864, 0.712714, 1.18081, 1.96098", \
-            "0.0214402, 0.0385229, 0.0760968, 0.114824, 0.162892, 0.264229, 0.431894, 0.712731, 1.18082, 1.96098", \
-            "0.0293089, 0.0424275, 0.0780521, 0.115177, 0.163074, 0.264405, 0.432014, 0.71273, 1.18087, 1.96102", \
-            "0.0334241, 0.046465, 0.0784738, 0.11663, 0.163762, 0.264456, 0.432047, 0.712818, 1.18084, 1.96101", \
-            "0.0358545, 0.048556, 0.0808449, 0.117149, 0.164385, 0.265041, 0.432198, 0.712735, 1.18087, 1.96101", \
-            "0.0402978, 0.0527091, 0.0838961, 0.118602, 0.165323, 0.265644, 0.432727, 0.713038, 1.18083, 1.96101", \
-            "0.0444236, 0.0587239, 0.0866496, 0.121568, 0.166825, 0.266408, 0.433226, 0.71349, 1.18097, 1.96102", \
-            "0.0517583, 0.0654556, 0.0924847, 0.124748, 0.168988, 0.267651, 0.434181, 0.714182, 1.18149, 1.96105", \
-            "0.0611862, 0.0760312, 0.100819, 0.131295, 0.173378, 0.269649, 0.435261, 0.715145, 1.18214, 1.96156", \
-            "0.0719277, 0.088244, 0.113324, 0.141135, 0.180499, 0.273748, 0.437377, 0.716521, 1.18321, 1.96225", \
-            "0.0838968, 0.102857, 0.129365, 0.155029, 0.191513, 0.28054, 0.441616, 0.719071, 1.1849, 1.96318" \
+            "0.0190084, 0.0374103, 0.0758173, 0.114688, 0.162753, 0.26414, 0.431856, 0.712707, 1.18081, 1.96098", \
+            "0.0190336, 0.0374283, 0.0758227, 0.114694, 0.162751, 0.264147, 0.43186, 0.712707, 1.18081, 1.96098", \
+            "0.0190755, 0.0374468, 0.0758249, 0.114694, 0.162759, 0.264149, 0.431864, 0.712714, 1.18081, 1.96098", \
+            "0.0200407, 0.0377274, 0.0758665, 0.114707, 0.162763, 0.264152, 0.431875, 0.712731, 1.18082, 1.96098", \
+            "0.0237118, 0.0399415, 0.0766576, 0.115038, 0.162839, 0.264156, 0.431867, 0.71275, 1.18084, 1.96102", \
+            "0.0272028, 0.0422548, 0.0779093, 0.115785, 0.163372, 0.264362, 0.43188, 0.712736, 1.18086, 1.96101", \
+            "0.0306208, 0.0448648, 0.0791474, 0.116662, 0.16395, 0.264756, 0.432045, 0.712746, 1.18084, 1.96101", \
+            "0.0360846, 0.0495889, 0.0816436, 0.118085, 0.164996, 0.265469, 0.432584, 0.712925, 1.18086, 1.96101", \
+            "0.04188, 0.0552263, 0.0850852, 0.120117, 0.166186, 0.266294, 0.433211, 0.713424, 1.18097, 1.96102", \
+            "0.0494366, 0.0632562, 0.0907973, 0.123789, 0.168411, 0.267361, 0.434134, 0.714081, 1.1815, 1.96105", \
+            "0.0584816, 0.0733951, 0.0992723, 0.129819, 0.172356, 0.269293, 0.435192, 0.71505, 1.18214, 1.96156", \
+            "0.0699307, 0.0865524, 0.111954, 0.139823, 0.179597, 0.273237, 0.437342, 0.716451, 1.18317, 1.96225", \
+            "0.083005, 0.101591, 0.128, 0.15388, 0.190681, 0.280132, 0.441381, 0.719055, 1.18485, 1.96318" \
           );
         }
         cell_fall (delay_13x10) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0601555, 0.0744236, 0.0983192, 0.12106, 0.148786, 0.206954, 0.302945, 0.463546, 0.731135, 1.17707", \
-            "0.0670371, 0.0812549, 0.105162, 0.127921, 0.15566, 0.21384, 0.309841, 0.470445, 0.738039, 1.18398", \
-            "0.0735428, 0.0877247, 0.111644, 0.134422, 0.162175, 0.220372, 0.316378, 0.476991, 0.744588, 1.19053", \
-            "0.0931404, 0.10744, 0.131411, 0.154204, 0.181949, 0.240224, 0.33623, 0.496858, 0.764465, 1.21041", \
-            "0.119644, 0.134719, 0.159041, 0.181958, 0.209598, 0.267771, 0.363787, 0.524402, 0.792002, 1.23795", \
-            "0.13799, 0.154622, 0.179855, 0.202884, 0.230782, 0.288869, 0.384781, 0.54535, 0.812922, 1.25884", \
-            "0.154828, 0.171982, 0.197868, 0.221019, 0.248929, 0.307206, 0.402996, 0.563491, 0.831037, 1.27694", \
-            "0.178593, 0.197331, 0.224132, 0.2475, 0.275334, 0.33369, 0.429827, 0.590106, 0.8575, 1.30332", \
-            "0.20126, 0.221917, 0.25003, 0.273789, 0.301774, 0.359929, 0.455997, 0.616597, 0.883781, 1.3295", \
-            "0.228854, 0.251862, 0.282238, 0.306646, 0.334753, 0.392804, 0.488647, 0.649275, 0.916617, 1.36209", \
-            "0.259617, 0.285211, 0.318379, 0.343918, 0.372529, 0.430617, 0.526215, 0.686554, 0.954097, 1.39955", \
-            "0.294533, 0.323593, 0.360536, 0.388203, 0.417911, 0.476515, 0.572037, 0.732148, 0.999375, 1.4452", \
-            "0.330088, 0.362887, 0.404431, 0.434677, 0.466246, 0.526175, 0.62216, 0.782475, 1.04954, 1.495" \
+            "0.0601661, 0.0744348, 0.098319, 0.12106, 0.148786, 0.206954, 0.302945, 0.463546, 0.731135, 1.17707", \
+            "0.0670441, 0.0812743, 0.105189, 0.127944, 0.155674, 0.21384, 0.309841, 0.470445, 0.738039, 1.18398", \
+            "0.0735043, 0.0877088, 0.111651, 0.13443, 0.162185, 0.220371, 0.316378, 0.476991, 0.744588, 1.19053", \
+            "0.0931771, 0.107394, 0.131396, 0.154224, 0.18202, 0.240261, 0.336305, 0.496858, 0.764465, 1.21041", \
+            "0.11896, 0.134159, 0.158665, 0.181492, 0.209262, 0.267499, 0.363564, 0.524261, 0.792004, 1.23795", \
+            "0.13826, 0.154369, 0.179365, 0.202507, 0.230412, 0.288535, 0.384521, 0.54517, 0.812895, 1.25884", \
+            "0.154794, 0.171868, 0.197357, 0.220546, 0.248543, 0.306929, 0.402788, 0.563346, 0.831011, 1.27694", \
+            "0.178498, 0.197224, 0.223704, 0.247057, 0.27501, 0.333421, 0.429606, 0.589958, 0.85747, 1.30332", \
+            "0.201449, 0.222008, 0.24981, 0.273465, 0.301432, 0.359679, 0.455833, 0.616458, 0.883769, 1.3295", \
+            "0.229172, 0.252157, 0.282058, 0.30635, 0.334461, 0.39256, 0.488457, 0.649148, 0.916606, 1.36209", \
+            "0.259655, 0.285474, 0.318292, 0.343736, 0.372291, 0.430395, 0.526048, 0.686442, 0.95408, 1.39955", \
+            "0.294645, 0.323839, 0.360684, 0.388124, 0.417732, 0.476316, 0.571912, 0.732069, 0.99935, 1.4452", \
+            "0.330258, 0.362967, 0.404528, 0.434728, 0.466152, 0.526009, 0.622047, 0.782402, 1.04953, 1.495" \
           );
         }
         fall_transition (delay_13x10) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0189366, 0.0332301, 0.0624201, 0.092284, 0.129499, 0.20838, 0.33908, 0.558001, 0.922901, 1.53109", \
-            "0.0190947, 0.0333348, 0.0624639, 0.0923009, 0.129511, 0.208389, 0.339087, 0.558006, 0.922903, 1.53109", \
-            "0.0192087, 0.0333509, 0.062484, 0.0923325, 0.129514, 0.208396, 0.339095, 0.558007, 0.922902, 1.53109", \
-            "0.0209725, 0.0344922, 0.0629967, 0.0924173, 0.129673, 0.208399, 0.339149, 0.558034, 0.922923, 1.53109", \
-            "0.0283158, 0.0373781, 0.0649275, 0.0932519, 0.130367, 0.208708, 0.339308, 0.558067, 0.922944, 1.53114", \
-            "0.0313013, 0.04262, 0.0669626, 0.0953633, 0.13132, 0.209169, 0.339341, 0.558138, 0.922924, 1.5311", \
-            "0.0334806, 0.0450321, 0.0695009, 0.0965321, 0.132576, 0.209852, 0.339728, 0.558117, 0.922984, 1.53114", \
-            "0.0371896, 0.0499193, 0.0730576, 0.0989314, 0.134598, 0.21127, 0.340678, 0.558712, 0.922943, 1.5311", \
-            "0.0441343, 0.0552174, 0.0774207, 0.102753, 0.136147, 0.212366, 0.341627, 0.559456, 0.923464, 1.53113", \
-            "0.0507018, 0.0612985, 0.082733, 0.106922, 0.140062, 0.214444, 0.342957, 0.560616, 0.924336, 1.5315", \
-            "0.0601239, 0.0713739, 0.0920844, 0.114123, 0.145188, 0.217483, 0.344462, 0.561945, 0.925445, 1.53242", \
-            "0.0702774, 0.0842257, 0.103929, 0.124726, 0.153763, 0.222713, 0.347553, 0.563637, 0.927041, 1.53357", \
-            "0.0833402, 0.0984888, 0.118815, 0.138363, 0.165574, 0.23151, 0.353039, 0.566991, 0.928984, 1.53513" \
+            "0.0188936, 0.0332021, 0.0624222, 0.092284, 0.129499, 0.20838, 0.33908, 0.558001, 0.922901, 1.53109", \
+            "0.0189234, 0.0332307, 0.0624275, 0.0922909, 0.129511, 0.208389, 0.339087, 0.558006, 0.922903, 1.53109", \
+            "0.018958, 0.0332588, 0.0624355, 0.0922963, 0.129509, 0.208394, 0.339095, 0.558007, 0.922902, 1.53109", \
+            "0.019604, 0.0335602, 0.0625335, 0.0923294, 0.129514, 0.2084, 0.339112, 0.558034, 0.922923, 1.53109", \
+            "0.0233623, 0.0363239, 0.0638889, 0.0930242, 0.129776, 0.208426, 0.339113, 0.558051, 0.92295, 1.53114", \
+            "0.0267591, 0.0390392, 0.0659351, 0.0944791, 0.130813, 0.208884, 0.339123, 0.55802, 0.922936, 1.5311", \
+            "0.0300975, 0.0418637, 0.0677009, 0.0959591, 0.131959, 0.209628, 0.339583, 0.558041, 0.922979, 1.53114", \
+            "0.0354513, 0.0467356, 0.0710026, 0.0981682, 0.133676, 0.210928, 0.340498, 0.558614, 0.922982, 1.5311", \
+            "0.0411382, 0.052309, 0.0751109, 0.101069, 0.135621, 0.212182, 0.341537, 0.55942, 0.923474, 1.53113", \
+            "0.0486003, 0.0600606, 0.0814005, 0.105748, 0.138882, 0.21392, 0.342784, 0.560529, 0.924334, 1.5315", \
+            "0.05756, 0.0697798, 0.0901336, 0.112707, 0.144036, 0.216841, 0.344296, 0.561868, 0.925429, 1.53242", \
+            "0.0689635, 0.0824166, 0.102591, 0.123449, 0.152582, 0.222241, 0.347309, 0.563534, 0.927045, 1.53357", \
+            "0.0820531, 0.0969765, 0.11795, 0.137696, 0.164733, 0.23081, 0.352765, 0.566853, 0.929, 1.53513" \
           );
         }
       }
@@ -324,38 +324,38 @@ library (jutick_typ_1p20V_25C) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00263156, 0.00276863, 0.00285605, 0.00288352, 0.00289755, 0.00290844, 0.00291391, 0.00291696, 0.00291802, 0.0029178", \
-            "0.00256154, 0.0026831, 0.00277373, 0.00280732, 0.00282603, 0.00284196, 0.00285019, 0.00285455, 0.00285682, 0.0028578", \
-            "0.00251306, 0.00262205, 0.00271421, 0.00275248, 0.00277587, 0.00279648, 0.00280843, 0.00281495, 0.00281962, 0.0028218", \
-            "0.00240165, 0.0025275, 0.00262637, 0.0026746, 0.00270746, 0.00274115, 0.00276319, 0.00277655, 0.00278482, 0.0027882", \
-            "0.00247826, 0.00255046, 0.00265048, 0.00270339, 0.00274178, 0.00278459, 0.00281538, 0.00283654, 0.00284961, 0.00281579", \
-            "0.00252581, 0.00257428, 0.00261915, 0.00266354, 0.00269953, 0.00274534, 0.00277985, 0.00280413, 0.0028196, 0.00283018", \
-            "0.00257748, 0.00262103, 0.00269739, 0.00274046, 0.00278016, 0.00282921, 0.00286901, 0.00289893, 0.002918, 0.00293098", \
-            "0.00271388, 0.00275047, 0.00279649, 0.00283608, 0.00287075, 0.00291812, 0.00296007, 0.00299251, 0.00301638, 0.00303176", \
-            "0.00291376, 0.00293953, 0.00297372, 0.00300935, 0.00304329, 0.00309103, 0.00313562, 0.0031725, 0.00319997, 0.00321895", \
-            "0.00327533, 0.00326151, 0.00328306, 0.00331101, 0.00334039, 0.00338524, 0.00342996, 0.00347008, 0.00349995, 0.00352373", \
-            "0.00381048, 0.00376081, 0.00375906, 0.00377693, 0.00379984, 0.00383917, 0.00388244, 0.00392364, 0.00395831, 0.00398329", \
-            "0.00464547, 0.00454242, 0.00451274, 0.00451789, 0.00453251, 0.00456416, 0.00460372, 0.0046448, 0.00468187, 0.00471045", \
-            "0.00580256, 0.00562648, 0.00555907, 0.00554874, 0.00555269, 0.00557318, 0.00560589, 0.00564433, 0.0056826, 0.00571358" \
+            "0.00263209, 0.00276944, 0.00285617, 0.00288352, 0.00289755, 0.00290844, 0.00291391, 0.00291696, 0.00291802, 0.0029178", \
+            "0.00256127, 0.00268462, 0.00277601, 0.0028096, 0.00282771, 0.00284196, 0.00285019, 0.00285455, 0.00285682, 0.0028578", \
+            "0.00251178, 0.00262672, 0.00272081, 0.00275944, 0.00278211, 0.00279948, 0.00280843, 0.00281495, 0.00281962, 0.0028218", \
+            "0.00244308, 0.00253935, 0.00263465, 0.00268168, 0.00271382, 0.00274727, 0.00277915, 0.00277655, 0.00278482, 0.0027882", \
+            "0.00244333, 0.00251802, 0.00260536, 0.00265479, 0.00269198, 0.00273419, 0.0027663, 0.00279334, 0.00280041, 0.00281579", \
+            "0.00248989, 0.0025488, 0.00262767, 0.00267602, 0.00271465, 0.00276094, 0.00279761, 0.00281853, 0.0028484, 0.00283018", \
+            "0.00255994, 0.00260524, 0.00267579, 0.00272222, 0.0027606, 0.00280929, 0.00284897, 0.00288093, 0.0028916, 0.00293098", \
+            "0.00271186, 0.00273723, 0.00279445, 0.00283656, 0.00287387, 0.00292328, 0.00296655, 0.00300211, 0.00303438, 0.00303176", \
+            "0.00292326, 0.00292813, 0.00297132, 0.00300803, 0.00304281, 0.00309163, 0.00313682, 0.0031749, 0.00320717, 0.00321895", \
+            "0.00327602, 0.00325349, 0.00327814, 0.00330729, 0.00333763, 0.00338368, 0.00342948, 0.00347008, 0.00349995, 0.00352373", \
+            "0.00380856, 0.00375023, 0.00375246, 0.00377189, 0.003796, 0.00383689, 0.00388124, 0.00392364, 0.00395831, 0.00398329", \
+            "0.00464515, 0.0045347, 0.0045071, 0.00451345, 0.00452891, 0.0045614, 0.00460168, 0.0046436, 0.00468067, 0.00471045", \
+            "0.00579897, 0.00561995, 0.00555523, 0.00554574, 0.00555017, 0.00557114, 0.00560457, 0.00564313, 0.0056814, 0.00571358" \
           );
         }
         fall_power (energy_13x10) {
           index_1 ("0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47, 0.6408, 0.9, 1.263, 1.8, 2.5074");
           index_2 ("0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00499723, 0.00513803, 0.00522259, 0.00524392, 0.00526088, 0.00526836, 0.00527482, 0.00528235, 0.00528072, 0.00528202", \
-            "0.00493421, 0.00506451, 0.00514983, 0.00517898, 0.00519497, 0.00520913, 0.00521763, 0.00522219, 0.00522503, 0.00522662", \
-            "0.00488912, 0.00501241, 0.00510151, 0.00513504, 0.00515489, 0.00517274, 0.00518345, 0.00518983, 0.00519361, 0.00519594", \
-            "0.00480956, 0.00491994, 0.00501951, 0.00506729, 0.0050917, 0.00512406, 0.00513792, 0.00514942, 0.0051602, 0.00516449", \
-            "0.00485185, 0.00494756, 0.00504594, 0.00509729, 0.0051378, 0.00517616, 0.00519866, 0.00521606, 0.00523099, 0.00523374", \
-            "0.00494933, 0.00497381, 0.00503572, 0.00508753, 0.00512456, 0.0051657, 0.00519577, 0.00521644, 0.00522971, 0.00523804", \
-            "0.00494716, 0.00504283, 0.00511018, 0.00515676, 0.00519543, 0.00524201, 0.00527727, 0.00530404, 0.00532032, 0.0053284", \
-            "0.0051408, 0.00517466, 0.00522437, 0.00526877, 0.00530479, 0.00535094, 0.00538905, 0.00541706, 0.00543605, 0.00544832", \
-            "0.00532908, 0.00535281, 0.00539831, 0.00543868, 0.00547869, 0.00552417, 0.00556577, 0.00559814, 0.00562153, 0.00563524", \
-            "0.0056922, 0.00566834, 0.00570607, 0.00574127, 0.00577258, 0.00581996, 0.00586375, 0.00589961, 0.00592539, 0.00594308", \
-            "0.00625012, 0.00616506, 0.00617558, 0.00620081, 0.00622869, 0.00627268, 0.00631677, 0.00635551, 0.00638431, 0.0064056", \
-            "0.00707117, 0.00695408, 0.00692511, 0.00693536, 0.00695557, 0.00699144, 0.00703468, 0.00707484, 0.0071073, 0.00713086", \
-            "0.00824242, 0.00803351, 0.00796344, 0.00795777, 0.00796695, 0.00799426, 0.00803163, 0.00807069, 0.00810503, 0.00813147" \
+            "0.00499972, 0.00513989, 0.00522229, 0.00524392, 0.00526088, 0.00526836, 0.00527482, 0.00528235, 0.00528072, 0.00528202", \
+            "0.00493577, 0.00506709, 0.0051525, 0.00518113, 0.00519616, 0.00520913, 0.00521763, 0.00522219, 0.00522503, 0.00522662", \
+            "0.00489306, 0.00501694, 0.00510775, 0.00514102, 0.00516023, 0.00517494, 0.00518345, 0.00518983, 0.00519361, 0.00519594", \
+            "0.0048311, 0.00493823, 0.00503611, 0.00508073, 0.00510742, 0.00513353, 0.00515292, 0.00514942, 0.0051602, 0.00516449", \
+            "0.00483785, 0.00492282, 0.00501792, 0.00506726, 0.00510324, 0.005141, 0.00516749, 0.00518971, 0.00521964, 0.00523374", \
+            "0.00488847, 0.00495644, 0.00504475, 0.00509522, 0.00513317, 0.00517578, 0.00520679, 0.00522664, 0.0052544, 0.00523804", \
+            "0.00496205, 0.00501486, 0.00509552, 0.00514554, 0.00518443, 0.00523025, 0.0052652, 0.00529148, 0.00530117, 0.0053284", \
+            "0.00511907, 0.00514911, 0.00521663, 0.00526351, 0.00530275, 0.00535165, 0.00539115, 0.00542061, 0.00544613, 0.00544832", \
+            "0.00533528, 0.00534138, 0.00539423, 0.00543643, 0.00547423, 0.00552392, 0.00556631, 0.0055987, 0.0056256, 0.00563524", \
+            "0.00569369, 0.00566729, 0.00570005, 0.00573528, 0.00576958, 0.0058183, 0.00586273, 0.0058991, 0.00592512, 0.00594308", \
+            "0.00623214, 0.00616311, 0.00617126, 0.00619646, 0.00622541, 0.00627064, 0.00631555, 0.00635486, 0.00638441, 0.0064056", \
+            "0.0070746, 0.00694541, 0.00691969, 0.00693152, 0.00695216, 0.00699044, 0.00703328, 0.00707385, 0.00710702, 0.00713086", \
+            "0.00823309, 0.00802837, 0.0079601, 0.00795496, 0.00796449, 0.00799247, 0.00803035, 0.00806998, 0.00810499, 0.00813147" \
           );
         }
       }
