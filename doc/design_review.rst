@@ -974,3 +974,78 @@ jutick-gen and its unit tests from nothing on one job. With the cache
 (commit a0d0b14) the same faults took 5 s: in the copies 33 of the 34
 compiler calls were hits, and the one miss was the patched
 ``solver.cpp``. A second run of the fault stage hit all 34.
+
+6. Characterisation
+===================
+
+The findings X1 to X5 of the review of the characterisation and block
+plan are kept below with the test or run that covers each. Sign-off here
+means ``signoff run signoff/jutick.toml`` and the kit reference
+``signoff run signoff/kitref.toml``, both run whole by ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The flip-flops' Liberty, clocked SDC and setup or hold check had
+       no owner once characterisation came first.
+     - high
+     - The flop item owns its cells' Liberty and a clocked SDC for the
+       block.
+     - not built yet: the flip-flops (plan:cell:JU_DFF_STD_X1 and the
+       others) and the sequential arcs (plan:part:jutick_char).
+   * - X2
+     - sg13g2_dfrbp_1 has a clear and two outputs that a clock-and-D
+       characteriser would leave out.
+     - high
+     - Clock, clear and outputs found from the function; clear arcs,
+       recovery, removal and the clear's pulse width.
+     - not built yet: the sequential arcs (plan:part:jutick_char).
+   * - X3
+     - Windows cannot route a problem that is unsat.
+     - high
+     - A routing-room item ahead of the flops.
+     - not built yet: the routing-room work and the flop cases.
+   * - X4
+     - A fault copy that characterises stops in characterisation, before
+       the check that the fault names.
+     - high
+     - ``make cells`` and ``make rebuild-check`` build layouts only;
+       characterisation is its own stage of ``make check``, run once.
+     - The Makefile: neither target depends on ``build/char`` or
+       ``build/lib``. The fault ``energy_edges_swapped`` runs the
+       characteriser's unit tests (``make unit-char``) and no deck, and
+       sign-off's faults check passed with it.
+   * - X5
+     - The CI budget had no line for characterisation.
+     - high
+     - Each deck is timed, and characterisation and the kit reference are
+       their own stages with their own lines in the README's time table.
+     - The deck times and stage times of the ``.ci/run`` given in the
+       README, section 5. The flop decks: not built yet.
+
+The grid and the time step were set by measurement. On a first grid of the
+kit's seven slews with 0.05 ns added and nine loads, signoff's kit
+reference passed, but its between-point items came within 3.6% of the 5%
+bar (sg13g2_inv_1 at a slew of 0.485 ns, midway between 0.3294 and
+0.6408). A scratch run of the characteriser on the midpoints of that grid,
+compared with bilinear interpolation of its tables, gave up to 3.8%, every
+worst case on a slew step that doubles. With a slew added in each such
+step (the grid of ``char/jutick.toml``) the same comparison gave at most
+2.7%, at the load midway between 0.001 and 0.004 pF.
+
+The first time step was the ramp over 15 within 1 to 20 ps. It failed the
+kit reference's arcs item of sg13g2_buf_1 at the slow corner: a fall slew
+of 33.69 ps against signoff's 30.82 ps at a slew of 0.25 ns and 1 fF,
+because the buffer's second stage gives a fast output edge at a small load
+however slow the input, and 20 ps steps sampled it coarsely. The step is
+now also at most 1 ps plus 100 ps for each pF of load. A scratch run of
+all eight decks with steps four times finer (ramp over 60, 0.25 ps plus
+10 ps/pF, at most 5 ps) moved no delay or slew entry by more than 0.4%
+(0.04 ps) from the committed tables.

@@ -21,15 +21,18 @@ The two commands are:
 | Command | What it does |
 |---|---|
 | `make` | builds `jutick-gen`, a Python environment with the pinned z3-solver and pytest, and every cell's GDS, LEF and shape listing under `build/`, each read back by KLayout |
-| `make check` | the unit tests (C++ and Python, the generator cases among them), a table of every solver call, the rule-file check, the read-back of every cell, a byte-for-byte rebuild of every cell, the pending list, and `signoff run signoff/jutick.toml` last |
+| `make check` | the unit tests (C++ and Python, the generator cases among them), a table of every solver call, the rule-file check, the read-back of every cell, a byte-for-byte rebuild of every cell, the characterisation of the cells at both corners with its second simulations, the kit reference, the pending list, and `signoff run signoff/jutick.toml` last |
 
 `make search CELL=NAME` runs the open search of a core cell while it is
 designed, and writes its record `cells/NAME/NAME.search` (section 4); `make
 search` does so for every core cell, and `make search CASE=NAME` for a
 generator case of `tests/cases/gen`. The searches run one at a time, and
 each runs up to `JOBS` z3 processes at once (`nproc` unless given), one for
-each seed of a routing call. CI never runs the search: the build replays the records. `make views` copies the freshly built LEF into `lef/`,
-where the committed abstracts are kept. `.ci/run` installs the Debian packages that the build
+each seed of a routing call. CI never runs the search: the build replays the records. `make char`
+characterises the cells (section 5) and `make kitref` the kit's
+counterparts. `make views` copies the freshly built LEF, Liberty and
+Verilog into `lef/`, `lib/` and `verilog/`, where the committed views are
+kept. `.ci/run` installs the Debian packages that the build
 uses and then runs `make` and `make check`, printing the elapsed time of
 each stage.
 
@@ -42,7 +45,8 @@ figures of the signoff run.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in
-`$PYTHON_EXE`, and OpenROAD, Magic, Netgen and ngspice for signoff's checks.
+`$PYTHON_EXE`, ngspice with the kit's compiled device models for the
+characterisation, and OpenROAD, Magic and Netgen for signoff's checks.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that every failed item stands in `signoff/pending`, which lists
 everything not met or not built yet, a row each with its reason.
@@ -65,15 +69,18 @@ The areas were taken from `build/cells/NAME/report.json` of the `.ci/run`
 of section 4. The kit areas are the SIZE of its LEF. JU_DLY_TDC_X1 is the
 delay stage of the TDC line: its first inverter is near minimum size, so
 that the tap it hangs on sees a light load, and its second drives the next
-stage, the sampler's D and the tap wire. Its delay is stated once the
-cells are characterised.
+stage, the sampler's D and the tap wire. Its delay at a fanout of four
+is 98.5 ps at the typical corner and 159.9 ps at the slow corner (section
+5).
 
 ## 3. Status
 
-In the `.ci/run` of section 4, `signoff run signoff/jutick.toml` passed
-drc, abutment, lvs, pex, lef, original, logic, spec, rebuilt and faults
-for the four cells, and ended SIGNOFF OPEN with liberty, arcs and routed
-pending. The flip-flops, the remaining cells, characterisation and the
+In the `.ci/run` on a fresh clone of commit cb49d82, `signoff run
+signoff/jutick.toml` passed drc, abutment, lvs, pex, lef, original,
+liberty, logic, arcs, spec, rebuilt and faults (five) for the four cells,
+and ended SIGNOFF OPEN with routed pending. The kit reference `signoff run
+signoff/kitref.toml` ended SIGNOFF PASS in the same run. The flip-flops,
+the remaining cells, the sequential arcs of the characteriser and the
 routed block are not built yet and stand in `signoff/pending`.
 
 ## 4. Generator and CI figures
@@ -256,22 +263,176 @@ the latch as built from their records at commit 2eafd2a, each passed
 signoff's drc, lvs, lef and abutment in scratch configurations that
 listed them with JU_TAP.
 
-The stage times below come from the same run.
+The stage times below come from the `.ci/run` on a fresh clone of commit
+cb49d82, held to two cores with `taskset -c 0,1` and run with an empty
+HOME, so that the compiler cache started empty.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 10 |
-| build (`jutick-gen`, unit tests, four cells) | 62 |
-| unit tests (200) | 23 |
-| Python tests (375), generator cases included | 60 |
+| install (Debian packages present, Python environment) | 7 |
+| build (`jutick-gen`, `jutick-char`, unit tests, four cells) | 68 |
+| unit tests (252) | 18 |
+| Python tests (396), generator cases included | 54 |
 | rule file | 0 |
 | central cells (read-back, byte-for-byte rebuild) | 0 |
-| signoff run, with four faults | 27 |
-| total | 182 |
+| characterisation (four decks, Liberty and Verilog) | 25 |
+| characterisation, second simulations | 13 |
+| kit reference (two extractions, four decks, `signoff run signoff/kitref.toml`) | 28 |
+| signoff run, with five faults | 27 |
+| total | 240 |
 
-The signoff run took 27 s, against 115 s in the run at 2eafd2a, and its
-fault check 6 s, because the fault copies compiled from the cache:
-33 of the 34 compiler calls in the copies were hits, and the one miss was
-the source that the fault `solver_unknown` patches. The fault stage alone
+In the signoff run the fault check took 10 s, because the fault copies
+compiled from the cache: 86 of the 88 compiler calls in the copies were
+hits, and the two misses were the sources that the faults
+`solver_unknown` and `energy_edges_swapped` patch. The fault stage alone
 was also timed before and after the cache on one machine (design review,
 section 5): 117 s at 70dded6 and 5 s at a0d0b14.
+
+## 5. Characterisation
+
+`jutick-char` characterises the netlist that `signoff extract` writes for
+each cell (`build/extracted/NAME.spice`, the layout's devices with their
+wiring capacitance) with the kit's PSP models, at the two corners below.
+Each cell and corner is one ngspice deck, run as one ngspice process with
+one thread, and make runs the decks side by side. `make char` writes
+`build/lib/jutick_CORNER.lib` and the Verilog models
+`build/verilog/NAME.v`. The committed copies in `lib/` and `verilog/` are
+held equal to a fresh build by signoff's rebuilt check. `make cells`,
+which the fault copies run, and the rebuild check of the layouts never
+characterise.
+
+| Corner | Model section | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| typ_1p20V_25C | mos_tt | 1.20 | 25 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+
+A deck first finds the leakage of every input state at an operating
+point, and then runs one transient for each arc, side state and grid
+point, changing the ramp, window and load with `alterparam` and `reset`.
+The input is a straight ramp from 0 to VDD over its 20-80% slew divided by
+0.6, rising and then falling one window later. A window is the ramp plus
+1 ns plus 40 ns for each pF of load, and the output must lie within 1% of
+its rail at the end of each window, or the deck fails. The time step is
+the ramp over 15 and at most 1 ps plus 100 ps for each pF of load, within
+1 to 20 ps, since a small load gives a fast output edge however slow the
+input (design review, section 6). Delays are taken at 50% and slews from
+20% to 80%, as the Liberty header states. The grid holds the kit's seven
+slews and seven loads, with six slews and three loads added where the
+kit's steps double, so that signoff's check between grid points has room:
+
+- slews (ns): 0.0186, 0.035, 0.05, 0.0966, 0.174, 0.25, 0.3294, 0.47,
+  0.6408, 0.9, 1.263, 1.8 and 2.5074;
+- loads (pF): 0.001, 0.004, 0.01, 0.016, 0.0234, 0.039, 0.0648, 0.108,
+  0.18 and 0.3.
+
+The figures of the Liberty files are defined as follows.
+
+| Figure | Definition |
+|---|---|
+| cell_rise, cell_fall | input at 50% to output at 50%, the largest over the side states in which the input changes the output |
+| rise_transition, fall_transition | output from 20% to 80%, the largest over the same side states |
+| rise_power, fall_power (pJ) | energy from VDD in the window of the edge that the output makes, less VDD times the load's charge where the output rises, less the supply's leakage before and after the input's midpoint |
+| rise_capacitance, fall_capacitance | charge from the input's source in the window of its edge, over VDD, at a slew of 0.0966 ns and a load of 0.0234 pF; the ranges span the grid, and capacitance is the mean of the two |
+| leakage_power | power from every source (VDD and each input held high) at an operating point, for each input state; cell_leakage_power is the mean of the states |
+
+The sum of rise_power and fall_power is what the supplies spend beyond
+leakage and the load's CV2 in one cycle of the input. At a fast input the
+falling output's share can be negative, because the rising input returns
+charge to VDD through the gate capacitance. JU_TAP and JU_FILL1 are in
+the Liberty files with their area and supply pins only. The specify
+block of each Verilog model gives `(A => Y) = (rise, fall)` from cell_rise
+and cell_fall of the typical Liberty at a slew of 0.0966 ns and a load of
+0.01 pF.
+
+The deck times below come from the `.ci/run` of section 4, on two cores.
+
+| Deck | Transients | Time (s) |
+|---|---|---|
+| JU_INV_X1 at typ_1p20V_25C | 130 | 8.7 |
+| JU_INV_X1 at slow_1p08V_125C | 130 | 8.7 |
+| JU_DLY_TDC_X1 at typ_1p20V_25C | 130 | 15.0 |
+| JU_DLY_TDC_X1 at slow_1p08V_125C | 130 | 15.2 |
+| sg13g2_inv_1 at typ_1p20V_25C | 130 | 8.8 |
+| sg13g2_inv_1 at slow_1p08V_125C | 130 | 8.8 |
+| sg13g2_buf_1 at typ_1p20V_25C | 130 | 15.2 |
+| sg13g2_buf_1 at slow_1p08V_125C | 130 | 15.4 |
+
+The four decks of the library took 47.6 s of ngspice time and the four of
+the kit 48.2 s. In the same run signoff's arcs check of the library passed
+its 16 delay and slew items, the largest error being 0.94% (a fall slew of
+JU_INV_X1 at the typical corner, 158.0 ps against 159.5 ps), and the kit
+reference passed all 32, the largest being 2.42% between grid points
+(sg13g2_inv_1 at the slow corner, a rise delay of 55.67 ps against 57.05
+ps at 73.3 ps and 2.5 fF).
+
+### 5.1 The kit reference
+
+`signoff/kitref.toml` lists sg13g2_inv_1 and sg13g2_buf_1, the kit's
+counterparts of JU_INV_X1 and JU_DLY_TDC_X1, with `parasitics = "c"`, so
+that signoff extracts the kit's layouts as it does the library's.
+`jutick-char` characterises them with `char/kitref.toml`, which has the
+grid, window and corners of `char/jutick.toml`, and signoff's reference
+check compares the delay and slew tables with the kit's own Liberty. In
+the run of section 4 the median error was 2.82% at the typical corner and
+2.37% at the slow corner, of 1,040 entries each, against a bound of 10%.
+
+The same run printed the figures below, each pair measured by one
+characteriser on both extracted netlists. The FO4 point is a load of four
+times the cell's own input capacitance, with an input slew equal to the
+output slew that the cell gives it; the delay and energy are the means of
+rise and fall there.
+
+| Corner | Cell | Area (um2) | Input (fF) | FO4 delay (ps) | Energy per transition (fJ) | Leakage (pW) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | JU_INV_X1 | 4.234 | 2.19 | 73.1 | 1.319 | 34.5 |
+| typ_1p20V_25C | sg13g2_inv_1 | 5.443 | 3.09 | 61.1 | 1.757 | 58.0 |
+| typ_1p20V_25C | JU_DLY_TDC_X1 | 5.645 | 1.71 | 98.5 | 3.863 | 56.5 |
+| typ_1p20V_25C | sg13g2_buf_1 | 7.258 | 2.64 | 86.4 | 5.795 | 100.9 |
+| slow_1p08V_125C | JU_INV_X1 | 4.234 | 2.12 | 116.6 | 1.084 | 176.9 |
+| slow_1p08V_125C | sg13g2_inv_1 | 5.443 | 2.97 | 96.8 | 1.457 | 303.5 |
+| slow_1p08V_125C | JU_DLY_TDC_X1 | 5.645 | 1.67 | 159.9 | 3.131 | 287.3 |
+| slow_1p08V_125C | sg13g2_buf_1 | 7.258 | 2.55 | 138.0 | 4.702 | 525.8 |
+
+At the typical corner JU_INV_X1 takes 22% less area, 29% less input
+capacitance, 25% less energy and 41% less leakage than sg13g2_inv_1, and
+is 20% slower at its own fanout of four, because its drain and wiring
+capacitance is a larger share of that smaller load. JU_DLY_TDC_X1 takes
+22% less area, 35% less input capacitance, 33% less energy and 44% less
+leakage than sg13g2_buf_1, and is 14% slower at its fanout of four.
+
+### 5.2 Second simulations
+
+Energy and leakage by the definitions above, and the FO4 delay, which is
+read from the tables between grid points, are compared at one point with
+a second simulation by `scripts/char_second.py`. It writes its own decks:
+one operating point for each input state, one transient with 30 ns
+windows, the load taken from the output's own swing and no series source,
+and a chain of the cell in which each stage drives four copies. The run of
+section 4 printed these rows, at a slew of 1.263 ns and a load of 0.001
+pF, where both edges take a clearly different positive energy, so that a
+factor of 2 or a swapped edge fails.
+
+| Cell and corner | Figure | Liberty | Second simulation | Difference | Limit |
+|---|---|---|---|---|---|
+| JU_INV_X1, typ_1p20V_25C | leakage, !A (pW) | 20.48 | 20.48 | 0.00% | 2% |
+| JU_INV_X1, typ_1p20V_25C | leakage, A (pW) | 48.61 | 48.61 | 0.00% | 2% |
+| JU_INV_X1, typ_1p20V_25C | rise_power (fJ) | 5.123 | 5.123 | 0.00% | 5% |
+| JU_INV_X1, typ_1p20V_25C | fall_power (fJ) | 1.812 | 1.812 | 0.00% | 5% |
+| JU_INV_X1, typ_1p20V_25C | FO4 delay (ps) | 73.1 | 70.92 | 3.07% | 10% |
+| JU_DLY_TDC_X1, slow_1p08V_125C | leakage, !A (pW) | 325.9 | 325.9 | 0.00% | 2% |
+| JU_DLY_TDC_X1, slow_1p08V_125C | leakage, A (pW) | 248.6 | 248.6 | 0.00% | 2% |
+| JU_DLY_TDC_X1, slow_1p08V_125C | rise_power (fJ) | 2.357 | 2.357 | 0.00% | 5% |
+| JU_DLY_TDC_X1, slow_1p08V_125C | fall_power (fJ) | 4.234 | 4.234 | 0.00% | 5% |
+| JU_DLY_TDC_X1, slow_1p08V_125C | FO4 delay (ps) | 159.9 | 158.3 | 1.02% | 10% |
+
+The characteriser's unit tests (`tests/unit/test_char.cpp` and
+`test_char_run.cpp`) hold each limit with a case on either side (the
+settle tolerance, the time step's bounds, the grid and index checks),
+pick the worst of two side states given in both orders, and fail on a
+missing netlist, an unknown device model, an ngspice error line, a failed
+or missing measurement and a garbled setup, Liberty or LEF file. The tests
+of the second simulations (`tests/test_char_second.py`) fail a Liberty
+file with a doubled rise energy, with its energy edges swapped or with its
+leakage states swapped, and the fault `energy_edges_swapped` plants the
+second of these in the characteriser itself, which sign-off's faults check
+shows the unit tests catch.
