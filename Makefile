@@ -57,11 +57,16 @@ $(VENV)/.done: requirements.txt
 
 gen: $(GEN) $(CHAR)
 
-$(GEN) $(CHAR) &: CMakeLists.txt $(wildcard src/gen/*.cpp src/gen/*.h src/char/*.cpp src/char/*.h tests/unit/*.cpp tests/unit/*.h)
+# One cmake build makes both programs and the unit tests, and relinks only
+# what changed, so the stamp, not a program's own time, marks it done.
+$(GEN) $(CHAR): build/gen/.built ;
+
+build/gen/.built: CMakeLists.txt $(wildcard src/gen/*.cpp src/gen/*.h src/char/*.cpp src/char/*.h tests/unit/*.cpp tests/unit/*.h)
 	if [ -f build/gen/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/gen/CMakeCache.txt; then rm -rf build/gen; fi
 	command -v ccache > /dev/null || { echo "ccache is missing (.ci/run installs it)" >&2; exit 1; }
 	cmake -S . -B build/gen -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache --log-level=WARNING
 	cmake --build build/gen -j $(JOBS)
+	touch $@
 
 # ---- cells ------------------------------------------------------------------
 cells: $(GDS) $(LEF) $(READBACK)
@@ -96,7 +101,7 @@ views: $(LEF) $(LIB) $(VERILOG)
 # build/char/LIBRARY/CORNER/CELL holds one deck, run as one ngspice process
 char: $(LIB) $(VERILOG)
 
-kitref: $(KIT_LIB)
+kitref: $(KIT_LIB) $(LIB)
 	@for corner in $(CORNERS); do \
 	    echo "$$corner:"; \
 	    $(CHAR) figures --lib build/lib/jutick_$$corner.lib --cell JU_INV_X1 \
@@ -117,7 +122,7 @@ char-check: $(LIB) $(VENV)/.done
 	        --at $(SECOND_AT) --out build/char/second/$$cell || exit 1; \
 	done
 
-build/extracted/sg13g2_%.spice:
+build/extracted/sg13g2_%.spice: signoff/kitref.toml
 	signoff extract signoff/kitref.toml sg13g2_$*
 
 build/extracted/%.spice: build/gds/%.gds build/lef/%.lef
@@ -127,21 +132,23 @@ char_library = $(word 1,$(subst /, ,$1))
 char_corner  = $(word 2,$(subst /, ,$1))
 char_cell    = $(word 3,$(subst /, ,$1))
 
-CHAR_SOURCES := $(wildcard src/char/*.cpp src/char/*.h)
+# Each output depends on the sources that make it, not on the program, so
+# that an edit elsewhere leaves the decks alone.
+DECK_SOURCES := $(wildcard src/char/config.* src/char/logic.* src/char/deck.* src/char/ngspice.* src/char/tables.* src/char/main.cpp)
+LIB_SOURCES  := $(wildcard src/char/liberty.* src/char/tables.h src/char/main.cpp)
+VIEW_SOURCES := $(wildcard src/char/views.* src/char/liberty.* src/char/main.cpp)
 
-# the characteriser's sources, not its binary, so that a unit test edit
-# leaves the decks alone
-build/char/%/result.json: build/extracted/$$(call char_cell,$$*).spice char/$$(call char_library,$$*).toml $(CHAR_SOURCES) | $(CHAR)
+build/char/%/result.json: build/extracted/$$(call char_cell,$$*).spice char/$$(call char_library,$$*).toml $(DECK_SOURCES) | $(CHAR)
 	$(CHAR) run --config char/$(call char_library,$*).toml --corner $(call char_corner,$*) \
 	    --cell $(call char_cell,$*) --out build/char/$*
 
-build/lib/jutick_%.lib: $$(foreach cell,$(CORE_CELLS),build/char/jutick/$$*/$$(cell)/result.json) $(LEF) char/jutick.toml
+build/lib/jutick_%.lib: $$(foreach cell,$(CORE_CELLS),build/char/jutick/$$*/$$(cell)/result.json) $(LEF) char/jutick.toml $(LIB_SOURCES) | $(CHAR)
 	$(CHAR) liberty --config char/jutick.toml --corner $* --results build/char/jutick/$* --out $@
 
-build/kitref/kitref_%.lib: $$(foreach cell,$(KIT_CELLS),build/char/kitref/$$*/$$(cell)/result.json) char/kitref.toml
+build/kitref/kitref_%.lib: $$(foreach cell,$(KIT_CELLS),build/char/kitref/$$*/$$(cell)/result.json) char/kitref.toml $(LIB_SOURCES) | $(CHAR)
 	$(CHAR) liberty --config char/kitref.toml --corner $* --results build/char/kitref/$* --out $@
 
-build/verilog/%.v: cells/$$*/$$*.v $(TYPICAL_LIB) char/jutick.toml
+build/verilog/%.v: cells/$$*/$$*.v $(TYPICAL_LIB) char/jutick.toml $(VIEW_SOURCES) | $(CHAR)
 	$(CHAR) verilog --config char/jutick.toml --lib $(TYPICAL_LIB) --cell $* --body $< --out $@
 
 # ---- open search, run while a cell is designed, never by CI -------------------

@@ -140,6 +140,10 @@ def header(setup, corner, netlist):
             f".options reltol=1e-5\n.include {Path(netlist).resolve()}\n")
 
 
+def supplies(args, vdd):
+    return f"vvdd {args.power} 0 {vdd}\nvvss {args.ground} 0 0\n"
+
+
 def need(values, key, where):
     if key not in values:
         raise SecondError(f"{where}: ngspice printed no {key}")
@@ -159,7 +163,7 @@ def compare(name, from_liberty, second, limit):
 
 def leakage_rows(args, setup, corner, cell_attributes, ports):
     vdd = corner["vdd"]
-    inputs = [port for port in ports if port not in (args.output, "VDD", "VSS")]
+    inputs = [port for port in ports if port not in (args.output, args.power, args.ground)]
     rows = []
     for state in range(2 ** len(inputs)):
         levels = {pin: (state >> (len(inputs) - 1 - k)) & 1 for k, pin in enumerate(inputs)}
@@ -168,7 +172,7 @@ def leakage_rows(args, setup, corner, cell_attributes, ports):
         if len(listed) != 1:
             raise SecondError(f"{args.cell}: {len(listed)} leakage_power groups for state {when}")
         text = header(setup, corner, args.netlist)
-        text += f"x1 {' '.join(ports)} {args.cell}\nvvdd VDD 0 {vdd}\nvvss VSS 0 0\n"
+        text += f"x1 {' '.join(ports)} {args.cell}\n{supplies(args, vdd)}"
         power = f"-i(vvdd)*{vdd}"
         for pin in inputs:
             text += f"vin_{pin} {pin} 0 {vdd if levels[pin] else 0}\n"
@@ -188,7 +192,7 @@ def energy_rows(args, setup, corner, pin_children, slew_ns, load_pf):
     fall_at = START_NS + WINDOW_NS
     stop = START_NS + 2 * WINDOW_NS
     text = header(setup, corner, args.netlist)
-    text += (f"x1 {' '.join(args.ports)} {args.cell}\nvvdd VDD 0 {vdd}\nvvss VSS 0 0\n"
+    text += (f"x1 {' '.join(args.ports)} {args.cell}\n{supplies(args, vdd)}"
              f"vin {args.input} 0 pwl(0 0 {rise_at}n 0 {rise_at + ramp}n {vdd} {fall_at}n {vdd} "
              f"{fall_at + ramp}n 0)\ncload {args.output} 0 {load_pf}p\n"
              f".control\ntran 1p {stop}n\n"
@@ -204,7 +208,7 @@ def energy_rows(args, setup, corner, pin_children, slew_ns, load_pf):
     leak = {}
     for level in (0, 1):
         op = header(setup, corner, args.netlist)
-        op += (f"x1 {' '.join(args.ports)} {args.cell}\nvvdd VDD 0 {vdd}\nvvss VSS 0 0\n"
+        op += (f"x1 {' '.join(args.ports)} {args.cell}\n{supplies(args, vdd)}"
                f"vin {args.input} 0 {vdd * level}\n.control\nop\nlet p = -i(vvdd)*{vdd}\nprint p\n.endc\n.end\n")
         leak[level] = need(simulate(Path(args.out) / "energy", f"op{level}", op, setup), "p", "supply leakage")
 
@@ -244,17 +248,21 @@ def fo4_rows(args, setup, corner):
 
     # a chain of the cell, each stage driving four; stage 2 is measured
     vdd = corner["vdd"]
-    text = header(setup, corner, args.netlist) + f"vvdd VDD 0 {vdd}\nvvss VSS 0 0\n"
+    def instance(name, node_in, node_out):
+        nodes = [node_in if port == args.input else node_out if port == args.output else port
+                 for port in args.ports]
+        return f"{name} {' '.join(nodes)} {args.cell}\n"
+
+    text = header(setup, corner, args.netlist) + supplies(args, vdd)
     text += f"vin n0 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)\n"
-    text += f"x0 {' '.join(args.ports).replace(args.input, 'n0', 1).replace(args.output, 'n1', 1)} {args.cell}\n"
+    text += instance("x0", "n0", "n1")
     for stage in (1, 2, 3):
         for copy in range(4):
             out = f"n{stage + 1}" if copy == 0 else f"d{stage}_{copy}"
-            ports = ' '.join(args.ports).replace(args.input, f"n{stage}", 1).replace(args.output, out, 1)
-            text += f"x{stage}_{copy} {ports} {args.cell}\n"
+            text += instance(f"x{stage}_{copy}", f"n{stage}", out)
             if copy:
                 text += f"cd{stage}_{copy} {out} 0 {4 * args.input_pf}p\n"
-    text += f"cend n4 0 {16 * args.input_pf}p\n"
+    text += f"cend n4 0 {4 * args.input_pf}p\n"
     edge = "rise" if args.positive else "fall"
     other = "fall" if args.positive else "rise"
     text += (".control\ntran 1p 11n\n"
@@ -285,6 +293,8 @@ def main(argv=None):
         if len(corners) != 1:
             raise SecondError(f"{args.setup}: no corner {args.corner}")
         corner = corners[0]
+        args.power = setup["spice"].get("power", "VDD")
+        args.ground = setup["spice"].get("ground", "VSS")
         args.slew_index, args.load_index = (int(part) for part in args.at.split(","))
         slew_ns = setup["grid"]["slew_ns"][args.slew_index]
         load_pf = setup["grid"]["load_pf"][args.load_index]

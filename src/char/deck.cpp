@@ -120,7 +120,7 @@ std::string supply_leakage_key(std::size_t state) {
 }
 
 std::string spice_init(const CharConfig& config) {
-    std::string text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=12\n";
+    std::string text = "set num_threads=1\nset ng_nomodcheck\n";
     for (const std::string& osdi : config.osdi)
         text += "osdi " + expand(osdi) + "\n";
     return text;

@@ -6,6 +6,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <string>
 
@@ -31,6 +32,22 @@ const char* usage =
     "       jutick-char figures --lib FILE --cell NAME [--lib FILE --cell NAME ...]\n";
 
 using Options = std::multimap<std::string, std::string>;
+
+// options each mode takes; any other is an error, so that a typo never
+// falls back to a default
+const std::map<std::string, std::set<std::string>> allowed = {
+    {"deck", {"--config", "--cell", "--corner", "--out", "--netlist"}},
+    {"run", {"--config", "--cell", "--corner", "--out", "--netlist", "--ngspice"}},
+    {"liberty", {"--config", "--corner", "--results", "--out"}},
+    {"verilog", {"--config", "--lib", "--cell", "--body", "--out"}},
+    {"figures", {"--lib", "--cell"}},
+};
+
+void make_parent(const std::string& path) {
+    const fs::path parent = fs::path(path).parent_path();
+    if (!parent.empty())
+        fs::create_directories(parent);
+}
 
 const std::string& option(const Options& options, const char* key) {
     auto found = options.find(key);
@@ -113,7 +130,7 @@ int liberty(const Options& options, const std::string& command) {
         cells.push_back(cell);
     }
     const std::string out = option(options, "--out");
-    fs::create_directories(fs::path(out).parent_path());
+    make_parent(out);
     write_file(out, write_liberty(config, corner, cells, command));
     return 0;
 }
@@ -124,7 +141,7 @@ int verilog(const Options& options, const std::string& command) {
     std::string text = write_verilog(library, option(options, "--cell"), read_text(option(options, "--body")),
                                      config.specify_at, command);
     const std::string out = option(options, "--out");
-    fs::create_directories(fs::path(out).parent_path());
+    make_parent(out);
     write_file(out, text);
     return 0;
 }
@@ -173,10 +190,22 @@ int main(int argc, char** argv) {
     }
     const std::string mode = argv[1];
     std::string command = "jutick-char " + mode;
+    if (!allowed.count(mode)) {
+        std::cerr << "unknown mode '" << mode << "'\n" << usage;
+        return 2;
+    }
     Options options;
     for (int i = 2; i < argc; i += 2) {
-        if (i + 1 >= argc || std::string(argv[i]).rfind("--", 0) != 0) {
-            std::cerr << "bad argument '" << argv[i] << "'\n" << usage;
+        if (!allowed.at(mode).count(argv[i])) {
+            std::cerr << "jutick-char " << mode << " takes no argument '" << argv[i] << "'\n" << usage;
+            return 2;
+        }
+        if (i + 1 >= argc) {
+            std::cerr << "jutick-char " << mode << ": " << argv[i] << " has no value\n" << usage;
+            return 2;
+        }
+        if (mode != "figures" && options.count(argv[i])) {
+            std::cerr << "jutick-char " << mode << ": " << argv[i] << " is given twice\n" << usage;
             return 2;
         }
         options.emplace(argv[i], argv[i + 1]);
@@ -197,10 +226,7 @@ int main(int argc, char** argv) {
             return liberty(options, command);
         if (mode == "verilog")
             return verilog(options, command);
-        if (mode == "figures")
-            return figures(options);
-        std::cerr << "unknown mode '" << mode << "'\n" << usage;
-        return 2;
+        return figures(options);
     } catch (const std::exception& error) {
         std::cerr << "jutick-char " << mode << ": " << error.what() << "\n";
         return 1;

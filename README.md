@@ -296,10 +296,11 @@ wiring capacitance) with the kit's PSP models, at the two corners below.
 Each cell and corner is one ngspice deck, run as one ngspice process with
 one thread, and make runs the decks side by side. `make char` writes
 `build/lib/jutick_CORNER.lib` and the Verilog models
-`build/verilog/NAME.v`. The committed copies in `lib/` and `verilog/` are
-held equal to a fresh build by signoff's rebuilt check. `make cells`,
-which the fault copies run, and the rebuild check of the layouts never
-characterise.
+`build/verilog/NAME.v`. signoff's rebuilt check holds the committed copies
+in `lib/` and `verilog/` to a fresh build, the Liberty figures within 1%
+or 0.5 ps. `make cells`, which the layout faults run, `make unit-char`,
+which the characteriser's fault runs, and the rebuild check of the layouts
+never characterise.
 
 | Corner | Model section | VDD (V) | Temperature (C) |
 |---|---|---|---|
@@ -339,7 +340,8 @@ The sum of rise_power and fall_power is what the supplies spend beyond
 leakage and the load's CV2 in one cycle of the input. At a fast input the
 falling output's share can be negative, because the rising input returns
 charge to VDD through the gate capacitance. JU_TAP and JU_FILL1 are in
-the Liberty files with their area and supply pins only. The specify
+the Liberty files with their area and supply pins, marked dont_touch and
+dont_use, and JU_FILL1 as a filler cell. The specify
 block of each Verilog model gives `(A => Y) = (rise, fall)` from cell_rise
 and cell_fall of the typical Liberty at a slew of 0.0966 ns and a load of
 0.01 pF.
