@@ -75,7 +75,7 @@ is 98.5 ps at the typical corner and 159.9 ps at the slow corner (section
 
 ## 3. Status
 
-In the `.ci/run` on a fresh clone of commit cb49d82, `signoff run
+In the `.ci/run` on a fresh clone of commit 886aa12, `signoff run
 signoff/jutick.toml` passed drc, abutment, lvs, pex, lef, original,
 liberty, logic, arcs, spec, rebuilt and faults (five) for the four cells,
 and ended SIGNOFF OPEN with routed pending. The kit reference `signoff run
@@ -264,24 +264,24 @@ signoff's drc, lvs, lef and abutment in scratch configurations that
 listed them with JU_TAP.
 
 The stage times below come from the `.ci/run` on a fresh clone of commit
-cb49d82, held to two cores with `taskset -c 0,1` and run with an empty
+886aa12, held to two cores with `taskset -c 0,1` and run with an empty
 HOME, so that the compiler cache started empty.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 7 |
-| build (`jutick-gen`, `jutick-char`, unit tests, four cells) | 68 |
+| install (Debian packages present, Python environment) | 6 |
+| build (`jutick-gen`, `jutick-char`, unit tests, four cells) | 64 |
 | unit tests (252) | 18 |
-| Python tests (396), generator cases included | 54 |
+| Python tests (402), generator cases included | 56 |
 | rule file | 0 |
 | central cells (read-back, byte-for-byte rebuild) | 0 |
 | characterisation (four decks, Liberty and Verilog) | 25 |
 | characterisation, second simulations | 13 |
-| kit reference (two extractions, four decks, `signoff run signoff/kitref.toml`) | 28 |
-| signoff run, with five faults | 27 |
-| total | 240 |
+| kit reference (two extractions, four decks, `signoff run signoff/kitref.toml`) | 27 |
+| signoff run, with five faults | 22 |
+| total | 231 |
 
-In the signoff run the fault check took 10 s, because the fault copies
+In the signoff run the fault check took 9 s, because the fault copies
 compiled from the cache: 86 of the 88 compiler calls in the copies were
 hits, and the two misses were the sources that the faults
 `solver_unknown` and `energy_edges_swapped` patch. The fault stage alone
@@ -350,17 +350,17 @@ The deck times below come from the `.ci/run` of section 4, on two cores.
 
 | Deck | Transients | Time (s) |
 |---|---|---|
-| JU_INV_X1 at typ_1p20V_25C | 130 | 8.7 |
+| JU_INV_X1 at typ_1p20V_25C | 130 | 8.8 |
 | JU_INV_X1 at slow_1p08V_125C | 130 | 8.7 |
 | JU_DLY_TDC_X1 at typ_1p20V_25C | 130 | 15.0 |
 | JU_DLY_TDC_X1 at slow_1p08V_125C | 130 | 15.2 |
-| sg13g2_inv_1 at typ_1p20V_25C | 130 | 8.8 |
-| sg13g2_inv_1 at slow_1p08V_125C | 130 | 8.8 |
-| sg13g2_buf_1 at typ_1p20V_25C | 130 | 15.2 |
-| sg13g2_buf_1 at slow_1p08V_125C | 130 | 15.4 |
+| sg13g2_inv_1 at typ_1p20V_25C | 130 | 8.4 |
+| sg13g2_inv_1 at slow_1p08V_125C | 130 | 8.4 |
+| sg13g2_buf_1 at typ_1p20V_25C | 130 | 14.8 |
+| sg13g2_buf_1 at slow_1p08V_125C | 130 | 14.9 |
 
-The four decks of the library took 47.6 s of ngspice time and the four of
-the kit 48.2 s. In the same run signoff's arcs check of the library passed
+The four decks of the library took 47.7 s of ngspice time and the four of
+the kit 46.5 s. In the same run signoff's arcs check of the library passed
 its 16 delay and slew items, the largest error being 0.94% (a fall slew of
 JU_INV_X1 at the typical corner, 158.0 ps against 159.5 ps), and the kit
 reference passed all 32, the largest being 2.42% between grid points
@@ -420,7 +420,7 @@ factor of 2 or a swapped edge fails.
 | JU_INV_X1, typ_1p20V_25C | leakage, A (pW) | 48.61 | 48.61 | 0.00% | 2% |
 | JU_INV_X1, typ_1p20V_25C | rise_power (fJ) | 5.123 | 5.123 | 0.00% | 5% |
 | JU_INV_X1, typ_1p20V_25C | fall_power (fJ) | 1.812 | 1.812 | 0.00% | 5% |
-| JU_INV_X1, typ_1p20V_25C | FO4 delay (ps) | 73.1 | 70.92 | 3.07% | 10% |
+| JU_INV_X1, typ_1p20V_25C | FO4 delay (ps) | 73.1 | 70.86 | 3.16% | 10% |
 | JU_DLY_TDC_X1, slow_1p08V_125C | leakage, !A (pW) | 325.9 | 325.9 | 0.00% | 2% |
 | JU_DLY_TDC_X1, slow_1p08V_125C | leakage, A (pW) | 248.6 | 248.6 | 0.00% | 2% |
 | JU_DLY_TDC_X1, slow_1p08V_125C | rise_power (fJ) | 2.357 | 2.357 | 0.00% | 5% |
