@@ -185,7 +185,7 @@ unit: $(GEN) $(VENV)/.done
 unit-char: $(GEN) $(CHAR)
 	build/gen/unit_tests "[char]"
 
-pytest: $(GEN) $(VENV)/.done
+pytest: $(GEN) $(CHAR) $(VENV)/.done
 	JUTICK_Z3=$(abspath $(Z3)) $(PY) -m pytest -q -p no:cacheprovider tests
 
 readback: $(READBACK)
