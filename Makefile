@@ -43,7 +43,7 @@ KIT_LIB      := $(CORNERS:%=build/kitref/kitref_%.lib)
 VERILOG      := $(CORE_CELLS:%=build/verilog/%.v)
 TYPICAL_LIB  := build/lib/jutick_typ_1p20V_25C.lib
 
-.PHONY: all venv gen cells views search unit pytest readback rebuild-check unit-char char char-check kitref kitref-signoff signoff check clean
+.PHONY: all venv gen cells views search unit pytest readback rebuild-check unit-char char char-check kitref kitref-signoff block block-taps block-sta block-sim tap-fixture signoff check clean
 
 all: cells
 
@@ -151,6 +151,108 @@ build/kitref/kitref_%.lib: $$(foreach cell,$(KIT_CELLS),build/char/kitref/$$*/$$
 build/verilog/%.v: cells/$$*/$$*.v $(TYPICAL_LIB) char/jutick.toml $(VIEW_SOURCES) | $(CHAR)
 	$(CHAR) verilog --config char/jutick.toml --lib $(TYPICAL_LIB) --cell $* --body $< --out $@
 
+# ---- core block ---------------------------------------------------------------
+# build/block/core_fe holds one run of the flow, a step an OpenROAD process
+BLOCK        := core_fe
+BLOCK_RUN    := build/block/$(BLOCK)
+BLOCK_SRC    := block/$(BLOCK)
+KIT_TECH     := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+TECH_LEF     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LAYER_MAP    := $(KIT_TECH)/klayout/tech/sg13g2.map
+RCX_typ_1p20V_25C   := $(KIT_TECH)/librelane/openrcx/ihp-sg13g2.nom.magic.rules
+RCX_slow_1p08V_125C := $(KIT_TECH)/librelane/openrcx/ihp-sg13g2.max.magic.rules
+BLOCK_LEF    := build/lef/jutick_site.lef $(CELLS:%=build/lef/%.lef)
+
+block_env = BLOCK_SETUP=$(BLOCK_RUN)/setup.tcl BLOCK_CONFIG=$(BLOCK_SRC)/config.tcl BLOCK_RUN=$(BLOCK_RUN) \
+    BLOCK_NETLIST=$(BLOCK_SRC)/$(BLOCK).v BLOCK_SDC=$(BLOCK_SRC)/$(BLOCK).sdc \
+    TECH_LEF=$(TECH_LEF) CELL_LEFS="$(BLOCK_LEF)"
+
+# one step: its log kept, its wall time appended to times.txt under its label
+define block_step
+	@start=$$(date +%s%N); \
+	$(block_env) $2 openroad -no_init -threads $(JOBS) -exit block/scripts/$1.tcl > $(BLOCK_RUN)/$(or $3,$1).log 2>&1 \
+	    || { tail -n 20 $(BLOCK_RUN)/$(or $3,$1).log; echo "block: step $(or $3,$1) failed, log $(BLOCK_RUN)/$(or $3,$1).log" >&2; exit 1; }; \
+	echo "$(or $3,$1) $$(( ($$(date +%s%N) - start) / 1000000 ))" >> $(BLOCK_RUN)/times.txt
+endef
+
+block: $(BLOCK_RUN)/6_final.gds block-taps block-sta block-sim $(BLOCK_RUN)/second.ok
+
+# each gate of the block alone, for the fault copies
+block-taps: $(BLOCK_RUN)/taps.ok
+block-sta: $(BLOCK_RUN)/sta.ok
+block-sim: $(BLOCK_RUN)/sim.ok
+
+$(BLOCK_RUN)/setup.tcl: $(RULES) scripts/block_setup.py scripts/rulecheck.py | $(VENV)/.done
+	mkdir -p $(BLOCK_RUN)
+	rm -f $(BLOCK_RUN)/times.txt
+	$(PY) scripts/block_setup.py --rules $(RULES) --out $@
+
+$(BLOCK_RUN)/1_floorplan.odb: $(BLOCK_RUN)/setup.tcl $(BLOCK_SRC)/$(BLOCK).v $(BLOCK_SRC)/config.tcl $(BLOCK_LEF) block/scripts/common.tcl block/scripts/floorplan.tcl
+	$(call block_step,floorplan)
+
+$(BLOCK_RUN)/2_taps.odb: $(BLOCK_RUN)/1_floorplan.odb block/scripts/taps.tcl
+	$(call block_step,taps)
+
+$(BLOCK_RUN)/3_pdn.odb: $(BLOCK_RUN)/2_taps.odb block/scripts/pdn.tcl
+	$(call block_step,pdn)
+
+$(BLOCK_RUN)/4_place.odb: $(BLOCK_RUN)/3_pdn.odb block/scripts/place.tcl
+	$(call block_step,place)
+
+$(BLOCK_RUN)/5_route.odb: $(BLOCK_RUN)/4_place.odb block/scripts/route.tcl
+	$(call block_step,route)
+
+$(BLOCK_RUN)/6_fill.odb: $(BLOCK_RUN)/5_route.odb block/scripts/fill.tcl
+	$(call block_step,fill)
+
+$(BLOCK_RUN)/6_final.odb $(BLOCK_RUN)/6_final.def $(BLOCK_RUN)/6_final.v &: $(BLOCK_RUN)/6_fill.odb block/scripts/write.tcl
+	$(call block_step,write)
+
+$(BLOCK_RUN)/6_final.gds: $(BLOCK_RUN)/6_final.def $(GDS) block/scripts/stream.py
+	@start=$$(date +%s%N); \
+	$(PYTHON_EXE) block/scripts/stream.py --def $< --lef $(TECH_LEF) $(BLOCK_LEF) --map $(LAYER_MAP) \
+	    --gds $(GDS) --top $(BLOCK) --out $@; \
+	echo "stream $$(( ($$(date +%s%N) - start) / 1000000 ))" >> $(BLOCK_RUN)/times.txt
+
+# OpenSTA at each corner from the extracted parasitics, then the gate
+$(BLOCK_RUN)/sta_%.txt $(BLOCK_RUN)/path_%.txt $(BLOCK_RUN)/6_final_%.spef &: $(BLOCK_RUN)/6_final.odb lib/jutick_%.lib $(BLOCK_SRC)/$(BLOCK).sdc block/scripts/sta.tcl
+	$(call block_step,sta,CORNER=$* CORNER_LIB=lib/jutick_$*.lib RCX_RULES=$(RCX_$*),sta_$*)
+
+$(BLOCK_RUN)/sta.ok: $(CORNERS:%=$(BLOCK_RUN)/sta_%.txt) scripts/block_sta.py | $(VENV)/.done
+	$(PY) scripts/block_sta.py $(CORNERS:%=$(BLOCK_RUN)/sta_%.txt)
+	touch $@
+
+# the check path simulated again at the typical corner
+SECOND_CORNER := typ_1p20V_25C
+
+$(BLOCK_RUN)/second.ok: $(BLOCK_RUN)/path_$(SECOND_CORNER).txt $(BLOCK_RUN)/6_final.v $(CORE_CELLS:%=build/extracted/%.spice) \
+                        scripts/block_second.py scripts/char_second.py char/jutick.toml | $(VENV)/.done
+	$(PY) scripts/block_second.py --setup char/jutick.toml --corner $(SECOND_CORNER) --netlist $(BLOCK_RUN)/6_final.v \
+	    --spef $(BLOCK_RUN)/6_final_$(SECOND_CORNER).spef --path $< --cells $(CORE_CELLS:%=build/extracted/%.spice) \
+	    --lib lib/jutick_$(SECOND_CORNER).lib --sdc $(BLOCK_SRC)/$(BLOCK).sdc --out $(BLOCK_RUN)/second
+	touch $@
+
+# gate-level simulation of the routed netlist with the cells' Verilog models
+$(BLOCK_RUN)/sim.ok: $(BLOCK_RUN)/6_final.v $(BLOCK_SRC)/$(BLOCK)_tb.v $(CORE_CELLS:%=verilog/%.v)
+	iverilog -g2012 -gspecify -o $(BLOCK_RUN)/$(BLOCK)_tb $(BLOCK_SRC)/$(BLOCK)_tb.v $< $(CORE_CELLS:%=verilog/%.v)
+	vvp -n $(BLOCK_RUN)/$(BLOCK)_tb | tee $(BLOCK_RUN)/sim.log
+	grep -q '^PASS' $(BLOCK_RUN)/sim.log
+	touch $@
+
+$(BLOCK_RUN)/taps.ok: $(BLOCK_RUN)/6_final.def $(GDS) scripts/tap_distance.py | $(VENV)/.done
+	$(PY) scripts/tap_distance.py --rules $(RULES) --def $< --lef $(BLOCK_LEF) --gds $(GDS) \
+	    --report $(BLOCK_RUN)/taps.txt
+	touch $@
+
+# the placed block of the tap-distance tests, written again after a flow change
+TAP_FIXTURE := tests/cases/taps/core_fe_placed.def
+
+tap-fixture: $(BLOCK_RUN)/4_place.odb
+	mkdir -p $(dir $(TAP_FIXTURE))
+	echo 'read_db $<; write_def $(BLOCK_RUN)/tap_fixture.def' | openroad -no_init -exit > /dev/null
+	{ echo '# written by make tap-fixture: write_def of $< (core_fe placed, with its taps)'; \
+	  cat $(BLOCK_RUN)/tap_fixture.def; } > $(TAP_FIXTURE)
+
 # ---- open search, run while a cell is designed, never by CI -------------------
 # make search                 every core cell
 # make search CELL=NAME       one core cell: cells/NAME/NAME.search
@@ -185,7 +287,7 @@ unit: $(GEN) $(VENV)/.done
 unit-char: $(GEN) $(CHAR)
 	build/gen/unit_tests "[char]"
 
-pytest: $(GEN) $(CHAR) $(VENV)/.done
+pytest: $(GEN) $(CHAR) $(GDS) $(LEF) $(VENV)/.done
 	JUTICK_Z3=$(abspath $(Z3)) $(PY) -m pytest -q -p no:cacheprovider tests
 
 readback: $(READBACK)
@@ -215,6 +317,8 @@ check: all
 	@echo "---- solver calls ----"; $(PY) scripts/solver_report.py build/cells/*/report.json build/cases/*/cells/*/report.json
 	@scripts/stage "rule file" $(PY) scripts/rulecheck.py $(RULES)
 	@scripts/stage "central cells" $(MAKE) --no-print-directory readback rebuild-check
+	@scripts/stage "core block" $(MAKE) --no-print-directory -j $(JOBS) block
+	@echo "---- core block: step times (ms) ----"; cat $(BLOCK_RUN)/times.txt
 	@scripts/stage "characterisation" $(MAKE) --no-print-directory -j $(JOBS) char
 	@scripts/stage "characterisation, second answers" $(MAKE) --no-print-directory char-check
 	@scripts/stage "kit reference" $(MAKE) --no-print-directory -j $(JOBS) kitref-signoff

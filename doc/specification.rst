@@ -84,7 +84,8 @@ is not built yet stands in ``signoff/pending`` under the key given.
      - setup and hold slack of the block from extracted parasitics, typical
        and slow corners
      - not negative
-     - plan:spec:block_slack
+     - ``make block`` (``scripts/block_sta.py``) on core_fe, until
+       jutick_fe replaces it
 
 3. Notes on the rows
 ====================
