@@ -167,13 +167,15 @@ block_env = BLOCK_SETUP=$(BLOCK_RUN)/setup.tcl BLOCK_CONFIG=$(BLOCK_SRC)/config.
     BLOCK_NETLIST=$(BLOCK_SRC)/$(BLOCK).v BLOCK_SDC=$(BLOCK_SRC)/$(BLOCK).sdc \
     TECH_LEF=$(TECH_LEF) CELL_LEFS="$(BLOCK_LEF)"
 
-# one step: its log kept, its wall time appended to times.txt under its label
+# one step: its log kept, its wall time in times/LABEL (ms)
 define block_step
-	@start=$$(date +%s%N); \
+	@mkdir -p $(BLOCK_RUN)/times; start=$$(date +%s%N); \
 	$(block_env) $2 openroad -no_init -threads $(JOBS) -exit block/scripts/$1.tcl > $(BLOCK_RUN)/$(or $3,$1).log 2>&1 \
 	    || { tail -n 20 $(BLOCK_RUN)/$(or $3,$1).log; echo "block: step $(or $3,$1) failed, log $(BLOCK_RUN)/$(or $3,$1).log" >&2; exit 1; }; \
-	echo "$(or $3,$1) $$(( ($$(date +%s%N) - start) / 1000000 ))" >> $(BLOCK_RUN)/times.txt
+	echo $$(( ($$(date +%s%N) - start) / 1000000 )) > $(BLOCK_RUN)/times/$(or $3,$1)
 endef
+
+BLOCK_TIMES  := floorplan taps pdn place route fill write stream $(CORNERS:%=sta_%)
 
 block: $(BLOCK_RUN)/6_final.gds block-taps block-sta block-sim $(BLOCK_RUN)/second.ok
 
@@ -184,7 +186,6 @@ block-sim: $(BLOCK_RUN)/sim.ok
 
 $(BLOCK_RUN)/setup.tcl: $(RULES) scripts/block_setup.py scripts/rulecheck.py | $(VENV)/.done
 	mkdir -p $(BLOCK_RUN)
-	rm -f $(BLOCK_RUN)/times.txt
 	$(PY) scripts/block_setup.py --rules $(RULES) --out $@
 
 $(BLOCK_RUN)/1_floorplan.odb: $(BLOCK_RUN)/setup.tcl $(BLOCK_SRC)/$(BLOCK).v $(BLOCK_SRC)/config.tcl $(BLOCK_LEF) block/scripts/common.tcl block/scripts/floorplan.tcl
@@ -209,10 +210,10 @@ $(BLOCK_RUN)/6_final.odb $(BLOCK_RUN)/6_final.def $(BLOCK_RUN)/6_final.v &: $(BL
 	$(call block_step,write)
 
 $(BLOCK_RUN)/6_final.gds: $(BLOCK_RUN)/6_final.def $(GDS) block/scripts/stream.py
-	@start=$$(date +%s%N); \
+	@mkdir -p $(BLOCK_RUN)/times; start=$$(date +%s%N); \
 	$(PYTHON_EXE) block/scripts/stream.py --def $< --lef $(TECH_LEF) $(BLOCK_LEF) --map $(LAYER_MAP) \
 	    --gds $(GDS) --top $(BLOCK) --out $@; \
-	echo "stream $$(( ($$(date +%s%N) - start) / 1000000 ))" >> $(BLOCK_RUN)/times.txt
+	echo $$(( ($$(date +%s%N) - start) / 1000000 )) > $(BLOCK_RUN)/times/stream
 
 # OpenSTA at each corner from the extracted parasitics, then the gate
 $(BLOCK_RUN)/sta_%.txt $(BLOCK_RUN)/path_%.txt $(BLOCK_RUN)/6_final_%.spef &: $(BLOCK_RUN)/6_final.odb lib/jutick_%.lib $(BLOCK_SRC)/$(BLOCK).sdc block/scripts/sta.tcl
@@ -247,10 +248,10 @@ $(BLOCK_RUN)/taps.ok: $(BLOCK_RUN)/6_final.def $(GDS) scripts/tap_distance.py | 
 # the placed block of the tap-distance tests, written again after a flow change
 TAP_FIXTURE := tests/cases/taps/core_fe_placed.def
 
-tap-fixture: $(BLOCK_RUN)/4_place.odb
+tap-fixture: $(BLOCK_RUN)/6_fill.odb
 	mkdir -p $(dir $(TAP_FIXTURE))
 	echo 'read_db $<; write_def $(BLOCK_RUN)/tap_fixture.def' | openroad -no_init -exit > /dev/null
-	{ echo '# written by make tap-fixture: write_def of $< (core_fe placed, with its taps)'; \
+	{ echo '# written by make tap-fixture: write_def of $< (core_fe placed, routed and filled, with its taps)'; \
 	  cat $(BLOCK_RUN)/tap_fixture.def; } > $(TAP_FIXTURE)
 
 # ---- open search, run while a cell is designed, never by CI -------------------
@@ -318,7 +319,8 @@ check: all
 	@scripts/stage "rule file" $(PY) scripts/rulecheck.py $(RULES)
 	@scripts/stage "central cells" $(MAKE) --no-print-directory readback rebuild-check
 	@scripts/stage "core block" $(MAKE) --no-print-directory -j $(JOBS) block
-	@echo "---- core block: step times (ms) ----"; cat $(BLOCK_RUN)/times.txt
+	@echo "---- core block: step times (ms) ----"; \
+	    for step in $(BLOCK_TIMES); do time=$$(cat $(BLOCK_RUN)/times/$$step) || exit 1; echo "$$step $$time"; done
 	@scripts/stage "characterisation" $(MAKE) --no-print-directory -j $(JOBS) char
 	@scripts/stage "characterisation, second answers" $(MAKE) --no-print-directory char-check
 	@scripts/stage "kit reference" $(MAKE) --no-print-directory -j $(JOBS) kitref-signoff

@@ -39,7 +39,7 @@ and "sign-off" is ``signoff run signoff/jutick.toml``.
        the sides.
      - read-back cases "nwell overhang short" and "pSD past outline";
        sign-off drc of every cell, passed. Row ends of a routed block:
-       core_fe, not built yet.
+       sign-off routed on core_fe (twelve row ends), passed.
    * - R3
      - With pSD over the whole upper half, JU_TAP has no N+ NWell tie.
      - high
@@ -49,16 +49,19 @@ and "sign-off" is ``signoff run signoff/jutick.toml``.
      - read-back check that a WELLTAP holds an N+ Activ in NWell and a P+
        Activ outside it (cases "tap without NWell tie", "tap without
        substrate tie"); sign-off drc and abutment of JU_TAP, passed. Ties
-       in a block's LVS: core_fe, not built yet.
+       in a block's LVS: sign-off routed on core_fe, passed.
    * - R4
      - tapcell's ``-distance`` taken as a pitch leaves 37 um from a row
        start to its first tie.
      - high
      - ``taps.tapcell_distance`` derived from LU.a and LU.b, the tie's
        offset and the Activ edge clearance (19.2 um).
-     - ``test_derived_numbers_recomputed_from_their_rule_inputs``. The
-       worst tie distance of a row placed by tapcell and the block's DRC:
-       not built yet (plan:part:tap_row_distance, core_fe).
+     - ``test_derived_numbers_recomputed_from_their_rule_inputs``;
+       ``scripts/tap_distance.py`` on core_fe in ``make block`` (worst
+       19.232 um) and its tests in ``tests/test_tap_distance.py`` (a row
+       one site too long, no tap, a garbled DEF); the fault
+       ``tap_distance_doubled``; sign-off routed on core_fe, passed. See
+       section 7 for the placement that tapcell makes.
    * - R5
      - FIXED delay-line cells placed by z3 land on taps.
      - high
@@ -92,8 +95,8 @@ and "sign-off" is ``signoff run signoff/jutick.toml``.
      - Pins land on tracks ``template.pin_track_first`` to
        ``template.pin_track_last`` (2 to 5), derived from the rail and the
        landing size.
-     - read-back case "pin only on track 1"; the routed block's DRC:
-       core_fe, not built yet.
+     - read-back case "pin only on track 1"; sign-off routed on core_fe
+       (DRC of the routed block, every pin reached by a Via1), passed.
    * - R9
      - A contact widened for a device under 0.30 um comes 0.04 um from
        the gate.
@@ -109,8 +112,8 @@ and "sign-off" is ``signoff run signoff/jutick.toml``.
        islands.
      - medium
      - JU_FILL1 with the template; a core block of the central cells first.
-     - JU_FILL1 passes sign-off drc, abutment, lvs and lef. The routed
-       core block: core_fe, not built yet.
+     - JU_FILL1 passes sign-off drc, abutment, lvs and lef; sign-off
+       routed on core_fe, filled with 428 JU_FILL1, passed.
    * - R11
      - Dummy stage 0 drives no sampler, so stage 1 runs 5% fast.
      - medium
@@ -1049,3 +1052,59 @@ now also at most 1 ps plus 100 ps for each pF of load. A scratch run of
 all eight decks with steps four times finer (ramp over 60, 0.25 ps plus
 10 ps/pF, at most 5 ps) moved no delay or slew entry by more than 0.4%
 (0.04 ps) from the committed tables.
+
+7. Core block
+=============
+
+The findings B1 to B3 came up while the core block core_fe was built.
+Sign-off here means ``signoff run signoff/jutick.toml``, whose routed item
+judges core_fe whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - OpenROAD's ``tapcell`` (26Q2) with ``-distance 19.2`` puts the
+       taps of the bottom and top rows 18.72 and 37.44 um into the row,
+       and those of the inner rows at 18.72 or 37.44 um alone, in turn.
+       Every second inner row therefore has no tie of its own for its
+       first 37 um, where the rule file assumed a tap at the distance
+       from every row start.
+     - high
+     - None in the flow: a row's NWell is shared with the row across its
+       VDD rail and the substrate with every row, so the checkerboard
+       keeps each diffusion within 19.232 um of a tie of its well. The
+       check counts an NWell tie only in the same connected piece of the
+       block's merged NWell, and fails a row band with no NWell over it.
+     - ``scripts/tap_distance.py`` in ``make block``; the case
+       ``test_neighbour_row_ties_count_only_across_a_shared_rail`` (a
+       row served across its VDD rail passes, one served only across a
+       VSS rail has no NWell tie and fails) and
+       ``test_cell_in_an_unfilled_gap_has_no_tie``.
+   * - B2
+     - A DEF that KLayout reads without the kit's technology LEF drops
+       every routed via (``Invalid via name: Via1_XY``) and still writes
+       a GDS.
+     - high
+     - ``block/scripts/stream.py`` takes the technology LEF first and
+       fails on a missing file or a placed cell with no layout.
+     - sign-off routed on core_fe (LVS, 96 devices), passed.
+   * - B3
+     - The delay stage rises and falls alike (0.1309 and 0.1314 ns in
+       its Verilog), so the rise and fall delays of the whole line differ
+       by 1.9% and a second simulation of the path alone cannot see a
+       swapped edge.
+     - medium
+     - The second simulation also compares the path's last cell, the tap
+       inverter, whose delays at the tap load differ by 15% in OpenSTA
+       (0.0871 and 0.1005 ns), and builds
+       every net from the SPEF's resistors and capacitors. Swapping its
+       edges gives 8.3% and 15.8% against a limit of 10%.
+     - ``tests/test_block_second.py`` (a doubled answer and swapped
+       edges fail); the ``make block`` run of README section 6.

@@ -36,20 +36,22 @@ def read_text(path, what):
 
 
 def read_netlist(path):
-    """Output ports and instances of a flat gate-level netlist: (name, master, {port: net})."""
+    """Ports and instances of a flat gate-level netlist, each instance (name, master, {port: net})."""
     text = read_text(path, "netlist")
     body = re.sub(r"//.*", "", text)
     if "module" not in body or "endmodule" not in body:
         raise SecondError(f"{path}: no module")
-    instances, outputs = [], []
+    instances, inputs, outputs = [], [], []
     for statement in body.split(";"):
         statement = " ".join(statement.split())
-        if statement.startswith("output "):
+        words = statement.split()
+        if words[:1] in (["input"], ["output"]):
             if "[" in statement:
                 raise SecondError(f"{path}: bus ports are not read: {statement}")
-            outputs += [name.strip() for name in statement[len("output "):].split(",")]
+            names = [name.strip() for name in statement[len(words[0]):].split(",")]
+            (inputs if words[0] == "input" else outputs).extend(names)
             continue
-        if not statement or statement.split()[0] in ("module", "input", "wire", "inout", "endmodule"):
+        if not statement or words[0] in ("module", "wire", "inout", "endmodule"):
             continue
         match = INSTANCE.match(statement + ";")
         if not match:
@@ -62,7 +64,7 @@ def read_netlist(path):
             instances.append((name, master, connections))
     if not instances or not outputs:
         raise SecondError(f"{path}: no connected instance or no output")
-    return outputs, instances
+    return inputs, outputs, instances
 
 
 def read_sdc(path):
@@ -83,6 +85,8 @@ def read_spef(path):
         scales = {"C": {"PF": 1.0, "FF": 1e-3}, "R": {"OHM": 1.0, "KOHM": 1e3}}[kind]
         if unit not in scales:
             raise SecondError(f"{path}: unit {unit} not understood")
+        if kind in units:
+            raise SecondError(f"{path}: *{kind}_UNIT given twice")
         units[kind] = float(value) * scales[unit]
     if set(units) != {"C", "R"}:
         raise SecondError(f"{path}: no *C_UNIT or *R_UNIT")
@@ -107,6 +111,8 @@ def read_spef(path):
             section = words[0]
         elif words[0] == "*END":
             current, section = None, None
+        elif current is not None and words[0].startswith("*") and words[0] not in ("*I", "*P"):
+            raise SecondError(f"{path}:{number}: {words[0]} of net {current['net']} not understood")
         elif current is not None and section == "*CONN":
             if words[0] not in ("*I", "*P") or len(words) < 3:
                 raise SecondError(f"{path}:{number}: connection not understood")
@@ -126,6 +132,8 @@ def read_spef(path):
                 current["caps"].append((nodes, value * units["C"]))
             else:
                 raise SecondError(f"{path}:{number}: capacitor not understood")
+        elif current is not None:
+            raise SecondError(f"{path}:{number}: line of net {current['net']} not understood")
     if not nets:
         raise SecondError(f"{path}: no *D_NET")
     return nets
@@ -177,7 +185,7 @@ def subckt_ports(path):
 # Deck
 # ===========================================================================
 def deck(args, setup, corner, netlist, nets, ports, arrivals):
-    outputs, instances = netlist
+    inputs, outputs, instances = netlist
     load_pf, input_slew_ns = read_sdc(args.sdc)
     vdd = corner["vdd"]
     power, ground = setup["spice"]["power"], setup["spice"]["ground"]
@@ -204,21 +212,33 @@ def deck(args, setup, corner, netlist, nets, ports, arrivals):
             else:
                 raise SecondError(f"{name}: port {port} of {master} is not connected")
         text += f"x{name} {' '.join(nodes)} {master}\n"
+    # the SPEF must join exactly the pins that the netlist puts on each net
+    pins = {}
+    for name, _, connections in instances:
+        for port, net in connections.items():
+            pins.setdefault(net, set()).add(f"{name}:{port}")
+    for net in used:
+        if net in outputs or net in inputs:
+            pins[net].add(net)
+
     count = 0
     for net in sorted(used):
         if net not in nets:
             raise SecondError(f"net {net} is not in the SPEF")
+        if nets[net]["pins"] != pins[net]:
+            raise SecondError(f"net {net} joins {sorted(nets[net]['pins'])} in the SPEF "
+                              f"and {sorted(pins[net])} in the netlist")
         own = nets[net]["pins"]
         for first, second, ohms in nets[net]["resistors"]:
             count += 1
             text += f"rw{count} {pin_node(first)} {pin_node(second)} {max(ohms, 1e-3):.6g}\n"
-        for nodes, farads in nets[net]["caps"]:
+        for nodes, picofarads in nets[net]["caps"]:
             mine = [item for item in nodes if item in own or item.split(":")[0] == net]
             if not mine:
                 raise SecondError(f"net {net}: capacitor on {' '.join(nodes)} has no node of its own")
-            if farads > 0:
+            if picofarads > 0:
                 count += 1
-                text += f"cw{count} {pin_node(mine[0])} 0 {farads:.6g}p\n"
+                text += f"cw{count} {pin_node(mine[0])} 0 {picofarads:.6g}p\n"
     for port in outputs:
         text += f"cl_{port} {pin_node(port)} 0 {load_pf:.6g}p\n"
 
@@ -230,12 +250,13 @@ def deck(args, setup, corner, netlist, nets, ports, arrivals):
              f"{FALL_NS}n {vdd} {FALL_NS + ramp:.6g}n 0)\n")
     text += f".control\ntran 1p {STOP_NS}n\n"
     names = []
-    for edge, cross in (("rise", 1), ("fall", 2)):
+    # each edge's measurements start at that edge, so nothing earlier is counted
+    for edge, begin in (("rise", RISE_NS), ("fall", FALL_NS)):
         for index, (pin, _) in enumerate(arrivals[edge][1:], 1):
             label = f"{edge}_{index}"
             names.append(label)
-            text += (f"meas tran {label} trig v({start}) val={vdd / 2} {edge}=1 "
-                     f"targ v({pin_node(pin.replace('/', ':'))}) val={vdd / 2} cross={cross}\n")
+            text += (f"meas tran {label} trig v({start}) val={vdd / 2} td={begin}n {edge}=1 "
+                     f"targ v({pin_node(pin.replace('/', ':'))}) val={vdd / 2} td={begin}n cross=1\n")
     text += "print " + " ".join(names) + "\n.endc\n.end\n"
     return text
 
@@ -269,7 +290,7 @@ def rows(arrivals, values):
             measured.append(values[key] * 1e9)
         result.append(compare(f"{edge} at {points[0][0]}: {points[-1][0]} (ns)",
                               points[-1][1] - origin, measured[-1], PATH_LIMIT))
-        # last cell of the path, where rise and fall differ most
+        # the path's last cell, the tap inverter, whose edges differ
         if len(points) < 4:
             raise SecondError(f"the {edge} path has no cell")
         result.append(compare(f"{edge} at {points[0][0]}: {points[-3][0]} to {points[-2][0]} (ns)",

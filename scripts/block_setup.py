@@ -42,7 +42,7 @@ def settings(data):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="block flow settings from the rule file")
     parser.add_argument("--rules", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)

@@ -69,6 +69,8 @@ def read_def(path):
     units, rows, components = None, [], []
     declared, section = None, None
     for statement in statements(text, path):
+        if not statement:
+            raise InputError(f"{path}: an empty statement (';;')")
         words = [token for token, _ in statement]
         line = statement[0][1]
         if section == "COMPONENTS":
@@ -151,10 +153,15 @@ def read_sizes(paths):
                 words = line.replace(";", " ").split()
                 if words[:1] == ["MACRO"] and len(words) == 2:
                     macro = words[1]
+                elif words[:1] == ["END"] or words[:1] == ["SITE"] and len(words) == 2:
+                    macro = None
                 elif words[:1] == ["SIZE"] and macro:
-                    if len(words) != 4 or words[2] != "BY":
-                        raise InputError(f"{path}:{number}: SIZE not understood")
-                    sizes[macro] = (float(words[1]), float(words[3]))
+                    try:
+                        if len(words) != 4 or words[2] != "BY":
+                            raise ValueError
+                        sizes[macro] = (float(words[1]), float(words[3]))
+                    except ValueError:
+                        raise InputError(f"{path}:{number}: SIZE not understood") from None
     return sizes
 
 
@@ -163,7 +170,7 @@ def rectangles(region):
     for polygon in region.each_merged():
         for piece in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
             if not piece.is_box():
-                raise InputError(f"Activ {piece} is not rectilinear")
+                raise InputError(f"shape {piece} is not rectilinear")
             box = piece.bbox()
             result.append((box.left, box.bottom, box.right, box.top))
     return result
@@ -189,6 +196,7 @@ def read_cells(paths, layers):
                 return kdb.Region(top.begin_shapes_rec(index)).merged()
             activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
             kinds = {
+                "nwell": nwell,
                 "pdiff": activ & psd & nwell,
                 "ndiff": activ - psd - nwell,
                 "ntie":  (activ - psd) & nwell,
@@ -210,25 +218,58 @@ def place(box, item, size):
 
 
 # ===========================================================================
-# Wells of the rows
+# Rows and wells
 # ===========================================================================
-# Rows that share a VDD edge share one NWell band, as the template draws
-# NWell to exactly half height in every cell; the substrate is one well.
-def row_of(rows, y, height):
-    for index, item in enumerate(rows):
-        if item["y"] - 1e-6 <= y < item["y"] + height - 1e-6:
-            return index
-    return None
+ROW_CELL_ORIENTATIONS = {"N": ("N", "FN"), "FS": ("FS", "S")}
 
 
-def vdd_edge(item, height):
-    return item["y"] + height if item["orient"] in ("N", "FN") else item["y"]
+def row_of(rows, item, size):
+    """The row that holds a placed cell on its sites, or an error."""
+    for index, row in enumerate(rows):
+        if abs(item["y"] - row["y"]) > 1e-6:
+            continue
+        end = row["x"] + row["sites"] * row["step"]
+        if item["x"] < row["x"] - 1e-6 or item["x"] + size[0] > end + 1e-6:
+            continue
+        if item["orient"] not in ROW_CELL_ORIENTATIONS[row["orient"]]:
+            raise InputError(f"{item['name']} is placed {item['orient']} in {row['name']}, "
+                             f"a row of {row['orient']}")
+        return index
+    raise InputError(f"{item['name']} at ({item['x']:.3f}, {item['y']:.3f}) is in no row")
 
 
-def nwell_band(rows, index, height):
-    edge = vdd_edge(rows[index], height)
-    return min(other for other, item in enumerate(rows)
-               if abs(vdd_edge(item, height) - edge) < 1e-6)
+def to_dbu(box):
+    return kdb.Box(*(int(round(value * 1000)) for value in box))
+
+
+class Wells:
+    """The block's merged NWell, each connected piece a well of its own."""
+
+    def __init__(self, boxes):
+        region = kdb.Region()
+        for box in boxes:
+            region.insert(to_dbu(box))
+        self.region = region.merged()
+        self.pieces = list(self.region.each())
+
+    def of(self, box):
+        centre = to_dbu(box).center()
+        for index, piece in enumerate(self.pieces):
+            if piece.inside(centre):
+                return index
+        return None
+
+    def split(self, box):
+        """The parts of a box inside each well, and whether any part is outside all."""
+        area = kdb.Region(to_dbu(box))
+        outside = not (area - self.region).is_empty()
+        parts = []
+        for polygon in (area & self.region).each():
+            for piece in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                inner = piece.bbox()
+                part = (inner.left / 1000, inner.bottom / 1000, inner.right / 1000, inner.top / 1000)
+                parts.append((self.of(part), part))
+        return parts, outside
 
 
 # ===========================================================================
@@ -262,44 +303,53 @@ def worst_of(box, ties, step):
 
 def analyse(rows, components, sizes, cells, template, step):
     height = template["site_height"]
+    for row in rows:
+        if row["orient"] not in ROW_CELL_ORIENTATIONS:
+            raise InputError(f"{row['name']} has orientation {row['orient']}; rows are N or FS")
     for item in components:
         if item["master"] not in sizes:
             raise InputError(f"{item['name']}: no LEF of {item['master']}")
         if item["master"] not in cells:
             raise InputError(f"{item['name']}: no GDS of {item['master']}")
 
-    # every shape of every placed cell, with its row's well
-    ties = {"ntie": {}, "ptie": []}
-    diffusions = []
+    # every shape of every placed cell
+    placed = {"nwell": [], "ntie": [], "ptie": [], "pdiff": [], "ndiff": []}
     for item in components:
-        index = row_of(rows, item["y"], height)
-        if index is None:
-            raise InputError(f"{item['name']} at ({item['x']:.3f}, {item['y']:.3f}) is in no row")
-        shapes = cells[item["master"]]
-        for box in shapes["ntie"]:
-            band = nwell_band(rows, index, height)
-            ties["ntie"].setdefault(band, []).append(place(box, item, sizes[item["master"]]))
-        for box in shapes["ptie"]:
-            ties["ptie"].append(place(box, item, sizes[item["master"]]))
-        for kind in ("pdiff", "ndiff"):
-            for box in shapes[kind]:
-                diffusions.append((item["name"], kind, index, place(box, item, sizes[item["master"]])))
+        size = sizes[item["master"]]
+        index = row_of(rows, item, size)
+        for kind, boxes in cells[item["master"]].items():
+            for box in boxes:
+                placed[kind].append((item["name"], index, place(box, item, size)))
 
-    def ties_for(kind, index):
-        if kind == "pdiff":
-            return ties["ntie"].get(nwell_band(rows, index, height), [])
-        return ties["ptie"]
+    wells = Wells([box for _, _, box in placed["nwell"]])
+    ntie = {}
+    for _, _, box in placed["ntie"]:
+        ntie.setdefault(wells.of(box), []).append(box)
+    ptie = [box for _, _, box in placed["ptie"]]
+
+    def measure(what, row, kind, box):
+        if kind == "ndiff":
+            distance, point = worst_of(box, ptie, step)
+            return [{"what": what, "row": row, "distance": distance, "point": point}]
+        parts, outside = wells.split(box)
+        if outside:
+            x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+            return [{"what": f"{what} outside NWell", "row": row, "distance": math.inf, "point": (x, y)}]
+        result = []
+        for well, part in parts:
+            distance, point = worst_of(part, ntie.get(well, []), step)
+            result.append({"what": what, "row": row, "distance": distance, "point": point})
+        return result
 
     results = []
 
     # diffusions of the placed cells
-    for name, kind, index, box in diffusions:
-        distance, point = worst_of(box, ties_for(kind, index), step)
-        results.append({"what": f"{name} {kind}", "row": rows[index]["name"],
-                        "distance": distance, "point": point})
+    for kind in ("pdiff", "ndiff"):
+        for name, index, box in placed[kind]:
+            results += measure(f"{name} {kind}", rows[index]["name"], kind, box)
 
     # any diffusion a row may hold, from its first site to its last
-    for index, item in enumerate(rows):
+    for item in rows:
         length = item["sites"] * item["step"]
         left = item["x"] + template["activ_edge"]
         right = item["x"] + length - template["activ_edge"]
@@ -308,9 +358,7 @@ def analyse(rows, components, sizes, cells, template, step):
             if item["orient"] == "FS":
                 low, high = height - high, height - low
             box = (left, item["y"] + low, right, item["y"] + high)
-            distance, point = worst_of(box, ties_for(kind, index), step)
-            results.append({"what": f"row band {kind}", "row": item["name"],
-                            "distance": distance, "point": point})
+            results += measure(f"row band {kind}", item["name"], kind, box)
     return results
 
 
@@ -375,7 +423,12 @@ def main(argv=None):
         lines.append(f"placed {describe(worst(placed))}")
     lines.append(f"worst {describe(result)}")
     verdict = result["distance"] <= limit
-    lines.append("PASS" if verdict else f"FAIL: {result['distance']:.3f} um is past {limit:.3f} um")
+    if verdict:
+        lines.append("PASS")
+    elif math.isinf(result["distance"]):
+        lines.append("FAIL: a diffusion has no tie of its well")
+    else:
+        lines.append(f"FAIL: {result['distance']:.3f} um is past {limit:.3f} um")
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if args.report:

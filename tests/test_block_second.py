@@ -31,6 +31,11 @@ def test_spef_nets_resistors_and_caps():
     assert (["drive0:A", "tap0:4"], 0.001) in nets["line0"]["caps"]
 
 
+def test_spef_in_kilohms_is_scaled(tmp_path):
+    path = edited(tmp_path, "chain.spef", lambda text: text.replace("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM"))
+    assert block_second.read_spef(path)["start"]["resistors"][0][2] == pytest.approx(1e4)
+
+
 def test_spef_in_femtofarads_is_scaled(tmp_path):
     path = edited(tmp_path, "chain.spef", lambda text: text.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
     assert block_second.read_spef(path)["start"]["caps"][0][1] == pytest.approx(1e-6)
@@ -43,6 +48,8 @@ def test_spef_in_femtofarads_is_scaled(tmp_path):
     (lambda text: text.replace("1 start *4:A 10", "1 start 10"), "resistor not understood"),
     (lambda text: text.replace("*P tap0 O", "tap0"), "connection not understood"),
     (lambda text: text.split("*D_NET")[0], "no *D_NET"),
+    (lambda text: text.replace("*C_UNIT 1 PF", "*C_UNIT 1 PF\n*C_UNIT 1 FF"), "given twice"),
+    (lambda text: text.replace("*RES\n1 start", "*INDUC\n1 start"), "not understood"),
 ])
 def test_garbled_spef_fails(tmp_path, change, message):
     with pytest.raises(SecondError, match=message.replace("*", r"\*")):
@@ -50,8 +57,8 @@ def test_garbled_spef_fails(tmp_path, change, message):
 
 
 def test_netlist_leaves_out_cells_without_connections():
-    outputs, instances = block_second.read_netlist(CASES / "chain.v")
-    assert outputs == ["tap0"]
+    inputs, outputs, instances = block_second.read_netlist(CASES / "chain.v")
+    assert inputs == ["start"] and outputs == ["tap0"]
     assert [name for name, _, _ in instances] == ["stage0", "drive0"]
     assert instances[1][2] == {"A": "line0", "Y": "tap0"}
 
@@ -167,3 +174,72 @@ def test_missing_measurement_fails():
 def test_compare_refuses_what_it_cannot_compare(sta, second):
     with pytest.raises(SecondError, match="cannot compare"):
         block_second.compare("x", sta, second, 0.05)
+
+
+def test_last_cell_just_past_its_limit_fails():
+    # OpenSTA's 0.0798 ns fall of the inverter against 0.0798 / 1.1001 is 10.01 %
+    shifted = values({"fall_4": (0.1102 + 0.0798 / 1.1001) * 1e-9})
+    table = block_second.rows(block_second.read_path(CASES / "path.txt"), shifted)
+    assert table[3]["share"] == pytest.approx(0.1001, abs=1e-6)
+    assert not table[3]["pass"]
+    assert table[2]["pass"]
+
+
+def test_falling_path_just_past_its_limit_fails():
+    table = block_second.rows(block_second.read_path(CASES / "path.txt"),
+                              values({"fall_5": 0.1901 / 1.0501 * 1e-9}))
+    assert not table[2]["pass"] and table[0]["pass"]
+
+
+# ===========================================================================
+# Deck
+# ===========================================================================
+PORTS = {"JU_DLY_TDC_X1": ["A", "X", "VDD", "VSS"], "JU_INV_X1": ["A", "Y", "VDD", "VSS"]}
+SETUP = {"spice": {"models": "models.lib", "section": "mos_{process}", "power": "VDD", "ground": "VSS",
+                   "osdi": []}}
+CORNER = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 25}
+
+
+class Arguments:
+    cells = ["cells.spice"]
+    lib = str(ROOT / "lib" / "jutick_typ_1p20V_25C.lib")
+    sdc = str(ROOT / "block" / "core_fe" / "core_fe.sdc")
+
+
+def chain_deck(spef=CASES / "chain.spef", netlist=CASES / "chain.v", ports=PORTS):
+    return block_second.deck(Arguments(), SETUP, CORNER, block_second.read_netlist(netlist),
+                             block_second.read_spef(spef), ports, block_second.read_path(CASES / "path.txt"))
+
+
+def test_deck_joins_pins_through_the_spef():
+    text = chain_deck()
+    assert "xstage0 n_stage0_A n_stage0_X VDD VSS JU_DLY_TDC_X1" in text
+    assert "n_stage0_X n_line0_2 20" in text
+    assert "cl_tap0 n_tap0 0 0.005p" in text
+    # the start port ramps from 20 to 80 % in the SDC's 0.1 ns
+    assert "vstart n_start 0 pwl(0 0 1.0n 0 1.16667n 1.2" in text
+    assert "meas tran fall_3 trig v(n_start) val=0.6 td=11.0n fall=1 targ v(n_drive0_A) val=0.6 td=11.0n cross=1" in text
+    assert text.count("meas tran") == 10
+
+
+def test_deck_refuses_a_spef_of_other_pins(tmp_path):
+    spef = edited(tmp_path, "chain.spef", lambda text: text.replace("*I *5:A I *D JU_INV_X1", "*I *4:A I *D JU_INV_X1"))
+    with pytest.raises(SecondError, match="net line0 joins"):
+        chain_deck(spef=spef)
+
+
+def test_deck_refuses_a_net_missing_from_the_spef(tmp_path):
+    spef = edited(tmp_path, "chain.spef", lambda text: text.split("*D_NET *3")[0])
+    with pytest.raises(SecondError, match="net tap0 is not in the SPEF"):
+        chain_deck(spef=spef)
+
+
+def test_deck_refuses_an_unconnected_port(tmp_path):
+    netlist = edited(tmp_path, "chain.v", lambda text: text.replace(", .Y(tap0)", ""))
+    with pytest.raises(SecondError, match="port Y of JU_INV_X1 is not connected"):
+        chain_deck(netlist=netlist)
+
+
+def test_deck_refuses_a_cell_without_netlist():
+    with pytest.raises(SecondError, match="no extracted netlist of JU_INV_X1"):
+        chain_deck(ports={"JU_DLY_TDC_X1": PORTS["JU_DLY_TDC_X1"]})

@@ -32,3 +32,23 @@ def test_missing_track_field_fails(tmp_path, capsys):
 def test_missing_rule_file_fails(tmp_path, capsys):
     assert block_setup.main(["--rules", str(tmp_path / "none.toml"), "--out", str(tmp_path / "setup.tcl")]) == 1
     assert "no such rule file" in capsys.readouterr().err
+
+
+def test_garbled_rule_file_fails(tmp_path, capsys):
+    rules = tmp_path / "rules.toml"
+    rules.write_text(RULES.read_text().replace('name     = "jutick"', 'name     = "jutick', 1))
+    assert block_setup.main(["--rules", str(rules), "--out", str(tmp_path / "setup.tcl")]) == 1
+    assert "garbled TOML" in capsys.readouterr().err
+
+
+def test_site_name_must_be_a_name(tmp_path, capsys):
+    rules = tmp_path / "rules.toml"
+    rules.write_text(RULES.read_text().replace('name     = "jutick"', "name     = 7", 1))
+    assert block_setup.main(["--rules", str(rules), "--out", str(tmp_path / "setup.tcl")]) == 1
+    assert "must be names" in capsys.readouterr().err
+
+
+def test_numbers_keep_four_decimals():
+    assert block_setup.number(19.2) == "19.2"
+    assert block_setup.number(0.00004) == "0"
+    assert block_setup.number(0.12345) == "0.1235"

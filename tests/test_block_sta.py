@@ -46,10 +46,12 @@ def test_slack_just_below_zero_fails(tmp_path, capsys, setup, hold, check):
     assert f"{check} slack -0.0001 ns at tap0" in err
 
 
-def test_unconstrained_output_fails(tmp_path, capsys):
-    status, _, err = run(capsys, report(tmp_path, "typ", [("tap0", "1.0", "1.0"), ("tap1", "INF", "INF")]))
+@pytest.mark.parametrize("setup, hold, check", [("INF", "1.0", "setup"), ("1.0", "INF", "hold"),
+                                                 ("-INF", "1.0", "setup")])
+def test_unconstrained_output_fails(tmp_path, capsys, setup, hold, check):
+    status, _, err = run(capsys, report(tmp_path, "typ", [("tap0", "1.0", "1.0"), ("tap1", setup, hold)]))
     assert status == 1
-    assert "tap1 has no setup constraint" in err
+    assert f"tap1 has no {check} constraint" in err
 
 
 @pytest.mark.parametrize("counts", [(1, 0), (0, 1)])

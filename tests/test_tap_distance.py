@@ -201,3 +201,90 @@ def test_component_in_no_row_fails(tmp_path, capsys):
     status, _ = run(tmp_path, path)
     assert status == 1
     assert "in no row" in capsys.readouterr().err
+
+
+# ===========================================================================
+# Wells and placements that must fail
+# ===========================================================================
+def test_cell_in_an_unfilled_gap_has_no_tie(tmp_path):
+    # the inverter's NWell is an island of its own, away from the tap's
+    components = [("tap", "JU_TAP", 0, 0), ("lone", "JU_INV_X1", 30, 0)]
+    status, text = run(tmp_path, write_def(tmp_path, [(40, "N")], components))
+    assert status == 1
+    assert "lone pdiff" in text and "no tie" in text
+
+
+def test_cell_flipped_against_its_row_fails(tmp_path, capsys):
+    path = write_def(tmp_path, [(20, "FS")], fill_row(20, [0]))
+    path.write_text(path.read_text().replace(") FS ;", ") N ;", 1))
+    status, _ = run(tmp_path, path)
+    assert status == 1
+    assert "a row of FS" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new", [("( 0 0 ) N", "( 0 960 ) N"), ("( 0 0 ) N", "( 90000 0 ) N")])
+def test_cell_off_its_row_fails(tmp_path, capsys, old, new):
+    path = write_def(tmp_path, [(20, "N")], fill_row(20, [0]))
+    path.write_text(path.read_text().replace(old, new, 1))
+    status, _ = run(tmp_path, path)
+    assert status == 1
+    assert "is in no row" in capsys.readouterr().err
+
+
+def test_row_of_another_orientation_fails(tmp_path, capsys):
+    path = write_def(tmp_path, [(20, "S")], fill_row(20, [0]))
+    status, _ = run(tmp_path, path)
+    assert status == 1
+    assert "rows are N or FS" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("orient, expected", [
+    ("N", (10.1, 20.2, 10.5, 20.9)),
+    ("FN", (10.94, 20.2, 11.34, 20.9)),
+    ("FS", (10.1, 22.04, 10.5, 22.74)),
+    ("S", (10.94, 22.04, 11.34, 22.74)),
+])
+def test_placement_mirrors_a_shape(orient, expected):
+    placed = tap_distance.place((0.1, 0.2, 0.5, 0.9), {"x": 10.0, "y": 20.0, "orient": orient}, (1.44, 2.94))
+    assert placed == pytest.approx(expected)
+
+
+# ===========================================================================
+# Views that must fail
+# ===========================================================================
+def test_garbled_lef_size_fails(tmp_path, capsys):
+    lef = tmp_path / "JU_TAP.lef"
+    lef.write_text((ROOT / "build" / "lef" / "JU_TAP.lef").read_text().replace("SIZE 1.44 BY", "SIZE 1.44x BY"))
+    with pytest.raises(tap_distance.InputError, match="SIZE not understood"):
+        tap_distance.read_sizes([lef])
+
+
+def test_site_after_a_macro_keeps_its_size(tmp_path):
+    lef = tmp_path / "JU_TAP.lef"
+    text = (ROOT / "build" / "lef" / "JU_TAP.lef").read_text().replace(
+        "END LIBRARY", "SITE other\n  SIZE 9.99 BY 2.94 ;\nEND other\n\nEND LIBRARY")
+    lef.write_text(text)
+    assert tap_distance.read_sizes([lef]) == {"JU_TAP": (1.44, 2.94)}
+
+
+def test_empty_statement_in_def_fails(tmp_path, capsys):
+    path = write_def(tmp_path, [(20, "N")], fill_row(20, [0]))
+    path.write_text(path.read_text().replace("DESIGN case ;", "DESIGN case ;;", 1))
+    status, _ = run(tmp_path, path)
+    assert status == 1
+    assert "empty statement" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content", [None, b"not a GDS file"])
+def test_missing_or_garbled_gds_fails(tmp_path, content):
+    gds = tmp_path / "JU_TAP.gds"
+    if content is not None:
+        gds.write_bytes(content)
+    layers = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0)}
+    with pytest.raises(tap_distance.InputError, match="no such GDS|unreadable GDS"):
+        tap_distance.read_cells([gds], layers)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(tap_distance.InputError, match="no such LEF"):
+        tap_distance.read_sizes([tmp_path / "none.lef"])

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # core_fe.sdc : line clock and port budgets of the core block
 # ---------------------------------------------------------------------------
-# The line is timed against a virtual sampling clock: START enters half a
-# period after its edge, and every tap must settle before the next one.
+# The line is timed against a virtual sampling clock. START enters 0.5 ns
+# after its edge, and every tap must settle 0.5 ns before the next one.
 create_clock -name line_clk -period 4.0
 
 set_input_delay      0.5   -clock line_clk [get_ports start]

@@ -21,9 +21,10 @@ The two commands are:
 | Command | What it does |
 |---|---|
 | `make` | builds `jutick-gen`, a Python environment with the pinned z3-solver and pytest, and every cell's GDS, LEF and shape listing under `build/`, each read back by KLayout |
-| `make check` | the unit tests (C++ and Python, the generator cases among them), a table of every solver call, the rule-file check, the read-back of every cell, a byte-for-byte rebuild of every cell, the characterisation of the cells at both corners with its second simulations, the kit reference, the pending list, and `signoff run signoff/jutick.toml` last |
+| `make check` | the unit tests (C++ and Python, the generator cases among them), a table of every solver call, the rule-file check, the read-back of every cell, a byte-for-byte rebuild of every cell, the core block with its checks, the characterisation of the cells at both corners with its second simulations, the kit reference, the pending list, and `signoff run signoff/jutick.toml` last |
 
-`make search CELL=NAME` runs the open search of a core cell while it is
+`make block` places and routes the core block core_fe and runs its checks
+(section 6). `make search CELL=NAME` runs the open search of a core cell while it is
 designed, and writes its record `cells/NAME/NAME.search` (section 4); `make
 search` does so for every core cell, and `make search CASE=NAME` for a
 generator case of `tests/cases/gen`. The searches run one at a time, and
@@ -46,7 +47,8 @@ figures of the signoff run.
 The project needs these tools on the machine: `signoff` (the sign-off
 command), the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE`, ngspice with the kit's compiled device models for the
-characterisation, and OpenROAD, Magic and Netgen for signoff's checks.
+characterisation, OpenROAD (with OpenSTA) and Icarus Verilog for the
+core block, and Magic and Netgen for signoff's checks.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that every failed item stands in `signoff/pending`, which lists
 everything not met or not built yet, a row each with its reason.
@@ -75,13 +77,14 @@ is 98.5 ps at the typical corner and 159.9 ps at the slow corner (section
 
 ## 3. Status
 
-In the `.ci/run` on a fresh clone of commit 886aa12, `signoff run
-signoff/jutick.toml` passed drc, abutment, lvs, pex, lef, original,
-liberty, logic, arcs, spec, rebuilt and faults (five) for the four cells,
-and ended SIGNOFF OPEN with routed pending. The kit reference `signoff run
-signoff/kitref.toml` ended SIGNOFF PASS in the same run. The flip-flops,
-the remaining cells, the sequential arcs of the characteriser and the
-routed block are not built yet and stand in `signoff/pending`.
+In the `.ci/run` on a fresh clone of commit 4acc2ec, `signoff run
+signoff/jutick.toml` ended SIGNOFF PASS: drc, abutment, lvs, pex, lef,
+original, liberty, logic, arcs, spec, rebuilt, routed (the core block of
+section 6) and faults (eight) passed for the four cells. The kit reference
+`signoff run signoff/kitref.toml` ended SIGNOFF PASS in the same run. The
+flip-flops, the remaining cells, the sequential arcs of the characteriser
+and the front-end block are not built yet and stand in `signoff/pending`,
+so no release can be cut.
 
 ## 4. Generator and CI figures
 
@@ -264,27 +267,29 @@ signoff's drc, lvs, lef and abutment in scratch configurations that
 listed them with JU_TAP.
 
 The stage times below come from the `.ci/run` on a fresh clone of commit
-886aa12, held to two cores with `taskset -c 0,1` and run with an empty
+4acc2ec, held to two cores with `taskset -c 0,1` and run with an empty
 HOME, so that the compiler cache started empty.
 
 | Stage | Time (s) |
 |---|---|
-| install (Debian packages present, Python environment) | 6 |
-| build (`jutick-gen`, `jutick-char`, unit tests, four cells) | 64 |
+| install (Debian packages present, Python environment) | 7 |
+| build (`jutick-gen`, `jutick-char`, unit tests, four cells) | 67 |
 | unit tests (252) | 18 |
-| Python tests (402), generator cases included | 56 |
-| rule file | 0 |
+| Python tests (479), generator cases included | 59 |
+| rule file | 1 |
 | central cells (read-back, byte-for-byte rebuild) | 0 |
-| characterisation (four decks, Liberty and Verilog) | 25 |
-| characterisation, second simulations | 13 |
-| kit reference (two extractions, four decks, `signoff run signoff/kitref.toml`) | 27 |
-| signoff run, with five faults | 22 |
-| total | 231 |
+| core block (flow, tie distance, STA at two corners, second simulation, testbench) | 28 |
+| characterisation (four decks, Liberty and Verilog) | 33 |
+| characterisation, second simulations | 15 |
+| kit reference (two extractions, four decks, `signoff run signoff/kitref.toml`) | 29 |
+| signoff run, with eight faults | 34 |
+| total | 291 |
 
-In the signoff run the fault check took 9 s, because the fault copies
-compiled from the cache: 86 of the 88 compiler calls in the copies were
-hits, and the two misses were the sources that the faults
-`solver_unknown` and `energy_edges_swapped` patch. The fault stage alone
+In the signoff run the fault check of eight faults took 13 s, because the
+fault copies compiled from the cache: 86 of the 88 compiler calls in the
+copies were hits, and the two misses were the sources that the faults
+`solver_unknown` and `energy_edges_swapped` patch. The three faults of the
+core block run only the block steps that their patches touch. The fault stage alone
 was also timed before and after the cache on one machine (design review,
 section 5): 117 s at 70dded6 and 5 s at a0d0b14.
 
@@ -438,3 +443,135 @@ file with a doubled rise energy, with its energy edges swapped or with its
 leakage states swapped, and the fault `energy_edges_swapped` plants the
 second of these in the characteriser itself, which sign-off's faults check
 shows the unit tests catch.
+
+## 6. Core block
+
+core_fe is the routed block of sign-off until the front-end block
+jutick_fe replaces it. It is a tapped delay line of 16 JU_DLY_TDC_X1
+stages, each stage's output driving a JU_INV_X1 whose output is a port.
+Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| start | input | edge into the first stage |
+| tap0 to tap15 | output | inverted output of stages 0 to 15 |
+
+### 6.1 Flow
+
+The flow is OpenROAD Tcl in `block/scripts`, one script for each step,
+run by `make block` into `build/block/core_fe`. Each step reads the
+previous step's database and writes its own. The block's own netlist,
+SDC, testbench and settings (`config.tcl`) are in `block/core_fe`.
+`scripts/block_setup.py` writes the site, the tap cell, the tap distance
+and the `make_tracks` of every routing layer from `rules/jutick.toml`, so
+no flow script holds a rule number. The steps are listed below with their
+wall times in the `.ci/run` on a fresh clone of commit 4acc2ec, on two
+cores (`taskset -c 0,1`).
+
+| Step | Script | What it does | Time (ms) |
+|---|---|---|---|
+| floorplan | floorplan.tcl | kit technology LEF and library LEF, 6 rows of 94 sites of `jutick`, tracks, pins on Metal2 and Metal3 | 161 |
+| taps | taps.tcl | `tapcell -distance 19.2` with JU_TAP | 109 |
+| power grid | pdn.tcl | Metal1 follow-pin rails 0.30 um wide, Metal4 straps 1.2 um every 15.36 um, Metal5 straps 1.2 um every 11.76 um | 112 |
+| place | place.tcl | global placement at a density of 0.45, detailed placement | 127 |
+| route | route.tcl | global and detailed routing on Metal2 to Metal5; any violation left stops the flow | 1,745 |
+| fill | fill.tcl | JU_FILL1 in every gap | 155 |
+| write | write.tcl | ODB, DEF, the netlist without taps and fill, and the netlist with power | 160 |
+| stream | stream.py | GDS by KLayout from the DEF, with the kit's layer map and each cell's own GDS | 204 |
+| STA, typical | sta.tcl | extraction with the kit's nominal OpenRCX rules, OpenSTA | 187 |
+| STA, slow | sta.tcl | extraction with the kit's maximum OpenRCX rules, OpenSTA | 190 |
+
+The whole `core block` stage of that run took 28 s, of which the
+extraction of the two cells for the second simulation, the second
+simulation itself, the tap-distance check and the testbench take the most.
+The flow is deterministic: two runs gave the same DEF byte for byte.
+
+### 6.2 Figures
+
+The block's figures from the same run are listed below.
+
+| Figure | Value |
+|---|---|
+| Die, core (um) | 49.92 x 23.52, 45.12 x 17.64 |
+| Rows | 6 of 94 sites |
+| Instances | 468: 16 JU_DLY_TDC_X1, 16 JU_INV_X1, 8 JU_TAP, 428 JU_FILL1 |
+| Utilisation | 24% (192 um2 of 795.9 um2, fill excluded) |
+| Signal wire length | 471 um: 292 on Metal2, 178 on Metal3; 102 vias (64 Via1 onto cell pins) |
+| Cell pins without access | none of 64 (each is reached by a Via1 landing) |
+| Worst setup slack, typical / slow (ns) | 1.4612 / 0.4757, at tap15 |
+| Worst hold slack, typical / slow (ns) | 1.1687 / 1.2564, at tap0 |
+| Worst tie distance | 19.232 um (section 6.3) |
+
+`signoff run signoff/jutick.toml` judges the block's GDS in its routed
+item: every row cell is placed as now drawn, the kit's DRC finds no
+violation and LVS matches 96 devices.
+
+### 6.3 Tie distance
+
+`scripts/tap_distance.py` reads the rows and placed cells of the final
+DEF and takes each cell's Activ, pSD and NWell from its GDS. It measures,
+on a 10 nm grid, the distance from P+ Activ in NWell to the nearest N+ tie
+in the same connected piece of the block's merged NWell, and from N+ Activ
+outside NWell to the nearest P+ substrate tie, since the substrate is one
+well. Besides the diffusions that are placed, it measures the whole
+diffusion band of every row from its first site to its last, so that a row
+end with fill only is held to the same limit, and a band with no NWell over
+it (a gap left unfilled) fails. A cell must lie on the sites of a row, in an
+orientation that the row allows. The limit is the lower of LU.a and LU.b
+(20 um).
+
+In core_fe the worst distance is 19.232 um, at the start of ROW_1 (x of
+2.505 um, y of 7.780 um). That row's own first tap is 37.44 um in, so its
+NMOS band is served by the substrate tie of ROW_2's tap at 21.12 um, which
+lies 19.185 um across and 1.340 um up. The worst placed diffusion is the
+PMOS of stage0, 18.525 um from its tie. `tests/test_tap_distance.py` compares
+the first figure with that hand calculation, passes a row of 43 sites with
+one tap at its start (19.665 um) and fails one of 44 sites (20.145 um),
+and fails a DEF with no tap, a cell in an unfilled gap, a cell off its
+row or flipped against it, and a missing or garbled DEF, LEF or GDS.
+
+### 6.4 Timing
+
+The SDC times the line against a virtual clock `line_clk` of 4 ns: START
+arrives 0.5 ns after the clock edge with a 0.1 ns transition, and each tap
+must settle 0.5 ns before the next edge into a load of 5 fF. OpenSTA reads
+the library's committed Liberty of each corner and the parasitics that
+OpenRCX extracts with the kit's rules, and `scripts/block_sta.py` fails
+the build on a negative setup or hold slack, an unconstrained output, or
+a slew or capacitance violation.
+
+`scripts/block_second.py` simulates the path from start to tap15 again in
+ngspice at the typical corner, with the cells' extracted netlists and every
+net built from the SPEF's resistors and capacitors. The run printed the
+rows below. The whole path is held to 5% and its last cell to 10%. The
+delay stage rises and falls alike, so a swapped edge would show only in
+the tap inverter, whose two delays at the tap load differ by 15% in
+OpenSTA (0.0871 and 0.1005 ns).
+
+| Figure at typ_1p20V_25C | OpenSTA (ns) | ngspice (ns) | Difference | Limit |
+|---|---|---|---|---|
+| start rising to tap15 | 1.5100 | 1.5220 | 0.79% | 5% |
+| start rising: tap inverter drive15 | 0.0871 | 0.0928 | 6.16% | 10% |
+| start falling to tap15 | 1.5388 | 1.5274 | 0.74% | 5% |
+| start falling: tap inverter drive15 | 0.1005 | 0.1035 | 2.88% | 10% |
+
+### 6.5 Gate-level testbench
+
+`block/core_fe/core_fe_tb.v` runs the routed netlist in Icarus Verilog
+with the cells' Verilog models and their specify delays. For three start
+edges it samples the taps every picosecond and requires a thermometer
+code that grows by exactly one tap at a time, in tap order, until all 16
+have changed.
+
+### 6.6 Faults
+
+Three faults of `signoff/jutick.toml` plant a bug in the block, and
+sign-off's faults check applies each to a copy of the project. They are
+listed below with the check that catches them.
+
+| Fault | Bug | Caught by |
+|---|---|---|
+| tap_distance_doubled | tapcell given twice the rule file's distance | `make block-taps` (38.408 um) |
+| output_delay_in_ps | the SDC's output delay written as 500 | `make block-sta` (negative setup slack) |
+| tap_wired_to_next_stage | tap 3's inverter on stage 4 | `make block-sim` (taps 3 and 4 change together) |
+
