@@ -240,7 +240,7 @@ $(BLOCK_RUN)/sim.ok: $(BLOCK_RUN)/6_final.v $(BLOCK_SRC)/$(BLOCK)_tb.v $(CORE_CE
 	grep -q '^PASS' $(BLOCK_RUN)/sim.log
 	touch $@
 
-$(BLOCK_RUN)/taps.ok: $(BLOCK_RUN)/6_final.def $(GDS) scripts/tap_distance.py | $(VENV)/.done
+$(BLOCK_RUN)/taps.ok: $(BLOCK_RUN)/6_final.def $(GDS) $(BLOCK_LEF) $(RULES) scripts/tap_distance.py scripts/rulecheck.py | $(VENV)/.done
 	$(PY) scripts/tap_distance.py --rules $(RULES) --def $< --lef $(BLOCK_LEF) --gds $(GDS) \
 	    --report $(BLOCK_RUN)/taps.txt
 	touch $@
@@ -251,8 +251,8 @@ TAP_FIXTURE := tests/cases/taps/core_fe_placed.def
 tap-fixture: $(BLOCK_RUN)/6_fill.odb
 	mkdir -p $(dir $(TAP_FIXTURE))
 	echo 'read_db $<; write_def $(BLOCK_RUN)/tap_fixture.def' | openroad -no_init -exit > /dev/null
-	{ echo '# written by make tap-fixture: write_def of $< (core_fe placed, routed and filled, with its taps)'; \
-	  cat $(BLOCK_RUN)/tap_fixture.def; } > $(TAP_FIXTURE)
+	{ echo '# written by make tap-fixture: rows and components of $< (core_fe placed and filled, with its taps)'; \
+	  sed '/^\(SPECIAL\)\?NETS /,/^END \(SPECIAL\)\?NETS/d; /^PINS /,/^END PINS/d' $(BLOCK_RUN)/tap_fixture.def; } > $(TAP_FIXTURE)
 
 # ---- open search, run while a cell is designed, never by CI -------------------
 # make search                 every core cell

@@ -1,4 +1,4 @@
-# written by make tap-fixture: write_def of build/block/core_fe/6_fill.odb (core_fe placed, routed and filled, with its taps)
+# written by make tap-fixture: rows and components of build/block/core_fe/6_fill.odb (core_fe placed and filled, with its taps)
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -499,477 +499,4 @@ COMPONENTS 468 ;
     - stage8 JU_DLY_TDC_X1 + PLACED ( 20640 11760 ) FS ;
     - stage9 JU_DLY_TDC_X1 + PLACED ( 22560 11760 ) FS ;
 END COMPONENTS
-PINS 19 ;
-    - VDD + NET VDD + SPECIAL + DIRECTION INOUT + USE POWER
-      + PORT
-        + LAYER Metal5 ( -22560 -600 ) ( 22560 600 )
-        + FIXED ( 24960 11760 ) N ;
-    - VSS + NET VSS + SPECIAL + DIRECTION INOUT + USE GROUND
-      + PORT
-        + LAYER Metal5 ( -22560 -600 ) ( 22560 600 )
-        + LAYER Metal5 ( -22560 -12360 ) ( 22560 -11160 )
-        + FIXED ( 24960 17640 ) N ;
-    - start + NET start + DIRECTION INPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 32880 23160 ) N ;
-    - tap0 + NET tap0 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 25200 23160 ) N ;
-    - tap1 + NET tap1 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 26160 23160 ) N ;
-    - tap10 + NET tap10 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 20400 23160 ) N ;
-    - tap11 + NET tap11 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 18480 23160 ) N ;
-    - tap12 + NET tap12 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 28080 23160 ) N ;
-    - tap13 + NET tap13 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 29040 23160 ) N ;
-    - tap14 + NET tap14 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 23280 23160 ) N ;
-    - tap15 + NET tap15 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 27120 23160 ) N ;
-    - tap2 + NET tap2 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 19440 23160 ) N ;
-    - tap3 + NET tap3 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 30960 23160 ) N ;
-    - tap4 + NET tap4 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 22320 23160 ) N ;
-    - tap5 + NET tap5 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 31920 23160 ) N ;
-    - tap6 + NET tap6 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 17520 23160 ) N ;
-    - tap7 + NET tap7 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 24240 23160 ) N ;
-    - tap8 + NET tap8 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 21360 23160 ) N ;
-    - tap9 + NET tap9 + DIRECTION OUTPUT + USE SIGNAL
-      + PORT
-        + LAYER Metal2 ( -100 -360 ) ( 100 360 )
-        + PLACED ( 30000 23160 ) N ;
-END PINS
-SPECIALNETS 2 ;
-    - VDD ( PIN VDD ) ( TAP_TAPCELL_ROW_5_7 VDD ) ( TAP_TAPCELL_ROW_5_6 VDD ) ( TAP_TAPCELL_ROW_4_5 VDD ) ( TAP_TAPCELL_ROW_3_4 VDD ) ( TAP_TAPCELL_ROW_2_3 VDD ) ( TAP_TAPCELL_ROW_1_2 VDD )
-      ( TAP_TAPCELL_ROW_0_1 VDD ) ( TAP_TAPCELL_ROW_0_0 VDD ) ( stage9 VDD ) ( stage8 VDD ) ( stage7 VDD ) ( stage6 VDD ) ( stage5 VDD ) ( stage4 VDD )
-      ( stage3 VDD ) ( stage2 VDD ) ( stage15 VDD ) ( stage14 VDD ) ( stage13 VDD ) ( stage12 VDD ) ( stage11 VDD ) ( stage10 VDD )
-      ( stage1 VDD ) ( stage0 VDD ) ( drive9 VDD ) ( drive8 VDD ) ( drive7 VDD ) ( drive6 VDD ) ( drive5 VDD ) ( drive4 VDD )
-      ( drive3 VDD ) ( drive2 VDD ) ( drive15 VDD ) ( drive14 VDD ) ( drive13 VDD ) ( drive12 VDD ) ( drive11 VDD ) ( drive10 VDD )
-      ( drive1 VDD ) ( drive0 VDD ) + USE POWER
-      + ROUTED Metal5 1200 + SHAPE STRIPE ( 2400 11760 ) ( 47520 11760 )
-      NEW Metal4 1200 + SHAPE STRIPE ( 45600 5730 ) ( 45600 17790 )
-      NEW Metal4 1200 + SHAPE STRIPE ( 30240 5730 ) ( 30240 17790 )
-      NEW Metal4 1200 + SHAPE STRIPE ( 14880 5730 ) ( 14880 17790 )
-      NEW Metal1 300 + SHAPE FOLLOWPIN ( 2400 17640 ) ( 47520 17640 )
-      NEW Metal1 300 + SHAPE FOLLOWPIN ( 2400 11760 ) ( 47520 11760 )
-      NEW Metal1 300 + SHAPE FOLLOWPIN ( 2400 5880 ) ( 47520 5880 )
-      NEW Metal4 0 + SHAPE STRIPE ( 45600 11760 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal4 0 + SHAPE STRIPE ( 30240 11760 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal4 0 + SHAPE STRIPE ( 14880 11760 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal3 0 + SHAPE STRIPE ( 45600 17640 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 45600 17640 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 45600 17640 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 45600 11760 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 45600 11760 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 45600 11760 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 45600 5880 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 45600 5880 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 45600 5880 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 30240 17640 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 30240 17640 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 30240 17640 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 30240 11760 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 30240 11760 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 30240 11760 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 30240 5880 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 30240 5880 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 30240 5880 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 14880 17640 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 14880 17640 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 14880 17640 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 14880 11760 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 14880 11760 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 14880 11760 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 14880 5880 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 14880 5880 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 14880 5880 ) via1_2_1200_300_1_3_410_410 ;
-    - VSS ( PIN VSS ) ( TAP_TAPCELL_ROW_5_7 VSS ) ( TAP_TAPCELL_ROW_5_6 VSS ) ( TAP_TAPCELL_ROW_4_5 VSS ) ( TAP_TAPCELL_ROW_3_4 VSS ) ( TAP_TAPCELL_ROW_2_3 VSS ) ( TAP_TAPCELL_ROW_1_2 VSS )
-      ( TAP_TAPCELL_ROW_0_1 VSS ) ( TAP_TAPCELL_ROW_0_0 VSS ) ( stage9 VSS ) ( stage8 VSS ) ( stage7 VSS ) ( stage6 VSS ) ( stage5 VSS ) ( stage4 VSS )
-      ( stage3 VSS ) ( stage2 VSS ) ( stage15 VSS ) ( stage14 VSS ) ( stage13 VSS ) ( stage12 VSS ) ( stage11 VSS ) ( stage10 VSS )
-      ( stage1 VSS ) ( stage0 VSS ) ( drive9 VSS ) ( drive8 VSS ) ( drive7 VSS ) ( drive6 VSS ) ( drive5 VSS ) ( drive4 VSS )
-      ( drive3 VSS ) ( drive2 VSS ) ( drive15 VSS ) ( drive14 VSS ) ( drive13 VSS ) ( drive12 VSS ) ( drive11 VSS ) ( drive10 VSS )
-      ( drive1 VSS ) ( drive0 VSS ) + USE GROUND
-      + ROUTED Metal5 1200 + SHAPE STRIPE ( 2400 17640 ) ( 47520 17640 )
-      NEW Metal5 1200 + SHAPE STRIPE ( 2400 5880 ) ( 47520 5880 )
-      NEW Metal4 1200 + SHAPE STRIPE ( 37920 2790 ) ( 37920 20730 )
-      NEW Metal4 1200 + SHAPE STRIPE ( 22560 2790 ) ( 22560 20730 )
-      NEW Metal4 1200 + SHAPE STRIPE ( 7200 2790 ) ( 7200 20730 )
-      NEW Metal1 300 + SHAPE FOLLOWPIN ( 2400 20580 ) ( 47520 20580 )
-      NEW Metal1 300 + SHAPE FOLLOWPIN ( 2400 14700 ) ( 47520 14700 )
-      NEW Metal1 300 + SHAPE FOLLOWPIN ( 2400 8820 ) ( 47520 8820 )
-      NEW Metal1 300 + SHAPE FOLLOWPIN ( 2400 2940 ) ( 47520 2940 )
-      NEW Metal4 0 + SHAPE STRIPE ( 37920 17640 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal4 0 + SHAPE STRIPE ( 37920 5880 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal4 0 + SHAPE STRIPE ( 22560 17640 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal4 0 + SHAPE STRIPE ( 22560 5880 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal4 0 + SHAPE STRIPE ( 7200 17640 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal4 0 + SHAPE STRIPE ( 7200 5880 ) via4_5_1200_1200_2_2_480_480
-      NEW Metal3 0 + SHAPE STRIPE ( 37920 20580 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 37920 20580 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 37920 20580 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 37920 14700 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 37920 14700 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 37920 14700 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 37920 8820 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 37920 8820 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 37920 8820 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 37920 2940 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 37920 2940 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 37920 2940 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 22560 20580 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 22560 20580 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 22560 20580 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 22560 14700 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 22560 14700 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 22560 14700 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 22560 8820 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 22560 8820 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 22560 8820 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 22560 2940 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 22560 2940 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 22560 2940 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 7200 20580 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 7200 20580 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 7200 20580 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 7200 14700 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 7200 14700 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 7200 14700 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 7200 8820 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 7200 8820 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 7200 8820 ) via1_2_1200_300_1_3_410_410
-      NEW Metal3 0 + SHAPE STRIPE ( 7200 2940 ) via3_4_1200_300_1_3_410_410
-      NEW Metal2 0 + SHAPE STRIPE ( 7200 2940 ) via2_3_1200_300_1_3_410_410
-      NEW Metal1 0 + SHAPE STRIPE ( 7200 2940 ) via1_2_1200_300_1_3_410_410 ;
-END SPECIALNETS
-NETS 33 ;
-    - line0 ( stage1 A ) ( stage0 X ) ( drive0 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 5040 16380 ) ( * 16800 )
-      NEW Metal2 ( 4560 16800 ) ( 5040 * )
-      NEW Metal2 ( 6000 16800 ) ( * 18900 )
-      NEW Metal2 ( 5040 16800 ) ( 6000 * )
-      NEW Metal1 ( 5040 16380 ) Via1_XY
-      NEW Metal1 ( 4560 16800 ) Via1_XY
-      NEW Metal1 ( 6000 18900 ) Via1_XY ;
-    - line1 ( stage2 A ) ( stage1 X ) ( drive1 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 6480 16380 ) ( * 16800 )
-      NEW Metal2 ( 6000 16380 ) ( 6480 * )
-      NEW Metal2 ( 6480 16380 ) ( 6960 * )
-      NEW Metal2 ( 6000 13020 ) ( 6960 * )
-      NEW Metal2 ( 6000 13020 ) ( * 16380 )
-      NEW Metal1 ( 6480 16800 ) Via1_XY
-      NEW Metal1 ( 6960 16380 ) Via1_XY
-      NEW Metal1 ( 6960 13020 ) Via1_XY
-      NEW Metal2 ( 6960 16380 ) RECT ( -100 0 100 240 )  ;
-    - line10 ( stage11 A ) ( stage10 X ) ( drive10 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 25680 7140 ) ( * 10920 )
-      NEW Metal2 ( 22800 7140 ) ( 23760 * )
-      NEW Metal2 ( 23760 7140 ) ( * 9240 )
-      NEW Metal2 ( 23760 9240 ) ( 25680 * )
-      NEW Metal1 ( 25680 7140 ) Via1_XY
-      NEW Metal1 ( 25680 10920 ) Via1_XY
-      NEW Metal1 ( 22800 7140 ) Via1_XY ;
-    - line11 ( stage12 A ) ( stage11 X ) ( drive11 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 27120 6300 ) ( * 6720 )
-      NEW Metal2 ( 24240 6300 ) ( 27120 * )
-      NEW Metal2 ( 24240 6300 ) ( * 7140 )
-      NEW Metal2 ( 27120 7140 ) ( 27600 * )
-      NEW Metal2 ( 27120 6720 ) ( * 7140 )
-      NEW Metal1 ( 27120 6720 ) Via1_XY
-      NEW Metal1 ( 24240 7140 ) Via1_XY
-      NEW Metal1 ( 27600 7140 ) Via1_XY ;
-    - line12 ( stage13 A ) ( stage12 X ) ( drive12 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 29040 7140 ) ( 30000 * )
-      NEW Metal2 ( 29040 6720 ) ( * 7140 )
-      NEW Metal2 ( 29040 4620 ) ( 29520 * )
-      NEW Metal2 ( 29040 4620 ) ( * 6720 )
-      NEW Metal1 ( 30000 7140 ) Via1_XY
-      NEW Metal1 ( 29040 6720 ) Via1_XY
-      NEW Metal1 ( 29520 4620 ) Via1_XY ;
-    - line13 ( stage14 A ) ( stage13 X ) ( drive13 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 31440 7140 ) ( 32400 * )
-      NEW Metal2 ( 31440 6720 ) ( * 7140 )
-      NEW Metal2 ( 31920 4620 ) ( * 7140 )
-      NEW Metal1 ( 32400 7140 ) Via1_XY
-      NEW Metal1 ( 31440 6720 ) Via1_XY
-      NEW Metal1 ( 31920 4620 ) Via1_XY ;
-    - line14 ( stage15 A ) ( stage14 X ) ( drive14 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 33840 7140 ) ( 34320 * )
-      NEW Metal2 ( 33840 6720 ) ( * 7140 )
-      NEW Metal3 ( 34320 7140 ) ( 36240 * )
-      NEW Metal1 ( 34320 7140 ) Via1_XY
-      NEW Metal1 ( 33840 6720 ) Via1_XY
-      NEW Metal1 ( 36240 7140 ) Via1_XY
-      NEW Metal2 ( 36240 7140 ) Via2_YX
-      NEW Metal2 ( 34320 7140 ) Via2_YX
-      NEW Metal2 ( 36240 7140 ) RECT ( -100 -570 100 0 ) 
-      NEW Metal2 ( 34320 7140 ) RECT ( -100 -570 100 0 )  ;
-    - line15 ( stage15 X ) ( drive15 A ) + USE SIGNAL
-      + ROUTED Metal3 ( 37680 7140 ) ( * 7560 )
-      NEW Metal3 ( 35760 7560 ) ( 37680 * )
-      NEW Metal2 ( 35760 6720 ) ( * 7560 )
-      NEW Metal1 ( 37680 7140 ) Via1_XY
-      NEW Metal2 ( 37680 7140 ) Via2_YX
-      NEW Metal2 ( 35760 7560 ) Via2_YX
-      NEW Metal1 ( 35760 6720 ) Via1_XY
-      NEW Metal2 ( 37680 7140 ) RECT ( -100 -570 100 0 )  ;
-    - line2 ( stage3 A ) ( stage2 X ) ( drive2 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 8400 16800 ) ( 8880 * )
-      NEW Metal2 ( 8880 16380 ) ( * 16800 )
-      NEW Metal2 ( 8400 12600 ) ( 8880 * )
-      NEW Metal2 ( 8400 12600 ) ( * 13005 )
-      NEW Metal2 ( 8880 12600 ) ( * 16380 )
-      NEW Metal1 ( 8880 16380 ) Via1_XY
-      NEW Metal1 ( 8400 16800 ) Via1_XY
-      NEW Metal1 ( 8400 13005 ) Via1_YY ;
-    - line3 ( stage4 A ) ( stage3 X ) ( drive3 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 10320 16380 ) ( 11760 * )
-      NEW Metal2 ( 10320 13020 ) ( 10800 * )
-      NEW Metal2 ( 10320 13020 ) ( * 16800 )
-      NEW Metal1 ( 10320 16800 ) Via1_XY
-      NEW Metal1 ( 11760 16380 ) Via1_XY
-      NEW Metal1 ( 10800 13020 ) Via1_XY ;
-    - line4 ( stage5 A ) ( stage4 X ) ( drive4 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 13680 13020 ) ( 14160 * )
-      NEW Metal2 ( 13200 13020 ) ( 13680 * )
-      NEW Metal2 ( 13200 13020 ) ( * 16800 )
-      NEW Metal2 ( 14160 13020 ) ( * 16380 )
-      NEW Metal1 ( 13200 16800 ) Via1_XY
-      NEW Metal1 ( 14160 16380 ) Via1_XY
-      NEW Metal1 ( 13680 13020 ) Via1_XY ;
-    - line5 ( stage6 A ) ( stage5 X ) ( drive5 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 15600 16380 ) ( * 16800 )
-      NEW Metal2 ( 15600 16380 ) ( 17040 * )
-      NEW Metal2 ( 16560 13020 ) ( 17040 * )
-      NEW Metal2 ( 17040 13020 ) ( * 16380 )
-      NEW Metal1 ( 17040 16380 ) Via1_XY
-      NEW Metal1 ( 15600 16800 ) Via1_XY
-      NEW Metal1 ( 16560 13020 ) Via1_XY ;
-    - line6 ( stage7 A ) ( stage6 X ) ( drive6 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 18480 16380 ) ( 18960 * )
-      NEW Metal2 ( 18480 13020 ) ( 18960 * )
-      NEW Metal2 ( 18480 13020 ) ( * 16800 )
-      NEW Metal1 ( 18480 16800 ) Via1_XY
-      NEW Metal1 ( 18960 16380 ) Via1_XY
-      NEW Metal1 ( 18960 13020 ) Via1_XY
-      NEW Metal2 ( 18960 16380 ) RECT ( -100 0 100 240 )  ;
-    - line7 ( stage8 A ) ( stage7 X ) ( drive7 A ) + USE SIGNAL
-      + ROUTED Metal3 ( 20400 16380 ) ( 22800 * )
-      NEW Metal2 ( 20400 14400 ) ( * 16800 )
-      NEW Metal2 ( 20400 14400 ) ( 20880 * )
-      NEW Metal2 ( 20880 13020 ) ( * 14400 )
-      NEW Metal1 ( 20400 16800 ) Via1_XY
-      NEW Metal1 ( 22800 16380 ) Via1_XY
-      NEW Metal2 ( 22800 16380 ) Via2_YX
-      NEW Metal2 ( 20400 16380 ) Via2_YX
-      NEW Metal1 ( 20880 13020 ) Via1_XY
-      NEW Metal2 ( 22800 16380 ) RECT ( -100 0 100 570 ) 
-      NEW Metal2 ( 20400 16380 ) RECT ( -100 -570 100 0 )  ;
-    - line8 ( stage9 A ) ( stage8 X ) ( drive8 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 22800 12600 ) ( * 13020 )
-      NEW Metal2 ( 22320 12600 ) ( 22800 * )
-      NEW Metal2 ( 24720 12600 ) ( * 13020 )
-      NEW Metal3 ( 22800 12600 ) ( 24720 * )
-      NEW Metal1 ( 22800 13020 ) Via1_XY
-      NEW Metal1 ( 22320 12600 ) Via1_XY
-      NEW Metal1 ( 24720 13020 ) Via1_XY
-      NEW Metal2 ( 24720 12600 ) Via2_YX
-      NEW Metal2 ( 22800 12600 ) Via2_YX
-      NEW Metal2 ( 24720 12600 ) RECT ( -100 -155 100 0 ) 
-      NEW Metal2 ( 22800 12600 ) RECT ( -100 -570 100 0 )  ;
-    - line9 ( stage9 X ) ( stage10 A ) ( drive9 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 24240 10500 ) ( * 12600 )
-      NEW Metal2 ( 22800 10510 ) ( * 10920 )
-      NEW Metal2 ( 22800 10920 ) ( 24240 * )
-      NEW Metal1 ( 24240 10500 ) Via1_XY
-      NEW Metal1 ( 24240 12600 ) Via1_XY
-      NEW Metal1 ( 22800 10510 ) Via1_YY ;
-    - start ( PIN start ) ( stage0 A ) + USE SIGNAL
-      + ROUTED Metal2 ( 32880 21840 ) ( * 23100 0 )
-      NEW Metal3 ( 3120 21840 ) ( 32880 * )
-      NEW Metal2 ( 3120 16380 ) ( * 21840 )
-      NEW Metal2 ( 32880 21840 ) Via2_YX
-      NEW Metal2 ( 3120 21840 ) Via2_YX
-      NEW Metal1 ( 3120 16380 ) Via1_XY ;
-    - tap0 ( PIN tap0 ) ( drive0 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 25200 19740 ) ( * 23100 0 )
-      NEW Metal3 ( 6000 19740 ) ( 25200 * )
-      NEW Metal2 ( 25200 19740 ) Via2_YX
-      NEW Metal1 ( 6000 19740 ) Via1_XY
-      NEW Metal2 ( 6000 19740 ) Via2_YX
-      NEW Metal2 ( 6000 19740 ) RECT ( -100 0 100 570 )  ;
-    - tap1 ( PIN tap1 ) ( drive1 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 26160 21420 ) ( * 23100 0 )
-      NEW Metal3 ( 9360 21420 ) ( 26160 * )
-      NEW Metal2 ( 7680 12180 ) ( 9360 * )
-      NEW Metal2 ( 7680 12180 ) ( * 12600 )
-      NEW Metal2 ( 9360 12180 ) ( * 21420 )
-      NEW Metal2 ( 26160 21420 ) Via2_YX
-      NEW Metal2 ( 9360 21420 ) Via2_YX
-      NEW Metal1 ( 7680 12600 ) Via1_XY ;
-    - tap10 ( PIN tap10 ) ( drive10 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 20400 22680 ) ( * 23100 0 )
-      NEW Metal2 ( 19920 22680 ) ( 20400 * )
-      NEW Metal3 ( 19920 7980 ) ( 22320 * )
-      NEW Metal2 ( 22320 7980 ) ( 23040 * )
-      NEW Metal2 ( 19920 7980 ) ( * 22680 )
-      NEW Metal2 ( 19920 7980 ) Via2_YX
-      NEW Metal2 ( 22320 7980 ) Via2_YX
-      NEW Metal1 ( 23040 7980 ) Via1_XY ;
-    - tap11 ( PIN tap11 ) ( drive11 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 18480 21420 ) ( * 23100 0 )
-      NEW Metal2 ( 17520 21420 ) ( 18480 * )
-      NEW Metal3 ( 17520 8400 ) ( 24240 * )
-      NEW Metal3 ( 24240 7980 ) ( * 8400 )
-      NEW Metal2 ( 17520 8400 ) ( * 21420 )
-      NEW Metal2 ( 17520 8400 ) Via2_YX
-      NEW Metal1 ( 24240 7980 ) Via1_XY
-      NEW Metal2 ( 24240 7980 ) Via2_YX
-      NEW Metal2 ( 24240 7980 ) RECT ( -100 0 100 570 )  ;
-    - tap12 ( PIN tap12 ) ( drive12 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 28080 22680 ) ( * 23100 0 )
-      NEW Metal2 ( 28080 22680 ) ( 28560 * )
-      NEW Metal2 ( 28560 4200 ) ( 29040 * )
-      NEW Metal2 ( 29040 3780 ) ( * 4200 )
-      NEW Metal2 ( 29040 3780 ) ( 29520 * )
-      NEW Metal2 ( 28560 4200 ) ( * 22680 )
-      NEW Metal1 ( 29520 3780 ) Via1_XY ;
-    - tap13 ( PIN tap13 ) ( drive13 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 29040 8820 ) ( 32880 * )
-      NEW Metal2 ( 32880 3780 ) ( * 8820 )
-      NEW Metal2 ( 31920 3780 ) ( 32880 * )
-      NEW Metal2 ( 29040 8820 ) ( * 23100 0 )
-      NEW Metal1 ( 31920 3780 ) Via1_XY ;
-    - tap14 ( PIN tap14 ) ( drive14 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 23280 22260 ) ( * 23100 0 )
-      NEW Metal3 ( 23280 22260 ) ( 36240 * )
-      NEW Metal2 ( 36240 7980 ) ( * 22260 )
-      NEW Metal2 ( 23280 22260 ) Via2_YX
-      NEW Metal2 ( 36240 22260 ) Via2_YX
-      NEW Metal1 ( 36240 7980 ) Via1_XY ;
-    - tap15 ( PIN tap15 ) ( drive15 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 27120 22680 ) ( * 23100 0 )
-      NEW Metal3 ( 27120 22680 ) ( 36720 * )
-      NEW Metal2 ( 36720 7980 ) ( 37680 * )
-      NEW Metal2 ( 36720 7980 ) ( * 22680 )
-      NEW Metal2 ( 27120 22680 ) Via2_YX
-      NEW Metal2 ( 36720 22680 ) Via2_YX
-      NEW Metal1 ( 37680 7980 ) Via1_XY ;
-    - tap2 ( PIN tap2 ) ( drive2 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 19440 21840 ) ( * 23100 0 )
-      NEW Metal2 ( 18960 21840 ) ( 19440 * )
-      NEW Metal2 ( 18960 21000 ) ( * 21840 )
-      NEW Metal2 ( 18000 21000 ) ( 18960 * )
-      NEW Metal2 ( 7920 13860 ) ( 8400 * )
-      NEW Metal3 ( 7920 13860 ) ( 18000 * )
-      NEW Metal2 ( 18000 13860 ) ( * 21000 )
-      NEW Metal2 ( 7920 13860 ) Via2_YX
-      NEW Metal1 ( 8400 13860 ) Via1_XY
-      NEW Metal2 ( 18000 13860 ) Via2_YX ;
-    - tap3 ( PIN tap3 ) ( drive3 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 30960 22680 ) ( * 23100 0 )
-      NEW Metal2 ( 30960 22680 ) ( 31440 * )
-      NEW Metal2 ( 31440 22260 ) ( * 22680 )
-      NEW Metal2 ( 31440 22260 ) ( 32400 * )
-      NEW Metal2 ( 10800 13860 ) ( 11280 * )
-      NEW Metal2 ( 11280 12600 ) ( * 13860 )
-      NEW Metal3 ( 11280 12600 ) ( 14400 * )
-      NEW Metal3 ( 14400 12600 ) ( * 13020 )
-      NEW Metal3 ( 14400 13020 ) ( 32400 * )
-      NEW Metal2 ( 32400 13020 ) ( * 22260 )
-      NEW Metal1 ( 10800 13860 ) Via1_XY
-      NEW Metal2 ( 11280 12600 ) Via2_YX
-      NEW Metal2 ( 32400 13020 ) Via2_YX ;
-    - tap4 ( PIN tap4 ) ( drive4 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 22320 22680 ) ( * 23100 0 )
-      NEW Metal3 ( 13680 22680 ) ( 22320 * )
-      NEW Metal2 ( 13680 13860 ) ( * 22680 )
-      NEW Metal2 ( 22320 22680 ) Via2_YX
-      NEW Metal2 ( 13680 22680 ) Via2_YX
-      NEW Metal1 ( 13680 13860 ) Via1_XY ;
-    - tap5 ( PIN tap5 ) ( drive5 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 31920 22680 ) ( * 23100 0 )
-      NEW Metal2 ( 31920 22680 ) ( 32025 * )
-      NEW Metal2 ( 32025 22680 ) ( * 23100 )
-      NEW Metal2 ( 32025 23100 ) ( 32465 * )
-      NEW Metal3 ( 32465 23100 ) ( 33360 * )
-      NEW Metal3 ( 16560 14280 ) ( 33360 * )
-      NEW Metal2 ( 16560 13860 ) ( * 14700 )
-      NEW Metal3 ( 16560 14280 ) ( * 14700 )
-      NEW Metal2 ( 33360 14280 ) ( * 23100 )
-      NEW Metal2 ( 32465 23100 ) Via2_YX
-      NEW Metal2 ( 33360 23100 ) Via2_YX
-      NEW Metal2 ( 16560 14700 ) Via2_YX
-      NEW Metal1 ( 16560 13860 ) Via1_XY
-      NEW Metal2 ( 33360 14280 ) Via2_YX ;
-    - tap6 ( PIN tap6 ) ( drive6 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 17520 22680 ) ( * 23100 0 )
-      NEW Metal2 ( 17040 22680 ) ( 17520 * )
-      NEW Metal2 ( 17040 21000 ) ( * 22680 )
-      NEW Metal3 ( 17040 21000 ) ( 19440 * )
-      NEW Metal2 ( 19440 14400 ) ( * 21000 )
-      NEW Metal2 ( 18960 14400 ) ( 19440 * )
-      NEW Metal2 ( 18960 13860 ) ( * 14400 )
-      NEW Metal2 ( 17040 21000 ) Via2_YX
-      NEW Metal2 ( 19440 21000 ) Via2_YX
-      NEW Metal1 ( 18960 13860 ) Via1_XY ;
-    - tap7 ( PIN tap7 ) ( drive7 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 24240 15540 ) ( * 23100 0 )
-      NEW Metal2 ( 22800 15540 ) ( 24240 * )
-      NEW Metal1 ( 22800 15540 ) Via1_XY ;
-    - tap8 ( PIN tap8 ) ( drive8 Y ) + USE SIGNAL
-      + ROUTED Metal3 ( 21360 13860 ) ( 24240 * )
-      NEW Metal2 ( 24240 13860 ) ( 24960 * )
-      NEW Metal2 ( 21360 13860 ) ( * 23100 0 )
-      NEW Metal2 ( 21360 13860 ) Via2_YX
-      NEW Metal2 ( 24240 13860 ) Via2_YX
-      NEW Metal1 ( 24960 13860 ) Via1_XY ;
-    - tap9 ( PIN tap9 ) ( drive9 Y ) + USE SIGNAL
-      + ROUTED Metal2 ( 30000 21420 ) ( * 23100 0 )
-      NEW Metal2 ( 30000 21420 ) ( 31440 * )
-      NEW Metal2 ( 22800 9660 ) ( 23280 * )
-      NEW Metal3 ( 23280 9660 ) ( 31440 * )
-      NEW Metal2 ( 31440 9660 ) ( * 21420 )
-      NEW Metal1 ( 22800 9660 ) Via1_XY
-      NEW Metal2 ( 23280 9660 ) Via2_YX
-      NEW Metal2 ( 31440 9660 ) Via2_YX ;
-END NETS
 END DESIGN
