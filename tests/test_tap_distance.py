@@ -30,7 +30,7 @@ TIE_WIDTH = lookup(DATA, "taps.tie_width")
 # ===========================================================================
 # Helpers
 # ===========================================================================
-def run(tmp_path, def_file, capsys=None):
+def run(tmp_path, def_file):
     report = tmp_path / "taps.txt"
     status = tap_distance.main(["--rules", str(RULES), "--def", str(def_file),
                                 "--lef", *map(str, LEF), "--gds", *map(str, GDS),
